@@ -1,0 +1,49 @@
+# ulltia: build, simulate and sign off.
+#   make sim      the whole TIA at tt in both ranges: every figure of ac, noise, the two eyes,
+#                 stability, power, output common mode, start-up and the core bench
+#   make test     the measurement scripts' tests, then `signoff run` on every configuration in
+#                 signoff/ (only a last line of SIGNOFF PASS is signed off)
+#   make prbs     rewrite the generated PRBS photocurrent sources from bench/lib/prbs.tcl
+#   make bench B=ac [CORNER=tt]   one bench at one corner, while designing
+
+SIGNOFF  ?= signoff
+CORNER   ?= tt
+B        ?= ac
+BENCHES  := ac noise eye_hg eye_wr stab power ocm startup core
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIMOUT   := build/sim
+
+.PHONY: all sim bench test meas-test signoff prbs clean
+
+all: test
+
+prbs:
+	tclsh bench/lib/prbs.tcl
+
+# One output folder per bench, so that the benches can run side by side.
+sim:
+	@set -e; for b in $(BENCHES); do \
+	  echo "== $$b at $(CORNER) (schematic)"; \
+	  $(SIGNOFF) sim signoff/ulltia.toml $$b --corner $(CORNER) --out $(SIMOUT)/$$b -j 1 \
+	    | grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+' || { echo "error: bench $$b printed no figure"; exit 1; }; \
+	done
+
+bench:
+	$(SIGNOFF) sim signoff/ulltia.toml $(B) --corner $(CORNER) --out $(SIMOUT)/$(B) -j 1
+
+meas-test:
+	tclsh tests/run.tcl
+
+# Each configuration is run whole; the tests' closing line is printed again last.
+test:
+	@set -e; mkdir -p build; \
+	st=0; tclsh tests/run.tcl > build/meas-test.log 2>&1 || st=$$?; cat build/meas-test.log; \
+	[ $$st -eq 0 ] || { echo "error: the measurement scripts' tests failed"; exit 1; }; \
+	for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done; \
+	tail -n 1 build/meas-test.log
+
+signoff:
+	@set -e; for c in $(CONFIGS); do $(SIGNOFF) run $$c; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,95 @@
+* ulltia_core: current-reuse regulated cascode (CR-RGC) with the single-transistor gain adder Mf.
+*
+* One current flows VDD -> R_N -> {M_N -> IN -> M_P} in parallel with {Mf} -> P -> R_P -> VSS.
+* Photocurrent into IN splits between M_N and M_P as g_m(1+A) of each side. M_N's share raises OUTN
+* directly; M_P's share reaches P, where Mf steers the part s_f = g_mf R_P / (1 + g_mf R_P) up into
+* R_N, so Zt(OUTN) = (x_N + x_P s_f) R_N, the 1/2 (1 + g_mf/g_m) R of "A wideband current-reuse-RGC
+* TIA circuit with low-power consumption" (IEICE Electronics Express, 2019), section 3. OUTN's pole is
+* R_N (C_N + C_gs,SF(1 - A_SF)): no Miller-multiplied inverter (architecture.md, The core).
+*
+* Ports: IN photodiode input; BG the boosters' gates (joined to IN by the top cell; a port only so
+* that the loop-gain bench can break the loop, design-review F5); OUTN output to the buffer;
+* RANGE / RANGEB the range (0 / VDD in high gain, HG; VDD / 0 in wide range, WR); VBF takes the
+* 50 uA, mirrored from IBIAS in ulltia_bias, that biases Mf through its replica here (F6).
+*
+* DC plan at tt, 3.3 V, 27 C (bench/core.sp prints the simulated one): IN ~1.57 V, GN ~2.66 V,
+* GP ~0.55 V, OUTN ~2.9 V (HG) / ~3.0 V (WR), P ~0.9 V (HG) / ~0.85 V (WR), stack ~0.3 mA plus
+* Mf ~0.18 mA (HG).
+*
+* Every MOS: as/ad/ps/pd written out with the kit's own formula for its ng (sg13g2_moshv_mod.lib,
+* z1 = 0.34 um, z2 = 0.38 um; an even ng puts the sources on the outer ends).
+* rppd: ~257 ohm/sq plus ~35 ohm um / w of heads at each end, tc1 +170 ppm/K.
+
+.subckt ulltia_core IN BG OUTN RANGE RANGEB VBF VDD VSS
+
+* --- Input stage: series NMOS / PMOS common gate on rppd loads.
+* R_N: 850 ohm (2 um x 6.34 um). Drop ~0.41 V at 0.48 mA leaves M_N 1.3 V of V_DS at 3.135 V; sets
+* the OUTN pole with C_N ~75 fF at ~2.5 GHz and the HG gain, (x_N + x_P s_f) R_N ~ 0.9 R_N.
+xrn  VDD OUTN VSS rppd w=2u l=6.34u
+* M_N: CG nmos, body at VSS (V_SB ~1.57 V, V_th ~0.95 V). 25 um: ~0.3 mA at ~0.2 V overdrive,
+* g_m ~2.4 mS; narrower than 40 um, whose drain and C_gd cost 0.25 GHz of the OUTN pole.
+xmn  OUTN GN IN VSS sg13_hv_nmos w=25u l=0.45u ng=8 as=5.688p ad=4.75p ps=34.89u pd=28.04u
+* M_P: CG pmos in its own n-well tied to IN (no body effect, F17). 40 um at ~0.3 mA: V_SG ~1.0 V,
+* g_m ~1.4 mS; its drain (P) keeps ~0.35 V of saturation margin.
+xmp  P GP IN IN sg13_hv_pmos w=40u l=0.4u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+* Mf: the gain adder. Source on P, drain on OUTN, gate on VBFG. 20 um (4 x 5 um) at 4 x the replica's
+* 50 uA, ~0.2 mA: g_mf ~1.7 mS, so g_mf R_P ~2.5 and s_f ~0.7 of M_P's signal current reaches R_N.
+xmf  OUTN VBFG P VSS sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* Mf's bias (F6): a replica finger (5 um) of Mf, diode-connected, with its source on P itself, takes
+* the 50 uA that ulltia_bias mirrors from IBIAS into VBF. So VBF = P + V_GS(Mf at the replica's current
+* density) at every corner and range, and I(Mf) = 4 x 50 uA whatever the stack current and P do.
+xmfr VBF VBF P VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* VBF reaches Mf's gate through a low-pass, 200 kohm rhigh (0.5 x 62 um) and 1.9 pF: corner ~0.4 MHz,
+* below the band (PRBS7 at 2.5 Gb/s reaches down to 20 MHz). Above it Mf's gate is an AC ground and
+* Mf a common-gate device, as the gain adder needs; without it the diode would make the gate follow
+* P, and s_f would vanish.
+xrfg VBF VBFG VSS rhigh w=0.5u l=62u b=0
+xcfg VBFG VSS cap_cmim w=36u l=36u
+* R_P: 1.5 kohm (2 um x 11.4 um). Carries the stack, Mf and the replica, ~0.6 mA: P ~0.9 V, so M_P
+* keeps ~0.3 V of saturation margin; with g_mf it sets s_f.
+xrp  P VSS VSS rppd w=2u l=11.4u
+
+* --- N booster MBN (common source, gate on BG, output GN = M_N's gate), F4.
+* R_BN: 2.38 kohm (1 x 9 um): ~0.64 V at 0.27 mA, so A_N = g_m R_BN ~5 at tt, ~4 at 3.135 V.
+xrbn VDD GN VSS rppd w=1u l=9u
+* MBN: 30 um at 0.27 mA, ~0.2 V overdrive (g_m/I ~8/V): the low overdrive is what buys the gain.
+xmbn GN BG SN VSS sg13_hv_nmos w=30u l=0.45u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
+* R_SN: 2.38 kohm source degeneration: sets MBN's current from IN (~0.63 V across it) and keeps the
+* DC loop gain low (R_BN/R_SN ~1), so the stack current stays defined over corners.
+xrsn SN VSS VSS rppd w=1u l=9u
+* C_SN: cap_cmim 36 x 36 um (~1.9 pF) bypasses R_SN above ~35 MHz, where the full A_N applies.
+xcsn SN VSS cap_cmim w=36u l=36u
+
+* --- P booster MBP (common source pmos, gate on BG, output GP = M_P's gate), F4.
+* R_BP: 2.64 kohm (1 x 10 um): GP ~0.55 V at 0.21 mA; A_P = g_m R_BP ~2.6.
+xrbp GP VSS VSS rppd w=1u l=10u
+* MBP: 30 um pmos in its own n-well at its source; ~0.21 mA at V_SG ~1.0 V.
+xmbp GP BG SP SP sg13_hv_pmos w=30u l=0.4u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
+* R_SP: 3.54 kohm (1 x 13.5 um) degeneration to VDD, ~0.73 V across it.
+xrsp VDD SP VSS rppd w=1u l=13.5u
+* C_SP: cap_cmim 36 x 36 um (~1.9 pF) bypasses R_SP to VDD.
+xcsp VDD SP cap_cmim w=36u l=36u
+
+* --- Wide-range shunts at the rail ends (F11): off in HG, on in WR.
+* R_sN: 1.1 kohm (2 x 8 um) plus the switch's ~0.2 kohm: R_N || 1.3 k ~ 0.51 kohm in WR.
+xrsn2 OUTN SWN VSS rppd w=2u l=8u
+* Switch pmos 10 um at the VDD end (gate RANGEB): small, so its drain adds little to C_N via R_sN.
+xswn SWN RANGEB VDD VDD sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* R_sP: 5.2 kohm (2 x 40 um): R_P || R_sP ~1.35 kohm in WR; moves P's pole up by ~30%, which is
+* worth ~0.3 GHz of WR bandwidth (measured on the core alone).
+xrsp2 P SWP VSS rppd w=2u l=40u
+* Switch nmos 4 um at the VSS end (gate RANGE).
+xswp SWP RANGE VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* --- Estimated wire loads (kit cparasitic), until the core is drawn.
+* IN: two CG sources and two booster gates within ~40 um: ~15 fF.
+xwin  IN VSS cparasitic c=15f
+* OUTN: M_N, Mf, R_N and R_sN inside the core, ~10 fF (the run to the follower is the buffer's INN
+* load).
+xwoutn OUTN VSS cparasitic c=10f
+* P, GN, GP: short local nets, ~5 fF each.
+xwp   P VSS cparasitic c=5f
+xwgn  GN VSS cparasitic c=5f
+xwgp  GP VSS cparasitic c=5f
+
+.ends ulltia_core

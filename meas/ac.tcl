@@ -1,0 +1,175 @@
+# Transimpedance, bandwidth and peaking from an AC sweep (architecture.md, Definitions).
+#
+#   Zt        |Zt| at 100 MHz, log-log interpolated between the sweep points around it.
+#   bandwidth the first frequency above 100 MHz where |Zt| is 3 dB below Zt(100 MHz), interpolated
+#             between the two sweep points around the crossing (log |Zt| linear in log f); an error
+#             when |Zt| never falls that far within the sweep.
+#   peaking   max |Zt| over the whole sweep over Zt(100 MHz), in dB; >= 0 by construction, since
+#             the interpolated Zt(100 MHz) lies between two points of the sweep.
+#
+# Sourced: the procs take plain lists of frequency (Hz) and |Zt| (ohm), in either order of
+# frequency. As a script (the ac bench's post, architecture.md, Bench environment):
+#     SIGNOFF_DIR=run/folder tclsh meas/ac.tcl
+# checks run.log with meas/opcheck.tcl (F8), reads ac_hg.raw and ac_wr.raw (plot "AC Analysis",
+# vectors frequency and complex v(out); the photocurrent source has `ac 1`, so v(out) is Zt in ohm)
+# and prints hg_zt_dbohm hg_bw_ghz hg_peaking_db wr_zt_dbohm wr_bw_ghz wr_peaking_db, or
+# "error: ..." and exit 1 with no figure.
+
+namespace eval ac {
+    variable here [file dirname [file normalize [info script]]]
+    variable fref 100e6
+}
+source [file join $ac::here raw.tcl]
+source [file join $ac::here opcheck.tcl]
+
+# F and MAG checked (same length, at least two points, positive, finite, frequency strictly
+# monotonic) and returned in ascending order of frequency, as a list {F MAG}.
+proc ac::ascending {f mag} {
+    if {[llength $f] != [llength $mag]} {
+        error "[llength $f] frequencies but [llength $mag] values of |Zt|"
+    }
+    if {[llength $f] < 2} {
+        error "a sweep of [llength $f] point(s)"
+    }
+    foreach x $f y $mag {
+        if {![string is double -strict $x] || ![string is double -strict $y]
+                || [regexp -nocase {nan|inf} "$x $y"]} {
+            error "a sweep point that is not a finite number ($x, $y)"
+        }
+        if {$x <= 0 || $y <= 0} {
+            error "a sweep point with f or |Zt| not above zero ($x Hz, $y ohm)"
+        }
+    }
+    # As doubles: Tcl divides integers as integers.
+    set f [lmap x $f {expr {double($x)}}]
+    set mag [lmap x $mag {expr {double($x)}}]
+    if {[lindex $f 0] > [lindex $f end]} {
+        set f [lreverse $f]
+        set mag [lreverse $mag]
+    }
+    set prev {}
+    foreach x $f {
+        if {$prev ne "" && $x <= $prev} {
+            error "the sweep's frequencies are not strictly monotonic (at $x Hz)"
+        }
+        set prev $x
+    }
+    return [list $f $mag]
+}
+
+proc ac::db {x} {
+    return [expr {20.0 * log10($x)}]
+}
+
+# |Zt| at F0 (default 100 MHz), log-log interpolated; error when F0 lies outside the sweep.
+proc ac::zt_at {f mag {f0 {}}} {
+    variable fref
+    if {$f0 eq ""} {
+        set f0 $fref
+    }
+    set f0 [expr {double($f0)}]
+    lassign [ac::ascending $f $mag] f mag
+    if {$f0 < [lindex $f 0] || $f0 > [lindex $f end]} {
+        error "[expr {$f0 / 1e6}] MHz lies outside the sweep ([lindex $f 0] to [lindex $f end] Hz)"
+    }
+    set n [llength $f]
+    for {set i 1} {$i < $n} {incr i} {
+        if {[lindex $f $i] >= $f0} {
+            break
+        }
+    }
+    set fa [lindex $f [expr {$i - 1}]]
+    set fb [lindex $f $i]
+    set za [lindex $mag [expr {$i - 1}]]
+    set zb [lindex $mag $i]
+    if {$f0 == $fb} {
+        return $zb
+    }
+    set t [expr {log($f0 / $fa) / log($fb / $fa)}]
+    return [expr {exp(log($za) + $t * log($zb / $za))}]
+}
+
+# The -3 dB bandwidth (Hz) relative to Zt(F0).
+proc ac::bandwidth {f mag {f0 {}}} {
+    variable fref
+    if {$f0 eq ""} {
+        set f0 $fref
+    }
+    set f0 [expr {double($f0)}]
+    set z0 [ac::zt_at $f $mag $f0]
+    lassign [ac::ascending $f $mag] f mag
+    set limit [expr {$z0 * pow(10.0, -3.0 / 20.0)}]
+    set fa $f0
+    set za $z0
+    foreach fb $f zb $mag {
+        if {$fb <= $f0} {
+            continue
+        }
+        if {$zb <= $limit} {
+            set t [expr {log($limit / $za) / log($zb / $za)}]
+            return [expr {exp(log($fa) + $t * log($fb / $fa))}]
+        }
+        set fa $fb
+        set za $zb
+    }
+    error "|Zt| never falls 3 dB below Zt([expr {$f0 / 1e6}] MHz) within the sweep (to [lindex $f end] Hz)"
+}
+
+# Peaking (dB): the largest |Zt| anywhere in the sweep over Zt(F0).
+proc ac::peaking {f mag {f0 {}}} {
+    variable fref
+    if {$f0 eq ""} {
+        set f0 $fref
+    }
+    set z0 [ac::zt_at $f $mag $f0]
+    set top [tcl::mathfunc::max {*}$mag]
+    # Zt(F0) lies between two sweep values; only rounding can put it above the largest one.
+    return [expr {max(0.0, [ac::db $top] - [ac::db $z0])}]
+}
+
+# Frequency (Hz) and |Zt| (ohm) of v(out) in the "AC Analysis" plot of the raw file PATH.
+proc ac::read_zt {path} {
+    set plot [raw::plot [raw::read $path] "AC Analysis"]
+    if {![dict get $plot complex]} {
+        error "[file tail $path]: the AC plot holds real data, not complex v(out)"
+    }
+    set f [raw::re [raw::vector $plot frequency]]
+    set z [raw::mag [raw::vector $plot v(out)]]
+    return [list $f $z]
+}
+
+# The figures of one run folder, as a list of name value pairs.
+proc ac::figures {dir} {
+    opcheck::log [file join $dir run.log]
+    set out {}
+    foreach range {hg wr} {
+        set path [file join $dir ac_$range.raw]
+        if {[catch {
+            lassign [ac::read_zt $path] f z
+            set zt [ac::zt_at $f $z]
+            set bw [ac::bandwidth $f $z]
+            set pk [ac::peaking $f $z]
+        } message]} {
+            error "[file tail $path]: $message"
+        }
+        lappend out ${range}_zt_dbohm [ac::db $zt] ${range}_bw_ghz [expr {$bw / 1e9}] \
+            ${range}_peaking_db $pk
+    }
+    return $out
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {
+        if {![info exists env(SIGNOFF_DIR)]} {
+            error "SIGNOFF_DIR is not set"
+        }
+        set figures [ac::figures $env(SIGNOFF_DIR)]
+    } message]} {
+        puts "error: [string map {"\n" "; "} $message]"
+        exit 1
+    }
+    foreach {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+    exit 0
+}

@@ -39,11 +39,13 @@ xmf  OUTN VBFG P VSS sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u p
 * the 50 uA that ulltia_bias mirrors from IBIAS into VBF. So VBF = P + V_GS(Mf at the replica's current
 * density) at every corner and range, and I(Mf) = 4 x 50 uA whatever the stack current and P do.
 xmfr VBF VBF P VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* VBF reaches Mf's gate through a low-pass, 200 kohm rhigh (0.5 x 62 um) and 1.9 pF: corner ~0.4 MHz,
-* below the band (PRBS7 at 2.5 Gb/s reaches down to 20 MHz). Above it Mf's gate is an AC ground and
-* Mf a common-gate device, as the gain adder needs; without it the diode would make the gate follow
-* P, and s_f would vanish.
-xrfg VBF VBFG VSS rhigh w=0.5u l=62u b=0
+* VBF reaches Mf's gate through a low-pass, 48 kohm rhigh (0.5 x 15 um) and 1.9 pF: corner ~1.7 MHz,
+* below the band (PRBS7 at 2.5 Gb/s reaches down to 20 MHz) and near the buffer's coupling corner.
+* Above it Mf's gate is an AC ground and Mf a common-gate device, as the gain adder needs; without it
+* the diode would make the gate follow P, and s_f would vanish. The filter sits in a positive loop of
+* gain s_f ~0.7 (VBFG -> I(Mf) -> P -> VBF), which stretches its time constant ~3x: at 200 kohm OUT took
+* ~7 us to settle after power-up (docs/failures.md); at 48 kohm it takes < 3 us.
+xrfg VBF VBFG VSS rhigh w=0.5u l=15u b=0
 xcfg VBFG VSS cap_cmim w=36u l=36u
 * R_P: 1.5 kohm (2 um x 11.4 um). Carries the stack, Mf and the replica, ~0.6 mA: P ~0.9 V, so M_P
 * keeps ~0.3 V of saturation margin; with g_mf it sets s_f.

@@ -1,0 +1,42 @@
+ulltia eye_hg: PRBS7 eye at 2.5 Gb/s in the high-gain range
+* architecture.md, Bench environment and Definitions (Eye ratio); design-review.md F12. One TIA
+* with RANGE at 0, its photodiode, LA first stage (on its own supply source, F9) and IBIAS
+* reference. The photocurrent is PRBS7, 0/40 uA, 80 ps 10-90% edges, three patterns
+* (bench/lib/prbs7_2g5.inc, made by bench/lib/prbs.tcl), at its 20 uA mean until t0 = 1 ns, so the
+* operating point already holds the coupling capacitor at its steady state. A separate `ac 1`
+* source across the photodiode (0 A in the transient) gives Zt at 100 MHz from the same deck.
+* Transient to the last bit's end (153.4 ns) with steps of UI/50 = 8 ps, maxstep 8 ps. Writes
+* eye_tran.raw (time, v(out)) and eye_ac.raw (frequency, v(out)); the post
+* (meas/eye.tcl -rate 2.5e9) prints ratio, opening_mv and swing_mv.
+.param vdd=3.3
+.include ../cells/ulltia.spice
+.include lib/pd.spice
+.include lib/la.spice
+.include lib/sources.spice
+.include lib/prbs7_2g5.inc
+
+* bench supplies (none of them is the IP's): PD bias, reference, LA stage
+vpd  kpd  0 {vdd}
+vref vref 0 {vdd}
+vla  vla  0 {vdd}
+
+vdd_t vdd_t 0 {vdd}
+xiph kpd a prbs7_2g5
+iac  kpd a dc 0 ac 1
+xpd  a in kpd ulltia_pd
+xrd  range 0 ulltia_range_drive v0=0 v1=0
+xib  ibias vref ulltia_iref
+xdut in out range ibias vdd_t 0 ulltia
+xho  out hold 0 ulltia_la_hold
+xla  out hold lap lan vla 0 ulltia_la
+
+.save v(out)
+
+.control
+set num_threads=1
+ac lin 3 99meg 101meg
+write eye_ac.raw frequency v(out)
+tran 8p 153.4n 0 8p
+write eye_tran.raw time v(out)
+.endc
+.end

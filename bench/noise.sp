@@ -1,0 +1,50 @@
+ulltia noise: input-referred noise in both ranges, integrated over 1 MHz to 1.2 GHz
+* architecture.md, Definitions (Noise). Two whole TIAs in one deck, xhg with RANGE at 0 (high
+* gain) and xwr with RANGE at {vdd} (wide range), each with its own photodiode, LA first stage (on
+* its own supply source, F9) and IBIAS reference. One .noise for each range, from OUT referred to
+* that range's photocurrent source (20 uA mean): inoise_total is the integrated input-referred
+* noise in A rms. ngspice's devices are silent in transient, so the noise figures come from .noise
+* alone; no KLU (notes/tools.md). The rppd model's thermal noise was checked once against 4kT/R
+* (a 2 x 4.4 um rppd beside an ideal 604 ohm resistor: equal spectra and totals). The post
+* (meas/opcheck.tcl) fails the run when the operating point needed the transient fallback (F8).
+.param vdd=3.3
+.include ../cells/ulltia.spice
+.include lib/pd.spice
+.include lib/la.spice
+.include lib/sources.spice
+
+* shared bench supplies (none of them is the IP's): PD bias, reference, LA stages
+vpd  kpd  0 {vdd}
+vref vref 0 {vdd}
+vla  vla  0 {vdd}
+
+* --- high gain
+vdd_hg vdd_hg 0 {vdd}
+iph_hg kpd a_hg dc 20u ac 1
+xpd_hg a_hg in_hg kpd ulltia_pd
+xrd_hg range_hg 0 ulltia_range_drive v0=0 v1=0
+xib_hg ibias_hg vref ulltia_iref
+xhg in_hg out_hg range_hg ibias_hg vdd_hg 0 ulltia
+xho_hg out_hg hold_hg 0 ulltia_la_hold
+xla_hg out_hg hold_hg lap_hg lan_hg vla 0 ulltia_la
+
+* --- wide range
+vdd_wr vdd_wr 0 {vdd}
+iph_wr kpd a_wr dc 20u ac 1
+xpd_wr a_wr in_wr kpd ulltia_pd
+xrd_wr range_wr 0 ulltia_range_drive v0={vdd} v1={vdd}
+xib_wr ibias_wr vref ulltia_iref
+xwr in_wr out_wr range_wr ibias_wr vdd_wr 0 ulltia
+xho_wr out_wr hold_wr 0 ulltia_la_hold
+xla_wr out_wr hold_wr lap_wr lan_wr vla 0 ulltia_la
+
+.control
+set num_threads=1
+noise v(out_hg) iph_hg dec 50 1meg 1.2g
+let hg_in_rms_ua = inoise_total * 1e6
+print hg_in_rms_ua
+noise v(out_wr) iph_wr dec 50 1meg 1.2g
+let wr_in_rms_ua = inoise_total * 1e6
+print wr_in_rms_ua
+.endc
+.end

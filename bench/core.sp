@@ -7,10 +7,13 @@
 *   *_zh/*_zw : no photodiode, the AC test current straight into IN -> the TIA's own Z_in (F4).
 * Prints (information, not locked rows):
 *   outn_pole_ghz, zin_100m_ohm, zin_2g5_ohm, zt_outn_ratio (HG) and the same with wr_ (WR);
+*   buf_gain, buf_bw_ghz (and wr_): the buffer's gain OUT/OUTN at 100 MHz and its -3 dB point, with
+*   the LA stage as its load (F2);
 *   zt_outn_ratio = |Zt(OUTN)| at 100 MHz over |Z(OUTN)| at 1 MHz (R_N in parallel with the
 *   cascodes' output resistance), which the plan puts at 0.85-0.9 (F6);
-*   the DC plan of each range (volts; Mf's current in uA) and each device's saturation margin
-*   (V_DS - V_DS,sat in mV) from the operating point (device probes need the schematic netlist).
+*   the DC plan of each range (volts; the CS's and Mf's currents in uA) and the saturation margin
+*   (V_DS - V_DS,sat in mV) of each device in the signal path, from the operating point (device
+*   probes need the schematic netlist).
 * The post fails the run when ngspice reached the operating point by its transient fallback (F8).
 
 .param vdd=3.3
@@ -86,6 +89,9 @@ let hg_v_p = v(xcore_h.p)
 let hg_v_vbf = v(vbf_h)
 let hg_v_out = v(out_h)
 let hg_i_mf_ua = @n.xcore_h.xmf.nsg13_hv_nmos[ids] * 1e6
+let hg_v_sf = v(xbuf_h.s)
+let hg_v_csg = v(xbuf_h.g)
+let hg_i_cs_ua = @n.xbuf_h.xmcs.nsg13_hv_nmos[ids] * 1e6
 let wr_v_in = v(in_w)
 let wr_v_gn = v(xcore_w.gn)
 let wr_v_gp = v(xcore_w.gp)
@@ -94,17 +100,25 @@ let wr_v_p = v(xcore_w.p)
 let wr_v_vbf = v(vbf_w)
 let wr_v_out = v(out_w)
 let wr_i_mf_ua = @n.xcore_w.xmf.nsg13_hv_nmos[ids] * 1e6
-print hg_v_in hg_v_gn hg_v_gp hg_v_outn hg_v_p hg_v_vbf hg_v_out hg_i_mf_ua
-print wr_v_in wr_v_gn wr_v_gp wr_v_outn wr_v_p wr_v_vbf wr_v_out wr_i_mf_ua
-* saturation margins of the core's devices, V_DS - V_DS,sat in mV (PSP gives both as magnitudes)
+let wr_v_sf = v(xbuf_w.s)
+let wr_v_csg = v(xbuf_w.g)
+let wr_i_cs_ua = @n.xbuf_w.xmcs.nsg13_hv_nmos[ids] * 1e6
+print hg_v_in hg_v_gn hg_v_gp hg_v_outn hg_v_p hg_v_vbf hg_v_sf hg_v_csg hg_v_out hg_i_cs_ua hg_i_mf_ua
+print wr_v_in wr_v_gn wr_v_gp wr_v_outn wr_v_p wr_v_vbf wr_v_sf wr_v_csg wr_v_out wr_i_cs_ua wr_i_mf_ua
+* saturation margins, V_DS - V_DS,sat in mV (PSP gives both as magnitudes), of every device in
+* the signal path (the range switches work in triode, the bias mirrors are in ulltia_bias)
 foreach r h w
-  foreach d xmn xmf xmbn
+  foreach d xmn xmf xmfr xmbn
     let m = (@n.xcore_{$r}.{$d}.nsg13_hv_nmos[vds] - @n.xcore_{$r}.{$d}.nsg13_hv_nmos[vdss]) * 1000
-    echo "sat_{$r}_{$d}_mv = $&m"
+    echo "sat_{$r}_core_{$d}_mv = $&m"
   end
   foreach d xmp xmbp
     let m = (@n.xcore_{$r}.{$d}.nsg13_hv_pmos[vds] - @n.xcore_{$r}.{$d}.nsg13_hv_pmos[vdss]) * 1000
-    echo "sat_{$r}_{$d}_mv = $&m"
+    echo "sat_{$r}_core_{$d}_mv = $&m"
+  end
+  foreach d xmsf xmsk xmcs xmcc
+    let m = (@n.xbuf_{$r}.{$d}.nsg13_hv_nmos[vds] - @n.xbuf_{$r}.{$d}.nsg13_hv_nmos[vdss]) * 1000
+    echo "sat_{$r}_buf_{$d}_mv = $&m"
   end
 end
 
@@ -124,6 +138,18 @@ meas ac zin_100m_ohm find zi_h at=100meg
 meas ac zin_2g5_ohm find zi_h at=2.5g
 meas ac wr_zin_100m_ohm find zi_w at=100meg
 meas ac wr_zin_2g5_ohm find zi_w at=2.5g
+* the buffer's own response, OUT over its input OUTN, with the LA stage as its load (F2)
+let bf_h = mag(v(out_h) / v(outn_h))
+let bf_w = mag(v(out_w) / v(outn_w))
+meas ac buf_gain find bf_h at=100meg
+meas ac wr_buf_gain find bf_w at=100meg
+let bl_h = buf_gain / sqrt(2)
+let bl_w = wr_buf_gain / sqrt(2)
+meas ac buf_bw when bf_h = bl_h fall=1
+meas ac wr_buf_bw when bf_w = bl_w fall=1
+let buf_bw_ghz = buf_bw / 1e9
+let wr_buf_bw_ghz = wr_buf_bw / 1e9
+print buf_bw_ghz wr_buf_bw_ghz
 * keep run 1's figures for the ratios below (a meas lives in its own plot)
 set zt100h = "$&zt100_h"
 set zt100w = "$&zt100_w"

@@ -13,7 +13,7 @@
 * 50 uA, mirrored from IBIAS in ulltia_bias, that biases Mf through its replica here (F6).
 *
 * DC plan at tt, 3.3 V, 27 C (bench/core.sp prints the simulated one): IN ~1.57 V, GN ~2.66 V,
-* GP ~0.55 V, OUTN ~2.9 V (HG) / ~3.0 V (WR), P ~0.9 V (HG) / ~0.85 V (WR), stack ~0.3 mA plus
+* GP ~0.6 V, OUTN ~2.7 V (HG) / ~3.0 V (WR), P ~0.9 V (HG) / ~0.85 V (WR), stack ~0.3 mA plus
 * Mf ~0.18 mA (HG).
 *
 * Every MOS: as/ad/ps/pd written out with the kit's own formula for its ng (sg13g2_moshv_mod.lib,
@@ -23,15 +23,17 @@
 .subckt ulltia_core IN BG OUTN RANGE RANGEB VBF VDD VSS
 
 * --- Input stage: series NMOS / PMOS common gate on rppd loads.
-* R_N: 850 ohm (2 um x 6.34 um). Drop ~0.41 V at 0.48 mA leaves M_N 1.3 V of V_DS at 3.135 V; sets
-* the OUTN pole with C_N ~75 fF at ~2.5 GHz and the HG gain, (x_N + x_P s_f) R_N ~ 0.9 R_N.
-xrn  VDD OUTN VSS rppd w=2u l=6.34u
+* R_N: 1.01 kohm (2 um x 7.6 um). Drop ~0.6 V at 0.6 mA leaves M_N ~1 V of V_DS at 3.135 V; sets
+* the HG gain, (x_N + x_P s_f) R_N ~ 0.9 R_N, with 1.2 dB to spare at ff_hot (bcs rppd, hot g_m;
+* design-review F10), and the OUTN pole with C_N at ~2.1 GHz (tt).
+xrn  VDD OUTN VSS rppd w=2u l=7.6u
 * M_N: CG nmos, body at VSS (V_SB ~1.57 V, V_th ~0.95 V). 25 um: ~0.3 mA at ~0.2 V overdrive,
 * g_m ~2.4 mS; narrower than 40 um, whose drain and C_gd cost 0.25 GHz of the OUTN pole.
 xmn  OUTN GN IN VSS sg13_hv_nmos w=25u l=0.45u ng=8 as=5.688p ad=4.75p ps=34.89u pd=28.04u
-* M_P: CG pmos in its own n-well tied to IN (no body effect, F17). 40 um at ~0.3 mA: V_SG ~1.0 V,
-* g_m ~1.4 mS; its drain (P) keeps ~0.35 V of saturation margin.
-xmp  P GP IN IN sg13_hv_pmos w=40u l=0.4u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+* M_P: CG pmos in its own n-well tied to IN (no body effect, F17). 60 um at ~0.3 mA: V_SG ~0.95 V,
+* g_m ~1.6 mS; wider than 40 um, which cost 4% of WR bandwidth at ss_hot; its drain (P) keeps
+* ~0.35 V of saturation margin.
+xmp  P GP IN IN sg13_hv_pmos w=60u l=0.4u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
 * Mf: the gain adder. Source on P, drain on OUTN, gate on VBFG. 20 um (4 x 5 um) at 4 x the replica's
 * 50 uA, ~0.2 mA: g_mf ~1.7 mS, so g_mf R_P ~2.5 and s_f ~0.7 of M_P's signal current reaches R_N.
 xmf  OUTN VBFG P VSS sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
@@ -47,9 +49,9 @@ xmfr VBF VBF P VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=1
 * ~7 us to settle after power-up (docs/failures.md); at 48 kohm it takes < 3 us.
 xrfg VBF VBFG VSS rhigh w=0.5u l=15u b=0
 xcfg VBFG VSS cap_cmim w=36u l=36u
-* R_P: 1.5 kohm (2 um x 11.4 um). Carries the stack, Mf and the replica, ~0.6 mA: P ~0.9 V, so M_P
+* R_P: 1.37 kohm (2 um x 10.4 um). Carries the stack, Mf and the replica, ~0.65 mA: P ~0.9 V, so M_P
 * keeps ~0.3 V of saturation margin; with g_mf it sets s_f.
-xrp  P VSS VSS rppd w=2u l=11.4u
+xrp  P VSS VSS rppd w=2u l=10.4u
 
 * --- N booster MBN (common source, gate on BG, output GN = M_N's gate), F4.
 * R_BN: 2.38 kohm (1 x 9 um): ~0.64 V at 0.27 mA, so A_N = g_m R_BN ~5 at tt, ~4 at 3.135 V.
@@ -73,8 +75,8 @@ xrsp VDD SP VSS rppd w=1u l=13.5u
 xcsp VDD SP cap_cmim w=36u l=36u
 
 * --- Wide-range shunts at the rail ends (F11): off in HG, on in WR.
-* R_sN: 1.1 kohm (2 x 8 um) plus the switch's ~0.2 kohm: R_N || 1.3 k ~ 0.51 kohm in WR.
-xrsn2 OUTN SWN VSS rppd w=2u l=8u
+* R_sN: 0.85 kohm (2 x 6.3 um) plus the switch's ~0.2 kohm: R_N || 1.05 k ~ 0.52 kohm in WR.
+xrsn2 OUTN SWN VSS rppd w=2u l=6.3u
 * Switch pmos 10 um at the VDD end (gate RANGEB): small, so its drain adds little to C_N via R_sN.
 xswn SWN RANGEB VDD VDD sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 * R_sP: 5.2 kohm (2 x 40 um): R_P || R_sP ~1.35 kohm in WR; moves P's pole up by ~30%, which is

@@ -39,7 +39,20 @@ xwr in_wr out_wr range_wr ibias_wr vdd_wr 0 ulltia
 xho_wr out_wr hold_wr 0 ulltia_la_hold
 xla_wr out_wr hold_wr lap_wr lan_wr vla 0 ulltia_la
 
+* --- design-review F9's check: a third TIA, in HG, whose LA stage has twice the tail current (its
+* own reference at 200 uA); its power must stay within 0.1 mW of xhg's (printed as f9_delta_mw)
+vdd_h2 vdd_h2 0 {vdd}
+iph_h2 kpd a_h2 dc 20u
+xpd_h2 a_h2 in_h2 kpd ulltia_pd
+xrd_h2 range_h2 0 ulltia_range_drive v0=0 v1=0
+xib_h2 iref_h2 vref ulltia_iref
+vir_h2 iref_h2 ibias_h2 dc 0
+xh2 in_h2 out_h2 range_h2 ibias_h2 vdd_h2 0 ulltia
+xho_h2 out_h2 hold_h2 0 ulltia_la_hold
+xla_h2 out_h2 hold_h2 lap_h2 lan_h2 vla 0 ulltia_la iref=200u
+
 .save v(vdd_hg) i(vdd_hg) v(ibias_hg) i(vir_hg) v(vdd_wr) i(vdd_wr) v(ibias_wr) i(vir_wr)
+.save v(vdd_h2) i(vdd_h2) v(ibias_h2) i(vir_h2) i(vla)
 
 .control
 set num_threads=1
@@ -53,5 +66,11 @@ let hg_mw = pavg_hg * 1e3
 let wr_mw = pavg_wr * 1e3
 print hg_mw
 print wr_mw
+let p_h2 = -v(vdd_h2) * i(vdd_h2) + v(ibias_h2) * i(vir_h2)
+meas tran pavg_h2 avg p_h2 from=40n to=60n
+let f9_delta_mw = abs(pavg_h2 - pavg_hg) * 1e3
+* the three LA stages together, 1.1 + 1.1 + 2.2 mA with their references (amps, negative: out of vla)
+meas tran ila_a avg i(vla) from=40n to=60n
+print f9_delta_mw
 .endc
 .end

@@ -1,17 +1,17 @@
 * ulltia_bias: bias of ulltia (architecture.md, Blocks; design-review.md F1, F6).
 * IBIAS (50 uA pushed in by the bench) into an NMOS diode; a half-size NMOS mirror into a PMOS diode
 * (25 uA); PMOS legs of whole 4 um fingers (5 uA each) make
-*   VBN  25 uA into a 0.5 um diode: the follower's sink in ulltia_buffer mirrors it x48,
-*   VCS  150 uA into a diode replica of the buffer's CS (1/10, whole fingers): the CS, fed
-*        through rhigh, mirrors it x10,
-*   VBC  35 uA into a diode replica of the cascode (its 35 uA/um) standing on an rppd, so that the
-*        cascode's source (the CS drain) sits at I R ~ 0.5 V, >= 0.17 V above the CS's V_dsat,
+*   VBN  25 uA into a 0.5 um diode: the follower's sink in ulltia_buffer mirrors it x64,
+*   VCS  210 uA into a diode replica of the buffer's CS (1/5, whole fingers): the CS, fed
+*        through rhigh, mirrors it x5,
+*   VBC  35 uA into a diode replica of the cascode (at its 45 uA/um) standing on an rppd, so that
+*        the cascode's source (the CS drain) sits at I R ~ 0.9 V, near the replica's V_DS = V_GS,
 *   VBF  50 uA into the core's replica of Mf, whose source is the core's own P node, so that
 *        VBF = P + V_GS(Mf) and I(Mf) = 4 x 50 uA at every corner (F6).
 * Start-up: every leg is a plain mirror of the IBIAS current. There is no self-biased loop, so no
 * zero-current state to leave: with IBIAS at zero every leg is off, as it must be.
 * Decoupling: cap_cmim from VBN, VCS and VBC to VSS, the rail of every gate they drive.
-* Current from VDD ~ 0.28 mA; IBIAS sits at ~1.05 V (tt).
+* Current from VDD ~ 0.35 mA; IBIAS sits at ~1.05 V (tt).
 * Junction areas: the kit's formulas, as in ulltia_buffer.spice (wf = w/ng, z1 = 0.34, z2 = 0.38 um).
 
 .subckt ulltia_bias IBIAS VBN VBF VCS VBC VDD VSS
@@ -28,7 +28,7 @@ xmn1 PB IBIAS VSS VSS sg13_hv_nmos w=10u l=4u ng=2
 xmp0 PB PB VDD VDD sg13_hv_pmos w=20u l=2u ng=5
 + as=4.4p ad=4.4p ps=26.2u pd=26.2u
 
-* --- VBN leg: 25 uA (5 fingers) into a 0.5 um diode at 50 uA/um, the sink's density.
+* --- VBN leg: 25 uA (5 fingers) into a 0.5 um diode at 50 uA/um, near the sink's ~54 uA/um.
 xmp1 VBN PB VDD VDD sg13_hv_pmos w=20u l=2u ng=5
 + as=4.4p ad=4.4p ps=26.2u pd=26.2u
 xmnb VBN VBN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
@@ -36,26 +36,32 @@ xmnb VBN VBN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 * 1 pF: VBN's corner ~ 30 MHz, below the band, so the sink adds no bias-line noise to S.
 xcbn VBN VSS cap_cmim w=26u l=26u
 
-* --- VCS leg: 150 uA (30 fingers) into a diode replica of the CS: 2 of the CS's 20 fingers of 4 um,
-* so the CS, fed through rhigh, mirrors it x10, less ~8% of channel-length modulation (the CS sits
-* at V_DS ~ 0.5 V, the diode at ~0.95 V): I_CS ~ 1.37 mA, within +-1.5% over the five corners.
-* Two fingers, not one: sigma(V_T) ~ 3.7 mV, ~2.7% of I_CS, ~19 mV of OUT (the larger part of OUT's
-* mismatch spread). A cascoded replica was tried and dropped: at ff 85 C its two devices cannot
-* both keep 100 mV of saturation margin under V_GS(CS) ~ 0.9 V.
-xmp2 VCS PB VDD VDD sg13_hv_pmos w=120u l=2u ng=30
-+ as=24p ad=22.8p ps=140u pd=131.4u
+* --- VCS leg: 210 uA (42 fingers) into a diode replica of the CS: 2 of the CS's 10 fingers of 4 um,
+* so the CS, fed through rhigh, mirrors it x5; its drain X sits at ~0.9 V, near this diode's
+* ~1.03 V, so there is little channel-length error: I_CS ~ 1.09 mA (tt), within +-1% over the five
+* corners. Ratio 5, not 10: the replica keeps the 8 um of gate that it had when the CS was twice as
+* wide, and with it OUT's mismatch spread (HG sigma 23.4 mV against 27.2 mV at ratio 10 and 22.4 mV
+* with the earlier CS; 100 seeds of the kit's tt mismatch, OUT from .op); it costs 60 uA. Most of
+* the spread comes from the CS and this diode, through their threshold and the kit's per-instance
+* length draw (dl 3 nm). A cascoded replica was tried and dropped: at ff 85 C its two devices
+* cannot both keep 100 mV of saturation margin under V_GS(CS) ~ 0.9 V.
+xmp2 VCS PB VDD VDD sg13_hv_pmos w=168u l=2u ng=42
++ as=33.12p ad=31.92p ps=192.56u pd=183.96u
 xmcsr VCS VCS VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
 + as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * 1 pF: with rhigh and the 2 pF coupling capacitor the CS gate sees VCS through a second pole.
 xcbs VCS VSS cap_cmim w=26u l=26u
 
-* --- VBC leg: 35 uA (7 fingers) into a 1 um cascode replica (35 uA/um) on 14.3 kohm: X ~ 0.5 V.
+* --- VBC leg: 35 uA (7 fingers) into a 0.75 um cascode replica (47 uA/um, the cascode's ~45 uA/um)
+* on 23 kohm: XB ~ 0.86 V (tt), 0.94 V (ss 85 C), and the CS drain X follows within 25 mV. At
+* X ~ 0.5 V (14.3 kohm) the CS ran ~0.45 V below its replica's V_DS and lost ~5% of current and ~6%
+* of gain. This leg's pmos keeps >= 0.38 V of saturation margin (ss 85 C, VBC ~2.42 V).
 xmp3 VBC PB VDD VDD sg13_hv_pmos w=28u l=2u ng=7
 + as=5.92p ad=5.92p ps=34.96u pd=34.96u
-xmcb VBC VBC XB VSS sg13_hv_nmos w=1u l=0.45u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrx XB VSS VSS rppd w=1u l=55u b=0
-* 2 pF: the cascode's gate is an AC ground for its ~60 fF of C_gs.
+xmcb VBC VBC XB VSS sg13_hv_nmos w=0.75u l=0.45u ng=1
++ as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xrx XB VSS VSS rppd w=1u l=90u b=0
+* 2 pF: the cascode's gate is an AC ground for its ~30 fF of C_gs.
 xcbc VBC VSS cap_cmim w=36.5u l=36.5u
 
 * --- VBF leg: 50 uA (10 fingers) into VBF, where a diode-connected replica finger of Mf stands on the

@@ -5,55 +5,77 @@
 * whatever INN does (F1). In the wide range (RANGEB low) a pmos switch at the VDD end puts an rppd
 * branch across R_L (F11).
 *
+* Sizing. Two poles set the buffer's bandwidth: the follower's output resistance into the CS gate
+* (C_G ~ 1.2 fF per um of CS width, plus S and G wiring) and R_L into OUT's load (cascode drain,
+* limiting-amplifier input, wiring). OUT's DC level, VDD - I_CS R_L, must stay >= ~2.1 V at ss_hot,
+* which bounds I_CS R_L to ~1 V and so the CS gain to (g_m/I) x 1 V; the high-gain (HG) gain must
+* hold at ff_hot. The CS is therefore narrow and dense (27 uA/um, 40 um): C_G is about half that
+* of the earlier 80 um CS at 18 uA/um, R_L is larger, and the current saved went to the follower.
+* The wide-range (WR) gain is set by the shunt alone. Whole-TIA runs at ss_hot (3.135 V, 85 C,
+* wcs), OUT over OUTN with the LA stage as load: -3 dB 4.18 GHz WR, 2.93 GHz HG (F2: >= 4 GHz);
+* gain 2.91 HG / 1.87 WR at tt; HG Zt 65.3 dBohm at ff_hot.
+*
 * Junction areas: as/ad/ps/pd are the kit's own formulas (sg13g2_moshv_mod.lib, z1 = 0.34 um,
 * z2 = 0.38 um, wf = w/ng the finger width), written out for each ng:
 *   odd ng : as = ad = wf*(z1 + (ng-1)/2*z2),  ps = pd = 2*(wf*((ng-1)/2+1) + z1 + (ng-1)/2*z2)
 *   even ng: as = wf*(2*z1 + (ng-2)/2*z2),  ad = wf*z2/2*ng,
 *            ps = 2*(wf*(2 + (ng-2)/2) + 2*z1 + (ng-2)/2*z2),  pd = (wf + z2)*ng
 * Every NMOS uses 4 um fingers, so that the replicas in ulltia_bias are whole fingers of the same
-* device.
+* device. Narrower fingers (1-2 um) simulate faster follower and CS stages, but only through the
+* model's bulk resistance (rbulko = 0.002*ng/w in sg13g2_moshv_parm.lib), whose real value depends
+* on the substrate taps of the drawn layout; the sizes here do not count on it.
 
 .subckt ulltia_buffer INN OUT RANGEB VBN VCS VBC VDD VSS
 
-* --- source follower, ~1.25 mA. Width set by OUTN's load: C_gd + C_gs(1 - A_SF) + C_gb ~ 0.6 fF
-* per um of width, so 40 um gives ~23 fF (+5 fF wire) at INN. g_m + g_mb ~ 6.1 mS at tt, 5.2 mS at
-* ss 85 C (R_out ~ 165 / 193 ohm); A_SF ~ 0.84 (body effect).
+* --- source follower, ~1.74 mA (1.70 mA at ss 85 C). Width set by OUTN's load: C_gd +
+* C_gs(1 - A_SF) + C_gb ~ 0.6 fF per um, so 40 um gives ~23 fF (+5 fF wire) at INN, as before (the
+* core's OUTN pole is unchanged). g_m + g_mb ~ 7.0 mS at tt, 6.0 mS at ss 85 C (R_out ~ 143 / 167
+* ohm). 32 or 48 um moved the buffer's WR -3 dB by -6% / +5% at ss_hot, and the core's by the
+* opposite, leaving the whole TIA's WR bandwidth flat.
 xmsf VDD INN S VSS sg13_hv_nmos w=40u l=0.45u ng=10
 + as=8.8p ad=7.6p ps=52.4u pd=43.8u
-* sink: ~1.25 mA at ~50 uA/um (V_dsat ~ 0.48 V; S >= 1.35 V at every corner), 6 fingers mirroring
-* the 0.5 um / 25 uA diode on VBN (x48, +4% of channel-length modulation); high overdrive keeps its
-* drain capacitance on S and its noise current low.
-xmsk S VBN VSS VSS sg13_hv_nmos w=24u l=0.45u ng=6
-+ as=5.76p ad=4.56p ps=34.88u pd=26.28u
+* sink: ~1.74 mA at ~54 uA/um (V_dsat ~ 0.43 V; S >= 1.15 V, >= 0.66 V of saturation margin at
+* every corner), 8 fingers mirroring the 0.5 um / 25 uA diode on VBN (x64, +4% of channel-length
+* modulation). Follower current is worth less here than CS width: +0.2 mA moves the WR -3 dB at
+* ss_hot by only +0.04-0.08 GHz.
+xmsk S VBN VSS VSS sg13_hv_nmos w=32u l=0.45u ng=8
++ as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
-* --- coupling: 2.0 pF (36.5 um square at 1.5 fF/um^2) into ~0.18 pF at G (CS gate with its C_gd
-* term, rhigh, wire): ~92% of the follower's swing reaches the CS gate. Bottom plate (MINUS) on the
-* low-impedance follower output S.
+* --- coupling: 2.0 pF (36.5 um square at 1.5 fF/um^2) into ~0.07 pF at G (CS gate with its C_gd
+* term, rhigh, wire): ~96% of the follower's swing reaches the CS gate. Bottom plate (MINUS) on the
+* low-impedance follower output S. A 1.2 pF MIM (28 um) sheds ~4 fF of bottom plate at S but loses
+* 2.5% of gain and needs a larger rhigh for the 1 MHz corner: no net gain.
 xcc G S cap_cmim w=36.5u l=36.5u
-* CS gate bias: 130 kohm rhigh from VCS: corner 1/(2 pi R (C_cc + C_G)) ~ 0.55 MHz at tt and
-* <= 1 MHz at bcs and 85 C (rhigh -25%, -2300 ppm/K); time constant ~ 0.28 us at tt.
+* CS gate bias: 130 kohm rhigh from VCS: corner 1/(2 pi R (C_cc + C_G)) ~ 0.6 MHz at tt and
+* <= 1 MHz at bcs and 85 C (rhigh -25%, -2300 ppm/K); time constant ~ 0.27 us at tt.
 xrg VCS G VSS rhigh w=0.5u l=40.5u b=0
 
-* --- common source: ~1.37 mA, 10 x the 150 uA diode replica (2 of these 20 fingers) in
-* ulltia_bias less ~8% of channel-length modulation (V_DS 0.5 V here, 0.95 V there); 17 uA/um,
-* g_m ~ 7.7 mS at tt. The width is near the optimum of the follower pole (C_G ~ 2.2 fF per um of
-* CS) against the OUT pole (R_L C_OUT at a fixed gain).
-xmcs X G VSS VSS sg13_hv_nmos w=80u l=0.45u ng=20
-+ as=16.4p ad=15.2p ps=96.2u pd=87.6u
-* cascode: kills the Miller term on C_gd(CS) (F2); 35 uA/um; half the CS width keeps its drain
-* small at OUT while its source pole (X) stays near 18 GHz. X sits at ~0.5 V, set by the replica
-* on VBC.
-xmcc OUT VBC X VSS sg13_hv_nmos w=40u l=0.45u ng=10
+* --- common source: ~1.09 mA, 5 x the 210 uA diode replica (2 of these 10 fingers) in
+* ulltia_bias; 27 uA/um, overdrive ~0.41 V, g_m ~ 4.9 mS at tt (4.1 mS at ss 85 C). The cascode's
+* replica holds the drain X at ~0.9 V, near the replica's own V_DS = V_GS (~1.03 V), so the CS
+* copies it without channel-length error and keeps its gain; the margin is >= 0.45 V at every
+* corner. Width: 40 um against 36, 44, 60 um (at the same density): narrower drops OUT below
+* ~2.2 V at ss_hot for the same HG gain, wider slows the follower's pole.
+xmcs X G VSS VSS sg13_hv_nmos w=40u l=0.45u ng=10
 + as=8.8p ad=7.6p ps=52.4u pd=43.8u
+* cascode: kills the Miller term on C_gd(CS) (F2); 24 um at 45 uA/um, the density of its replica
+* on VBC, so X = the replica's source. 24 um put the least capacitance on OUT and X: 40 um was
+* 0.2 GHz slower in WR at ss_hot, 16-20 um no faster and closer to the VBC leg's edge.
+xmcc OUT VBC X VSS sg13_hv_nmos w=24u l=0.45u ng=6
++ as=5.76p ad=4.56p ps=34.88u pd=26.28u
 
-* --- load: R_L = 500 ohm (HG): OUT = VDD - I_CS R_L ~ 2.6 V at tt; 4 um wide for 1.4 mA.
-xrl VDD OUT VSS rppd w=4u l=7.43u b=0
+* --- load: R_L ~ 0.77 kohm (HG, tt): 3 um x 8.7 um, 0.36 mA/um. OUT = VDD - I_CS R_L ~ 2.45 V at
+* tt, >= 2.2 V at ss_hot; HG gain 2.91 at tt, 65.3 dBohm of HG Zt at ff_hot. 3 um rather than 4 um
+* wide: ~1 fF less at OUT, +1% of WR bandwidth.
+xrl VDD OUT VSS rppd w=3u l=8.7u b=0
 * wide-range shunt at the VDD end: pmos switch (on when RANGEB is low, R_on ~ 0.2 kohm at tt,
-* 0.3 kohm at ss 85 C) in series with R_s = 1.09 kohm: the branch (~1.29 kohm) takes R_L to
-* ~360 ohm. In HG the switch's drain hangs behind R_s, not on OUT.
+* 0.3 kohm at ss 85 C) in series with R_s = 1.18 kohm (2 um x 8.9 um): the branch (~1.38 kohm)
+* takes R_L to ~0.5 kohm, WR gain 1.87 at tt (1 dB below the earlier 2.10), 56.4 dBohm of WR Zt at
+* ff_hot. In HG the switch's drain hangs behind R_s, not on OUT. A 32 or 48 um switch gained
+* < 1% in WR and cost 5-12% of the HG buffer's bandwidth through its drain behind R_s.
 xmsw SH RANGEB VDD VDD sg13_hv_pmos w=24u l=0.4u ng=6
 + as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xrs SH OUT VSS rppd w=2u l=8.15u b=0
+xrs SH OUT VSS rppd w=2u l=8.9u b=0
 
 * --- wire loads (estimates for the schematic; extraction replaces them once drawn)
 * INN: ~30 um of metal from the core's OUTN to the follower gate, ~5 fF

@@ -54,14 +54,16 @@ xcfg VBFG VSS cap_cmim w=36u l=36u
 xrp  P VSS VSS rppd w=2u l=10.4u
 
 * --- N booster MBN (common source, gate on BG, output GN = M_N's gate), F4.
-* R_BN: 2.38 kohm (1 x 9 um): ~0.64 V at 0.27 mA, so A_N = g_m R_BN ~5 at tt, ~4 at 3.135 V.
-xrbn VDD GN VSS rppd w=1u l=9u
-* MBN: 30 um at 0.27 mA, ~0.2 V overdrive (g_m/I ~8/V): the low overdrive is what buys the gain.
+* R_BN: 1.61 kohm (1 x 6 um): ~0.62 V at 0.39 mA, so A_N = g_m R_BN ~4 at tt. Its pole with C_GN
+* (~55 fF: M_N's C_gs, MBN's drain, wire) sits near 1.8 GHz; 0.39 mA rather than 0.27 mA buys ~8% of
+* the core's WR bandwidth at ss_hot (docs/wr_bandwidth.md) for 0.12 mA.
+xrbn VDD GN VSS rppd w=1u l=6u
+* MBN: 30 um at 0.39 mA, ~0.25 V overdrive (g_m/I ~6.5/V): a low overdrive is what buys the gain.
 xmbn GN BG SN VSS sg13_hv_nmos w=30u l=0.45u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
-* R_SN: 2.38 kohm source degeneration: sets MBN's current from IN (~0.63 V across it) and keeps the
+* R_SN: 1.61 kohm source degeneration: sets MBN's current from IN (~0.62 V across it) and keeps the
 * DC loop gain low (R_BN/R_SN ~1), so the stack current stays defined over corners.
-xrsn SN VSS VSS rppd w=1u l=9u
-* C_SN: cap_cmim 36 x 36 um (~1.9 pF) bypasses R_SN above ~35 MHz, where the full A_N applies.
+xrsn SN VSS VSS rppd w=1u l=6u
+* C_SN: cap_cmim 36 x 36 um (~1.9 pF) bypasses R_SN above ~50 MHz, where the full A_N applies.
 xcsn SN VSS cap_cmim w=36u l=36u
 
 * --- P booster MBP (common source pmos, gate on BG, output GP = M_P's gate), F4.
@@ -79,9 +81,10 @@ xcsp VDD SP cap_cmim w=36u l=36u
 xrsn2 OUTN SWN VSS rppd w=2u l=6.3u
 * Switch pmos 10 um at the VDD end (gate RANGEB): small, so its drain adds little to C_N via R_sN.
 xswn SWN RANGEB VDD VDD sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-* R_sP: 5.2 kohm (2 x 40 um): R_P || R_sP ~1.35 kohm in WR; moves P's pole up by ~30%, which is
-* worth ~0.3 GHz of WR bandwidth (measured on the core alone).
-xrsp2 P SWP VSS rppd w=2u l=40u
+* R_sP: 0.84 kohm (2 x 6 um): R_P || R_sP ~0.52 kohm in WR. P's pole (with 1/g_mf) moves up and the
+* gain adder's share falls (s_f ~0.45): worth ~8% of WR bandwidth at ss_hot for ~0.8 dB of WR gain,
+* which has the margin (docs/wr_bandwidth.md). P drops to ~0.5 V in WR, so M_P gains margin.
+xrsp2 P SWP VSS rppd w=2u l=6u
 * Switch nmos 4 um at the VSS end (gate RANGE).
 xswp SWP RANGE VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

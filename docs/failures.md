@@ -1,0 +1,50 @@
+# Design failures met, with cause and fix
+
+Each entry: what failed, in which run, why, and what changed. Figures are from schematic
+simulations (ngspice 45, IHP SG13G2 models) unless stated.
+
+## Buffer follower too wide for OUTN
+- Seen: the first buffer cut, a 72 um source follower, put 46 fF on INN (the core's OUTN), which
+  with R_N set OUTN's pole well below the plan's ~2.5 GHz (scratch .ac of the buffer alone, tt).
+- Cause: C_gd + C_gs(1 - A_SF) + C_gb grows with the width; ~0.6 fF per um here.
+- Fix: 40 um at ~1.25 mA (cells/ulltia_buffer.spice): ~23 fF plus ~5 fF of wire at INN.
+
+## Cascoded replica of the CS lost its saturation margin
+- Seen: a cascoded diode replica on VCS (ulltia_bias), ff_hot: its two devices could not both keep
+  100 mV of saturation margin under V_GS(CS) ~0.9 V (scratch operating points, five corners).
+- Fix: a plain two-finger diode replica of the CS, with ~7% more leg current for the channel-length
+  mismatch it leaves (I_CS within +-1.5% over the five corners).
+
+## Mf's bias did not track the self-biased stack
+- Seen: VBF from a replica of Mf on a scaled rppd copy of R_P, fed a fixed mirror of IBIAS
+  (ulltia_bias, first cut): I(Mf) 149 uA at tt, 82 uA at ff_hot, 214 uA at ss_hot (scratch runs of
+  the whole TIA at the five corners), so s_f and the HG gain moved with the corner.
+- Cause: P = I_RP R_P follows the core's stack current, which the boosters set (it is not a mirror of
+  IBIAS), while the replica's level followed IBIAS.
+- Fix: the replica finger of Mf now stands on the core's own P node (cells/ulltia_core.spice), fed
+  50 uA from ulltia_bias: I(Mf) = 4 x 50 uA whatever P does (241-248 uA HG over tt, ss_cold, ff_hot,
+  bench/core.sp).
+
+## Slow start-up through Mf's gate filter
+- Seen: bench/startup.sp, settle_us = 7.05 us at tt (limit 5 us), and state_err_mv 26.8 mV at
+  ss_cold (limit 10 mV), signoff run of 2026-12-21 on the core of commit a1fc3e1 (200 kohm filter).
+- Cause: Mf's gate is fed from the replica through an RC low-pass (so that Mf stays a common-gate
+  device in the band). That filter sits in a positive loop (VBFG -> I(Mf) -> P -> VBF) of gain
+  s_f ~0.7, which stretches its 0.38 us time constant about 3x; OUTN crept for microseconds, and the
+  buffer's AC coupling carried the creep to OUT.
+- Fix: 48 kohm instead of 200 kohm (corner 1.7 MHz, still below the band; the buffer's coupling
+  corner at ~0.55 MHz dominates the low end anyway). settle_us 0.86-3.04 us, state_err_mv < 0.1 mV
+  at the five corners.
+
+## Hold network of the LA stage disturbed the start-up bench
+- Seen: bench/startup.sp with the LA's other input held by 100 kohm and 100 pF: the two start-up
+  states differed by 7.7 mV at OUT.
+- Cause: the current charging the 100 pF after power-up pulled OUT for tens of microseconds (a bench
+  artefact, not the IP's).
+- Fix: 10 Mohm and 1 pF (bench/lib/la.spice): 0.08 mV.
+
+## HG transimpedance short at ff_hot
+- Seen: signoff run, hg_zt 63.73 dBohm at ff_hot (limit 64), R_N 850 ohm.
+- Cause: rppd at bcs (-10%), hot g_m in the buffer's CS (its current is a fixed mirror) and the core:
+  ~3 dB below tt, as design-review F10 foresaw.
+- Fix: R_N 1.01 kohm: hg_zt 64.94 dBohm at ff_hot, 68.05 at tt; HG bandwidth 1.75 GHz at ss_hot.

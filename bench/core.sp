@@ -7,6 +7,8 @@
 *   *_zh/*_zw : no photodiode, the AC test current straight into IN -> the TIA's own Z_in (F4).
 * Prints (information, not locked rows):
 *   outn_pole_ghz, zin_100m_ohm, zin_2g5_ohm, zt_outn_ratio (HG) and the same with wr_ (WR);
+*   core_bw_ghz (and wr_): the core's -3 dB point, photocurrent to OUTN (photodiode, IN, P and
+*   OUTN poles together), with the buffer as its load;
 *   buf_gain, buf_bw_ghz (and wr_): the buffer's gain OUT/OUTN at 100 MHz and its -3 dB point, with
 *   the LA stage as its load (F2);
 *   zt_outn_ratio = |Zt(OUTN)| at 100 MHz over |Z(OUTN)| at 1 MHz (R_N in parallel with the
@@ -134,6 +136,14 @@ let zi_h = mag(v(in_zh))
 let zi_w = mag(v(in_zw))
 meas ac zt100_h find zt_h at=100meg
 meas ac zt100_w find zt_w at=100meg
+* the core's own -3 dB point, photocurrent to OUTN, with the buffer as its load
+let ztl_h = zt100_h / sqrt(2)
+let ztl_w = zt100_w / sqrt(2)
+meas ac core_bw when zt_h = ztl_h fall=1
+meas ac wr_core_bw when zt_w = ztl_w fall=1
+let core_bw_ghz = core_bw / 1e9
+let wr_core_bw_ghz = wr_core_bw / 1e9
+print core_bw_ghz wr_core_bw_ghz
 meas ac zin_100m_ohm find zi_h at=100meg
 meas ac zin_2g5_ohm find zi_h at=2.5g
 meas ac wr_zin_100m_ohm find zi_w at=100meg

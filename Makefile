@@ -20,12 +20,15 @@ all: test
 prbs:
 	tclsh bench/lib/prbs.tcl
 
-# One output folder per bench, so that the benches can run side by side.
+# One output folder per bench. Each bench's figures ("name = number") are printed from its ngspice
+# log and its post script's output; a bench that prints none fails.
 sim:
 	@set -e; for b in $(BENCHES); do \
 	  echo "== $$b at $(CORNER) (schematic)"; \
-	  $(SIGNOFF) sim signoff/ulltia.toml $$b --corner $(CORNER) --out $(SIMOUT)/$$b -j 1 \
-	    | grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+' || { echo "error: bench $$b printed no figure"; exit 1; }; \
+	  $(SIGNOFF) sim signoff/ulltia.toml $$b --corner $(CORNER) --out $(SIMOUT)/$$b -j 1 | grep '^row ' || true; \
+	  d=$(SIMOUT)/$$b/spec/$$b/$(CORNER); \
+	  cat $$d/run.log $$(ls $$d/post.log 2>/dev/null) | grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.]' \
+	    || { echo "error: bench $$b printed no figure"; exit 1; }; \
 	done
 
 bench:

@@ -22,8 +22,8 @@ simulations (ngspice 45, IHP SG13G2 models) unless stated.
 - Cause: P = I_RP R_P follows the core's stack current, which the boosters set (it is not a mirror of
   IBIAS), while the replica's level followed IBIAS.
 - Fix: the replica finger of Mf now stands on the core's own P node (cells/ulltia_core.spice), fed
-  50 uA from ulltia_bias: I(Mf) = 4 x 50 uA whatever P does (241-248 uA HG over tt, ss_cold, ff_hot,
-  bench/core.sp).
+  50 uA from ulltia_bias: I(Mf) ~ 4 x 50 uA whatever P does (233-248 uA in HG over the five
+  corners, bench/core.sp; the rest of the ratio is channel-length modulation).
 
 ## Slow start-up through Mf's gate filter
 - Seen: bench/startup.sp, settle_us = 7.05 us at tt (limit 5 us), and state_err_mv 26.8 mV at

@@ -1,0 +1,132 @@
+# ulltia
+
+ulltia is the photodiode transimpedance front end of an optical receive lane on IHP SG13G2
+(sg13_hv devices, 3.135-3.465 V, 0-85 C). It is a current-reuse regulated cascode (CR-RGC) whose
+PMOS branch's signal is steered into the NMOS branch's load by one transistor, the gain adder Mf,
+after "A wideband current-reuse-RGC TIA circuit with low-power consumption" (IEICE Electronics
+Express, 2019). Two ranges, set by a static pin: high gain (HG, RANGE = 0 or open), at least
+64 dBohm and 1.2 GHz for 2.5 Gb/s, and wide range (WR, RANGE = 1), at least 55 dBohm and 2.5 GHz
+for 5 Gb/s. It sees a 200 fF photodiode with 50 ohm series resistance and drives the limiting
+amplifier's first stage.
+
+Where it stands: every block is first-cut transistors (hand-written SPICE, schematic only). The
+whole TIA meets every binding row of the specification on the schematic at the five locked corners,
+with thin margins in WR (below); nothing is drawn, extracted or modelled yet, so nothing is signed
+off. The open items are listed in [signoff/pending](signoff/pending).
+
+## Block diagram
+
+```
+ PD: iph || 200 fF -50 ohm- IN --+-- BG (joined to IN in the top cell)
+                                 |
+          ulltia_core            |            ulltia_buffer
+   VDD - R_N -+- OUTN ---------- | ------> source follower -||- 2 pF -> cascoded CS on R_L -> OUT -> LA
+              |-- M_N (gate GN <- booster MBN, gate on BG)           ^ CS gate from VCS via rhigh
+              |      IN                                                (I_CS mirrors IBIAS)
+              |-- M_P (gate GP <- booster MBP, gate on BG)
+              +-- Mf (gate: its replica on P, filtered) -+
+                           P ------------------------- R_P - VSS
+   WR: shunts on R_N (pmos, RANGEB), R_P (nmos, RANGE) and R_L (pmos, RANGEB)
+
+ RANGE -> ulltia_range (rhigh pull-down, inverter) -> RANGE, RANGEB
+ IBIAS (50 uA) -> ulltia_bias -> VBN (follower's sink), VCS (CS replica), VBC (cascode), VBF (Mf replica's current)
+```
+
+Cells (one block a file, [cells/](cells/)): `ulltia_core` (IN BG OUTN RANGE RANGEB VBF VDD VSS),
+`ulltia_buffer` (INN OUT RANGEB VBN VCS VBC VDD VSS), `ulltia_bias` (IBIAS VBN VBF VCS VBC VDD VSS),
+`ulltia_range` (RANGE RANGEB VDD VSS), and the top `ulltia` (IN OUT RANGE IBIAS VDD VSS), which the
+benches include. Each size has its reason beside the device.
+
+## Results
+
+All figures: schematic (no layout), ngspice 45 with the kit's models, from
+`signoff run signoff/ulltia.toml` of 2026-12-21 on commit 38eeb9b (its cells are those of commit
+ec886d1). tt = 3.3 V, 27 C; worst = the worst of the five locked corners (tt, ss_hot, ss_cold,
+ff_cold, ff_hot) and where. Targets are the plan's tt budgets (architecture.md, Budgets); a target
+missed is marked so. Limits are the specification's and are never eased.
+
+| Row (bench.figure) | Limit | tt HG | tt WR | Worst, where | tt target | |
+|---|---|---|---|---|---|---|
+| Zt at 100 MHz (ac.*_zt_dbohm) | HG >= 64, WR >= 55 dBohm | 67.95 | 58.51 | HG 65.15, WR 55.58 (ff_hot) | HG >= 67.8, WR >= 58.8 | HG met, WR target missed by 0.3 dB |
+| -3 dB bandwidth (ac.*_bw_ghz) | HG >= 1.2, WR >= 2.5 GHz | 2.16 | 3.26 | HG 1.77, WR 2.502 (ss_hot) | HG >= 1.7, WR >= 3.1 | met; WR at ss_hot by 0.1% |
+| WR bandwidth, stretch | >= 3.0 GHz (printed only) | | 3.26 | 2.50 (ss_hot) | | stretch missed at ss_hot, ss_cold |
+| Peaking (ac.*_peaking_db) | <= 1.5 dB | 0.24 | 0.91 | WR 1.03 (ff_hot) | <= 0.5 | WR target missed |
+| Input-referred noise, 1 MHz-1.2 GHz, .noise (noise.hg_in_rms_ua) | <= 2 uA rms (stretch 1.4) | 0.343 | | 0.420 (ff_hot) | <= 0.8 | met |
+| Power (power.*_mw) | <= 15 mW at tt | 14.56 | 14.84 | tt only | <= 11 / 12 | target missed: 1.0-1.3 mA over |
+| PRBS7 eye over nominal swing (eye_hg/eye_wr.ratio) | >= 0.6 | 0.993 | 1.000 | WR 0.865 (ss_hot) | | met |
+| Loop phase margin (stab.*_pm_deg) | >= 45 deg | 79.9 | 75.6 | WR 72.7 (ff_cold) | >= 60 | met |
+| Loop gain at 1 MHz / its peak (stab.*_t0_db, *_tmax_db) | information | -4.8 / 8.4 dB | -4.7 / 8.5 dB | ss_hot peak 6.9 dB | T(DC) >= 3 | target missed by design (see F4 in docs/review.md) |
+| Start-up settle (startup.settle_us) | <= 5 us | 1.78 | | 3.00 (ss_cold) | <= 2 | met at tt, target missed at ss_cold |
+| Start-up state difference (startup.state_err_mv) | <= 10 mV | 0.12 | | 0.126 (ss_hot) | | met |
+| OUT inside the LA window, margin (ocm.*_margin_mv) | >= 0 | 1138 | 1119 | HG 731 (ss_hot) | >= 300 | met |
+| Window margin over mismatch, mean - 3 sigma, 30 samples at tt (ocm.*_margin_mv) | >= 0 | 1058 | 1071 | | | met |
+| sigma(OUT) over mismatch, 30 samples at tt (ocm.*_vout_mv) | reported | 28.3 mV | 16.1 mV | | <= 20 mV | HG target missed |
+| Model bandwidth against transistors (model.*) | <= 10% | | | | | not built: pending |
+
+Noise comes from `.noise` (ngspice's devices are silent in transient); one `.noise` run checked that
+the kit's rppd resistors make thermal noise (a 604 ohm rppd gave the 3.16 nV/rtHz of an ideal one).
+
+The whole table of the last run is written by signoff to build/signoff/ulltia/spec/table.md (not
+committed); `make sim` prints every figure at tt.
+
+### DC plan as simulated (bench/core.sp, schematic, tt and ss_cold = ss, 3.135 V, 0 C, wcs)
+
+| Net | HG tt | HG ss_cold | WR tt | WR ss_cold |
+|---|---|---|---|---|
+| IN | 1.558 V | 1.483 | 1.559 | 1.484 |
+| GN / GP | 2.717 / 0.558 | 2.649 / 0.464 | 2.716 / 0.558 | 2.648 / 0.463 |
+| OUTN | 2.661 | 2.579 | 2.910 | 2.785 |
+| P / VBF | 0.967 / 2.015 | 0.863 / 1.968 | 0.477 / 1.446 | 0.418 / 1.449 |
+| follower source | 1.324 | 1.193 | 1.533 | 1.365 |
+| CS gate | 1.033 | 1.099 | 1.033 | 1.099 |
+| OUT | 2.454 | 2.217 | 2.758 | 2.541 |
+| I_CS / I(Mf) | 1093 / 242 uA | 1084 / 238 | 1094 / 275 | 1085 / 268 |
+
+Saturation margin, V_DS - V_DS,sat (mV), HG tt / HG ss_cold / WR tt / WR ss_cold: M_N 846 / 888 /
+1091 / 1091; M_P 295 / 368 / 783 / 812; Mf 1446 / 1481 / 2177 / 2126; Mf's replica 809 / 879 / 733 /
+807; MBN 1888 / 1950 / 1887 / 1949; MBP 1696 / 1787 / 1697 / 1788; follower 1575 / 1567 / 1361 /
+1390; its sink 899 / 794 / 1106 / 964; CS 560 / 638 / 567 / 647; cascode 1167 / 891 / 1464 / 1207.
+The range switches work in triode by design. Every device keeps >= 100 mV (F11).
+
+## Sign-off
+
+`signoff` is the project's sign-off and a tool the project needs: it is installed on the machine
+(/usr/local/bin/signoff), not part of this repository. It judges every locked row of the
+specification (signoff/ulltia.limits.toml, an unchanged copy of the lock) on the benches here, at
+every corner and over mismatch. Only a run whose last line is **SIGNOFF PASS** is signed off. Now
+the run ends in SIGNOFF OPEN: every failure is on [signoff/pending](signoff/pending) (the model rows,
+and the parts not built yet: layout, extraction, model, faults, datasheet, crossings).
+
+## Use
+
+    make test     # the measurement scripts' tests, then signoff run on every configuration in signoff/
+    make sim      # every bench at tt, both ranges: prints all figures
+    make bench B=ac CORNER=ss_hot
+    make prbs     # rewrite the generated PRBS sources (bench/lib/prbs7_*.inc) from bench/lib/prbs.tcl
+
+Needs: ngspice (45), tclsh 8.6 with tcltest, make, the IHP SG13G2 kit under $PDK_ROOT (/opt/pdk),
+and signoff. `.ci/run` installs what is missing and runs `make test`.
+
+## Files
+
+- cells/: the four leaf blocks and the top cell
+- bench/: plain ngspice decks, one a bench (ac, noise, eye_hg, eye_wr, stab, power, ocm, startup,
+  core); bench/lib/: photodiode, LA stage, sources, the PRBS generator and its generated sources
+- meas/: Tcl measurement scripts run as the benches' post (raw-file reader, ac, eye, window, loop
+  margin, operating-point check); tests/: their tests (tests/cases/: the project's own inputs),
+  and tests/faults/: planted faults
+- signoff/: the configuration, the locked limits, the open items
+- docs/: [review.md](docs/review.md) (each design-review finding, what answers it, the run that shows
+  it), [failures.md](docs/failures.md), [wr_bandwidth.md](docs/wr_bandwidth.md) (the WR bandwidth
+  budget with every pole, and the attempts); doc/design_review.rst (cases of the plan's second
+  review)
+
+## Notes
+
+- The kit's rppd model sets no maximum body voltage, so at ff 3.465 V ngspice's OSDI layer prints
+  "voltage is greater than specified by vmax" for rppd resistors whose body (bn, on VSS) sits under a
+  node near VDD. It is the model's default, not a rating of the kit; the figures are unaffected.
+- The kit draws one mismatch sample per device instance, fingers included: the CS is one 10-finger
+  instance, which is where most of OUT's spread (28 mV HG) comes from. In a scratch run of 100 seeds
+  (not a bench here), the CS as five separate two-finger instances gave about 18-19 mV; it stays one
+  instance until it is drawn, since the benches probe its current by that name.

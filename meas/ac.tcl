@@ -20,6 +20,7 @@ namespace eval ac {
     variable fref 100e6
 }
 source [file join $ac::here raw.tcl]
+source [file join $ac::here post.tcl]
 source [file join $ac::here opcheck.tcl]
 
 # F and MAG checked (same length, at least two points, positive, finite, frequency strictly
@@ -159,17 +160,5 @@ proc ac::figures {dir} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {
-        if {![info exists env(SIGNOFF_DIR)]} {
-            error "SIGNOFF_DIR is not set"
-        }
-        set figures [ac::figures $env(SIGNOFF_DIR)]
-    } message]} {
-        puts "error: [string map {"\n" "; "} $message]"
-        exit 1
-    }
-    foreach {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
-    exit 0
+    post::main {ac::figures $dir}
 }

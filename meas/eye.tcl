@@ -28,6 +28,7 @@ namespace eval eye {
     variable span 3
 }
 source [file join $eye::here raw.tcl]
+source [file join $eye::here post.tcl]
 source [file join $eye::here .. bench lib prbs.tcl]
 
 # Zt at F0 from frequencies F and complex values Z ({re im} pairs): returns {|Zt| s}. |Zt| is
@@ -224,7 +225,8 @@ proc eye::figures {dir rate} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {
+    post::main {
+        global argv
         if {[llength $argv] != 2 || [lindex $argv 0] ne "-rate"} {
             error "usage: tclsh meas/eye.tcl -rate BITS_PER_SECOND"
         }
@@ -232,16 +234,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         if {![string is double -strict $rate] || !($rate > 0) || [regexp -nocase {nan|inf} $rate]} {
             error "-rate wants a bit rate in bit/s, not '$rate'"
         }
-        if {![info exists env(SIGNOFF_DIR)]} {
-            error "SIGNOFF_DIR is not set"
-        }
-        set figures [eye::figures $env(SIGNOFF_DIR) $rate]
-    } message]} {
-        puts "error: [string map {"\n" "; "} $message]"
-        exit 1
+        eye::figures $dir $rate
     }
-    foreach {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
-    exit 0
 }

@@ -26,6 +26,7 @@ namespace eval stab {
     variable pi [expr {acos(-1.0)}]
 }
 source [file join $stab::here raw.tcl]
+source [file join $stab::here post.tcl]
 source [file join $stab::here opcheck.tcl]
 
 # F and T checked and put in ascending order of frequency: {F T}.
@@ -157,26 +158,19 @@ proc stab::figures {path name} {
         crossings [llength $c]]
 }
 
-proc stab::main {} {
-    global env
-    if {![info exists env(SIGNOFF_DIR)]} {
-        error "SIGNOFF_DIR is not set"
-    }
-    set dir $env(SIGNOFF_DIR)
+# The figures of a run folder DIR: both ranges, after the log's operating-point check.
+proc stab::all {dir} {
     opcheck::log [file join $dir run.log]
     set out {}
     foreach {range file vector} {hg stab_hg.raw t_hg wr stab_wr.raw t_wr} {
         set d [stab::figures [file join $dir $file] $vector]
         foreach key {pm_deg t0_db tmax_db fc_ghz crossings} {
-            lappend out [format "%s_%s = %.6g" $range $key [dict get $d $key]]
+            lappend out ${range}_$key [dict get $d $key]
         }
     }
-    puts [join $out "\n"]
+    return $out
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {stab::main} message]} {
-        puts "error: $message"
-        exit 1
-    }
+    post::main {stab::all $dir}
 }

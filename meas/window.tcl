@@ -25,6 +25,7 @@ namespace eval window {
     variable span 20e-9
 }
 source [file join $window::here raw.tcl]
+source [file join $window::here post.tcl]
 
 proc window::finite {values what} {
     foreach x $values {
@@ -188,17 +189,5 @@ proc window::figures {dir} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {
-        if {![info exists env(SIGNOFF_DIR)]} {
-            error "SIGNOFF_DIR is not set"
-        }
-        set figures [window::figures $env(SIGNOFF_DIR)]
-    } message]} {
-        puts "error: [string map {"\n" "; "} $message]"
-        exit 1
-    }
-    foreach {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
-    exit 0
+    post::main {window::figures $dir}
 }

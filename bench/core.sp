@@ -93,7 +93,8 @@ let hg_v_out = v(out_h)
 let hg_i_mf_ua = @n.xcore_h.xmf.nsg13_hv_nmos[ids] * 1e6
 let hg_v_sf = v(xbuf_h.s)
 let hg_v_csg = v(xbuf_h.g)
-let hg_i_cs_ua = @n.xbuf_h.xmcs.nsg13_hv_nmos[ids] * 1e6
+* the CS is five instances (xmcs1-5): its current is their sum
+let hg_i_cs_ua = (@n.xbuf_h.xmcs1.nsg13_hv_nmos[ids] + @n.xbuf_h.xmcs2.nsg13_hv_nmos[ids] + @n.xbuf_h.xmcs3.nsg13_hv_nmos[ids] + @n.xbuf_h.xmcs4.nsg13_hv_nmos[ids] + @n.xbuf_h.xmcs5.nsg13_hv_nmos[ids]) * 1e6
 let wr_v_in = v(in_w)
 let wr_v_gn = v(xcore_w.gn)
 let wr_v_gp = v(xcore_w.gp)
@@ -104,7 +105,7 @@ let wr_v_out = v(out_w)
 let wr_i_mf_ua = @n.xcore_w.xmf.nsg13_hv_nmos[ids] * 1e6
 let wr_v_sf = v(xbuf_w.s)
 let wr_v_csg = v(xbuf_w.g)
-let wr_i_cs_ua = @n.xbuf_w.xmcs.nsg13_hv_nmos[ids] * 1e6
+let wr_i_cs_ua = (@n.xbuf_w.xmcs1.nsg13_hv_nmos[ids] + @n.xbuf_w.xmcs2.nsg13_hv_nmos[ids] + @n.xbuf_w.xmcs3.nsg13_hv_nmos[ids] + @n.xbuf_w.xmcs4.nsg13_hv_nmos[ids] + @n.xbuf_w.xmcs5.nsg13_hv_nmos[ids]) * 1e6
 print hg_v_in hg_v_gn hg_v_gp hg_v_outn hg_v_p hg_v_vbf hg_v_sf hg_v_csg hg_v_out hg_i_cs_ua hg_i_mf_ua
 print wr_v_in wr_v_gn wr_v_gp wr_v_outn wr_v_p wr_v_vbf wr_v_sf wr_v_csg wr_v_out wr_i_cs_ua wr_i_mf_ua
 * saturation margins, V_DS - V_DS,sat in mV (PSP gives both as magnitudes), of every device in
@@ -118,7 +119,7 @@ foreach r h w
     let m = (@n.xcore_{$r}.{$d}.nsg13_hv_pmos[vds] - @n.xcore_{$r}.{$d}.nsg13_hv_pmos[vdss]) * 1000
     echo "sat_{$r}_core_{$d}_mv = $&m"
   end
-  foreach d xmsf xmsk xmcs xmcc
+  foreach d xmsf xmsk xmcs1 xmcc
     let m = (@n.xbuf_{$r}.{$d}.nsg13_hv_nmos[vds] - @n.xbuf_{$r}.{$d}.nsg13_hv_nmos[vdss]) * 1000
     echo "sat_{$r}_buf_{$d}_mv = $&m"
   end

@@ -47,6 +47,7 @@ xcbn VBN VSS cap_cmim w=26u l=26u
 * cannot both keep 100 mV of saturation margin under V_GS(CS) ~ 0.9 V.
 xmp2 VCS PB VDD VDD sg13_hv_pmos w=168u l=2u ng=42
 + as=33.12p ad=31.92p ps=192.56u pd=183.96u
+* the replica: one unit of the CS, which is five such instances (ulltia_buffer), so ratio 5 exactly
 xmcsr VCS VCS VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
 + as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * 1 pF: with rhigh and the 2 pF coupling capacitor the CS gate sees VCS through a second pole.

@@ -27,19 +27,18 @@
 
 .subckt ulltia_buffer INN OUT RANGEB VBN VCS VBC VDD VSS
 
-* --- source follower, ~1.74 mA (1.70 mA at ss 85 C). Width set by OUTN's load: C_gd +
-* C_gs(1 - A_SF) + C_gb ~ 0.6 fF per um, so 40 um gives ~23 fF (+5 fF wire) at INN, as before (the
-* core's OUTN pole is unchanged). g_m + g_mb ~ 7.0 mS at tt, 6.0 mS at ss 85 C (R_out ~ 143 / 167
-* ohm). 32 or 48 um moved the buffer's WR -3 dB by -6% / +5% at ss_hot, and the core's by the
-* opposite, leaving the whole TIA's WR bandwidth flat.
+* --- source follower, ~1.3 mA. Width set by OUTN's load: C_gd + C_gs(1 - A_SF) + C_gb ~ 0.6 fF
+* per um, so 40 um gives ~23 fF (+5 fF wire) at INN. g_m + g_mb ~ 6 mS at tt (R_out ~ 165 ohm).
+* 32 or 48 um moved the buffer's WR -3 dB by -6% / +5% at ss_hot, and the core's by the opposite,
+* leaving the whole TIA's WR bandwidth flat.
 xmsf VDD INN S VSS sg13_hv_nmos w=40u l=0.45u ng=10
 + as=8.8p ad=7.6p ps=52.4u pd=43.8u
-* sink: ~1.74 mA at ~54 uA/um (V_dsat ~ 0.43 V; S >= 1.15 V, >= 0.66 V of saturation margin at
-* every corner), 8 fingers mirroring the 0.5 um / 25 uA diode on VBN (x64, +4% of channel-length
-* modulation). Follower current is worth less here than CS width: +0.2 mA moves the WR -3 dB at
-* ss_hot by only +0.04-0.08 GHz.
-xmsk S VBN VSS VSS sg13_hv_nmos w=32u l=0.45u ng=8
-+ as=7.28p ad=6.08p ps=43.64u pd=35.04u
+* sink: ~1.3 mA at ~54 uA/um (V_dsat ~ 0.43 V), 6 fingers of 4 um mirroring the 0.5 um / 25 uA
+* diode on VBN (x48, +4% of channel-length modulation). Follower current buys little bandwidth:
+* 1.74 mA (8 fingers) gave the whole TIA 2.502 GHz in WR at ss_hot, 1.31 mA 2.483 GHz; the 0.43 mA
+* saved went to the core's N booster, which buys more (docs/wr_bandwidth.md).
+xmsk S VBN VSS VSS sg13_hv_nmos w=24u l=0.45u ng=6
++ as=5.76p ad=4.56p ps=34.88u pd=26.28u
 
 * --- coupling: 2.0 pF (36.5 um square at 1.5 fF/um^2) into ~0.07 pF at G (CS gate with its C_gd
 * term, rhigh, wire): ~96% of the follower's swing reaches the CS gate. Bottom plate (MINUS) on the
@@ -55,9 +54,20 @@ xrg VCS G VSS rhigh w=0.5u l=40.5u b=0
 * replica holds the drain X at ~0.9 V, near the replica's own V_DS = V_GS (~1.03 V), so the CS
 * copies it without channel-length error and keeps its gain; the margin is >= 0.45 V at every
 * corner. Width: 40 um against 36, 44, 60 um (at the same density): narrower drops OUT below
-* ~2.2 V at ss_hot for the same HG gain, wider slows the follower's pole.
-xmcs X G VSS VSS sg13_hv_nmos w=40u l=0.45u ng=10
-+ as=8.8p ad=7.6p ps=52.4u pd=43.8u
+* ~2.2 V at ss_hot for the same HG gain, wider slows the follower's pole. Drawn as five separate
+* instances of two 4 um fingers (xmcs1-5), each the size of the replica: the kit draws one mismatch
+* sample per instance, fingers included, so five instances average what one 10-finger device cannot
+* (HG sigma(OUT) 28.3 -> 22.5 mV, 30 samples at tt). The benches add up the five currents.
+xmcs1 X G VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmcs2 X G VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmcs3 X G VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmcs4 X G VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmcs5 X G VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * cascode: kills the Miller term on C_gd(CS) (F2); 24 um at 45 uA/um, the density of its replica
 * on VBC, so X = the replica's source. 24 um put the least capacitance on OUT and X: 40 um was
 * 0.2 GHz slower in WR at ss_hot, 16-20 um no faster and closer to the VBC leg's edge.

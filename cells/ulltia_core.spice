@@ -12,9 +12,9 @@
 * RANGE / RANGEB the range (0 / VDD in high gain, HG; VDD / 0 in wide range, WR); VBF takes the
 * 50 uA, mirrored from IBIAS in ulltia_bias, that biases Mf through its replica here (F6).
 *
-* DC plan at tt, 3.3 V, 27 C (bench/core.sp prints the simulated one): IN ~1.57 V, GN ~2.66 V,
-* GP ~0.6 V, OUTN ~2.7 V (HG) / ~3.0 V (WR), P ~0.9 V (HG) / ~0.85 V (WR), stack ~0.3 mA plus
-* Mf ~0.18 mA (HG).
+* DC plan at tt, 3.3 V, 27 C (bench/core.sp prints the simulated one, README.md lists it): IN ~1.55 V,
+* GN ~2.73 V, GP ~0.6 V, OUTN ~2.6 V (HG) / ~2.9 V (WR), P ~0.95 V (HG) / ~0.5 V (WR); the stack
+* carries ~0.45 mA, Mf ~0.24 mA and its replica 50 uA.
 *
 * Every MOS: as/ad/ps/pd written out with the kit's own formula for its ng (sg13g2_moshv_mod.lib,
 * z1 = 0.34 um, z2 = 0.38 um; an even ng puts the sources on the outer ends).
@@ -27,15 +27,15 @@
 * the HG gain, (x_N + x_P s_f) R_N ~ 0.9 R_N, with 1.2 dB to spare at ff_hot (bcs rppd, hot g_m;
 * design-review F10), and the OUTN pole with C_N at ~2.1 GHz (tt).
 xrn  VDD OUTN VSS rppd w=2u l=7.6u
-* M_N: CG nmos, body at VSS (V_SB ~1.57 V, V_th ~0.95 V). 25 um: ~0.3 mA at ~0.2 V overdrive,
-* g_m ~2.4 mS; narrower than 40 um, whose drain and C_gd cost 0.25 GHz of the OUTN pole.
-xmn  OUTN GN IN VSS sg13_hv_nmos w=25u l=0.45u ng=8 as=5.688p ad=4.75p ps=34.89u pd=28.04u
-* M_P: CG pmos in its own n-well tied to IN (no body effect, F17). 60 um at ~0.3 mA: V_SG ~0.95 V,
-* g_m ~1.6 mS; wider than 40 um, which cost 4% of WR bandwidth at ss_hot; its drain (P) keeps
-* ~0.35 V of saturation margin.
-xmp  P GP IN IN sg13_hv_pmos w=60u l=0.4u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+* M_N: CG nmos, body at VSS (V_SB ~1.55 V, V_th ~0.95 V). 30 um: ~0.3 mA at ~0.2 V overdrive,
+* g_m ~2.6 mS; 20 or 40 um lost WR bandwidth (C_gs on GN against g_m at IN).
+xmn  OUTN GN IN VSS sg13_hv_nmos w=30u l=0.45u ng=8 as=6.825p ad=5.7p ps=41.14u pd=33.04u
+* M_P: CG pmos in its own n-well tied to IN (no body effect, F17). 80 um at ~0.3 mA: V_SG ~0.9 V,
+* g_m ~1.8 mS: the P side's share of the input admittance is what the IN pole lacks; 40 -> 80 um
+* bought ~8% of WR bandwidth at ss_hot. Its drain (P) keeps >= 0.2 V of saturation margin.
+xmp  P GP IN IN sg13_hv_pmos w=80u l=0.4u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 * Mf: the gain adder. Source on P, drain on OUTN, gate on VBFG. 20 um (4 x 5 um) at 4 x the replica's
-* 50 uA, ~0.2 mA: g_mf ~1.7 mS, so g_mf R_P ~2.5 and s_f ~0.7 of M_P's signal current reaches R_N.
+* 50 uA, ~0.24 mA: g_mf ~1.7 mS, so g_mf R_P ~2 and s_f ~0.67 of M_P's signal current reaches R_N.
 xmf  OUTN VBFG P VSS sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 * Mf's bias (F6): a replica finger (5 um) of Mf, diode-connected, with its source on P itself, takes
 * the 50 uA that ulltia_bias mirrors from IBIAS into VBF. So VBF = P + V_GS(Mf at the replica's current
@@ -49,21 +49,22 @@ xmfr VBF VBF P VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=1
 * ~7 us to settle after power-up (docs/failures.md); at 48 kohm it takes < 3 us.
 xrfg VBF VBFG VSS rhigh w=0.5u l=15u b=0
 xcfg VBFG VSS cap_cmim w=36u l=36u
-* R_P: 1.37 kohm (2 um x 10.4 um). Carries the stack, Mf and the replica, ~0.65 mA: P ~0.9 V, so M_P
-* keeps ~0.3 V of saturation margin; with g_mf it sets s_f.
-xrp  P VSS VSS rppd w=2u l=10.4u
+* R_P: 1.19 kohm (2 um x 9 um). Carries the stack, Mf and the replica, ~0.75 mA: P ~0.95 V at tt and
+* <= 1.08 V at ff, so M_P keeps >= 0.2 V of saturation margin; with g_mf it sets s_f (g_mf R_P ~2).
+xrp  P VSS VSS rppd w=2u l=9u
 
 * --- N booster MBN (common source, gate on BG, output GN = M_N's gate), F4.
-* R_BN: 1.61 kohm (1 x 6 um): ~0.62 V at 0.39 mA, so A_N = g_m R_BN ~4 at tt. Its pole with C_GN
-* (~55 fF: M_N's C_gs, MBN's drain, wire) sits near 1.8 GHz; 0.39 mA rather than 0.27 mA buys ~8% of
-* the core's WR bandwidth at ss_hot (docs/wr_bandwidth.md) for 0.12 mA.
-xrbn VDD GN VSS rppd w=1u l=6u
-* MBN: 30 um at 0.39 mA, ~0.25 V overdrive (g_m/I ~6.5/V): a low overdrive is what buys the gain.
-xmbn GN BG SN VSS sg13_hv_nmos w=30u l=0.45u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
-* R_SN: 1.61 kohm source degeneration: sets MBN's current from IN (~0.62 V across it) and keeps the
+* R_BN: 1.2 kohm (1 x 4.5 um): ~0.6 V at ~0.5 mA, so A_N = g_m R_BN ~3.5 at tt. Its pole with C_GN
+* (~60 fF: M_N's C_gs, MBN's drain, wire) sits near 2.2 GHz; the N booster's current is the best
+* buy for the core's WR bandwidth (docs/wr_bandwidth.md).
+xrbn VDD GN VSS rppd w=1u l=4.5u
+* MBN: 39 um at ~0.5 mA, ~0.25 V overdrive (g_m/I ~6.5/V): a low overdrive is what buys the gain;
+* wider loads IN with its gate, narrower lost bandwidth.
+xmbn GN BG SN VSS sg13_hv_nmos w=39u l=0.45u ng=6 as=9.36p ad=7.41p ps=54.88u pd=41.28u
+* R_SN: 1.2 kohm source degeneration: sets MBN's current from IN (~0.6 V across it) and keeps the
 * DC loop gain low (R_BN/R_SN ~1), so the stack current stays defined over corners.
-xrsn SN VSS VSS rppd w=1u l=6u
-* C_SN: cap_cmim 36 x 36 um (~1.9 pF) bypasses R_SN above ~50 MHz, where the full A_N applies.
+xrsn SN VSS VSS rppd w=1u l=4.5u
+* C_SN: cap_cmim 36 x 36 um (~1.9 pF) bypasses R_SN above ~70 MHz, where the full A_N applies.
 xcsn SN VSS cap_cmim w=36u l=36u
 
 * --- P booster MBP (common source pmos, gate on BG, output GP = M_P's gate), F4.
@@ -81,10 +82,10 @@ xcsp VDD SP cap_cmim w=36u l=36u
 xrsn2 OUTN SWN VSS rppd w=2u l=6.3u
 * Switch pmos 10 um at the VDD end (gate RANGEB): small, so its drain adds little to C_N via R_sN.
 xswn SWN RANGEB VDD VDD sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-* R_sP: 0.84 kohm (2 x 6 um): R_P || R_sP ~0.52 kohm in WR. P's pole (with 1/g_mf) moves up and the
-* gain adder's share falls (s_f ~0.45): worth ~8% of WR bandwidth at ss_hot for ~0.8 dB of WR gain,
-* which has the margin (docs/wr_bandwidth.md). P drops to ~0.5 V in WR, so M_P gains margin.
-xrsp2 P SWP VSS rppd w=2u l=6u
+* R_sP: 1.1 kohm (2 x 8 um): R_P || R_sP ~0.6 kohm in WR. P's pole (with 1/g_mf) moves up and the
+* gain adder's share falls: worth ~6% of WR bandwidth at ss_hot for ~0.6 dB of WR gain, which has
+* the margin (docs/wr_bandwidth.md). P drops to ~0.5 V in WR, so M_P gains margin.
+xrsp2 P SWP VSS rppd w=2u l=8u
 * Switch nmos 4 um at the VSS end (gate RANGE).
 xswp SWP RANGE VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

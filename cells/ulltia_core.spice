@@ -82,10 +82,10 @@ xcsp VDD SP cap_cmim w=36u l=36u
 xrsn2 OUTN SWN VSS rppd w=2u l=6.3u
 * Switch pmos 10 um at the VDD end (gate RANGEB): small, so its drain adds little to C_N via R_sN.
 xswn SWN RANGEB VDD VDD sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-* R_sP: 1.1 kohm (2 x 8 um): R_P || R_sP ~0.6 kohm in WR. P's pole (with 1/g_mf) moves up and the
-* gain adder's share falls: worth ~6% of WR bandwidth at ss_hot for ~0.6 dB of WR gain, which has
-* the margin (docs/wr_bandwidth.md). P drops to ~0.5 V in WR, so M_P gains margin.
-xrsp2 P SWP VSS rppd w=2u l=8u
+* R_sP: 1.45 kohm (2 x 11 um): R_P || R_sP ~0.66 kohm in WR. P's pole (with 1/g_mf) moves up and the
+* gain adder's share falls: worth ~4% of WR bandwidth at ss_hot for ~0.5 dB of WR gain; sized to keep
+* >= 0.5 dB of WR gain at ff_hot (design-review F10) (docs/wr_bandwidth.md). P drops to ~0.6 V in WR.
+xrsp2 P SWP VSS rppd w=2u l=11u
 * Switch nmos 4 um at the VSS end (gate RANGE).
 xswp SWP RANGE VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

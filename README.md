@@ -11,7 +11,7 @@ amplifier's first stage.
 
 Where it stands: every block is first-cut transistors (hand-written SPICE, schematic only). The
 whole TIA meets every binding row of the specification on the schematic at the five locked corners,
-with thin margins in WR (below); nothing is drawn, extracted or modelled yet, so nothing is signed
+with thin margins in WR (below: bandwidth 3.6% at ss_hot, gain 0.45 dB at ff_hot); nothing is drawn, extracted or modelled yet, so nothing is signed
 off. The open items are listed in [signoff/pending](signoff/pending).
 
 ## Block diagram
@@ -40,53 +40,55 @@ benches include. Each size has its reason beside the device.
 ## Results
 
 All figures: schematic (no layout), ngspice 45 with the kit's models, from
-`signoff run signoff/ulltia.toml` of 2026-12-21 on commit 38eeb9b (its cells are those of commit
-ec886d1). tt = 3.3 V, 27 C; worst = the worst of the five locked corners (tt, ss_hot, ss_cold,
-ff_cold, ff_hot) and where. Targets are the plan's tt budgets (architecture.md, Budgets); a target
-missed is marked so. Limits are the specification's and are never eased.
+`signoff run signoff/ulltia.toml` of 2026-12-21 on commit 620f6ef. tt = 3.3 V, 27 C; worst = the
+worst of the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and where. Targets are the
+plan's tt budgets (architecture.md, Budgets); a target missed is marked so. Limits are the
+specification's and are never eased.
 
 | Row (bench.figure) | Limit | tt HG | tt WR | Worst, where | tt target | |
 |---|---|---|---|---|---|---|
-| Zt at 100 MHz (ac.*_zt_dbohm) | HG >= 64, WR >= 55 dBohm | 67.95 | 58.51 | HG 65.15, WR 55.58 (ff_hot) | HG >= 67.8, WR >= 58.8 | HG met, WR target missed by 0.3 dB |
-| -3 dB bandwidth (ac.*_bw_ghz) | HG >= 1.2, WR >= 2.5 GHz | 2.16 | 3.26 | HG 1.77, WR 2.502 (ss_hot) | HG >= 1.7, WR >= 3.1 | met; WR at ss_hot by 0.1% |
-| WR bandwidth, stretch | >= 3.0 GHz (printed only) | | 3.26 | 2.50 (ss_hot) | | stretch missed at ss_hot, ss_cold |
-| Peaking (ac.*_peaking_db) | <= 1.5 dB | 0.24 | 0.91 | WR 1.03 (ff_hot) | <= 0.5 | WR target missed |
-| Input-referred noise, 1 MHz-1.2 GHz, .noise (noise.hg_in_rms_ua) | <= 2 uA rms (stretch 1.4) | 0.343 | | 0.420 (ff_hot) | <= 0.8 | met |
-| Power (power.*_mw) | <= 15 mW at tt | 14.56 | 14.84 | tt only | <= 11 / 12 | target missed: 1.0-1.3 mA over |
-| PRBS7 eye over nominal swing (eye_hg/eye_wr.ratio) | >= 0.6 | 0.993 | 1.000 | WR 0.865 (ss_hot) | | met |
-| Loop phase margin (stab.*_pm_deg) | >= 45 deg | 79.9 | 75.6 | WR 72.7 (ff_cold) | >= 60 | met |
-| Loop gain at 1 MHz / its peak (stab.*_t0_db, *_tmax_db) | information | -4.8 / 8.4 dB | -4.7 / 8.5 dB | ss_hot peak 6.9 dB | T(DC) >= 3 | target missed by design (see F4 in docs/review.md) |
-| Start-up settle (startup.settle_us) | <= 5 us | 1.78 | | 3.00 (ss_cold) | <= 2 | met at tt, target missed at ss_cold |
+| Zt at 100 MHz (ac.*_zt_dbohm) | HG >= 64, WR >= 55 dBohm | 67.67 | 58.39 | HG 64.85, WR 55.45 (ff_hot) | HG >= 67.8, WR >= 58.8 | met; tt targets missed by 0.1 / 0.4 dB |
+| -3 dB bandwidth (ac.*_bw_ghz) | HG >= 1.2, WR >= 2.5 GHz | 2.17 | 3.33 | HG 1.81, WR 2.59 (ss_hot) | HG >= 1.7, WR >= 3.1 | met; WR at ss_hot by 3.6% |
+| WR bandwidth, stretch | >= 3.0 GHz (printed only) | | 3.33 | 2.59 (ss_hot) | | stretch missed at ss_hot, ss_cold |
+| Peaking (ac.*_peaking_db) | <= 1.5 dB | 0.31 | 1.08 | WR 1.22 (ff_hot) | <= 0.5 | met; WR target missed |
+| Input-referred noise, 1 MHz-1.2 GHz, .noise (noise.hg_in_rms_ua) | <= 2 uA rms (stretch 1.4) | 0.353 | | 0.435 (ff_hot) | <= 0.8 | met |
+| Power (power.*_mw) | <= 15 mW at tt | 13.78 | 14.05 | tt only | <= 11 / 12 | met; target missed by 2.8 / 2.1 mW |
+| PRBS7 eye over nominal swing (eye_hg/eye_wr.ratio) | >= 0.6 | 0.991 | 0.999 | WR 0.892 (ss_hot) | | met |
+| Loop phase margin (stab.*_pm_deg) | >= 45 deg | 83.3 | 78.6 | WR 75.7 (ff_cold) | >= 60 | met |
+| Loop gain at 1 MHz / at its peak (stab.*_t0_db, *_tmax_db) | information | -4.8 / 7.9 dB | -4.8 / 8.0 dB | peak 6.5 dB (ss_hot) | T(DC) >= 3 | target missed by design (F4 in docs/review.md) |
+| Start-up settle (startup.settle_us) | <= 5 us | 1.68 | | 2.85 (ss_cold) | <= 2 | met; target missed at ss_cold |
 | Start-up state difference (startup.state_err_mv) | <= 10 mV | 0.12 | | 0.126 (ss_hot) | | met |
 | OUT inside the LA window, margin (ocm.*_margin_mv) | >= 0 | 1138 | 1119 | HG 731 (ss_hot) | >= 300 | met |
-| Window margin over mismatch, mean - 3 sigma, 30 samples at tt (ocm.*_margin_mv) | >= 0 | 1058 | 1071 | | | met |
-| sigma(OUT) over mismatch, 30 samples at tt (ocm.*_vout_mv) | reported | 28.3 mV | 16.1 mV | | <= 20 mV | HG target missed |
+| Window margin over mismatch, mean - 3 sigma, 30 samples at tt (ocm.*_margin_mv) | >= 0 | 1069 | 1070 | | | met |
+| sigma(OUT) over mismatch, 30 samples at tt (ocm.*_vout_mv) | reported | 22.5 mV | 16.0 mV | | <= 20 mV | HG target missed |
+| Block budget for WR: core / buffer -3 dB (core.wr_core_bw_ghz, wr_buf_bw_ghz) | project rows: >= 2.7 / >= 4.0 GHz | | 3.77 / 4.74 | 2.89 / 4.03 (ss_hot) | | met (docs/wr_bandwidth.md) |
 | Model bandwidth against transistors (model.*) | <= 10% | | | | | not built: pending |
 
 Noise comes from `.noise` (ngspice's devices are silent in transient); one `.noise` run checked that
 the kit's rppd resistors make thermal noise (a 604 ohm rppd gave the 3.16 nV/rtHz of an ideal one).
 
-The whole table of the last run is written by signoff to build/signoff/ulltia/spec/table.md (not
+The whole table of a run is written by signoff to build/signoff/ulltia/spec/table.md (not
 committed); `make sim` prints every figure at tt.
 
-### DC plan as simulated (bench/core.sp, schematic, tt and ss_cold = ss, 3.135 V, 0 C, wcs)
+### DC plan as simulated (bench/core.sp, schematic, commit 620f6ef; tt, and ss_cold = ss, 3.135 V, 0 C, wcs)
 
 | Net | HG tt | HG ss_cold | WR tt | WR ss_cold |
 |---|---|---|---|---|
-| IN | 1.558 V | 1.483 | 1.559 | 1.484 |
-| GN / GP | 2.717 / 0.558 | 2.649 / 0.464 | 2.716 / 0.558 | 2.648 / 0.463 |
-| OUTN | 2.661 | 2.579 | 2.910 | 2.785 |
-| P / VBF | 0.967 / 2.015 | 0.863 / 1.968 | 0.477 / 1.446 | 0.418 / 1.449 |
-| follower source | 1.324 | 1.193 | 1.533 | 1.365 |
+| IN | 1.549 V | 1.474 | 1.550 | 1.476 |
+| GN / GP | 2.730 / 0.564 | 2.662 / 0.469 | 2.729 / 0.563 | 2.661 / 0.468 |
+| OUTN | 2.565 | 2.508 | 2.854 | 2.744 |
+| P / VBF | 0.953 / 1.999 | 0.834 / 1.934 | 0.553 / 1.536 | 0.477 / 1.519 |
+| follower source | 1.306 | 1.194 | 1.550 | 1.392 |
 | CS gate | 1.033 | 1.099 | 1.033 | 1.099 |
 | OUT | 2.454 | 2.217 | 2.758 | 2.541 |
-| I_CS / I(Mf) | 1093 / 242 uA | 1084 / 238 | 1094 / 275 | 1085 / 268 |
+| I_CS / I(Mf) | 1093 / 238 uA | 1084 / 237 | 1094 / 270 | 1085 / 264 |
 
-Saturation margin, V_DS - V_DS,sat (mV), HG tt / HG ss_cold / WR tt / WR ss_cold: M_N 846 / 888 /
-1091 / 1091; M_P 295 / 368 / 783 / 812; Mf 1446 / 1481 / 2177 / 2126; Mf's replica 809 / 879 / 733 /
-807; MBN 1888 / 1950 / 1887 / 1949; MBP 1696 / 1787 / 1697 / 1788; follower 1575 / 1567 / 1361 /
-1390; its sink 899 / 794 / 1106 / 964; CS 560 / 638 / 567 / 647; cascode 1167 / 891 / 1464 / 1207.
-The range switches work in triode by design. Every device keeps >= 100 mV (F11).
+Saturation margin, V_DS - V_DS,sat (mV), HG tt / HG ss_cold / WR tt / WR ss_cold: M_N 746 / 812 /
+1030 / 1044; M_P 308 / 396 / 706 / 752; Mf 1365 / 1440 / 2046 / 2026; Mf's replica 807 / 874 / 745 /
+817; MBN 1910 / 1972 / 1908 / 1970; MBP 1682 / 1774 / 1684 / 1776; follower 1639 / 1607 / 1391 /
+1405; its sink 881 / 796 / 1122 / 991; CS 560 / 638 / 567 / 647; cascode 1167 / 891 / 1464 / 1207.
+Over all five corners and both ranges the least is 207 mV (M_P, HG, ff_hot). The range switches work
+in triode by design. Every device keeps >= 100 mV (F11).
 
 ## Sign-off
 
@@ -126,7 +128,7 @@ and signoff. `.ci/run` installs what is missing and runs `make test`.
 - The kit's rppd model sets no maximum body voltage, so at ff 3.465 V ngspice's OSDI layer prints
   "voltage is greater than specified by vmax" for rppd resistors whose body (bn, on VSS) sits under a
   node near VDD. It is the model's default, not a rating of the kit; the figures are unaffected.
-- The kit draws one mismatch sample per device instance, fingers included: the CS is one 10-finger
-  instance, which is where most of OUT's spread (28 mV HG) comes from. In a scratch run of 100 seeds
-  (not a bench here), the CS as five separate two-finger instances gave about 18-19 mV; it stays one
-  instance until it is drawn, since the benches probe its current by that name.
+- The kit draws one mismatch sample per device instance, fingers included, so the buffer's CS is
+  drawn as five unit instances of its replica's size: HG sigma(OUT) fell from 28.3 to 22.5 mV
+  (signoff runs, 30 samples at tt). The replica stays one unit; how the remaining spread divides
+  between it and the CS was not run.

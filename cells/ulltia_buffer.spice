@@ -10,10 +10,9 @@
 * limiting-amplifier input, wiring). OUT's DC level, VDD - I_CS R_L, must stay >= ~2.1 V at ss_hot,
 * which bounds I_CS R_L to ~1 V and so the CS gain to (g_m/I) x 1 V; the high-gain (HG) gain must
 * hold at ff_hot. The CS is therefore narrow and dense (27 uA/um, 40 um): C_G is about half that
-* of the earlier 80 um CS at 18 uA/um, R_L is larger, and the current saved went to the follower.
-* The wide-range (WR) gain is set by the shunt alone. Whole-TIA runs at ss_hot (3.135 V, 85 C,
-* wcs), OUT over OUTN with the LA stage as load: -3 dB 4.18 GHz WR, 2.93 GHz HG (F2: >= 4 GHz);
-* gain 2.91 HG / 1.87 WR at tt; HG Zt 65.3 dBohm at ff_hot.
+* of the earlier 80 um CS at 18 uA/um, and R_L is larger. The wide-range (WR) gain is set by the
+* shunt alone. bench/core.sp at ss_hot (3.135 V, 85 C, wcs), OUT over OUTN with the LA stage as
+* load: -3 dB 4.03 GHz WR, 2.87 GHz HG (F2: >= 4 GHz); gain 2.91 HG / 1.88 WR at tt.
 *
 * Junction areas: as/ad/ps/pd are the kit's own formulas (sg13g2_moshv_mod.lib, z1 = 0.34 um,
 * z2 = 0.38 um, wf = w/ng the finger width), written out for each ng:
@@ -75,13 +74,13 @@ xmcc OUT VBC X VSS sg13_hv_nmos w=24u l=0.45u ng=6
 + as=5.76p ad=4.56p ps=34.88u pd=26.28u
 
 * --- load: R_L ~ 0.77 kohm (HG, tt): 3 um x 8.7 um, 0.36 mA/um. OUT = VDD - I_CS R_L ~ 2.45 V at
-* tt, >= 2.2 V at ss_hot; HG gain 2.91 at tt, 65.3 dBohm of HG Zt at ff_hot. 3 um rather than 4 um
+* tt, >= 2.2 V at ss_hot; HG gain 2.91 at tt, 2.37 at ff_hot. 3 um rather than 4 um
 * wide: ~1 fF less at OUT, +1% of WR bandwidth.
 xrl VDD OUT VSS rppd w=3u l=8.7u b=0
 * wide-range shunt at the VDD end: pmos switch (on when RANGEB is low, R_on ~ 0.2 kohm at tt,
 * 0.3 kohm at ss 85 C) in series with R_s = 1.18 kohm (2 um x 8.9 um): the branch (~1.38 kohm)
-* takes R_L to ~0.5 kohm, WR gain 1.87 at tt (1 dB below the earlier 2.10), 56.4 dBohm of WR Zt at
-* ff_hot. In HG the switch's drain hangs behind R_s, not on OUT. A 32 or 48 um switch gained
+* takes R_L to ~0.5 kohm, WR gain 1.88 at tt (1 dB below the earlier 2.10; WR Zt has the margin
+* at ff_hot). In HG the switch's drain hangs behind R_s, not on OUT. A 32 or 48 um switch gained
 * < 1% in WR and cost 5-12% of the HG buffer's bandwidth through its drain behind R_s.
 xmsw SH RANGEB VDD VDD sg13_hv_pmos w=24u l=0.4u ng=6
 + as=5.76p ad=4.56p ps=34.88u pd=26.28u

@@ -15,13 +15,14 @@ the core alone (photodiode, IN, P and OUTN together) reached ~2.5 GHz and the bu
 At tt the same cells made 2.82 GHz, better than the case's estimate of 2.3 GHz, since the regulated
 cascode's input leaves some peaking; at ss_hot the case was right.
 
-*Fixed* in the circuits, no limit eased: the buffer's CS narrowed and denser, its follower given the
-current, the N booster's current raised and the R_P shunt strengthened in WR. WR is now 2.502 GHz at
-ss_hot (signoff run on commit 38eeb9b's cells), 3.26 GHz at tt, WR gain 55.58 dBohm at ff_hot,
-power 14.84 mW. The budget with every pole and the attempts are in ``docs/wr_bandwidth.md``; the
-split (core >= 2.7 GHz, buffer >= 4.0 GHz, each at every corner) is kept as two rows of
-``signoff/ulltia.toml``, ``wr_core_bw`` and ``wr_buffer_bw``. The margin at ss_hot is nil, and the
-spare power the case proposed to spend is not there: the IP takes 14.6-14.8 mW of its 15.
+*Fixed* in the circuits, no limit eased: the buffer's CS narrowed and denser, the N booster's current
+doubled (paid for by the follower's, which bought little bandwidth), M_P widened and the R_P shunt
+strengthened in WR. WR is now 2.57 GHz at ss_hot (signoff run on commit 2d0ca56), 3.30 GHz at tt,
+with WR gain 55.59 dBohm at ff_hot and 14.04 mW. The budget with every pole and the attempts are in
+``docs/wr_bandwidth.md``; the split (core >= 2.7 GHz, buffer >= 4.0 GHz, each at every corner) is
+kept as two rows of ``signoff/ulltia.toml``, ``wr_core_bw`` and ``wr_buffer_bw``. The margin at
+ss_hot is thin (2.7%), and the spare power the case proposed to spend is not there: the IP takes
+13.8-14.0 mW of its 15.
 
 Case 2: the common-mode margin was a distance, never negative
 -------------------------------------------------------------

@@ -11,7 +11,7 @@ amplifier's first stage.
 
 Where it stands: every block is first-cut transistors (hand-written SPICE, schematic only). The
 whole TIA meets every binding row of the specification on the schematic at the five locked corners,
-with thin margins in WR (below: bandwidth 3.6% at ss_hot, gain 0.45 dB at ff_hot); nothing is drawn, extracted or modelled yet, so nothing is signed
+with thin margins in WR (below: bandwidth 2.7% at ss_hot, gain 0.59 dB at ff_hot); nothing is drawn, extracted or modelled yet, so nothing is signed
 off. The open items are listed in [signoff/pending](signoff/pending).
 
 ## Block diagram
@@ -40,28 +40,28 @@ benches include. Each size has its reason beside the device.
 ## Results
 
 All figures: schematic (no layout), ngspice 45 with the kit's models, from
-`signoff run signoff/ulltia.toml` of 2026-12-21 on commit 620f6ef. tt = 3.3 V, 27 C; worst = the
+`signoff run signoff/ulltia.toml` of 2026-12-21 on commit 2d0ca56. tt = 3.3 V, 27 C; worst = the
 worst of the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and where. Targets are the
 plan's tt budgets (architecture.md, Budgets); a target missed is marked so. Limits are the
 specification's and are never eased.
 
 | Row (bench.figure) | Limit | tt HG | tt WR | Worst, where | tt target | |
 |---|---|---|---|---|---|---|
-| Zt at 100 MHz (ac.*_zt_dbohm) | HG >= 64, WR >= 55 dBohm | 67.67 | 58.39 | HG 64.85, WR 55.45 (ff_hot) | HG >= 67.8, WR >= 58.8 | met; tt targets missed by 0.1 / 0.4 dB |
-| -3 dB bandwidth (ac.*_bw_ghz) | HG >= 1.2, WR >= 2.5 GHz | 2.17 | 3.33 | HG 1.81, WR 2.59 (ss_hot) | HG >= 1.7, WR >= 3.1 | met; WR at ss_hot by 3.6% |
-| WR bandwidth, stretch | >= 3.0 GHz (printed only) | | 3.33 | 2.59 (ss_hot) | | stretch missed at ss_hot, ss_cold |
-| Peaking (ac.*_peaking_db) | <= 1.5 dB | 0.31 | 1.08 | WR 1.22 (ff_hot) | <= 0.5 | met; WR target missed |
-| Input-referred noise, 1 MHz-1.2 GHz, .noise (noise.hg_in_rms_ua) | <= 2 uA rms (stretch 1.4) | 0.353 | | 0.435 (ff_hot) | <= 0.8 | met |
-| Power (power.*_mw) | <= 15 mW at tt | 13.78 | 14.05 | tt only | <= 11 / 12 | met; target missed by 2.8 / 2.1 mW |
-| PRBS7 eye over nominal swing (eye_hg/eye_wr.ratio) | >= 0.6 | 0.991 | 0.999 | WR 0.892 (ss_hot) | | met |
-| Loop phase margin (stab.*_pm_deg) | >= 45 deg | 83.3 | 78.6 | WR 75.7 (ff_cold) | >= 60 | met |
+| Zt at 100 MHz (ac.*_zt_dbohm) | HG >= 64, WR >= 55 dBohm | 67.67 | 58.52 | HG 64.85, WR 55.59 (ff_hot) | HG >= 67.8, WR >= 58.8 | met; tt targets missed by 0.1 / 0.3 dB |
+| -3 dB bandwidth (ac.*_bw_ghz) | HG >= 1.2, WR >= 2.5 GHz | 2.17 | 3.30 | HG 1.80, WR 2.57 (ss_hot) | HG >= 1.7, WR >= 3.1 | met; WR at ss_hot by 2.7% |
+| WR bandwidth, stretch | >= 3.0 GHz (printed only) | | 3.30 | 2.57 (ss_hot) | | stretch missed at ss_hot, ss_cold |
+| Peaking (ac.*_peaking_db) | <= 1.5 dB | 0.31 | 0.97 | WR 1.12 (ff_hot) | <= 0.5 | met; WR target missed |
+| Input-referred noise, 1 MHz-1.2 GHz, .noise (noise.hg_in_rms_ua) | <= 2 uA rms (stretch 1.4) | 0.353 | | 0.436 (ff_hot) | <= 0.8 | met |
+| Power (power.*_mw) | <= 15 mW at tt | 13.78 | 14.04 | tt only | <= 11 / 12 | met; target missed by 2.8 / 2.0 mW |
+| PRBS7 eye over nominal swing (eye_hg/eye_wr.ratio) | >= 0.6 | 0.991 | 0.998 | WR 0.888 (ss_hot) | | met |
+| Loop phase margin (stab.*_pm_deg) | >= 45 deg | 83.3 | 78.6 | WR 75.8 (ff_cold) | >= 60 | met |
 | Loop gain at 1 MHz / at its peak (stab.*_t0_db, *_tmax_db) | information | -4.8 / 7.9 dB | -4.8 / 8.0 dB | peak 6.5 dB (ss_hot) | T(DC) >= 3 | target missed by design (F4 in docs/review.md) |
 | Start-up settle (startup.settle_us) | <= 5 us | 1.68 | | 2.85 (ss_cold) | <= 2 | met; target missed at ss_cold |
-| Start-up state difference (startup.state_err_mv) | <= 10 mV | 0.12 | | 0.126 (ss_hot) | | met |
+| Start-up state difference (startup.state_err_mv) | <= 10 mV | 0.12 | | 0.125 (ss_hot) | | met |
 | OUT inside the LA window, margin (ocm.*_margin_mv) | >= 0 | 1138 | 1119 | HG 731 (ss_hot) | >= 300 | met |
 | Window margin over mismatch, mean - 3 sigma, 30 samples at tt (ocm.*_margin_mv) | >= 0 | 1069 | 1070 | | | met |
 | sigma(OUT) over mismatch, 30 samples at tt (ocm.*_vout_mv) | reported | 22.5 mV | 16.0 mV | | <= 20 mV | HG target missed |
-| Block budget for WR: core / buffer -3 dB (core.wr_core_bw_ghz, wr_buf_bw_ghz) | project rows: >= 2.7 / >= 4.0 GHz | | 3.77 / 4.74 | 2.89 / 4.03 (ss_hot) | | met (docs/wr_bandwidth.md) |
+| Block budget for WR: core / buffer -3 dB (core.wr_core_bw_ghz, wr_buf_bw_ghz) | project rows: >= 2.7 / >= 4.0 GHz | | 3.73 / 4.74 | 2.86 / 4.03 (ss_hot) | | met (docs/wr_bandwidth.md) |
 | Model bandwidth against transistors (model.*) | <= 10% | | | | | not built: pending |
 
 Noise comes from `.noise` (ngspice's devices are silent in transient); one `.noise` run checked that
@@ -70,23 +70,23 @@ the kit's rppd resistors make thermal noise (a 604 ohm rppd gave the 3.16 nV/rtH
 The whole table of a run is written by signoff to build/signoff/ulltia/spec/table.md (not
 committed); `make sim` prints every figure at tt.
 
-### DC plan as simulated (bench/core.sp, schematic, commit 620f6ef; tt, and ss_cold = ss, 3.135 V, 0 C, wcs)
+### DC plan as simulated (bench/core.sp, schematic, commit 2d0ca56; tt, and ss_cold = ss, 3.135 V, 0 C, wcs)
 
 | Net | HG tt | HG ss_cold | WR tt | WR ss_cold |
 |---|---|---|---|---|
 | IN | 1.549 V | 1.474 | 1.550 | 1.476 |
 | GN / GP | 2.730 / 0.564 | 2.662 / 0.469 | 2.729 / 0.563 | 2.661 / 0.468 |
-| OUTN | 2.565 | 2.508 | 2.854 | 2.744 |
-| P / VBF | 0.953 / 1.999 | 0.834 / 1.934 | 0.553 / 1.536 | 0.477 / 1.519 |
-| follower source | 1.306 | 1.194 | 1.550 | 1.392 |
+| OUTN | 2.565 | 2.508 | 2.856 | 2.745 |
+| P / VBF | 0.953 / 1.999 | 0.834 / 1.934 | 0.610 / 1.602 | 0.528 / 1.579 |
+| follower source | 1.306 | 1.194 | 1.551 | 1.394 |
 | CS gate | 1.033 | 1.099 | 1.033 | 1.099 |
 | OUT | 2.454 | 2.217 | 2.758 | 2.541 |
-| I_CS / I(Mf) | 1093 / 238 uA | 1084 / 237 | 1094 / 270 | 1085 / 264 |
+| I_CS / I(Mf) | 1093 / 238 uA | 1084 / 237 | 1094 / 267 | 1085 / 262 |
 
 Saturation margin, V_DS - V_DS,sat (mV), HG tt / HG ss_cold / WR tt / WR ss_cold: M_N 746 / 812 /
-1030 / 1044; M_P 308 / 396 / 706 / 752; Mf 1365 / 1440 / 2046 / 2026; Mf's replica 807 / 874 / 745 /
-817; MBN 1910 / 1972 / 1908 / 1970; MBP 1682 / 1774 / 1684 / 1776; follower 1639 / 1607 / 1391 /
-1405; its sink 881 / 796 / 1122 / 991; CS 560 / 638 / 567 / 647; cascode 1167 / 891 / 1464 / 1207.
+1032 / 1046; M_P 308 / 396 / 649 / 701; Mf 1365 / 1440 / 1991 / 1977; Mf's replica 807 / 874 / 755 /
+826; MBN 1910 / 1972 / 1908 / 1969; MBP 1682 / 1774 / 1684 / 1777; follower 1639 / 1607 / 1389 /
+1404; its sink 881 / 796 / 1124 / 993; CS 560 / 638 / 567 / 647; cascode 1167 / 891 / 1464 / 1207.
 Over all five corners and both ranges the least is 207 mV (M_P, HG, ff_hot). The range switches work
 in triode by design. Every device keeps >= 100 mV (F11).
 

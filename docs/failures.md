@@ -47,4 +47,19 @@ simulations (ngspice 45, IHP SG13G2 models) unless stated.
 - Seen: signoff run, hg_zt 63.73 dBohm at ff_hot (limit 64), R_N 850 ohm.
 - Cause: rppd at bcs (-10%), hot g_m in the buffer's CS (its current is a fixed mirror) and the core:
   ~3 dB below tt, as design-review F10 foresaw.
-- Fix: R_N 1.01 kohm: hg_zt 64.94 dBohm at ff_hot, 68.05 at tt; HG bandwidth 1.75 GHz at ss_hot.
+- Fix: R_N 1.01 kohm: hg_zt 64.94 dBohm at ff_hot, 68.05 at tt; HG bandwidth 1.75 GHz at ss_hot
+  (64.85 and 67.67 dBohm, 1.80 GHz on commit 2d0ca56).
+
+## M_P near triode at ff after the stack was widened
+- Seen: bench/core.sp with M_N 30 um and M_P 80 um on R_P 1.37 kohm: M_P's saturation margin 70 mV
+  at ff_hot and 95 mV at ff_cold in HG (design-review F11 asks >= 100 mV).
+- Cause: the wider pair draws more stack current at ff, and P = I R_P rose to 1.2 V.
+- Fix: R_P 1.19 kohm: 207 mV at ff_hot, the least over the five corners.
+
+## A planted fault that no longer applied
+- Seen: signoff run, faults: ERROR, "1 out of 1 hunk FAILED" for tests/faults/mf_gate_on_p.patch
+  after M_P's line, in the patch's context, was resized.
+- Cause: the patch carried three lines of context on each side, one of them a device that design
+  work changes.
+- Fix: the patch rewritten against the current cell with two lines of context, all comments of Mf
+  itself. A fault that can't be planted fails the run, as it did here.

@@ -4,25 +4,27 @@ The row wr_bw asks for 2.5 GHz in the wide range (WR) at every corner; ss_hot (s
 rppd and MIM wcs) is the slowest. The plan's budget (architecture.md, Budgets) counted only OUTN's
 and OUT's poles and put WR at >= 3.1 GHz at tt; counted with every pole it misses (doc/design_review.rst,
 case 1). All figures below are schematic, ngspice 45, from `signoff sim signoff/ulltia.toml core`
-(block figures) and `signoff run signoff/ulltia.toml` (whole TIA), 2026-12-21, on the cells of the
-commit that adds this page, unless an attempt says otherwise.
+(block figures) and `signoff run signoff/ulltia.toml` (whole TIA), 2026-12-21, unless an attempt
+says otherwise.
 
-## The budget now, WR, schematic
+## The budget now, WR, schematic (commit 2d0ca56)
 
-| Block and what sets its poles | tt | ss_hot | ss_hot need |
+| Block and what sets its poles | tt | ss_hot | row (every corner) |
 |---|---|---|---|
-| Core, photocurrent to OUTN (photodiode 200 fF / 50 ohm with Z_in; P with R_P or R_sP and 1/g_mf; OUTN with R_N or R_sN and C_N), core_bw_ghz | 3.63 GHz | 2.75 GHz | >= 2.7 |
-| of which OUTN alone (impedance at OUTN, -3 dB), wr_outn_pole_ghz | 3.73 GHz | 3.20 GHz | - |
-| Z_in of the TIA at 2.5 GHz (booster roll-off), wr_zin_2g5_ohm | 141 ohm | 229 ohm | - |
-| Buffer, OUTN to OUT with the LA stage (follower into the CS gate, cascode node, OUT on R_L), wr_buf_bw_ghz | 4.90 GHz | 4.19 GHz | >= 4.0 |
-| Whole TIA, ac.wr_bw_ghz | 3.94 GHz (ff_cold) / see README | 2.50 GHz | >= 2.5 |
+| Core, photocurrent to OUTN (photodiode 200 fF / 50 ohm with Z_in; P with R_P or R_sP and 1/g_mf; OUTN with R_N or R_sN and C_N), core.wr_core_bw_ghz | 3.73 GHz | 2.86 GHz | wr_core_bw >= 2.7 |
+| of which OUTN alone (impedance at OUTN, -3 dB), core.wr_outn_pole_ghz | 3.62 GHz | 3.06 GHz | - |
+| Z_in of the TIA at 2.5 GHz (booster roll-off), core.wr_zin_2g5_ohm | 120 ohm | 190 ohm | - |
+| Buffer, OUTN to OUT with the LA stage (follower into the CS gate, cascode node, OUT on R_L), core.wr_buf_bw_ghz | 4.74 GHz | 4.03 GHz | wr_buffer_bw >= 4.0 |
+| Whole TIA, ac.wr_bw_ghz | 3.30 GHz | 2.57 GHz | wr_bw >= 2.5 (locked) |
 
-The two blocks' -3 dB points combine roughly as 1/f^2 add: 2.75 and 4.19 GHz give ~2.3 GHz; the
-whole TIA reaches 2.50 GHz because the regulated cascode's inductive input leaves ~0.8 dB of peaking
-(wr_peaking at ss_hot), which the row allows (1.5 dB). The minimum poles that close 2.5 GHz at
-ss_hot, as now split: the core >= 2.7 GHz and the buffer >= 4.0 GHz (the plan's F2 figure). The
-margin is nil (2.502 GHz): extraction and mismatch will take it, so the next round on the corners
-starts here.
+The two blocks' -3 dB points combine roughly as 1/f^2 add: 2.86 and 4.03 GHz give ~2.3 GHz; the
+whole TIA reaches 2.57 GHz because the regulated cascode's inductive input leaves ~0.9 dB of peaking
+(wr_peaking at ss_hot), which the row allows (1.5 dB). The minimum -3 dB points that close 2.5 GHz,
+as now split: the core >= 2.7 GHz and the buffer >= 4.0 GHz (the plan's F2 figure) at every corner;
+both are rows of signoff/ulltia.toml. The margin is thin (2.7% on wr_bw, 0.8% on wr_buffer_bw at
+ss_hot): extraction and mismatch will take part of it, so the next round on the corners starts here.
+The plan's proposal to spend spare power on the buffer found none to spend: the IP takes 13.8 /
+14.0 mW of its 15, and the buffer's follower current turned out to buy little (attempt 4).
 
 ## Attempts (each a change, its figure, and whether it was kept)
 
@@ -46,6 +48,13 @@ buffer 3.06 GHz. Scratch runs by hand (ngspice, same models and corners) unless 
    55.80 dBohm; R_sP 2 x 6 um: 2.50 / 55.58; also R_sN 2 x 5.2 um: 2.52 / 55.16; N booster x1.3 and
    R_sP 2 x 10 um: 2.44 / 55.86. Kept: N booster x1.5 (0.39 mA) and R_sP 2 x 6 um: signoff run,
    wr_bw 2.502 GHz at ss_hot, wr_zt 55.58 dBohm at ff_hot, power 14.56 / 14.84 mW at tt.
+
+4. Power moved, not added (scratch, then signoff): the follower from 1.74 back to 1.31 mA cost
+   0.02 GHz and freed 0.43 mA; spent on the N booster (2x the first cut's current, MBN 39 um), M_N
+   30 um and M_P 80 um, with R_P 1.19 kohm to keep M_P >= 0.2 V from saturation's edge at ff:
+   signoff run (commit 620f6ef) wr_bw 2.59 GHz at ss_hot, power 13.78 / 14.05 mW, but wr_zt 55.45
+   dBohm at ff_hot, under F10's 0.5 dB of spare. R_sP then 2 x 11 um (commit 2d0ca56): wr_bw 2.57 GHz
+   at ss_hot, wr_zt 55.59 dBohm at ff_hot. Kept.
 
 What did not work, and why: the boosters' gates sit on IN, so a larger booster loads the very node it
 speeds up; a stronger OUTN shunt costs WR gain faster than it buys bandwidth, since OUTN is not the

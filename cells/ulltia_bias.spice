@@ -1,7 +1,7 @@
 * ulltia_bias: bias of ulltia (architecture.md, Blocks; design-review.md F1, F6).
 * IBIAS (50 uA pushed in by the bench) into an NMOS diode; a half-size NMOS mirror into a PMOS diode
 * (25 uA); PMOS legs of whole 4 um fingers (5 uA each) make
-*   VBN  25 uA into a 0.5 um diode: the follower's sink in ulltia_buffer mirrors it x64,
+*   VBN  25 uA into a 0.5 um diode: the follower's sink in ulltia_buffer mirrors it x48,
 *   VCS  210 uA into a diode replica of the buffer's CS (1/5, whole fingers): the CS, fed
 *        through rhigh, mirrors it x5,
 *   VBC  35 uA into a diode replica of the cascode (at its 45 uA/um) standing on an rppd, so that
@@ -36,14 +36,15 @@ xmnb VBN VBN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 * 1 pF: VBN's corner ~ 30 MHz, below the band, so the sink adds no bias-line noise to S.
 xcbn VBN VSS cap_cmim w=26u l=26u
 
-* --- VCS leg: 210 uA (42 fingers) into a diode replica of the CS: 2 of the CS's 10 fingers of 4 um,
+* --- VCS leg: 210 uA (42 fingers) into a diode replica of the CS: one of the CS's five 8 um units,
 * so the CS, fed through rhigh, mirrors it x5; its drain X sits at ~0.9 V, near this diode's
 * ~1.03 V, so there is little channel-length error: I_CS ~ 1.09 mA (tt), within +-1% over the five
 * corners. Ratio 5, not 10: the replica keeps the 8 um of gate that it had when the CS was twice as
 * wide, and with it OUT's mismatch spread (HG sigma 23.4 mV against 27.2 mV at ratio 10 and 22.4 mV
-* with the earlier CS; 100 seeds of the kit's tt mismatch, OUT from .op); it costs 60 uA. Most of
-* the spread comes from the CS and this diode, through their threshold and the kit's per-instance
-* length draw (dl 3 nm). A cascoded replica was tried and dropped: at ff 85 C its two devices
+* with the earlier CS; 100 seeds of the kit's tt mismatch, OUT from .op, the CS then one 10-finger
+* instance); it costs 60 uA. The spread comes from the CS and this diode, through their threshold
+* and the kit's per-instance length draw (dl 3 nm); with the CS as five unit instances the signoff
+* run's 30 samples give 22.5 mV. A cascoded replica was tried and dropped: at ff 85 C its two devices
 * cannot both keep 100 mV of saturation margin under V_GS(CS) ~ 0.9 V.
 xmp2 VCS PB VDD VDD sg13_hv_pmos w=168u l=2u ng=42
 + as=33.12p ad=31.92p ps=192.56u pd=183.96u

@@ -34,7 +34,8 @@ xmsf VDD INN S VSS sg13_hv_nmos w=40u l=0.45u ng=10
 + as=8.8p ad=7.6p ps=52.4u pd=43.8u
 * sink: ~1.3 mA at ~54 uA/um (V_dsat ~ 0.43 V), 6 fingers of 4 um mirroring the 0.5 um / 25 uA
 * diode on VBN (x48, +4% of channel-length modulation). Follower current buys little bandwidth:
-* 1.74 mA (8 fingers) gave the whole TIA 2.502 GHz in WR at ss_hot, 1.31 mA 2.483 GHz; the 0.43 mA
+* 1.74 mA (8 fingers) gave the whole TIA 2.502 GHz in WR at ss_hot, 1.31 mA 2.483 GHz (scratch runs,
+* core of commit ec886d1); the 0.43 mA
 * saved went to the core's N booster, which buys more (docs/wr_bandwidth.md).
 xmsk S VBN VSS VSS sg13_hv_nmos w=24u l=0.45u ng=6
 + as=5.76p ad=4.56p ps=34.88u pd=26.28u

@@ -21,11 +21,17 @@ prbs:
 	tclsh bench/lib/prbs.tcl
 
 # One output folder per bench. Each bench's figures ("name = number") are printed from its ngspice
-# log and its post script's output; a bench that prints none fails.
+# log and its post script's output; a bench that fails in signoff sim, reports a fault, or prints
+# no figure fails the target.
 sim:
 	@set -e; for b in $(BENCHES); do \
 	  echo "== $$b at $(CORNER) (schematic)"; \
-	  $(SIGNOFF) sim signoff/ulltia.toml $$b --corner $(CORNER) --out $(SIMOUT)/$$b -j 1 | grep '^row ' || true; \
+	  mkdir -p $(SIMOUT); \
+	  $(SIGNOFF) sim signoff/ulltia.toml $$b --corner $(CORNER) --out $(SIMOUT)/$$b -j 1 > $(SIMOUT)/$$b.txt 2>&1 \
+	    || { cat $(SIMOUT)/$$b.txt; echo "error: signoff sim failed on bench $$b"; exit 1; }; \
+	  grep '^row ' $(SIMOUT)/$$b.txt || true; \
+	  if grep -qiE '^[a-z_0-9]+ [a-z_0-9]+: (ngspice|the )|error' $(SIMOUT)/$$b.txt; then \
+	    cat $(SIMOUT)/$$b.txt; echo "error: bench $$b did not run cleanly"; exit 1; fi; \
 	  d=$(SIMOUT)/$$b/spec/$$b/$(CORNER); \
 	  cat $$d/run.log $$(ls $$d/post.log 2>/dev/null) | grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.]' \
 	    || { echo "error: bench $$b printed no figure"; exit 1; }; \

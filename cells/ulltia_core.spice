@@ -13,8 +13,8 @@
 * 50 uA, mirrored from IBIAS in ulltia_bias, that biases Mf through its replica here (F6).
 *
 * DC plan at tt, 3.3 V, 27 C (bench/core.sp prints the simulated one, README.md lists it): IN ~1.55 V,
-* GN ~2.73 V, GP ~0.6 V, OUTN ~2.6 V (HG) / ~2.9 V (WR), P ~0.95 V (HG) / ~0.5 V (WR); the stack
-* carries ~0.45 mA, Mf ~0.24 mA and its replica 50 uA.
+* GN ~2.73 V, GP ~0.56 V, OUTN ~2.57 V (HG) / ~2.86 V (WR), P ~0.95 V (HG) / ~0.6 V (WR); the stack
+* carries ~0.49 mA, Mf ~0.24 mA and its replica 50 uA.
 *
 * Every MOS: as/ad/ps/pd written out with the kit's own formula for its ng (sg13g2_moshv_mod.lib,
 * z1 = 0.34 um, z2 = 0.38 um; an even ng puts the sources on the outer ends).
@@ -23,15 +23,16 @@
 .subckt ulltia_core IN BG OUTN RANGE RANGEB VBF VDD VSS
 
 * --- Input stage: series NMOS / PMOS common gate on rppd loads.
-* R_N: 1.01 kohm (2 um x 7.6 um). Drop ~0.6 V at 0.6 mA leaves M_N ~1 V of V_DS at 3.135 V; sets
+* R_N: 1.01 kohm (2 um x 7.6 um). Drop ~0.73 V at 0.72 mA (M_N and Mf) leaves M_N ~1 V of V_DS at
+* 3.135 V; sets
 * the HG gain, (x_N + x_P s_f) R_N ~ 0.9 R_N, with 1.2 dB to spare at ff_hot (bcs rppd, hot g_m;
 * design-review F10), and the OUTN pole with C_N at ~2.1 GHz (tt).
 xrn  VDD OUTN VSS rppd w=2u l=7.6u
-* M_N: CG nmos, body at VSS (V_SB ~1.55 V, V_th ~0.95 V). 30 um: ~0.3 mA at ~0.2 V overdrive,
-* g_m ~2.6 mS; 20 or 40 um lost WR bandwidth (C_gs on GN against g_m at IN).
+* M_N: CG nmos, body at VSS (V_SB ~1.55 V, V_th ~0.95 V). 30 um: ~0.48 mA at ~0.3 V overdrive,
+* g_m ~3.0 mS; 20 or 40 um lost WR bandwidth (C_gs on GN against g_m at IN).
 xmn  OUTN GN IN VSS sg13_hv_nmos w=30u l=0.45u ng=8 as=6.825p ad=5.7p ps=41.14u pd=33.04u
-* M_P: CG pmos in its own n-well tied to IN (no body effect, F17). 80 um at ~0.3 mA: V_SG ~0.9 V,
-* g_m ~1.8 mS: the P side's share of the input admittance is what the IN pole lacks; 40 -> 80 um
+* M_P: CG pmos in its own n-well tied to IN (no body effect, F17). 80 um at ~0.5 mA: V_SG ~0.99 V,
+* g_m ~2.5 mS: the P side's share of the input admittance is what the IN pole lacks; 40 -> 80 um
 * bought ~8% of WR bandwidth at ss_hot. Its drain (P) keeps >= 0.2 V of saturation margin.
 xmp  P GP IN IN sg13_hv_pmos w=80u l=0.4u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 * Mf: the gain adder. Source on P, drain on OUTN, gate on VBFG. 20 um (4 x 5 um) at 4 x the replica's
@@ -54,11 +55,11 @@ xcfg VBFG VSS cap_cmim w=36u l=36u
 xrp  P VSS VSS rppd w=2u l=9u
 
 * --- N booster MBN (common source, gate on BG, output GN = M_N's gate), F4.
-* R_BN: 1.2 kohm (1 x 4.5 um): ~0.6 V at ~0.5 mA, so A_N = g_m R_BN ~3.5 at tt. Its pole with C_GN
+* R_BN: 1.2 kohm (1 x 4.5 um): ~0.57 V at ~0.47 mA, so A_N = g_m R_BN ~3.9 at tt. Its pole with C_GN
 * (~60 fF: M_N's C_gs, MBN's drain, wire) sits near 2.2 GHz; the N booster's current is the best
 * buy for the core's WR bandwidth (docs/wr_bandwidth.md).
 xrbn VDD GN VSS rppd w=1u l=4.5u
-* MBN: 39 um at ~0.5 mA, ~0.25 V overdrive (g_m/I ~6.5/V): a low overdrive is what buys the gain;
+* MBN: 39 um at ~0.47 mA, ~0.28 V overdrive (g_m/I ~6.9/V): a low overdrive is what buys the gain;
 * wider loads IN with its gate, narrower lost bandwidth.
 xmbn GN BG SN VSS sg13_hv_nmos w=39u l=0.45u ng=6 as=9.36p ad=7.41p ps=54.88u pd=41.28u
 * R_SN: 1.2 kohm source degeneration: sets MBN's current from IN (~0.6 V across it) and keeps the
@@ -68,11 +69,11 @@ xrsn SN VSS VSS rppd w=1u l=4.5u
 xcsn SN VSS cap_cmim w=36u l=36u
 
 * --- P booster MBP (common source pmos, gate on BG, output GP = M_P's gate), F4.
-* R_BP: 2.64 kohm (1 x 10 um): GP ~0.55 V at 0.21 mA; A_P = g_m R_BP ~2.6.
+* R_BP: 2.64 kohm (1 x 10 um): GP ~0.56 V at 0.21 mA; A_P = g_m R_BP ~2.7.
 xrbp GP VSS VSS rppd w=1u l=10u
 * MBP: 30 um pmos in its own n-well at its source; ~0.21 mA at V_SG ~1.0 V.
 xmbp GP BG SP SP sg13_hv_pmos w=30u l=0.4u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
-* R_SP: 3.54 kohm (1 x 13.5 um) degeneration to VDD, ~0.73 V across it.
+* R_SP: 3.54 kohm (1 x 13.5 um) degeneration to VDD, ~0.76 V across it.
 xrsp VDD SP VSS rppd w=1u l=13.5u
 * C_SP: cap_cmim 36 x 36 um (~1.9 pF) bypasses R_SP to VDD.
 xcsp VDD SP cap_cmim w=36u l=36u

@@ -64,8 +64,9 @@ specification's and are never eased.
 | Block budget for WR: core / buffer -3 dB (core.wr_core_bw_ghz, wr_buf_bw_ghz) | project rows: >= 2.7 / >= 4.0 GHz | | 3.73 / 4.74 | 2.86 / 4.03 (ss_hot) | | met (docs/wr_bandwidth.md) |
 | Model bandwidth against transistors (model.*) | <= 10% | | | | | not built: pending |
 
-Noise comes from `.noise` (ngspice's devices are silent in transient); one `.noise` run checked that
-the kit's rppd resistors make thermal noise (a 604 ohm rppd gave the 3.16 nV/rtHz of an ideal one).
+Noise comes from `.noise` (ngspice's devices are silent in transient). That the kit's rppd resistors
+make thermal noise was checked once by hand (a scratch `.noise` deck, 2026-12-21, not a committed
+bench): a 2 x 4.4 um rppd (604 ohm) gave the 3.16 nV/rtHz of an ideal 604 ohm resistor.
 
 The whole table of a run is written by signoff to build/signoff/ulltia/spec/table.md (not
 committed); `make sim` prints every figure at tt.
@@ -87,8 +88,10 @@ Saturation margin, V_DS - V_DS,sat (mV), HG tt / HG ss_cold / WR tt / WR ss_cold
 1032 / 1046; M_P 308 / 396 / 649 / 701; Mf 1365 / 1440 / 1991 / 1977; Mf's replica 807 / 874 / 755 /
 826; MBN 1910 / 1972 / 1908 / 1969; MBP 1682 / 1774 / 1684 / 1777; follower 1639 / 1607 / 1389 /
 1404; its sink 881 / 796 / 1124 / 993; CS 560 / 638 / 567 / 647; cascode 1167 / 891 / 1464 / 1207.
-Over all five corners and both ranges the least is 207 mV (M_P, HG, ff_hot). The range switches work
-in triode by design. Every device keeps >= 100 mV (F11).
+Over all five corners and both ranges the least of these is 207 mV (M_P, HG, ff_hot; core bench at
+each corner). The range switches work in triode by design. The bias legs of ulltia_bias are not
+printed by a bench: their margins (>= 0.38 V) come from scratch operating points at the five corners,
+run before the core's last changes, which do not touch them.
 
 ## Sign-off
 

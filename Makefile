@@ -1,6 +1,10 @@
 # ulltia: build, simulate and sign off.
-#   make sim      the whole TIA at tt in both ranges: every figure of ac, noise, the two eyes,
-#                 stability, power, output common mode, start-up and the core bench
+#   make layout   draw ulltia_core (layout/ulltia_core.tcl, three Magic runs): build/layout/
+#   make sim      the whole TIA at tt in both ranges, the core extracted: every figure of ac, noise,
+#                 the two eyes, stability, power, output common mode, start-up and the core bench,
+#                 and the schematic operating point (core_op)
+#   make crossings  the ac and core_op benches at the crossings, outside CI: doc/crossings.md
+#   make layout-png doc/ulltia_core_layout.png from the drawn core
 #   make test     the measurement scripts' tests, then `signoff run` on every configuration in
 #                 signoff/ (only a last line of SIGNOFF PASS is signed off)
 #   make prbs     rewrite the generated PRBS photocurrent sources from bench/lib/prbs.tcl
@@ -13,7 +17,7 @@ BENCHES  := ac noise eye_hg eye_wr stab power ocm startup core
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIMOUT   := build/sim
 
-.PHONY: all sim bench test meas-test signoff prbs clean
+.PHONY: all sim bench test meas-test signoff prbs clean layout layout-png
 
 all: test
 
@@ -22,12 +26,16 @@ prbs:
 
 # One output folder per bench. Each bench's figures ("name = number") are printed from its ngspice
 # log and its post script's output; a bench that fails in signoff sim, reports a fault, or prints
-# no figure fails the target.
-sim:
-	@set -e; for b in $(BENCHES); do \
-	  echo "== $$b at $(CORNER) (schematic)"; \
+# no figure fails the target. The benches of signoff/ulltia.toml run with the core extracted from
+# its layout (hence layout first); core_op, whose device probes need the schematic's instance
+# names, runs from signoff/ulltia_dc.toml, where every cell is schematic.
+SIMRUNS  := $(addprefix ulltia:,$(BENCHES)) ulltia_dc:core_op
+sim: layout
+	@set -e; for r in $(SIMRUNS); do \
+	  c=$${r%%:*}; b=$${r#*:}; \
+	  echo "== $$b at $(CORNER) (signoff/$$c.toml: $$( [ $$c = ulltia ] && echo 'core extracted' || echo schematic ))"; \
 	  mkdir -p $(SIMOUT); \
-	  $(SIGNOFF) sim signoff/ulltia.toml $$b --corner $(CORNER) --out $(SIMOUT)/$$b -j 1 > $(SIMOUT)/$$b.txt 2>&1 \
+	  $(SIGNOFF) sim signoff/$$c.toml $$b --corner $(CORNER) --out $(SIMOUT)/$$b -j 1 > $(SIMOUT)/$$b.txt 2>&1 \
 	    || { cat $(SIMOUT)/$$b.txt; echo "error: signoff sim failed on bench $$b"; exit 1; }; \
 	  grep '^row ' $(SIMOUT)/$$b.txt || true; \
 	  if grep -qiE '^[a-z_0-9]+ [a-z_0-9]+: (ngspice|the )|error' $(SIMOUT)/$$b.txt; then \
@@ -37,7 +45,7 @@ sim:
 	    || { echo "error: bench $$b printed no figure"; exit 1; }; \
 	done
 
-bench:
+bench: layout
 	$(SIGNOFF) sim signoff/ulltia.toml $(B) --corner $(CORNER) --out $(SIMOUT)/$(B) -j 1
 
 meas-test:
@@ -48,11 +56,53 @@ test:
 	@set -e; mkdir -p build; \
 	st=0; tclsh tests/run.tcl > build/meas-test.log 2>&1 || st=$$?; cat build/meas-test.log; \
 	[ $$st -eq 0 ] || { echo "error: the measurement scripts' tests failed"; exit 1; }; \
+	echo "== make layout"; $(MAKE) --no-print-directory layout; \
 	for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done; \
 	tail -n 1 build/meas-test.log
 
-signoff:
+signoff: layout
 	@set -e; for c in $(CONFIGS); do $(SIGNOFF) run $$c; done
+
+# The core's layout (layout/ulltia_core.tcl): three headless Magic runs, as signoff's drawn-layout
+# notes ask for the kit's poly resistors: draw with the kit's tech; paint EXTBlock (and an rhigh's
+# nSD) with the vendor-layer tech; read both with 'gds readonly true', label the ports, write the GDS.
+MAGIC    ?= magic
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT   := build/layout
+
+layout: $(LAYOUT)/ulltia_core.gds
+
+$(LAYOUT)/ulltia_core.gds: layout/ulltia_core.tcl layout/extblock.tcl layout/assemble.tcl
+	@command -v $(MAGIC) >/dev/null 2>&1 || { echo "error: Magic ($(MAGIC)) is not installed: make layout needs it"; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "error: no IHP SG13G2 Magic setup at $(MAGICRC) (is PDK_ROOT set?)"; exit 1; }
+	@mkdir -p $(LAYOUT); rm -f $(LAYOUT)/ulltia_core*.gds
+	@set -e; for step in "draw:drawn:-rcfile $(MAGICRC) layout/ulltia_core.tcl" \
+	    "extblock:extblock:-norcfile layout/extblock.tcl" "assemble:assembled:-rcfile $(MAGICRC) layout/assemble.tcl"; do \
+	  name=$${step%%:*}; rest=$${step#*:}; done=$${rest%%:*}; args=$${rest#*:}; \
+	  $(MAGIC) -dnull -noconsole $$args > $(LAYOUT)/$$name.log 2>&1 < /dev/null || true; \
+	  grep -q "^ulltia_core layout: $$done" $(LAYOUT)/$$name.log \
+	    || { tail -n 20 $(LAYOUT)/$$name.log; echo "error: Magic's $$name run did not finish; see $(LAYOUT)/$$name.log"; exit 1; }; \
+	done
+	@test -s $@ || { echo "error: Magic wrote no $@; see $(LAYOUT)/*.log"; exit 1; }
+	@grep -h "bounding box" $(LAYOUT)/draw.log
+
+# The layout's picture (doc/ulltia_core_layout.png), drawn by KLayout from the GDS.
+layout-png: $(LAYOUT)/ulltia_core.gds
+	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE (a Python with the klayout module) is not set"; exit 1; }
+	$(PYTHON_EXE) layout/ulltia_core_png.py $< doc/ulltia_core_layout.png
 
 clean:
 	rm -rf build
+
+# The crossings (specification.md, The check; architecture.md, Corners, layout, model), outside CI:
+# the ac and core_op benches at every corner of signoff/crossings/ulltia_all_crossings.toml (not
+# matched by CONFIGS), one signoff sim a corner, on the schematic and with the core extracted, and
+# doc/crossings.md written from their results. Exits 1 when any row is missed at a crossing (the
+# document records it).
+#   make crossings [CROSSINGS_OUT=build/crossings] [CROSSINGS_NOTE="what the run was on"]
+CROSSINGS_OUT  ?= build/crossings
+CROSSINGS_NOTE ?=
+.PHONY: crossings
+crossings: layout
+	tclsh signoff/crossings/run.tcl -config signoff/crossings/ulltia_all_crossings.toml \
+	  -out $(CROSSINGS_OUT) -doc doc/crossings.md -j 2 -note "$(CROSSINGS_NOTE)"

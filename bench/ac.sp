@@ -1,11 +1,13 @@
-ulltia ac: transimpedance, bandwidth and peaking in both ranges
+ulltia ac: transimpedance, bandwidth, peaking and low corner in both ranges
 * architecture.md, Bench environment and Definitions. Two whole TIAs in one deck, xhg with RANGE
 * at 0 (high gain) and xwr with RANGE at {vdd} (wide range), each with its own photodiode, LA
 * first stage (on its own supply source, F9) and IBIAS reference, so that one operating point and
 * one .ac serve both. The photocurrent source (20 uA mean, ac 1) drives the photodiode's junction
-* node, so v(out) in ohm is Zt. The post (meas/ac.tcl) checks the log for the transient-op
-* fallback (F8) and prints hg_zt_dbohm hg_bw_ghz hg_peaking_db wr_zt_dbohm wr_bw_ghz
-* wr_peaking_db from ac_hg.raw and ac_wr.raw (vectors frequency and v(out)).
+* node, so v(out) in ohm is Zt. The sweep runs from 10 kHz (100 points a decade) so that the low
+* corner, set by the output coupling and Mf's gate filter, lies inside it (design-review.md, L4).
+* The post (meas/ac.tcl) checks the log for the transient-op fallback (F8) and prints hg_zt_dbohm
+* hg_bw_ghz hg_peaking_db hg_low_mhz wr_zt_dbohm wr_bw_ghz wr_peaking_db wr_low_mhz from ac_hg.raw
+* and ac_wr.raw (vectors frequency and v(out)).
 .param vdd=3.3
 .include ../cells/ulltia.spice
 .include lib/pd.spice
@@ -42,7 +44,7 @@ xla_wr out_wr hold_wr lap_wr lan_wr vla 0 ulltia_la
 .control
 set num_threads=1
 op
-ac dec 100 1meg 20g
+ac dec 100 10k 20g
 let out = v(out_hg)
 settype voltage out
 write ac_hg.raw frequency out

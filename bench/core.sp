@@ -13,9 +13,8 @@
 *   the LA stage as its load (F2);
 *   zt_outn_ratio = |Zt(OUTN)| at 100 MHz over |Z(OUTN)| at 1 MHz (R_N in parallel with the
 *   cascodes' output resistance), which the plan puts at 0.85-0.9 (F6);
-*   the DC plan of each range (volts; the CS's and Mf's currents in uA) and the saturation margin
-*   (V_DS - V_DS,sat in mV) of each device in the signal path, from the operating point (device
-*   probes need the schematic netlist).
+*   (the DC plan and the devices' saturation margins are bench/core_op.sp's: device probes need
+*   the schematic netlist, and this bench runs on the extracted core).
 * The post fails the run when ngspice reached the operating point by its transient fallback (F8).
 
 .param vdd=3.3
@@ -82,49 +81,6 @@ xhold_zw out_zw hold_zw 0 ulltia_la_hold
 
 .control
 op
-* DC plan, HG then WR (volts)
-let hg_v_in = v(in_h)
-let hg_v_gn = v(xcore_h.gn)
-let hg_v_gp = v(xcore_h.gp)
-let hg_v_outn = v(outn_h)
-let hg_v_p = v(xcore_h.p)
-let hg_v_vbf = v(vbf_h)
-let hg_v_out = v(out_h)
-let hg_i_mf_ua = @n.xcore_h.xmf.nsg13_hv_nmos[ids] * 1e6
-let hg_v_sf = v(xbuf_h.s)
-let hg_v_csg = v(xbuf_h.g)
-* the CS is five instances (xmcs1-5): its current is their sum
-let hg_i_cs_ua = (@n.xbuf_h.xmcs1.nsg13_hv_nmos[ids] + @n.xbuf_h.xmcs2.nsg13_hv_nmos[ids] + @n.xbuf_h.xmcs3.nsg13_hv_nmos[ids] + @n.xbuf_h.xmcs4.nsg13_hv_nmos[ids] + @n.xbuf_h.xmcs5.nsg13_hv_nmos[ids]) * 1e6
-let wr_v_in = v(in_w)
-let wr_v_gn = v(xcore_w.gn)
-let wr_v_gp = v(xcore_w.gp)
-let wr_v_outn = v(outn_w)
-let wr_v_p = v(xcore_w.p)
-let wr_v_vbf = v(vbf_w)
-let wr_v_out = v(out_w)
-let wr_i_mf_ua = @n.xcore_w.xmf.nsg13_hv_nmos[ids] * 1e6
-let wr_v_sf = v(xbuf_w.s)
-let wr_v_csg = v(xbuf_w.g)
-let wr_i_cs_ua = (@n.xbuf_w.xmcs1.nsg13_hv_nmos[ids] + @n.xbuf_w.xmcs2.nsg13_hv_nmos[ids] + @n.xbuf_w.xmcs3.nsg13_hv_nmos[ids] + @n.xbuf_w.xmcs4.nsg13_hv_nmos[ids] + @n.xbuf_w.xmcs5.nsg13_hv_nmos[ids]) * 1e6
-print hg_v_in hg_v_gn hg_v_gp hg_v_outn hg_v_p hg_v_vbf hg_v_sf hg_v_csg hg_v_out hg_i_cs_ua hg_i_mf_ua
-print wr_v_in wr_v_gn wr_v_gp wr_v_outn wr_v_p wr_v_vbf wr_v_sf wr_v_csg wr_v_out wr_i_cs_ua wr_i_mf_ua
-* saturation margins, V_DS - V_DS,sat in mV (PSP gives both as magnitudes), of every device in
-* the signal path (the range switches work in triode, the bias mirrors are in ulltia_bias)
-foreach r h w
-  foreach d xmn xmf xmfr xmbn
-    let m = (@n.xcore_{$r}.{$d}.nsg13_hv_nmos[vds] - @n.xcore_{$r}.{$d}.nsg13_hv_nmos[vdss]) * 1000
-    echo "sat_{$r}_core_{$d}_mv = $&m"
-  end
-  foreach d xmp xmbp
-    let m = (@n.xcore_{$r}.{$d}.nsg13_hv_pmos[vds] - @n.xcore_{$r}.{$d}.nsg13_hv_pmos[vdss]) * 1000
-    echo "sat_{$r}_core_{$d}_mv = $&m"
-  end
-  foreach d xmsf xmsk xmcs1 xmcc
-    let m = (@n.xbuf_{$r}.{$d}.nsg13_hv_nmos[vds] - @n.xbuf_{$r}.{$d}.nsg13_hv_nmos[vdss]) * 1000
-    echo "sat_{$r}_buf_{$d}_mv = $&m"
-  end
-end
-
 * Run 1: photocurrent into the PD chains, test current into IN of the Z_in chains.
 alter @iph_h[acmag] = 1
 alter @iph_w[acmag] = 1

@@ -36,7 +36,7 @@ xmsf VDD INN S VSS sg13_hv_nmos w=40u l=0.45u ng=10
 * diode on VBN (x48, +4% of channel-length modulation). Follower current buys little bandwidth:
 * 1.74 mA (8 fingers) gave the whole TIA 2.502 GHz in WR at ss_hot, 1.31 mA 2.483 GHz (scratch runs,
 * core of commit ec886d1); the 0.43 mA
-* saved went to the core's N booster, which buys more (docs/wr_bandwidth.md).
+* saved went to the core's N booster, which buys more (doc/wr_bandwidth.md).
 xmsk S VBN VSS VSS sg13_hv_nmos w=24u l=0.45u ng=6
 + as=5.76p ad=4.56p ps=34.88u pd=26.28u
 
@@ -45,9 +45,12 @@ xmsk S VBN VSS VSS sg13_hv_nmos w=24u l=0.45u ng=6
 * low-impedance follower output S. A 1.2 pF MIM (28 um) sheds ~4 fF of bottom plate at S but loses
 * 2.5% of gain and needs a larger rhigh for the 1 MHz corner: no net gain.
 xcc G S cap_cmim w=36.5u l=36.5u
-* CS gate bias: 130 kohm rhigh from VCS: corner 1/(2 pi R (C_cc + C_G)) ~ 0.6 MHz at tt and
-* <= 1 MHz at bcs and 85 C (rhigh -25%, -2300 ppm/K); time constant ~ 0.27 us at tt.
-xrg VCS G VSS rhigh w=0.5u l=40.5u b=0
+* CS gate bias: 214 kohm rhigh (0.5 x 66 um) from VCS: corner 1/(2 pi R (C_cc + C_G)) ~ 0.36 MHz
+* at tt, ~0.5 MHz at bcs and 85 C (rhigh -25%, -2300 ppm/K). This high-pass and Mf's gate filter in
+* ulltia_core set the TIA's low -3 dB corner together: with 131 kohm (0.5 x 40.5 um) it was 1.18 MHz
+* at ff_hot, over the 1 MHz of the low-corner row (design-review L4); 214 kohm gives ~0.85 MHz there,
+* and the start-up settle grows from 2.9 to 3.4 us at ss_cold (row: 5 us).
+xrg VCS G VSS rhigh w=0.5u l=66u b=0
 
 * --- common source: ~1.09 mA, 5 x the 210 uA diode replica (2 of these 10 fingers) in
 * ulltia_bias; 27 uA/um, overdrive ~0.41 V, g_m ~ 4.9 mS at tt (4.1 mS at ss 85 C). The cascode's

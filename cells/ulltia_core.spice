@@ -23,11 +23,11 @@
 .subckt ulltia_core IN BG OUTN RANGE RANGEB VBF VDD VSS
 
 * --- Input stage: series NMOS / PMOS common gate on rppd loads.
-* R_N: 1.01 kohm (2 um x 7.6 um). Drop ~0.73 V at 0.72 mA (M_N and Mf) leaves M_N ~1 V of V_DS at
-* 3.135 V; sets
-* the HG gain, (x_N + x_P s_f) R_N ~ 0.9 R_N, with 1.2 dB to spare at ff_hot (bcs rppd, hot g_m;
-* design-review F10), and the OUTN pole with C_N at ~2.1 GHz (tt).
-xrn  VDD OUTN VSS rppd w=2u l=7.6u
+* R_N: 1.09 kohm (2 um x 8.2 um). Drop ~0.79 V at 0.72 mA (M_N and Mf) leaves M_N >= 0.6 V of
+* saturation margin at every corner; sets the HG gain, (x_N + x_P s_f) R_N ~ 0.85 R_N. 1.01 kohm
+* left HG 63.98 dBohm at the crossing ss / bcs passives / 85 C / 3.135 V (limit 64); 1.09 kohm
+* gives 64.48 there (doc/wr_bandwidth.md, attempt 5), at the cost of HG bandwidth, which has margin.
+xrn  VDD OUTN VSS rppd w=2u l=8.2u
 * M_N: CG nmos, body at VSS (V_SB ~1.55 V, V_th ~0.95 V). 30 um: ~0.48 mA at ~0.3 V overdrive,
 * g_m ~3.0 mS; 20 or 40 um lost WR bandwidth (C_gs on GN against g_m at IN).
 xmn  OUTN GN IN VSS sg13_hv_nmos w=30u l=0.45u ng=8 as=6.825p ad=5.7p ps=41.14u pd=33.04u
@@ -35,29 +35,34 @@ xmn  OUTN GN IN VSS sg13_hv_nmos w=30u l=0.45u ng=8 as=6.825p ad=5.7p ps=41.14u 
 * g_m ~2.5 mS: the P side's share of the input admittance is what the IN pole lacks; 40 -> 80 um
 * bought ~8% of WR bandwidth at ss_hot. Its drain (P) keeps >= 0.2 V of saturation margin.
 xmp  P GP IN IN sg13_hv_pmos w=80u l=0.4u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
-* Mf: the gain adder. Source on P, drain on OUTN, gate on VBFG. 20 um (4 x 5 um) at 4 x the replica's
-* 50 uA, ~0.24 mA: g_mf ~1.7 mS, so g_mf R_P ~2 and s_f ~0.67 of M_P's signal current reaches R_N.
+* Mf: the gain adder. Source on P, drain on OUTN, gate on VBFG. 20 um (4 x 5 um), four times its
+* replica, so ~4 x 50 uA; runs give 230-280 uA over the corners, more in WR, since Mf's V_DS
+* (OUTN - P, 1.6-2.3 V) exceeds the diode replica's (its V_GS, ~1 V): channel-length modulation.
+* g_mf ~1.7 mS, so g_mf R_P ~2 and s_f ~0.65 of M_P's signal current reaches R_N.
 xmf  OUTN VBFG P VSS sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 * Mf's bias (F6): a replica finger (5 um) of Mf, diode-connected, with its source on P itself, takes
 * the 50 uA that ulltia_bias mirrors from IBIAS into VBF. So VBF = P + V_GS(Mf at the replica's current
-* density) at every corner and range, and I(Mf) = 4 x 50 uA whatever the stack current and P do.
+* density) at every corner and range, and I(Mf) follows the replica's 50 uA (x4, plus the
+* channel-length term above) whatever the stack current and P do.
 xmfr VBF VBF P VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * VBF reaches Mf's gate through a low-pass, 48 kohm rhigh (0.5 x 15 um) and 1.9 pF: corner ~1.7 MHz,
 * below the band (PRBS7 at 2.5 Gb/s reaches down to 20 MHz) and near the buffer's coupling corner.
 * Above it Mf's gate is an AC ground and Mf a common-gate device, as the gain adder needs; without it
 * the diode would make the gate follow P, and s_f would vanish. The filter sits in a positive loop of
 * gain s_f ~0.7 (VBFG -> I(Mf) -> P -> VBF), which stretches its time constant ~3x: at 200 kohm OUT took
-* ~7 us to settle after power-up (docs/failures.md); at 48 kohm it takes < 3 us.
+* ~7 us to settle after power-up (doc/failures.md); at 48 kohm it takes < 3 us.
 xrfg VBF VBFG VSS rhigh w=0.5u l=15u b=0
 xcfg VBFG VSS cap_cmim w=36u l=36u
-* R_P: 1.19 kohm (2 um x 9 um). Carries the stack, Mf and the replica, ~0.75 mA: P ~0.95 V at tt and
-* <= 1.08 V at ff, so M_P keeps >= 0.2 V of saturation margin; with g_mf it sets s_f (g_mf R_P ~2).
-xrp  P VSS VSS rppd w=2u l=9u
+* R_P: 1.11 kohm (2 um x 8.3 um). Carries the stack, Mf and the replica, ~0.75 mA: P ~0.9 V at tt.
+* With 1.19 kohm M_P kept only 112 mV of saturation margin at the crossing ff / wcs passives /
+* 85 C / 3.465 V (design-review L3); 1.11 kohm gives ~195 mV there and costs 0.05 dB of s_f.
+* With g_mf it sets s_f (g_mf R_P ~1.9).
+xrp  P VSS VSS rppd w=2u l=8.3u
 
 * --- N booster MBN (common source, gate on BG, output GN = M_N's gate), F4.
 * R_BN: 1.2 kohm (1 x 4.5 um): ~0.57 V at ~0.47 mA, so A_N = g_m R_BN ~3.9 at tt. Its pole with C_GN
 * (~60 fF: M_N's C_gs, MBN's drain, wire) sits near 2.2 GHz; the N booster's current is the best
-* buy for the core's WR bandwidth (docs/wr_bandwidth.md).
+* buy for the core's WR bandwidth (doc/wr_bandwidth.md).
 xrbn VDD GN VSS rppd w=1u l=4.5u
 * MBN: 39 um at ~0.47 mA, ~0.28 V overdrive (g_m/I ~6.9/V): a low overdrive is what buys the gain;
 * wider loads IN with its gate, narrower lost bandwidth.
@@ -79,26 +84,16 @@ xrsp VDD SP VSS rppd w=1u l=13.5u
 xcsp VDD SP cap_cmim w=36u l=36u
 
 * --- Wide-range shunts at the rail ends (F11): off in HG, on in WR.
-* R_sN: 0.85 kohm (2 x 6.3 um) plus the switch's ~0.2 kohm: R_N || 1.05 k ~ 0.52 kohm in WR.
-xrsn2 OUTN SWN VSS rppd w=2u l=6.3u
+* R_sN: 0.75 kohm (2 x 5.5 um) plus the switch's ~0.2 kohm: R_N || 0.95 k ~ 0.51 kohm in WR, the
+* same WR gain as before R_N rose to 1.09 kohm.
+xrsn2 OUTN SWN VSS rppd w=2u l=5.5u
 * Switch pmos 10 um at the VDD end (gate RANGEB): small, so its drain adds little to C_N via R_sN.
 xswn SWN RANGEB VDD VDD sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 * R_sP: 1.45 kohm (2 x 11 um): R_P || R_sP ~0.66 kohm in WR. P's pole (with 1/g_mf) moves up and the
 * gain adder's share falls: worth ~4% of WR bandwidth at ss_hot for ~0.5 dB of WR gain; sized to keep
-* >= 0.5 dB of WR gain at ff_hot (design-review F10) (docs/wr_bandwidth.md). P drops to ~0.6 V in WR.
+* >= 0.5 dB of WR gain at ff_hot (design-review F10) (doc/wr_bandwidth.md). P drops to ~0.6 V in WR.
 xrsp2 P SWP VSS rppd w=2u l=11u
 * Switch nmos 4 um at the VSS end (gate RANGE).
 xswp SWP RANGE VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* --- Estimated wire loads (kit cparasitic), until the core is drawn.
-* IN: two CG sources and two booster gates within ~40 um: ~15 fF.
-xwin  IN VSS cparasitic c=15f
-* OUTN: M_N, Mf, R_N and R_sN inside the core, ~10 fF (the run to the follower is the buffer's INN
-* load).
-xwoutn OUTN VSS cparasitic c=10f
-* P, GN, GP: short local nets, ~5 fF each.
-xwp   P VSS cparasitic c=5f
-xwgn  GN VSS cparasitic c=5f
-xwgp  GP VSS cparasitic c=5f
 
 .ends ulltia_core

@@ -4,7 +4,7 @@ Second review of the plan: cases that held
 Cases found by reading the plan (architecture.md) and the specification, checked here by the
 shortest simulation that shows each. Figures are schematic, ngspice 45, 2026-12-21; "signoff run"
 is ``signoff run signoff/ulltia.toml``; the first review's findings (F1-F17) are in
-``docs/review.md``.
+``doc/review.md``.
 
 Case 1: the wide-range bandwidth budget left out poles
 ------------------------------------------------------
@@ -19,7 +19,7 @@ cascode's input leaves some peaking; at ss_hot the case was right.
 doubled (paid for by the follower's, which bought little bandwidth), M_P widened and the R_P shunt
 strengthened in WR. WR is now 2.57 GHz at ss_hot (signoff run on commit 2d0ca56), 3.30 GHz at tt,
 with WR gain 55.59 dBohm at ff_hot and 14.04 mW. The budget with every pole and the attempts are in
-``docs/wr_bandwidth.md``; the split (core >= 2.7 GHz, buffer >= 4.0 GHz, each at every corner) is
+``doc/wr_bandwidth.md``; the split (core >= 2.7 GHz, buffer >= 4.0 GHz, each at every corner) is
 kept as two rows of ``signoff/ulltia.toml``, ``wr_core_bw`` and ``wr_buffer_bw``. The margin at
 ss_hot is thin (2.7%), and the spare power the case proposed to spend is not there: the IP takes
 13.8-14.0 mW of its 15.

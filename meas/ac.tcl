@@ -1,4 +1,5 @@
-# Transimpedance, bandwidth and peaking from an AC sweep (architecture.md, Definitions).
+# Transimpedance, bandwidth, peaking and the low corner from an AC sweep (architecture.md,
+# Definitions; design-review.md, L4).
 #
 #   Zt        |Zt| at 100 MHz, log-log interpolated between the sweep points around it.
 #   bandwidth the first frequency above 100 MHz where |Zt| is 3 dB below Zt(100 MHz), interpolated
@@ -6,14 +7,18 @@
 #             when |Zt| never falls that far within the sweep.
 #   peaking   max |Zt| over the whole sweep over Zt(100 MHz), in dB; >= 0 by construction, since
 #             the interpolated Zt(100 MHz) lies between two points of the sweep.
+#   low       the low -3 dB corner: the highest frequency below 100 MHz where |Zt| is 3 dB below
+#             Zt(100 MHz) (the output coupling's and Mf's gate filter's high-pass sections;
+#             design-review.md, L4), interpolated like the bandwidth; an error when |Zt| never
+#             falls that far below 100 MHz within the sweep.
 #
 # Sourced: the procs take plain lists of frequency (Hz) and |Zt| (ohm), in either order of
 # frequency. As a script (the ac bench's post, architecture.md, Bench environment):
 #     SIGNOFF_DIR=run/folder tclsh meas/ac.tcl
 # checks run.log with meas/opcheck.tcl (F8), reads ac_hg.raw and ac_wr.raw (plot "AC Analysis",
 # vectors frequency and complex v(out); the photocurrent source has `ac 1`, so v(out) is Zt in ohm)
-# and prints hg_zt_dbohm hg_bw_ghz hg_peaking_db wr_zt_dbohm wr_bw_ghz wr_peaking_db, or
-# "error: ..." and exit 1 with no figure.
+# and prints hg_zt_dbohm hg_bw_ghz hg_peaking_db hg_low_mhz wr_zt_dbohm wr_bw_ghz wr_peaking_db
+# wr_low_mhz, or "error: ..." and exit 1 with no figure.
 
 namespace eval ac {
     variable here [file dirname [file normalize [info script]]]
@@ -116,6 +121,33 @@ proc ac::bandwidth {f mag {f0 {}}} {
     error "|Zt| never falls 3 dB below Zt([expr {$f0 / 1e6}] MHz) within the sweep (to [lindex $f end] Hz)"
 }
 
+# The low -3 dB corner (Hz) relative to Zt(F0): walking down from F0, the first sweep point at or
+# below the limit, interpolated between it and the point above it (log |Zt| linear in log f).
+proc ac::low_corner {f mag {f0 {}}} {
+    variable fref
+    if {$f0 eq ""} {
+        set f0 $fref
+    }
+    set f0 [expr {double($f0)}]
+    set z0 [ac::zt_at $f $mag $f0]
+    lassign [ac::ascending $f $mag] f mag
+    set limit [expr {$z0 * pow(10.0, -3.0 / 20.0)}]
+    set fa $f0
+    set za $z0
+    foreach fb [lreverse $f] zb [lreverse $mag] {
+        if {$fb >= $f0} {
+            continue
+        }
+        if {$zb <= $limit} {
+            set t [expr {log($limit / $za) / log($zb / $za)}]
+            return [expr {exp(log($fa) + $t * log($fb / $fa))}]
+        }
+        set fa $fb
+        set za $zb
+    }
+    error "|Zt| never falls 3 dB below Zt([expr {$f0 / 1e6}] MHz) at a lower frequency within the sweep (down to [lindex $f 0] Hz)"
+}
+
 # Peaking (dB): the largest |Zt| anywhere in the sweep over Zt(F0).
 proc ac::peaking {f mag {f0 {}}} {
     variable fref
@@ -150,11 +182,12 @@ proc ac::figures {dir} {
             set zt [ac::zt_at $f $z]
             set bw [ac::bandwidth $f $z]
             set pk [ac::peaking $f $z]
+            set low [ac::low_corner $f $z]
         } message]} {
             error "[file tail $path]: $message"
         }
         lappend out ${range}_zt_dbohm [ac::db $zt] ${range}_bw_ghz [expr {$bw / 1e9}] \
-            ${range}_peaking_db $pk
+            ${range}_peaking_db $pk ${range}_low_mhz [expr {$low / 1e6}]
     }
     return $out
 }

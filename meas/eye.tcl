@@ -2,8 +2,11 @@
 #
 #     SIGNOFF_DIR=run/folder tclsh meas/eye.tcl -rate 2.5e9      (or -rate 5e9)
 #
-# Reads eye_tran.raw (time, v(out)) and eye_ac.raw (frequency, complex v(out): a small AC sweep
-# that includes 100 MHz, with `ac 1` on the photocurrent, so v(out) is Zt in ohm).
+# First checks run.log with meas/opcheck.tcl (design-review.md, F8 and L5): both the AC sweep and
+# the transient start from the operating point, so a run that reached it only by ngspice's
+# transient-op fallback, or whose transient was aborted, gives no figure. Then reads eye_tran.raw
+# (time, v(out)) and eye_ac.raw (frequency, complex v(out): a small AC sweep that includes
+# 100 MHz, with `ac 1` on the photocurrent, so v(out) is Zt in ohm).
 #   - The bits are bench/lib/prbs.tcl's: PRBS7, three patterns; bit k is sent in
 #     [t0 + k UI, t0 + (k+1) UI). The first pattern is discarded: the judged bits are
 #     k = 127 .. 377, so that a sample up to 3 UI after the start of bit 377 is still inside the
@@ -29,6 +32,7 @@ namespace eval eye {
 }
 source [file join $eye::here raw.tcl]
 source [file join $eye::here post.tcl]
+source [file join $eye::here opcheck.tcl]
 source [file join $eye::here .. bench lib prbs.tcl]
 
 # Zt at F0 from frequencies F and complex values Z ({re im} pairs): returns {|Zt| s}. |Zt| is
@@ -195,6 +199,7 @@ proc eye::judged {order} {
 
 # The figures of one run folder at bit rate RATE, as a list of name value pairs.
 proc eye::figures {dir rate} {
+    opcheck::log [file join $dir run.log]
     lassign [eye::judged 7] bits first last
     set ui [expr {1.0 / $rate}]
 

@@ -1,4 +1,5 @@
-# Tests of the measurement scripts meas/raw.tcl, ac.tcl, eye.tcl, window.tcl and opcheck.tcl.
+# Tests of the measurement scripts meas/raw.tcl, ac.tcl, eye.tcl, window.tcl and opcheck.tcl, and
+# of the reading and writing of signoff/crossings/run.tcl (the crossings' document).
 #
 #     tclsh tests/run.tcl          (prints "N passed, N failed" last; exit 1 when any failed)
 #     tclsh tests/meas.test        (tcltest's own summary; -verbose bpe etc. are passed to tcltest)
@@ -19,6 +20,7 @@ source [file join $root meas opcheck.tcl]
 source [file join $root meas ac.tcl]
 source [file join $root meas eye.tcl]
 source [file join $root meas window.tcl]
+source [file join $root signoff crossings run.tcl]
 
 set tmpbase [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
 set work [file join $tmpbase ulltia-meas-[pid]]
@@ -32,6 +34,7 @@ source [file join $root tests testlib.tcl]
 set setup_error ""
 if {[catch {
     set dir_ac [deck ac ac_ideal.sp]
+    set dir_bp [deck bandpass ac_bandpass.sp]
     set dir_fallback [deck fallback fallback.sp]
     set dir_eye [deck eye eye_ideal.sp]
     set dir_eye_closed [deck eye_closed eye_ideal.sp {{^\.param .*$} {.param fp1=0.3g fp2=4g gm=1m}}]
@@ -60,6 +63,37 @@ proc resonant_peaking {q fn f0} {
 }
 set hg_bw_exact [two_pole_bw 2e9 3e9 100e6]
 set wr_pk_exact [resonant_peaking 1.5 3e9 100e6]
+
+# Closed forms of band-pass responses (tests/cases/ac_bandpass.sp): |Zt(f)| for high-pass sections
+# at the corners HIGH and poles at LOW (Hz), and its low -3 dB corner relative to Zt(100 MHz),
+# solved by bisection in log f between 10 kHz and 10 MHz, where |Zt| rises with f.
+proc bandpass {high low f} {
+    set z 1.0
+    foreach c $high {
+        set x [expr {$f / $c}]
+        set z [expr {$z * $x / sqrt(1 + $x * $x)}]
+    }
+    foreach p $low {
+        set z [expr {$z / sqrt(1 + ($f / $p) ** 2)}]
+    }
+    return $z
+}
+proc bandpass_low {high low} {
+    set limit [expr {[bandpass $high $low 100e6] * 10 ** (-3 / 20.0)}]
+    set a [expr {log(1e4)}]
+    set b [expr {log(1e7)}]
+    for {set i 0} {$i < 200} {incr i} {
+        set m [expr {($a + $b) / 2}]
+        if {[bandpass $high $low [expr {exp($m)}]] < $limit} {
+            set a $m
+        } else {
+            set b $m
+        }
+    }
+    return [expr {exp(($a + $b) / 2)}]
+}
+set hg_low_exact [bandpass_low 500e3 {2e9 3e9}]
+set wr_low_exact [bandpass_low {300e3 600e3} 4e9]
 
 # --- raw.tcl ---------------------------------------------------------------------------------
 
@@ -240,6 +274,60 @@ test ac-1.8 {Zt(100 MHz) is log-log interpolated (exact on a power law) and exac
     set z [lmap x $f {expr {1e11 / $x}}]
     list [format %.9g [ac::zt_at $f $z]] [ac::zt_at {1e6 1e8 1e9} {10 20 30}]
 } -result {1000 20.0}
+
+test ac-2.1 {band-pass responses: the low corners against their closed forms} -body {
+    set out {}
+    foreach range {hg wr} exact [list $hg_low_exact $wr_low_exact] {
+        lassign [ac::read_zt [file join $dir_bp ac_$range.raw]] f z
+        set low [ac::low_corner $f $z]
+        # Within 0.5%; a corner off by a factor of 2 either way fails the same check.
+        lappend out [expr {abs($low / $exact - 1) < 0.005}] \
+            [expr {abs(2 * $low / $exact - 1) < 0.005 || abs(0.5 * $low / $exact - 1) < 0.005}]
+    }
+    # The two cases differ: one section at 500 kHz, two at 300 and 600 kHz.
+    lappend out [format %.3f [expr {$hg_low_exact / 1e6}]] [format %.3f [expr {$wr_low_exact / 1e6}]]
+} -result {1 0 1 0 0.499 0.717}
+
+test ac-2.2 {one high-pass section on a computed sweep: the low corner to 0.5%, either order} -body {
+    set f {}
+    set z {}
+    for {set k 0} {$k <= 320} {incr k} {
+        set x [expr {1e4 * 10 ** ($k / 50.0)}]
+        lappend f $x
+        lappend z [expr {1000 * [bandpass 700e3 1.5e9 $x]}]
+    }
+    set exact [bandpass_low 700e3 1.5e9]
+    set up [ac::low_corner $f $z]
+    set down [ac::low_corner [lreverse $f] [lreverse $z]]
+    list [expr {abs($up / $exact - 1) < 0.005}] [expr {$up == $down}] [format %.3f [expr {$exact / 1e6}]]
+} -result {1 1 0.699}
+
+test ac-2.3 {the low corner is the HIGHEST fall of 3 dB below 100 MHz, in either order} -body {
+    # A notch at 2 MHz to -6 dB, a recovery, and the final fall below 100 kHz.
+    set f {1e4 1e5 1e6 2e6 5e6 1e7 1e8 1e9 1e10}
+    set z {100 1000 1000 500 1000 1000 1000 1000 100}
+    # Between 2 and 5 MHz, log |Zt| linear in log f: |Zt| = 1000 (f / 5 MHz)^(ln 0.5 / ln 0.4).
+    set exact [expr {5e6 * 10 ** (-3 / 20.0 * log(0.4) / log(0.5))}]
+    list [near [ac::low_corner $f $z] $exact 1e-3] [near [ac::low_corner [lreverse $f] [lreverse $z]] $exact 1e-3] \
+        [format %.4f [expr {$exact / 1e6}]]
+} -result {1 1 3.1672}
+
+test ac-2.4 {the low corner is log-log interpolated: exact on a power law} -body {
+    # |Zt| = 1000 f / 1 MHz below 1 MHz: the corner is 1 MHz x 10^(-3/20).
+    format %.9g [ac::low_corner {1e4 1e6 1e8 1e9} {10 1000 1000 100}]
+} -result 707945.784
+
+test ac-2.5 {no fall of 3 dB below 100 MHz is an error, even with a fall above it, in either order} -body {
+    set f {1e4 1e6 1e8 1e9 1e10}
+    set z {800 900 1000 900 100}
+    lassign [ac::read_zt [file join $dir_ac ac_hg.raw]] fl zl
+    list [failure {ac::low_corner $f $z}] [failure {ac::low_corner [lreverse $f] [lreverse $z]}] \
+        [failure {ac::low_corner $fl $zl}]
+} -match glob -result {{*never falls 3 dB below*lower frequency*} {*never falls 3 dB below*lower frequency*} {*never falls 3 dB below*lower frequency*}}
+
+test ac-2.6 {a garbled sweep gives no low corner} -body {
+    list [failure {ac::low_corner {1e4 1e6 1e8} {10 nan 1000}}] [failure {ac::low_corner {1e4 1e6 1e8} {10 1000}}]
+} -match glob -result {{*not a finite number*} {*3 frequencies but 2 values*}}
 
 # --- eye.tcl ---------------------------------------------------------------------------------
 
@@ -476,28 +564,35 @@ test opcheck-1.4 {a missing or empty log fails} -body {
 
 # --- The scripts end to end, as a bench's post -----------------------------------------------
 
-test post-ac-1.1 {meas/ac.tcl prints its six figures} -body {
-    lassign [post $dir_ac meas/ac.tcl] rc lines
+test post-ac-1.1 {meas/ac.tcl prints its eight figures} -body {
+    lassign [post $dir_bp meas/ac.tcl] rc lines
     set fig [figures $lines]
     list $rc [llength $lines] [dict keys $fig] \
         [expr {abs([dict get $fig hg_bw_ghz] * 1e9 / $hg_bw_exact - 1) < 0.02}] \
-        [near [dict get $fig wr_peaking_db] $wr_pk_exact 0.01] \
-        [near [dict get $fig hg_zt_dbohm] 60 0.05]
-} -result {0 6 {hg_zt_dbohm hg_bw_ghz hg_peaking_db wr_zt_dbohm wr_bw_ghz wr_peaking_db} 1 1 1}
+        [near [dict get $fig hg_zt_dbohm] 60 0.05] \
+        [expr {abs([dict get $fig hg_low_mhz] * 1e6 / $hg_low_exact - 1) < 0.005}] \
+        [expr {abs([dict get $fig wr_low_mhz] * 1e6 / $wr_low_exact - 1) < 0.005}]
+} -result {0 8 {hg_zt_dbohm hg_bw_ghz hg_peaking_db hg_low_mhz wr_zt_dbohm wr_bw_ghz wr_peaking_db wr_low_mhz} 1 1 1 1}
 
 test post-ac-1.2 {meas/ac.tcl refuses a folder without ac_wr.raw} -body {
-    refused [post [folder $dir_ac ac_no_wr ac_wr.raw] meas/ac.tcl]
+    refused [post [folder $dir_bp ac_no_wr ac_wr.raw] meas/ac.tcl]
 } -result 1
 
+test post-ac-1.5 {meas/ac.tcl refuses a sweep in which |Zt| never falls 3 dB below 100 MHz} -body {
+    # The low-pass responses of tests/cases/ac_ideal.sp, swept from 1 MHz: no low corner.
+    set result [post $dir_ac meas/ac.tcl]
+    list [refused $result] [string match {*ac_hg.raw*never falls 3 dB below*} [lindex $result 1 0]]
+} -result {1 1}
+
 test post-ac-1.3 {meas/ac.tcl refuses a run that used the transient-op fallback} -body {
-    set dir [folder $dir_ac ac_fallback]
+    set dir [folder $dir_bp ac_fallback]
     file copy -force [file join $dir_fallback run.log] [file join $dir run.log]
     set result [post $dir meas/ac.tcl]
     list [refused $result] [string match {*transient-op fallback*} [lindex $result 1 0]]
 } -result {1 1}
 
 test post-ac-1.4 {meas/ac.tcl refuses a truncated raw file, and a missing SIGNOFF_DIR} -body {
-    set dir [folder $dir_ac ac_cut]
+    set dir [folder $dir_bp ac_cut]
     set data [slurp [file join $dir ac_hg.raw]]
     spit [file join $dir ac_hg.raw] [string range $data 0 end-100]
     list [refused [post $dir meas/ac.tcl]] [refused [post "" meas/ac.tcl]]
@@ -526,6 +621,26 @@ test post-eye-1.3 {meas/eye.tcl refuses a missing file, a wrong rate, no rate} -
         [refused [post $dir_eye meas/eye.tcl]]
 } -result {1 1 1}
 
+test post-eye-1.4 {meas/eye.tcl refuses a run that used the transient-op fallback, at either rate} -body {
+    set dir [folder $dir_eye eye_fallback]
+    file copy -force [file join $dir_fallback run.log] [file join $dir run.log]
+    set out {}
+    foreach rate {5e9 2.5e9} {
+        set result [post $dir meas/eye.tcl -rate $rate]
+        lappend out [refused $result] [string match {*transient-op fallback*} [lindex $result 1 0]]
+    }
+    set out
+} -result {1 1 1 1}
+
+test post-eye-1.5 {meas/eye.tcl refuses an aborted transient and a missing log} -body {
+    set dir [folder $dir_eye eye_aborted]
+    file copy -force [file join $cases aborted_log.txt] [file join $dir run.log]
+    set aborted [post $dir meas/eye.tcl -rate 5e9]
+    set missing [post [folder $dir_eye eye_no_log run.log] meas/eye.tcl -rate 5e9]
+    list [refused $aborted] [string match {*Timestep too small*} [lindex $aborted 1 0]] \
+        [refused $missing] [string match {*no ngspice log*} [lindex $missing 1 0]]
+} -result {1 1 1 1}
+
 test post-window-1.1 {meas/window.tcl prints its six figures, margins signed} -body {
     lassign [post $dir_window meas/window.tcl] rc lines
     set fig [figures $lines]
@@ -551,6 +666,107 @@ test post-opcheck-1.1 {meas/opcheck.tcl: the fallback and a missing log fail, a 
     list [refused [list $rc1 $lines1]] $rc2 [llength $lines2] [string match *=* [lindex $lines2 0]] \
         [refused $missing]
 } -result {1 0 1 0 1}
+
+# --- signoff/crossings/run.tcl ----------------------------------------------------------------
+# tests/cases/crossings_table.md and crossings_values.csv are written by hand in the form of
+# signoff's spec/table.md and spec/values.csv of one crossing: hg_zt missed, hg_bw met, M_P's
+# margin met in the table but without its figure in values.csv.
+
+set cross_config [file join $root signoff crossings ulltia_all_crossings.toml]
+
+test crossings-1.1 {the configuration: every crossing and every row, in order} -body {
+    lassign [crossings::config $cross_config] corners rows
+    set first [lindex $corners 0]
+    list [lmap c $corners {dict get $c name}] [lmap r $rows {dict get $r name}] \
+        [lmap k {process vdd temp res cap} {dict get $first $k}] \
+        [dict get [lindex $rows end] figure] [dict get [lindex $rows end] min]
+} -result {{ss_bcs_hot_lv ff_wcs_hot_hv ff_wcs_cold_hv ff_bcs_hot_lv ff_wcs_hot_lv ss_wcs_cold_hv sf_bcs_hot_lv sf_wcs_hot_lv fs_bcs_hot_lv fs_wcs_hot_lv} {hg_zt hg_bw wr_zt wr_bw hg_peaking wr_peaking hg_low wr_low hg_mp_sat wr_mp_sat} {ss 3.135 85 bcs bcs} core_op.sat_w_core_xmp_mv 100}
+
+test crossings-1.2 {a garbled configuration is refused} -body {
+    set text [slurp $cross_config]
+    set out {}
+    foreach {from to} {
+        "vdd = 3.135"   "vdd = 3.1.35"
+        "temp = 85"     "temp 85"
+        "name = \"hg_bw\"" "name = hg_bw"
+        "max = 1.5"     "max = 1.5\nmax = 2"
+    } {
+        set bad [string map [list $from $to] $text]
+        if {$bad eq $text} {
+            lappend out "no edit '$from'"
+            continue
+        }
+        spit [file join $work bad.toml] $bad
+        lappend out [failure {crossings::config [file join $work bad.toml]}]
+    }
+    lappend out [failure {crossings::config [file join $work none.toml]}]
+    lmap m $out {expr {[string match {*line*not read*} $m] ? "not read" : [string match {*twice*} $m] ? "twice"
+        : [string match {no file*} $m] ? "missing" : $m}}
+} -result {{not read} {not read} {not read} twice missing}
+
+test crossings-1.3 {signoff's table and values: met, missed, a row without a figure, a row not in the table} -body {
+    lassign [crossings::config $cross_config] corners rows
+    set table [crossings::read_table [file join $cases crossings_table.md]]
+    set values [crossings::read_values [file join $cases crossings_values.csv]]
+    set out {}
+    foreach name {hg_zt hg_bw hg_mp_sat wr_zt} {
+        set row [lindex $rows [lsearch -exact [lmap r $rows {dict get $r name}] $name]]
+        lappend out [crossings::result $row ss_bcs_hot_lv $table $values]
+    }
+    # A figure of another crossing is not this one's.
+    lappend out [lindex [crossings::result [lindex $rows 1] ff_wcs_hot_hv $table $values] 4]
+    join $out \n
+} -result {0 63.9865 dBohm schematic {at least 64; missed on the schematic}
+1 2.24963 GHz schematic {at least 1.2; met on the schematic}
+0 {} {} {} {no figure in values.csv (met on the schematic)}
+0 {} {} {} {no row in table.md}
+0 figures at ff_wcs_hot_hv in values.csv (met on the schematic)}
+
+test crossings-1.4 {garbled, truncated, empty or missing table and values are refused} -body {
+    set table [slurp [file join $cases crossings_table.md]]
+    set values [slurp [file join $cases crossings_values.csv]]
+    set out {}
+    foreach {file text} [list \
+        t [string map {"| Status |" "| State |"} $table] \
+        t [string map {"| 2.2496 | GHz |" "| 2.2496 GHz |"} $table] \
+        t [string range $table 0 end-40] \
+        v [string map {"63.9865" "63.98.65"} $values] \
+        v [string map {",GHz,schematic" ",GHz"} $values] \
+        v [string map {"row,where" "name,where"} $values] \
+        t "\n" \
+    ] {
+        spit [file join $work bad.txt] $text
+        lappend out [failure {
+            if {$file eq "t"} {
+                crossings::read_table [file join $work bad.txt]
+            } else {
+                crossings::read_values [file join $work bad.txt]
+            }
+        }]
+    }
+    lappend out [failure {crossings::read_values [file join $work none.csv]}]
+    lmap m $out {expr {$m ne "no error"}}
+} -result {1 1 1 1 1 1 1 1}
+
+test crossings-1.5 {the document: figures, FAIL marks, a crossing that could not be read, the failures listed} -body {
+    lassign [crossings::config $cross_config] corners rows
+    set rows [lrange $rows 0 1]
+    set corners [lrange $corners 0 1]
+    set table [crossings::read_table [file join $cases crossings_table.md]]
+    set values [crossings::read_values [file join $cases crossings_values.csv]]
+    set results [dict create]
+    foreach row $rows {
+        dict set results ss_bcs_hot_lv [dict get $row name] [crossings::result $row ss_bcs_hot_lv $table $values]
+    }
+    dict set results ff_wcs_hot_hv ""
+    set info [dict create command "signoff sim X" commit abc differs {cells/x.spice} date today \
+        seconds 1 note ""]
+    lassign [crossings::document $corners $rows $results [dict create ff_wcs_hot_hv "no file"] $info] text failures
+    set lines [split $text \n]
+    list [lsearch -inline -glob $lines "| hg_zt *"] [lsearch -inline -glob $lines "| hg_bw *"] \
+        [llength $failures] [llength [lsearch -all -glob $lines "- FAIL *"]] \
+        [llength [lsearch -all -glob $lines "*cells/x.spice*"]] [llength [lsearch -all -glob $lines "*Netlist: schematic*"]]
+} -result {{| hg_zt (>= 64) | ac.hg_zt_dbohm | dBohm | **FAIL 63.986** | FAIL (not run) |} {| hg_bw (>= 1.2) | ac.hg_bw_ghz | GHz | 2.2496 | FAIL (not run) |} 2 2 1 1}
 
 file delete -force $work
 cleanupTests

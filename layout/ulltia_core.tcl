@@ -1,0 +1,477 @@
+# ulltia_core layout: the kit's generators placed and wired by hand (Magic, IHP SG13G2).
+#
+# Floorplan (y up, um; x = 0 is IN):
+#
+#   +------------------- C_SN -------------+------ C_FG ------+------------- C_SP -------------+
+#   |  MIM, top plate SN, bottom VSS       | top VBFG         | top VDD, bottom SP             |
+#   +--------------------------------------+------------------+--------------------------------+
+#    VSS rail (Metal3), VDD rail (Metal4)
+#       SWN                                                   SWP
+#       R_sN  R_N     (OUTN)     R_FG (VBF, VBFG)     (P)     R_P  R_sP
+#                 dummy | Mf/2 | Mf replica | Mf/2 | dummy            (one row, P below, OUTN above)
+#               M_N (drains OUTN)       |       M_P (drains P, n-well on IN)        R_BP R_SP
+#                  ===================== IN ======================
+#                  ===================== BG ======================
+#    R_SN R_BN    MBN (drains GN)       |       MBP (drains GP, n-well on SP)
+#
+# The N branch is left of IN and the P branch right of it: M_N and M_P, MBN and MBP, R_N and R_P,
+# R_sN and R_sP stand as mirror images, M_N's and M_P's sources close on the IN strap from either
+# side, and both booster gates sit on the BG line just below it, at -x and +x. The P booster's
+# loads (R_BP 10 um, R_SP 13.5 um long) stand beside M_P rather than under MBP, which keeps the
+# block as low as the N side's short loads (4.5 um) under it.
+# Every MOS has its fingers vertical: sources down to a Metal2 strap below the device, drains up to
+# one above it, the gate out through its ring's uncontacted side in Metal1.
+#
+# Run 1 of three (Makefile, target layout): this script draws with the kit's tech and writes
+# build/layout/ulltia_core_drawn.gds, plus two lists for the next runs: the resistor bodies
+# (ulltia_core_res.tcl, for layout/extblock.tcl) and the port labels (ulltia_core_ports.tcl, for
+# layout/assemble.tcl).
+
+set out build/layout
+set top ulltia_core_drawn
+
+# --- Device sizes, as in cells/ulltia_core.spice (total width w, fingers nf; w/nf per finger).
+set mn   {w 30 l 0.45 nf 8}     ;# M_N, CG nmos
+set mp   {w 80 l 0.4  nf 16}    ;# M_P, CG pmos, n-well on IN
+set mbn  {w 39 l 0.45 nf 6}     ;# MBN, N booster
+set mbp  {w 30 l 0.4  nf 6}     ;# MBP, P booster, n-well on SP
+set mf   {w 20 l 0.45 nf 4}     ;# Mf, gain adder (two halves of nf/2)
+set mfr  {w 5  l 0.45 nf 1}     ;# Mf's replica, one finger of Mf's
+set swn  {w 10 l 0.4  nf 2}     ;# R_sN's switch, pmos
+set swp  {w 4  l 0.45 nf 1}     ;# R_sP's switch, nmos
+set rn   {w 2 l 8.2}            ;# R_N
+set rsn2 {w 2 l 5.5}            ;# R_sN
+set rp   {w 2 l 8.3}            ;# R_P
+set rsp2 {w 2 l 11}             ;# R_sP
+set rbn  {w 1 l 4.5}            ;# R_BN
+set rsn  {w 1 l 4.5}            ;# R_SN
+set rbp  {w 1 l 10}             ;# R_BP
+set rsp  {w 1 l 13.5}           ;# R_SP
+set rfg  {w 0.5 l 15}           ;# R_FG, rhigh
+set cmim {w 36 l 36}            ;# C_SN, C_SP, C_FG
+
+# --- Pitches (um)
+set strap  0.9     ;# diffusion edge to the centre of its source or drain strap
+set cgap   0.7     ;# IN (x = 0) to the nearest ring or n-well edge of M_N, M_P, MBN, MBP
+set yBG   -1.0     ;# BG line (Metal3), between the IN strap (y = 0) and the booster drain straps
+set yBD   -2.8     ;# booster drain straps (GN, GP): n-wells on IN and SP kept 1.8 apart (NW.b1)
+set railw  0.8     ;# supply rail width
+set mimgap 1.0     ;# between the MIMs' Metal5 plates
+set rgap   0.3     ;# between resistor rings, each contacted on both sides (LU.d1)
+set tgap   0.7     ;# from an nmos ring (thick gate oxide) to a resistor's ring (TGO.b)
+
+# --- Generator geometry (the kit's sg13g2 generators, read from their output)
+proc g {v} { expr {round($v * 200) / 200.0} }
+proc pitch {d} { expr {[dict get $d l] + 0.38} }                         ;# finger pitch
+proc wf {d} { expr {double([dict get $d w]) / [dict get $d nf]} }        ;# finger width
+proc half {d} { expr {[dict get $d nf] * [pitch $d] / 2.0} }             ;# centre to outer column
+proc col {d x k} { expr {$x + ($k - [dict get $d nf] / 2.0) * [pitch $d]} } ;# source/drain column k
+proc ring {d} { expr {[half $d] + 0.66} }                                ;# centre to ring's outer edge
+proc well {d} { expr {[half $d] + 1.28} }                                ;# centre to n-well edge (pmos)
+proc rring {r} { expr {[dict get $r w] / 2.0 + 0.71} }                   ;# resistor ring half width
+proc rpad {r} { expr {[dict get $r l] / 2.0 + 0.24} }                    ;# centre to terminal pad
+
+# --- Drawing
+proc rect {layer x1 y1 x2 y2} {
+    box [g [expr {min($x1,$x2)}]]um [g [expr {min($y1,$y2)}]]um [g [expr {max($x1,$x2)}]]um [g [expr {max($y1,$y2)}]]um
+    paint $layer
+}
+proc hw {layer y x1 x2 {w 0.3}} { rect $layer [expr {min($x1,$x2) - $w/2}] [expr {$y - $w/2}] [expr {max($x1,$x2) + $w/2}] [expr {$y + $w/2}] }
+proc vw {layer x y1 y2 {w 0.3}} { rect $layer [expr {$x - $w/2}] [expr {min($y1,$y2) - $w/2}] [expr {$x + $w/2}] [expr {max($y1,$y2) + $w/2}] }
+proc via {layers x y {s 0.4}} { foreach v $layers { rect $v [expr {$x - $s/2}] [expr {$y - $s/2}] [expr {$x + $s/2}] [expr {$y + $s/2}] } }
+set up2 {via1}
+set up3 {via1 via2}
+set ports {}
+proc port {name layer x y} { lappend ::ports [list $name $layer [g $x] [g $y]] }
+
+# A device: the generator draws it into a cell of its own, placed with its centre at (x, y).
+# MOS: ring contacts on the left and right side only, so that gates leave through top and bottom.
+set mosopt {guard 1 full_metal 0 gtc 0 gbc 0 viagate 0 conn_gates 1 doports 0}
+# Via1 only at the ends that go to a strap (the generator's even, "drain" columns at the bottom, its
+# odd ones at the top): source and drain Metal2 do not run side by side over the fingers.
+set viaends {viadrn +20 viasrc -20}
+set resopt {bar 0 guard 1 full_metal 0 glc 1 grc 1 gtc 0 gbc 0 doports 0}
+set resistors {}
+proc device {name gen x y params} {
+    set name ulltia_core_$name
+    load $name -silent
+    box 0 0 0 0
+    sg13g2::${gen}_draw [dict merge [sg13g2::${gen}_defaults] $params]
+    load $::top -silent
+    getcell $name child 0 0 parent [g $x]um [g $y]um
+}
+proc mos {name gen d x y {more {}}} {
+    device $name $gen $x $y [dict merge $::mosopt [list w [wf $d] l [dict get $d l] nf [dict get $d nf]] $more]
+}
+proc res {name gen r x y} {
+    device $name $gen $x $y [dict merge $::resopt [list w [dict get $r w] l [dict get $r l]]]
+    lappend ::resistors [list $gen [g $x] [g $y] [dict get $r w] [dict get $r l]]
+}
+# Source (even) or drain (odd) columns of a MOS at x, y (width wf) run to a strap at ys.
+proc tostrap {d x y ys parity} {
+    set e [expr {[wf $d] / 2.0 - 0.03}]
+    set yc [expr {$ys > $y ? $y + $e : $y - $e}]
+    for {set k $parity} {$k <= [dict get $d nf]} {incr k 2} {
+        vw metal2 [col $d $x $k] $yc $ys 0.2
+    }
+    set nf [dict get $d nf]
+    hw metal2 $ys [col $d $x $parity] [col $d $x [expr {$nf - ($nf - $parity) % 2}]]
+}
+# A Metal1 stub from the middle of a gate strip (ys) out to y2, clear of the source and drain
+# columns on the strip's other side.
+proc stub {x ys y2} {
+    set d [expr {$y2 > $ys ? 0.15 : -0.15}]
+    rect metal1 [expr {$x - 0.15}] $ys [expr {$x + 0.15}] [expr {$y2 + $d}]
+}
+# Middle of the top (+1) or bottom (-1) gate strip of a MOS at y.
+proc strip {d y side} { expr {$y + $side * ([wf $d] / 2.0 + 0.22)} }
+# A gate's stub from its top or bottom strip at finger k, out to y2.
+proc gate {d x y side k y2} {
+    set xg [expr {[col $d $x $k] + [pitch $d] / 2.0}]
+    stub $xg [strip $d $y $side] $y2
+    return $xg
+}
+
+load $top -silent
+drc off
+
+# ============================================================================================
+# Main pair: M_N (left) and M_P (right) of IN. Sources down to the IN strap at y = 0.
+# ============================================================================================
+set yMN [expr {[wf $mn] / 2.0 + $strap}]
+set yMP [expr {[wf $mp] / 2.0 + $strap}]
+set xMN [expr {-$cgap - [ring $mn]}]
+set xMP [expr {$cgap + [well $mp]}]
+mos mn sg13_hv_nmos $mn $xMN $yMN $viaends
+# M_P: 15 um wide ring; a short contact row in the middle of its top and bottom sides keeps every
+# part of the tie within 6 um of a contact (LU.d), clear of the gate's way out.
+mos mp sg13_hv_pmos $mp $xMP $yMP [dict merge $viaends {gtc 1 gbc 1 tbcov 20}]
+# IN: both sources and M_P's well tie (its ring's left side, nearest IN) on one Metal2 strap.
+tostrap $mn $xMN $yMN 0 0
+tostrap $mp $xMP $yMP 0 0
+set xMPtie [expr {$xMP - [half $mp] - 0.51}]
+vw metal1 $xMPtie 0 [expr {$yMP - [wf $mp] / 2.0}] 0.16
+via $up2 $xMPtie 0 0.3
+hw metal2 0 [col $mn $xMN 0] [col $mp $xMP 0]
+port IN metal2 0 0
+# Drains: OUTN above M_N, P above M_P.
+set yOUTN1 [expr {$yMN + [wf $mn] / 2.0 + $strap}]
+set yP [expr {$yMP + [wf $mp] / 2.0 + $strap}]
+tostrap $mn $xMN $yMN $yOUTN1 1
+tostrap $mp $xMP $yMP $yP 1
+
+# ============================================================================================
+# Boosters: MBN (left) and MBP (right), mirror images about IN, drains up to GN / GP at yBD.
+# ============================================================================================
+set yMBN [expr {$yBD - $strap - [wf $mbn] / 2.0}]
+set yMBP [expr {$yBD - $strap - [wf $mbp] / 2.0}]
+set xMBP [expr {$cgap + [well $mbp]}]
+set xMBN [expr {-$xMBP}]
+mos mbn sg13_hv_nmos $mbn $xMBN $yMBN $viaends
+mos mbp sg13_hv_pmos $mbp $xMBP $yMBP $viaends
+tostrap $mbn $xMBN $yMBN $yBD 1
+tostrap $mbp $xMBP $yMBP $yBD 1
+set ySN [expr {$yMBN - [wf $mbn] / 2.0 - $strap}]
+set ySP [expr {$yMBP - [wf $mbp] / 2.0 - $strap}]
+tostrap $mbn $xMBN $yMBN $ySN 0
+tostrap $mbp $xMBP $yMBP $ySP 0
+# BG: each booster's gate from its innermost finger up to the BG line; the two stubs sit at
+# -x and +x, so that the line is equally long to either gate from its centre.
+set xBG [expr {[col $mbp $xMBP 0] + [pitch $mbp] / 2.0}]
+stub $xBG [strip $mbp $yMBP 1] $yBG
+stub [expr {-$xBG}] [strip $mbn $yMBN 1] $yBG
+via $up3 $xBG $yBG
+via $up3 [expr {-$xBG}] $yBG
+hw metal3 $yBG [expr {-$xBG}] $xBG
+port BG metal3 0 $yBG
+# GN, GP: from the booster's drain strap straight up to the CG device's bottom gate strip.
+set xGN [expr {$xMN}]
+set xGP [expr {-$xMN}]
+via $up2 $xGN $yBD 0.3
+via $up2 $xGP $yBD 0.3
+stub $xGN [strip $mn $yMN -1] $yBD
+stub $xGP [strip $mp $yMP -1] $yBD
+# MBP's well (its ring, left side) on its source strap SP.
+set xMBPtie [expr {$xMBP - [half $mbp] - 0.51}]
+vw metal1 $xMBPtie $ySP [expr {$yMBP - [wf $mbp] / 2.0}] 0.16
+via $up2 $xMBPtie $ySP 0.3
+hw metal2 $ySP $xMBPtie [col $mbp $xMBP 0]
+
+# ============================================================================================
+# Mf row over IN: dummy | Mf/2 | replica | Mf/2 | dummy, rings abutting, P below, OUTN above.
+# The replica's finger sits in the middle of Mf's four, so that a gradient along the row moves
+# both alike; a dummy at each end gives the outer fingers the same neighbours as the inner ones.
+# ============================================================================================
+set mfh [dict replace $mf w [expr {[dict get $mf w] / 2.0}] nf [expr {[dict get $mf nf] / 2}]]
+set dum [dict replace $mfr w [wf $mf] nf 1]
+set rowopt {glc 1 grc 0}
+# above M_P's n-well by the thick-oxide tie spacing (NW.f1), and above the P strap
+set yF [expr {max($yP + $strap, $yMP + [wf $mp] / 2.0 + 1.36 + 0.65 + 0.74) + [wf $mf] / 2.0}]
+set xFa [expr {-[ring $mfr] - [ring $mfh]}]
+set xFb [expr {-$xFa}]
+set xDL [expr {$xFa - [ring $mfh] - [ring $dum]}]
+set xDR [expr {-$xDL}]
+mos dummy_l sg13_hv_nmos $dum $xDL $yF [dict merge $rowopt {guard 0}]
+mos mf_a    sg13_hv_nmos $mfh $xFa $yF [dict merge $rowopt $viaends]
+mos mf_rep  sg13_hv_nmos $mfr 0 $yF [dict merge $rowopt $viaends]
+mos mf_b    sg13_hv_nmos $mfh $xFb $yF [dict merge $rowopt $viaends]
+mos dummy_r sg13_hv_nmos $dum $xDR $yF [dict merge $rowopt {guard 0}]
+# P: the sources of both halves and of the replica down to M_P's drain strap.
+tostrap $mfh $xFa $yF $yP 0
+tostrap $mfr 0 $yF $yP 0
+tostrap $mfh $xFb $yF $yP 0
+hw metal2 $yP [col $mfh $xFa 0] [col $mp $xMP 1]
+# OUTN: Mf's drains up to a strap, which runs left to the OUTN column.
+set yOUTN2 [expr {$yF + [wf $mf] / 2.0 + $strap}]
+set xOUTN [expr {$xDL - [ring $dum] - 0.8}]
+tostrap $mfh $xFa $yF $yOUTN2 1
+tostrap $mfh $xFb $yF $yOUTN2 1
+hw metal2 $yOUTN2 $xOUTN [col $mfh $xFb 1]
+# The replica, diode-connected in Metal1 at its top: drain column up into its gate strip.
+set xRd [col $mfr 0 1]
+set yFt [expr {$yF + [wf $mfr] / 2.0}]
+rect metal1 [expr {$xRd - 0.15}] [expr {$yFt - 0.3}] [expr {$xRd + 0.15}] [expr {$yFt + 0.3}]
+rect metal1 0 [expr {$yFt + 0.14}] [expr {$xRd + 0.15}] [expr {$yFt + 0.3}]
+# Mf's gates (VBFG): one stub from each half's inner finger, joined above the OUTN strap.
+set yVBFG [expr {$yOUTN2 + 0.6}]
+set xGa [gate $mfh $xFa $yF 1 1 $yVBFG]
+set xGb [gate $mfh $xFb $yF 1 0 $yVBFG]
+hw metal1 $yVBFG $xGa $xGb
+# Dummies: gate, source and drain joined (the gate's top strip to the source column in Metal1, both
+# columns to a Metal2 strap under the finger), and taken up in Metal5 to a quiet node, the left one
+# to SN and the right one to SP (each a booster's source, bypassed by its 1.9 pF MIM); body on
+# the ring (VSS). Off (V_GS = 0), and dropped by LVS as shorted. Not on VSS: a device with all four
+# terminals on one net stays in the extracted netlist, and with it the start-up bench's first step
+# stalled in ngspice (doc/failures.md). Not on P: Magic gives a device whose source and drain share
+# a net the whole net's diffusion as its source area, which would add ~25 um^2 of junction there.
+proc dummy_to {xD yM5} {
+    global dum yF
+    set xS [col $dum $xD 0]
+    rect metal1 [expr {$xS - 0.15}] [expr {$yF + [wf $dum] / 2.0 - 0.1}] [expr {$xS + 0.15}] [expr {[strip $dum $yF 1] + 0.08}]
+    set yd [expr {$yF - [wf $dum] / 2.0 - 0.35}]
+    tostrap $dum $xD $yF $yd 0
+    tostrap $dum $xD $yF $yd 1
+    hw metal2 $yd [col $dum $xD 0] [col $dum $xD 1] 0.5
+    via {via2 via3 via4} $xD $yd
+    return $yd
+}
+set yDL [dummy_to $xDL 0]
+set yDR [dummy_to $xDR 0]
+
+# ============================================================================================
+# Resistors, rppd, all vertical; rings abutting, each contacted on its left side.
+# 2 um wide: R_sN R_N over the N side, R_P R_sP over the P side, mirror images; their lower
+# ends are OUTN and P, straight above the OUTN and P columns.
+# ============================================================================================
+set yR0 [expr {$yF + [wf $mf] / 2.0 + 0.74 + 0.56}]
+proc ryc {r y0} { expr {$y0 + [dict get $r l] / 2.0 + 1.14} }
+set xRN $xOUTN
+set xRsN [expr {$xRN - [rring $rn] - $rgap - [rring $rsn2]}]
+set xRP [expr {-$xOUTN}]
+set xRsP [expr {$xRP + [rring $rp] + $rgap + [rring $rsp2]}]
+res rn   rppd $rn   $xRN  [ryc $rn $yR0]
+res rsn2 rppd $rsn2 $xRsN [ryc $rsn2 $yR0]
+res rp   rppd $rp   $xRP  [ryc $rp $yR0]
+res rsp2 rppd $rsp2 $xRsP [ryc $rsp2 $yR0]
+set yRb [expr {$yR0 + 1.14 - 0.24}]
+vw metal2 $xOUTN $yOUTN1 $yRb
+hw metal2 $yRb $xRsN $xOUTN
+vw metal2 $xRP $yP $yRb
+hw metal2 $yRb $xRP $xRsP
+port OUTN metal2 $xOUTN [expr {($yOUTN1 + $yOUTN2) / 2.0}]
+# R_FG (rhigh) between them over the replica: VBF below, VBFG above.
+set xFGt [expr {$xGa}]
+set yFG [ryc $rfg [expr {$yVBFG + 0.4}]]
+res rfg rhigh $rfg 0 $yFG
+set yFGb [expr {$yFG - [rpad $rfg]}]
+set yFGt [expr {$yFG + [rpad $rfg]}]
+via {via2} $xRd [expr {$yFt - 0.6}]
+vw metal3 $xRd [expr {$yFt - 0.6}] $yFGb
+hw metal3 $yFGb 0 $xRd 0.4
+via {via2} 0 $yFGb
+port VBF metal3 $xRd [expr {$yVBFG + 0.5}]
+via $up3 $xFGt $yVBFG
+vw metal3 $xFGt $yVBFG $yFGt
+hw metal3 $yFGt $xFGt 0 0.4
+via {via2} 0 $yFGt
+
+# 1 um wide: R_SN R_BN left of MBN, R_BP R_SP right of M_P, each booster's load ending on its
+# drain strap (GN, GP) at yBD.
+set xRBN [expr {$xMBN - [ring $mbn] - $tgap - [rring $rbn]}]
+set xRSN [expr {$xRBN - [rring $rbn] - $rgap - [rring $rsn]}]
+set yRBN [expr {$yBD - [rpad $rbn]}]
+res rbn rppd $rbn $xRBN $yRBN
+res rsn rppd $rsn $xRSN [expr {$yBD - [rpad $rsn]}]
+hw metal2 $yBD [col $mbn $xMBN 1] $xRBN
+set ySNr [expr {$yBD - 2 * [rpad $rsn]}]
+vw metal2 $xRSN $ySNr $ySN
+hw metal2 $ySN $xRSN [col $mbn $xMBN 0]
+set xRBP [expr {$xMP + [well $mp] + 0.3 + [rring $rbp]}]
+set xRSP [expr {$xRBP + [rring $rbp] + $rgap + [rring $rsp]}]
+set yRBP [expr {$yBD + [rpad $rbp]}]
+set yRSP [expr {$yBD + [rpad $rsp]}]
+res rbp rppd $rbp $xRBP $yRBP
+res rsp rppd $rsp $xRSP $yRSP
+hw metal2 $yBD [col $mbp $xMBP 1] $xRBP
+vw metal2 $xRSP $yBD $ySP
+hw metal2 $ySP $xRSP [col $mbp $xMBP 0]
+
+# ============================================================================================
+# Range switches at the rail ends of R_sN and R_sP.
+# ============================================================================================
+# SWN's n-well (VDD) clear of R_N's ring (NW.f), its drain column over R_sN's upper end.
+set xSWN [expr {min($xRsN, $xRN - [rring $rn] - 0.4 - [well $swn])}]
+set ySWN [expr {[ryc $rsn2 $yR0] + [dict get $rsn2 l] / 2.0 + 1.14 + 0.31 + [wf $swn] / 2.0 + 1.36}]
+mos swn sg13_hv_pmos $swn $xSWN $ySWN
+vw metal2 [col $swn $xSWN 1] [expr {$ySWN - [wf $swn] / 2.0 + 0.03}] [expr {$yRb + [dict get $rsn2 l] + 0.48}]
+set ySWNs [expr {$ySWN + [wf $swn] / 2.0 + $strap}]
+tostrap $swn $xSWN $ySWN $ySWNs 0
+set xt [expr {$xSWN - [half $swn] - 0.51}]
+vw metal1 $xt $ySWN $ySWNs 0.16
+via $up2 $xt $ySWNs 0.3
+hw metal2 $ySWNs $xt $xSWN
+set yRB [expr {$ySWN - [wf $swn] / 2.0 - 0.9}]
+set xg [gate $swn $xSWN $ySWN -1 0 $yRB]
+via {metal1} $xg $yRB
+port RANGEB metal1 $xg $yRB
+
+# SWP's thick gate oxide clear of R_sP's ring (TGO.b)
+set ySWP [expr {[ryc $rsp2 $yR0] + [dict get $rsp2 l] / 2.0 + 1.14 + 0.6 + [wf $swp] / 2.0 + 0.74}]
+mos swp sg13_hv_nmos $swp $xRsP $ySWP
+vw metal2 [col $swp $xRsP 1] [expr {$ySWP - [wf $swp] / 2.0 + 0.03}] [expr {$yRb + [dict get $rsp2 l] + 0.48}]
+set ySWPs [expr {$ySWP + [wf $swp] / 2.0 + $strap}]
+tostrap $swp $xRsP $ySWP $ySWPs 0
+set xt [expr {$xRsP - [half $swp] - 0.51}]
+vw metal1 $xt $ySWP $ySWPs 0.16
+via $up2 $xt $ySWPs 0.3
+hw metal2 $ySWPs $xt [col $swp $xRsP 0]
+set yRA [expr {$ySWP - [wf $swp] / 2.0 - 0.9}]
+set xg [gate $swp $xRsP $ySWP -1 0 $yRA]
+via {metal1} $xg $yRA
+port RANGE metal1 $xg $yRA
+
+# ============================================================================================
+# Supplies: VSS in Metal3 and VDD in Metal4, one vertical each side and a rail of each along the
+# top; every ring of the substrate (nmos, rppd) is tied to VSS in metal.
+# ============================================================================================
+set xVDDL [expr {min($xSWN - [well $swn], $xRSN - [rring $rsn]) - 1.1}]
+set xVSSL [expr {$xVDDL - 1.4}]
+set xVDDR [expr {$xRSP + [rring $rsp] + 1.0}]
+set xVSSR [expr {$xVDDR + 1.4}]
+set yVDDT [expr {max($ySWNs, $ySWPs, $yFGt + 0.9) + 1.0}]
+set yVSST [expr {$yVDDT + 1.6}]
+# left: R_BN's lower end (VDD), R_SN's upper end (VSS)
+set yRBNb [expr {$yRBN - [rpad $rbn]}]
+via {via2} $xRBN $yRBNb 0.3
+hw metal3 $yRBNb $xRBN $xVDDL
+via {via3} $xVDDL $yRBNb
+vw metal4 $xVDDL $yRBNb $yVDDT $railw
+hw metal2 $yBD [expr {$xRBN - 1.06}] $xVSSL
+via {via1} [expr {$xRSN - 1.06}] $yBD 0.3
+via {via1} [expr {$xRBN - 1.06}] $yBD 0.3
+hw metal1 $yMBN [expr {$xRBN + 1.06}] [expr {$xMBN - [half $mbn] - 0.51}] 0.16
+via {via2} $xVSSL $yBD
+vw metal3 $xVSSL $yBD $yVSST $railw
+# right: R_BP's upper end and ring (VSS), R_SP's upper end (VDD)
+set yRBPt [expr {$yRBP + [rpad $rbp]}]
+set yRSPt [expr {$yRSP + [rpad $rsp]}]
+hw metal2 $yRBPt [expr {$xRBP - 1.06}] $xVSSR
+via {via1} [expr {$xRBP - 1.06}] $yRBPt 0.3
+via {via1} [expr {$xRSP - 1.06}] $yRBPt 0.3
+via {via2} $xVSSR $yRBPt
+vw metal3 $xVSSR $yRBPt $yVSST $railw
+hw metal2 $yRSPt $xRSP $xVDDR
+via {via2 via3} $xVDDR $yRSPt
+vw metal4 $xVDDR $yRSPt $yVDDT $railw
+# top: R_N and SWN to VDD, R_P and SWP to VSS
+vw metal2 $xRN [expr {[ryc $rn $yR0] + [rpad $rn]}] $yVDDT
+via {via2 via3} $xRN $yVDDT
+vw metal2 $xSWN $ySWNs $yVDDT
+via {via2 via3} $xSWN $yVDDT
+vw metal2 $xRP [expr {[ryc $rp $yR0] + [rpad $rp]}] $yVSST
+via {via2} $xRP $yVSST
+vw metal2 [col $swp $xRsP 0] $ySWPs $yVSST
+via {via2} [col $swp $xRsP 0] $yVSST
+# ring ties to the VSS verticals, in Metal1
+hw metal1 $yMN [expr {$xMN - [half $mn] - 0.51}] $xVSSL
+via $up3 $xVSSL $yMN
+hw metal1 $yF [expr {$xDL - [half $dum] - 0.51}] $xVSSL
+via $up3 $xVSSL $yF
+set yt [ryc $rsn2 $yR0]
+hw metal1 $yt [expr {$xRN - [dict get $rn w] / 2.0 - 0.56}] $xVSSL
+via $up3 $xVSSL $yt
+set yt [expr {[ryc $rsp2 $yR0] - 2.0}]
+hw metal1 $yt [expr {$xRP - [dict get $rp w] / 2.0 - 0.56}] $xVSSR
+via $up3 $xVSSR $yt
+# R_FG's ring to R_N's
+hw metal1 [expr {$yFG - 1.5}] [expr {-[dict get $rfg w] / 2.0 - 0.56}] [expr {$xRN - [dict get $rn w] / 2.0 - 0.56}]
+
+# ============================================================================================
+# MIMs along the top edge: C_SN over the N side, C_FG over IN, C_SP over the P side.
+# A top plate leaves by a TopMetal1 tab and TopVia1 to Metal5 below the plate.
+# ============================================================================================
+set cw [dict get $cmim w]
+set yMb [expr {$yVSST + 3.0}]
+set yMc [expr {$yMb + $cw / 2.0 + 0.6}]
+set xCP [expr {$cw + 1.2 + $mimgap}]
+set yTV [expr {$yMb - 1.6}]
+proc mim {name x} {
+    device $name cap_cmim $x $::yMc [dict merge {doports 0} $::cmim]
+}
+proc topplate {xt} {
+    rect metal6 [expr {$xt - 1.0}] [expr {$::yMb - 2.5}] [expr {$xt + 1.0}] [expr {$::yMb + 1.6}]
+    via {via5} $xt $::yTV 0.9
+}
+proc tovss {x} {
+    vw metal5 $x $::yVSST [expr {$::yMb + 0.5}] 0.6
+    via {via3 via4} $x $::yVSST
+}
+mim c_sn [expr {-$xCP}]
+mim c_fg 0
+mim c_sp $xCP
+# C_FG: top plate VBFG, bottom VSS
+topplate $xFGt
+set yV [expr {$yVDDT - 1.0}]
+vw metal3 $xFGt $yFGt $yV
+via {via3 via4} $xFGt $yV
+vw metal5 $xFGt $yV $yTV 0.6
+tovss [expr {$cw / 4.0}]
+# C_SN: top plate SN, from R_SN's lower end up the left side in Metal5; bottom VSS
+set xSN [expr {-$xCP + $cw / 2.0 - 2.0}]
+topplate $xSN
+via {via2 via3 via4} $xRSN $ySN
+hw metal5 $ySN $xRSN $xSN 0.6
+vw metal5 $xSN $ySN $yTV 0.6
+hw metal5 $yDL $xSN $xDL 0.6
+tovss [expr {-$xCP}]
+# C_SP: top plate VDD (down onto the VDD rail), bottom SP from R_SP's lower end in Metal5
+set xCV [expr {$xCP - 8.0}]
+topplate $xCV
+vw metal5 $xCV $yVDDT $yTV 0.6
+via {via4} $xCV $yVDDT
+set xSPm [expr {$xCP - $cw / 2.0 + 4.0}]
+via {via2 via3 via4} $xRSP $ySP
+hw metal5 $ySP $xRSP $xSPm 0.6
+vw metal5 $xSPm $ySP [expr {$yMb + 0.5}] 0.6
+hw metal5 $yDR $xDR $xSPm 0.6
+# the rails, joining the verticals and reaching the MIMs' taps
+hw metal4 $yVDDT $xVDDL $xCV $railw
+hw metal3 $yVSST [expr {-$xCP}] $xVSSR $railw
+port VDD metal4 [expr {($xVDDL + $xRN) / 2.0}] $yVDDT
+port VSS metal3 [expr {($xVSSL - $xCP) / 2.0}] $yVSST
+
+# ============================================================================================
+# Out: the drawn cell, the resistor bodies and the ports for the next two Magic runs.
+# ============================================================================================
+file mkdir $out
+select top cell
+puts "ulltia_core: bounding box [box values] um"
+gds write $out/$top.gds
+set f [open $out/ulltia_core_res.tcl w]
+puts $f "set resistors [list $resistors]"
+close $f
+set f [open $out/ulltia_core_ports.tcl w]
+puts $f "set ports [list $ports]"
+close $f
+puts "ulltia_core layout: drawn"
+quit -noprompt

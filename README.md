@@ -55,13 +55,13 @@ specification's and are never eased.
 | Power (power.*_mw) | <= 15 mW at tt | 13.78 | 14.04 | tt only | <= 11 / 12 | met; target missed by 2.8 / 2.0 mW |
 | PRBS7 eye over nominal swing (eye_hg/eye_wr.ratio) | >= 0.6 | 0.991 | 0.998 | WR 0.888 (ss_hot) | | met |
 | Loop phase margin (stab.*_pm_deg) | >= 45 deg | 83.3 | 78.6 | WR 75.8 (ff_cold) | >= 60 | met |
-| Loop gain at 1 MHz / at its peak (stab.*_t0_db, *_tmax_db) | information | -4.8 / 7.9 dB | -4.8 / 8.0 dB | peak 6.5 dB (ss_hot) | T(DC) >= 3 | target missed by design (F4 in docs/review.md) |
+| Loop gain at 1 MHz / at its peak (stab.*_t0_db, *_tmax_db) | information | -4.8 / 7.9 dB | -4.8 / 8.0 dB | peak 6.5 dB (ss_hot) | T(DC) >= 3 | target missed by design (F4 in doc/review.md) |
 | Start-up settle (startup.settle_us) | <= 5 us | 1.68 | | 2.85 (ss_cold) | <= 2 | met; target missed at ss_cold |
 | Start-up state difference (startup.state_err_mv) | <= 10 mV | 0.12 | | 0.125 (ss_hot) | | met |
 | OUT inside the LA window, margin (ocm.*_margin_mv) | >= 0 | 1138 | 1119 | HG 731 (ss_hot) | >= 300 | met |
 | Window margin over mismatch, mean - 3 sigma, 30 samples at tt (ocm.*_margin_mv) | >= 0 | 1069 | 1070 | | | met |
 | sigma(OUT) over mismatch, 30 samples at tt (ocm.*_vout_mv) | reported | 22.5 mV | 16.0 mV | | <= 20 mV | HG target missed |
-| Block budget for WR: core / buffer -3 dB (core.wr_core_bw_ghz, wr_buf_bw_ghz) | project rows: >= 2.7 / >= 4.0 GHz | | 3.73 / 4.74 | 2.86 / 4.03 (ss_hot) | | met (docs/wr_bandwidth.md) |
+| Block budget for WR: core / buffer -3 dB (core.wr_core_bw_ghz, wr_buf_bw_ghz) | project rows: >= 2.7 / >= 4.0 GHz | | 3.73 / 4.74 | 2.86 / 4.03 (ss_hot) | | met (doc/wr_bandwidth.md) |
 | Model bandwidth against transistors (model.*) | <= 10% | | | | | not built: pending |
 
 Noise comes from `.noise` (ngspice's devices are silent in transient). That the kit's rppd resistors
@@ -121,8 +121,8 @@ and signoff. `.ci/run` installs what is missing and runs `make test`.
   margin, operating-point check); tests/: their tests (tests/cases/: the project's own inputs),
   and tests/faults/: planted faults
 - signoff/: the configuration, the locked limits, the open items
-- docs/: [review.md](docs/review.md) (each design-review finding, what answers it, the run that shows
-  it), [failures.md](docs/failures.md), [wr_bandwidth.md](docs/wr_bandwidth.md) (the WR bandwidth
+- doc/: [review.md](doc/review.md) (each design-review finding, what answers it, the run that shows
+  it), [failures.md](doc/failures.md), [wr_bandwidth.md](doc/wr_bandwidth.md) (the WR bandwidth
   budget with every pole, and the attempts); doc/design_review.rst (cases of the plan's second
   review)
 

@@ -63,3 +63,34 @@ simulations (ngspice 45, IHP SG13G2 models) unless stated.
   work changes.
 - Fix: the patch rewritten against the current cell with two lines of context, all comments of Mf
   itself. A fault that can't be planted fails the run, as it did here.
+
+## HG transimpedance under its limit at a crossing
+- Seen: the crossings run (make crossings, doc/crossings.md; schematic, commit f83284a with the
+  core's wire loads removed): hg_zt 63.99 dBohm at ss transistors, bcs passives, 85 C, 3.135 V
+  (limit 64); 64.12 at sf with bcs passives.
+- Cause: the rppd corner enters twice in series (R_N in the core, R_L in the buffer), and slow,
+  hot transistors lower the CS's g_m at its fixed current: the locked corners pair ss with wcs
+  passives, which hides it (design-review L2).
+- Fix: R_N 1.01 -> 1.09 kohm, R_sN 0.85 -> 0.75 kohm to hold the WR gain (cells/ulltia_core.spice;
+  doc/wr_bandwidth.md, attempt 5): 64.49 dBohm there, 64.61 at sf. The crossing stands as a row
+  in CI (signoff/ulltia_crossings.toml).
+
+## M_P near the edge of saturation at a crossing
+- Seen: the same run: M_P 112 mV from the edge of saturation in HG at ff transistors, wcs
+  passives, 85 C, 3.465 V (design-review F11 asks >= 100 mV; L3).
+- Cause: fast devices draw more stack current, and wcs passives raise P = I R_P towards IN.
+- Fix: R_P 1.19 -> 1.11 kohm: 196 mV there, at a cost of ~0.05 dB of the gain adder's share. The
+  margin is a row at the five corners and that crossing in signoff/ulltia_dc.toml.
+
+## Low corner above 1 MHz
+- Seen: the ac bench swept from 10 kHz (design-review L4): the low -3 dB corner 1.15 MHz (HG) and
+  1.17 MHz (WR) at ff_hot, 1.15-1.18 MHz at every crossing at 85 C with bcs passives, against the
+  plan's 1 MHz (signoff sim of the ac bench, schematic, 2026-12-21).
+- Cause: the output coupling (2 pF into the CS gate, biased through rhigh) and Mf's gate filter
+  (48 kohm rhigh, 1.9 pF) are two high-pass sections close together, and rhigh is 25% low at bcs
+  and falls with temperature (-2300 ppm/K).
+- Fix: the CS gate's rhigh 131 -> 214 kohm (0.5 x 66 um, cells/ulltia_buffer.spice): 0.84-0.85 MHz
+  there; start-up settles in 3.36 us at ss_cold (row: 5 us). Mf's filter kept at 48 kohm, whose
+  time constant the start-up also sees (three times stretched). Rows hg_low and wr_low
+  (signoff/ulltia.toml) hold it at every corner, and at the four crossings in
+  signoff/ulltia_crossings.toml.

@@ -60,3 +60,45 @@ What did not work, and why: the boosters' gates sit on IN, so a larger booster l
 speeds up; a stronger OUTN shunt costs WR gain faster than it buys bandwidth, since OUTN is not the
 slowest pole; more follower current buys little, since the CS's gate capacitance, not the
 follower's output resistance alone, set that pole.
+
+## Margin before drawing: attempts 5-7 (at most three, then the core was drawn)
+
+Targets of the project, not limits: WR >= 2.5 GHz at ss_hot with the core's wire-load estimates
+doubled and 40 fF more at IN (roughly M_P's n-well), and Zt at least 0.4 dB above its limit in each
+range at every locked corner and crossing. On the cells of commit f83284a that pessimistic load
+gave WR 2.344 GHz at ss_hot (2.567 without it) and the crossing ss / bcs passives / 85 C / 3.135 V
+gave HG 63.99 dBohm. Runs: `signoff sim` of the ac and core benches on scratch copies of the
+project (not committed) whose core carried that load, at the five corners and four crossings
+(ss_bcs_hot_lv, ff_wcs_hot_hv, ff_wcs_hot_lv, ff_bcs_hot_lv, defined as in
+signoff/crossings/ulltia_all_crossings.toml); schematic, 2026-12-21. Sensitivities first, each
+alone on the f83284a cells, WR at ss_hot under the load: P booster twice as fast (R_BP and R_SP
+halved, MBP 60 um) 2.193 GHz (less peaking, less bandwidth); N booster x1.5 2.347; follower 32 um
+2.346; M_N 24 um 2.324; R_BP and R_SP +20% 2.329; without the 40 fF at IN 2.408.
+
+5. Gain and headroom at the crossings (kept). R_N 1.01 -> 1.09 kohm (HG gain), R_P 1.19 -> 1.11
+   kohm (M_P's headroom at ff with wcs passives), R_sN 0.85 -> 0.75 kohm (WR gain as before), and
+   the CS gate's rhigh 131 -> 214 kohm (the low corner, design-review L4; doc/failures.md). Under
+   the load: WR 2.343 GHz at ss_hot (unchanged); HG 64.48 dBohm at ss_bcs_hot_lv (was 63.99);
+   M_P's margin 196 mV at ff_wcs_hot_hv (was 112); WR Zt 55.50 dBohm at ff_hot. R_L +7% instead
+   of R_N gave the same HG gain but took the buffer's WR -3 dB to 3.96 GHz at ss_hot, under its
+   4.0 GHz row: not kept.
+6. WR poles balanced between OUTN and OUT (dropped). The OUTN pole (2.68 GHz) was slower than the
+   buffer's OUT pole; a stronger OUTN shunt (R_sN 2 x 3.5 um) with a weaker R_L shunt (R_s 2 x
+   14 um) keeps the WR gain and gave 2.394 GHz under the load (+2.1%), but the buffer's WR -3 dB
+   fell to 3.84 GHz at ss_hot, under the wr_buffer_bw row (4.0 GHz), which is not eased. R_sN 2 x
+   4.5 / R_s 2 x 11 um: 2.377 GHz, buffer 3.95 GHz. A larger OUTN switch (20 um): 2.503 GHz but WR
+   Zt 54.03 dBohm at ff_hot, under its limit.
+7. More input-stage g_m (dropped), each on top of the trial cells of attempts 5 and 6 (R_P 1.11
+   kohm and R_L +7%, with attempt 6's shunts or R_sN 2 x 5 um), under the load. M_P 100 um: 2.449 GHz, with WR peaking 1.34 dB at ff_hot; with
+   R_sP 2 x 8 um as well 2.471 GHz and 1.45 dB (limit 1.5, the peaking then rising with every
+   further step); N booster load R_BN 1 x 4 / 1 x 3.5 um (more stack current): 2.434 / 2.442 GHz,
+   with M_P's margin at ff_hot falling from 280 to 201 / 118 mV; Mf 15 um: 2.495 GHz, WR peaking
+   1.55 dB at ff_hot (over the row).
+
+Result: the gain targets are met at every locked corner and crossing in HG (least 64.48 dBohm,
+ss_bcs_hot_lv) and in WR but one crossing, sf / bcs passives / 85 C / 3.135 V, 55.18 dBohm (0.18
+dB above the limit; design-review L2's crossings; doc/crossings.md). WR at ss_hot under the
+pessimistic load stays 2.34 GHz against the 2.5 GHz target: every further step costs peaking,
+headroom or the buffer's row, i.e. the stack's gain-bandwidth at this power. The core was then
+drawn, IN as short as the floorplan allows; the extracted figures are in README.md and
+doc/crossings.md.

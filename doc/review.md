@@ -14,7 +14,7 @@ The corners and crossings beyond what is named here are not run yet (signoff/pen
 | F3 C_N at OUTN | cells/ulltia_core.spice: R_N 1.01 kohm, small rail-end switch behind R_sN, C_N itemised in wire loads | core bench prints outn_pole_ghz at ss_hot, schematic and extracted; the drawn core's configuration holds it >= 2.2 GHz | core bench: HG 2.28 GHz tt, 1.96 GHz ss_hot (WR 3.62 / 3.06) | missed on the schematic at ss_hot (R_N was raised for F10); extraction and signoff/ulltia_core.toml come with the layout |
 | F4 booster bias | cells/ulltia_core.spice: boosters at 0.28 V (N, ~0.47 mA) and 0.39 V (P, ~0.21 mA) of overdrive, rppd degeneration bypassed by 1.9 pF cap_cmim | stab: T(DC), crossover and PM at ss_cold and ff_cold; core bench: zin at 100 MHz and 2.5 GHz | signoff run (stab): PM 83.6 / 79.8 deg at ss_cold, 81.6 / 75.8 at ff_cold (HG / WR); loop gain at 1 MHz -4.9 dB, at its peak +7.7 dB (2.4x) at ss_cold, last crossover 1.8-3.4 GHz over the corners. core bench: zin 83 / 126 ohm (100 MHz / 2.5 GHz) at tt, 94 / 154 at ss_cold, 110 / 193 at ss_hot | PM met; T(DC) >= 3 missed by design: the degeneration keeps the DC loop gain ~0.6 so that the stack current stays defined, the full gain acts above ~50 MHz; Z_in(2.5 GHz) <= 60 ohm missed |
 | F5 loop-gain bench | ulltia_core has the port BG; bench/stab.sp builds its own top from the leaves with a double-injection probe between IN and BG; meas/stab.tcl (worst PM over every crossing, no figure without one) | stab at tt, ss_cold, ff_cold in both ranges, schematic and extracted; a planted booster-load slip moves the PM | signoff run: PM at all five corners, both ranges, 75.8-88.6 deg, two crossings each; tests/stab.test: 12 cases (closed forms, worst in both orders, no crossing, positive feedback) | schematic done; extracted and the booster-load fault come with the layout and the faults |
-| F6 Mf's gate bias | cells/ulltia_core.spice: a replica finger of Mf, diode-connected on the core's own P, fed 50 uA from ulltia_bias; Mf's gate through a 48 kohm / 1.9 pF low-pass (docs/failures.md) | core bench prints V(VBF), V(P), I(Mf), Zt(OUTN)/R_N in both ranges; a planted fault tying Mf's gate to P drops hg_zt by ~4 dB | core bench, tt: VBF 1.999 / 1.602 V, P 0.953 / 0.610 V, I(Mf) 238 / 267 uA, zt_outn_ratio 0.850 / 0.798 (HG / WR); I(Mf) 231-242 uA (HG) and 252-280 uA (WR, higher V_DS) over the five corners. signoff run, faults: tests/faults/mf_gate_on_p.patch gives hg_zt 60.43 dBohm at ff_hot (64.85 without), caught | met |
+| F6 Mf's gate bias | cells/ulltia_core.spice: a replica finger of Mf, diode-connected on the core's own P, fed 50 uA from ulltia_bias; Mf's gate through a 48 kohm / 1.9 pF low-pass (doc/failures.md) | core bench prints V(VBF), V(P), I(Mf), Zt(OUTN)/R_N in both ranges; a planted fault tying Mf's gate to P drops hg_zt by ~4 dB | core bench, tt: VBF 1.999 / 1.602 V, P 0.953 / 0.610 V, I(Mf) 238 / 267 uA, zt_outn_ratio 0.850 / 0.798 (HG / WR); I(Mf) 231-242 uA (HG) and 252-280 uA (WR, higher V_DS) over the five corners. signoff run, faults: tests/faults/mf_gate_on_p.patch gives hg_zt 60.43 dBohm at ff_hot (64.85 without), caught | met |
 | F7 window's upper edge | bench/ocm.sp sweeps a second LA's common mode from 0 to VDD + 1.5 V; meas/window.tcl takes an edge only as a crossing inside the sweep; margin signed | measurement-script cases in both orders, top edge beyond the sweep must fail; ocm at ff_cold and ss_hot shows win_hi above VDD | tests (meas.test): edges of an asymmetric curve in both orders, top or bottom edge beyond the sweep fail, margin below / above the window negative; signoff run: win_hi 3.70 V at ss_hot (VDD 3.135), 4.03 V at ff_cold (3.465) | met |
 | F8 transient-op fallback | meas/opcheck.tcl, run by the posts of ac, noise, stab and core | a case deck that forces the fallback makes the check exit non-zero | tests: tests/cases/fallback.sp (a current into a node only a capacitor holds) run by ngspice; opcheck, ac.tcl and stab.tcl refuse its log | met |
 | F9 power counted the load | bench/lib/la.spice on its own supply in every deck; bench/power.sp counts V I at VDD plus V(IBIAS) I_REF | doubling the LA tail leaves hg_mw and wr_mw within 0.1 mW | signoff run (power): f9_delta_mw = 0 with a third TIA whose LA has twice the tail (LA stages 1.1 + 1.1 + 2.2 mA) | met |

@@ -216,7 +216,12 @@ proc crossings::document {corners rows results errors info} {
     set differs [dict get $info differs]
     lappend out "- Run: [dict get $info date], [dict get $info seconds] s, commit [dict get $info commit]\
         [expr {$differs eq "" ? "(the work tree equals it)" : "with the work tree differing in [join $differs {, }]"}]."
-    lappend out "- Netlist: [expr {[llength $nets] == 0 ? "none read" : [join $nets {, }]}] (signoff's values.csv)."
+    lappend out "- Netlist: [expr {[llength $nets] == 0 ? "none read" : [join $nets {, }]}] (signoff's values.csv, which says\
+        schematic whenever any cell is)."
+    if {[dict exists $info schematic] && [llength [dict get $info schematic]]} {
+        lappend out "- Cells simulated from their schematic, as signoff's closing line names them:\
+            [join [dict get $info schematic] {; }]; every other cell is extracted from its layout."
+    }
     if {[dict get $info note] ne ""} {
         lappend out "- Note: [dict get $info note]"
     }
@@ -335,6 +340,7 @@ proc crossings::main {argv} {
         set start [clock seconds]
         set results [dict create]
         set errors [dict create]
+        set schematic {}
         foreach c $corners {
             set corner [dict get $c name]
             set dir [file join $outdir $pass $corner]
@@ -343,6 +349,11 @@ proc crossings::main {argv} {
             # signoff sim exits 1 when a row is missed: its files, not its exit code, say what happened.
             catch {exec {*}[dict get $opts -signoff] sim $config {*}$benches {*}$flags --corner $corner \
                 --out $dir -j [dict get $opts -j] > $log 2>@1}
+            # signoff's closing line names the cells it simulated from their schematic.
+            if {![catch {crossings::slurp $log} logtext]
+                    && [regexp {Schematic of ([^;\n]+);} $logtext -> cells] && $cells ni $schematic} {
+                lappend schematic $cells
+            }
             if {[catch {
                 set table [crossings::read_table [file join $dir spec table.md]]
                 set values [crossings::read_values [file join $dir spec values.csv]]
@@ -361,9 +372,9 @@ proc crossings::main {argv} {
             }
         }
         set info [dict create \
-            command "signoff sim $config $benches[expr {$flags eq "" ? "" : " $flags"}] --corner NAME --out [file join $outdir $pass NAME] -j [dict get $opts -j]" \
+            command "signoff sim $config [string trim "[join $benches] [join $flags]"] --corner NAME --out [file join $outdir $pass NAME] -j [dict get $opts -j]" \
             commit $commit differs $differs date [clock format $start -format "%Y-%m-%d %H:%M"] \
-            seconds [expr {[clock seconds] - $start}] note [dict get $opts -note]]
+            seconds [expr {[clock seconds] - $start}] note [dict get $opts -note] schematic $schematic]
         lassign [crossings::document $corners $prows $results $errors $info] text failures
         # One section a pass: its title, and the document's headings one level down.
         set lines [split $text \n]

@@ -9,17 +9,20 @@ Express, 2019). Two ranges, set by a static pin: high gain (HG, RANGE = 0 or ope
 for 5 Gb/s. It sees a 200 fF photodiode with 50 ohm series resistance and drives the limiting
 amplifier's first stage.
 
-Where it stands: every block is first-cut transistors (hand-written SPICE, schematic only). The
-whole TIA meets every binding row of the specification on the schematic at the five locked corners,
-with thin margins in WR (below: bandwidth 2.7% at ss_hot, gain 0.59 dB at ff_hot); nothing is drawn, extracted or modelled yet, so nothing is signed
-off. The open items are listed in [signoff/pending](signoff/pending).
+Where it stands: every block is hand-written transistors; the core, ulltia_core, is drawn by a
+Magic Tcl script (layout/ulltia_core.tcl), DRC clean and LVS matched, and every bench of the
+sign-off simulates it as extracted from that layout (capacitance only), with the buffer, bias and
+range cells and the top cell as schematic. So simulated, the whole TIA meets every binding row
+of the specification at the five locked corners, both ranges, over mismatch, and at the ten
+crossings (doc/crossings.md). Not built yet: the real-number model and its rows, the second
+circuit fault, and the datasheet ([signoff/pending](signoff/pending)). Nothing is signed off.
 
 ## Block diagram
 
 ```
  PD: iph || 200 fF -50 ohm- IN --+-- BG (joined to IN in the top cell)
                                  |
-          ulltia_core            |            ulltia_buffer
+          ulltia_core (drawn)    |            ulltia_buffer
    VDD - R_N -+- OUTN ---------- | ------> source follower -||- 2 pF -> cascoded CS on R_L -> OUT -> LA
               |-- M_N (gate GN <- booster MBN, gate on BG)           ^ CS gate from VCS via rhigh
               |      IN                                                (I_CS mirrors IBIAS)
@@ -27,6 +30,7 @@ off. The open items are listed in [signoff/pending](signoff/pending).
               +-- Mf (gate: its replica on P, filtered) -+
                            P ------------------------- R_P - VSS
    WR: shunts on R_N (pmos, RANGEB), R_P (nmos, RANGE) and R_L (pmos, RANGEB)
+   top cell: M_P's and MBP's n-well junctions to the substrate (on IN and SP)
 
  RANGE -> ulltia_range (rhigh pull-down, inverter) -> RANGE, RANGEB
  IBIAS (50 uA) -> ulltia_bias -> VBN (follower's sink), VCS (CS replica), VBC (cascode), VBF (Mf replica's current)
@@ -39,92 +43,146 @@ benches include. Each size has its reason beside the device.
 
 ## Results
 
-All figures: schematic (no layout), ngspice 45 with the kit's models, from
-`signoff run signoff/ulltia.toml` of 2026-12-21 on commit 2d0ca56. tt = 3.3 V, 27 C; worst = the
-worst of the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and where. Targets are the
-plan's tt budgets (architecture.md, Budgets); a target missed is marked so. Limits are the
+All figures from `signoff run signoff/ulltia.toml` of 2026-12-21 on commit 27cb8e7 (its cells and
+layout are those of this README's commit), ngspice 45 with the kit's models: **extracted** core
+(Magic, capacitance only, from build/layout/ulltia_core.gds), the other blocks schematic. signoff's
+own tables call such a run "schematic", as they do whenever any cell is. tt = 3.3 V, 27 C; worst =
+the worst of the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and where. Targets are
+the plan's tt budgets (architecture.md, Budgets); a target missed is marked so. Limits are the
 specification's and are never eased.
 
 | Row (bench.figure) | Limit | tt HG | tt WR | Worst, where | tt target | |
 |---|---|---|---|---|---|---|
-| Zt at 100 MHz (ac.*_zt_dbohm) | HG >= 64, WR >= 55 dBohm | 67.67 | 58.52 | HG 64.85, WR 55.59 (ff_hot) | HG >= 67.8, WR >= 58.8 | met; tt targets missed by 0.1 / 0.3 dB |
-| -3 dB bandwidth (ac.*_bw_ghz) | HG >= 1.2, WR >= 2.5 GHz | 2.17 | 3.30 | HG 1.80, WR 2.57 (ss_hot) | HG >= 1.7, WR >= 3.1 | met; WR at ss_hot by 2.7% |
-| WR bandwidth, stretch | >= 3.0 GHz (printed only) | | 3.30 | 2.57 (ss_hot) | | stretch missed at ss_hot, ss_cold |
-| Peaking (ac.*_peaking_db) | <= 1.5 dB | 0.31 | 0.97 | WR 1.12 (ff_hot) | <= 0.5 | met; WR target missed |
-| Input-referred noise, 1 MHz-1.2 GHz, .noise (noise.hg_in_rms_ua) | <= 2 uA rms (stretch 1.4) | 0.353 | | 0.436 (ff_hot) | <= 0.8 | met |
-| Power (power.*_mw) | <= 15 mW at tt | 13.78 | 14.04 | tt only | <= 11 / 12 | met; target missed by 2.8 / 2.0 mW |
-| PRBS7 eye over nominal swing (eye_hg/eye_wr.ratio) | >= 0.6 | 0.991 | 0.998 | WR 0.888 (ss_hot) | | met |
-| Loop phase margin (stab.*_pm_deg) | >= 45 deg | 83.3 | 78.6 | WR 75.8 (ff_cold) | >= 60 | met |
-| Loop gain at 1 MHz / at its peak (stab.*_t0_db, *_tmax_db) | information | -4.8 / 7.9 dB | -4.8 / 8.0 dB | peak 6.5 dB (ss_hot) | T(DC) >= 3 | target missed by design (F4 in doc/review.md) |
-| Start-up settle (startup.settle_us) | <= 5 us | 1.68 | | 2.85 (ss_cold) | <= 2 | met; target missed at ss_cold |
-| Start-up state difference (startup.state_err_mv) | <= 10 mV | 0.12 | | 0.125 (ss_hot) | | met |
+| Zt at 100 MHz (ac.*_zt_dbohm) | HG >= 64, WR >= 55 dBohm | 68.16 | 58.48 | HG 65.30, WR 55.53 (ff_hot) | HG >= 67.8, WR >= 58.8 | met; WR tt target missed by 0.3 dB |
+| -3 dB bandwidth (ac.*_bw_ghz) | HG >= 1.2, WR >= 2.5 GHz | 2.27 | 3.49 | HG 1.90, WR 2.72 (ss_hot) | HG >= 1.7, WR >= 3.1 | met; WR at ss_hot by 8.9% |
+| WR bandwidth, stretch | >= 3.0 GHz (printed only) | | 3.49 | 2.72 (ss_hot) | | stretch missed at ss_hot |
+| Peaking (ac.*_peaking_db) | <= 1.5 dB | 0.36 | 1.07 | WR 1.19 (ff_hot) | <= 0.5 | met; WR target missed |
+| Low -3 dB corner (ac.*_low_mhz), project rows | <= 1 MHz | 0.49 | 0.50 | 0.84 (ff_hot) | | met |
+| Input-referred noise, 1 MHz-1.2 GHz, .noise (noise.hg_in_rms_ua) | <= 2 uA rms (stretch 1.4) | 0.352 | | 0.437 (ff_hot) | <= 0.8 | met |
+| Power (power.*_mw) | <= 15 mW at tt | 13.76 | 14.05 | tt only | <= 11 / 12 | met; target missed by 2.8 / 2.0 mW |
+| PRBS7 eye over nominal swing (eye_hg/eye_wr.ratio) | >= 0.6 | 0.993 | 1.003 | WR 0.944 (ss_hot) | | met |
+| Loop phase margin (stab.*_pm_deg) | >= 45 deg | 81.2 | 76.1 | WR 73.8 (ff_cold) | >= 60 | met |
+| Loop gain at 1 MHz / at its peak (stab.*_t0_db, *_tmax_db) | information | -4.8 / 8.3 dB | -4.8 / 8.5 dB | peak 7.0 dB (ss_hot) | T(DC) >= 3 | target missed by design (F4 in doc/review.md) |
+| Start-up settle (startup.settle_us) | <= 5 us | 2.46 | | 3.35 (ss_cold) | <= 2 | met; target missed |
+| Start-up state difference (startup.state_err_mv) | <= 10 mV | 0.12 | | 0.124 (ss_hot) | | met |
 | OUT inside the LA window, margin (ocm.*_margin_mv) | >= 0 | 1138 | 1119 | HG 731 (ss_hot) | >= 300 | met |
-| Window margin over mismatch, mean - 3 sigma, 30 samples at tt (ocm.*_margin_mv) | >= 0 | 1069 | 1070 | | | met |
-| sigma(OUT) over mismatch, 30 samples at tt (ocm.*_vout_mv) | reported | 22.5 mV | 16.0 mV | | <= 20 mV | HG target missed |
-| Block budget for WR: core / buffer -3 dB (core.wr_core_bw_ghz, wr_buf_bw_ghz) | project rows: >= 2.7 / >= 4.0 GHz | | 3.73 / 4.74 | 2.86 / 4.03 (ss_hot) | | met (doc/wr_bandwidth.md) |
+| Window margin over mismatch, mean - 3 sigma, 30 samples at tt (ocm.*_margin_mv) | >= 0 | 1075 | 1072 | | | met |
+| sigma(OUT) over mismatch, 30 samples at tt (ocm.*_vout_mv) | reported | 19.3 mV | 14.1 mV | | <= 20 mV | met |
+| Block budget for WR: core / buffer -3 dB (core.wr_core_bw_ghz, wr_buf_bw_ghz) | project rows: >= 2.7 / >= 4.0 GHz | | 4.01 / 4.72 | 3.10 / 4.015 (ss_hot) | | met; the buffer by 0.4% (doc/wr_bandwidth.md) |
 | Model bandwidth against transistors (model.*) | <= 10% | | | | | not built: pending |
 
+The same benches with every block schematic (`signoff sim signoff/ulltia.toml ac core --schematic`,
+same commit): WR 2.70 GHz at ss_hot and HG 1.91 GHz, Zt within 0.03 dB of the extracted run. The
+extraction costs nothing here: the drawn core carries 19.6 fF on IN, 8.8 fF on OUTN and 16.9 fF
+on P (all couplings summed), and the extracted devices take the kit's pre_layout = 0, whose
+overlap capacitance is smaller than the schematic's estimate. M_P's n-well junction on IN
+(xjwp in the top cell, from the drawn well) costs 1.5% of WR bandwidth at ss_hot (2.763 GHz
+without it).
+
 Noise comes from `.noise` (ngspice's devices are silent in transient). That the kit's rppd resistors
-make thermal noise was checked once by hand (a scratch `.noise` deck, 2026-12-21, not a committed
-bench): a 2 x 4.4 um rppd (604 ohm) gave the 3.16 nV/rtHz of an ideal 604 ohm resistor.
+make thermal noise was checked once, before this project had a bench for it, with a scratch
+`.noise` deck (2026-12-21): a 2 x 4.4 um rppd (604 ohm) gave the 3.16 nV/rtHz of an ideal 604 ohm
+resistor.
+
+The crossings (ss with bcs passives, ff with wcs passives hot and cold, ff hot at 3.135 V, ss cold
+at 3.465 V, sf and fs hot at 3.135 V with either passive corner) are in
+[doc/crossings.md](doc/crossings.md), on the schematic and with the core extracted: every row met,
+the least HG gain 64.47 dBohm (ss / bcs / 85 C / 3.135 V) and WR gain 55.16 dBohm (sf / bcs / 85 C
+/ 3.135 V). The crossings that failed before they were mended stand in CI as rows
+(signoff/ulltia_crossings.toml).
 
 The whole table of a run is written by signoff to build/signoff/ulltia/spec/table.md (not
 committed); `make sim` prints every figure at tt.
 
-### DC plan as simulated (bench/core.sp, schematic, commit 2d0ca56; tt, and ss_cold = ss, 3.135 V, 0 C, wcs)
+### The drawn core
+
+![ulltia_core layout](doc/ulltia_core_layout.png)
+
+layout/ulltia_core.tcl places the kit's generators and draws every wire (no router): IN in the
+middle, the N branch left and the P branch right as mirror images, IN's strap equally long to
+M_N's and M_P's sources and both booster gates on the BG line beside it; Mf's row above IN as
+dummy | Mf/2 | replica | Mf/2 | dummy; the resistors in rows of one width, vertical; the three
+MIMs along the top edge. 113.6 x 88.7 um = 10,073 um^2 (the plan's budget ~10,000); extracted
+wiring 158 fF in all. signoff/ulltia_core.toml (`signoff run`, same commit): DRC clean (KLayout,
+the kit's deck; density and antenna rules not run), LVS match (Netgen), the core's WR -3 dB point
+3.10 GHz at ss_hot (row: >= 2.7 GHz), and the planted layout fault (BG strapped to IN inside the
+core) caught by LVS. No resistor has dummies at its row's ends yet.
+
+### DC plan as simulated (bench/core_op.sp, schematic operating point, `signoff run signoff/ulltia_dc.toml`, commit 27cb8e7; tt, and ss_cold = ss, 3.135 V, 0 C, wcs)
 
 | Net | HG tt | HG ss_cold | WR tt | WR ss_cold |
 |---|---|---|---|---|
-| IN | 1.549 V | 1.474 | 1.550 | 1.476 |
+| IN | 1.548 V | 1.474 | 1.550 | 1.476 |
 | GN / GP | 2.730 / 0.564 | 2.662 / 0.469 | 2.729 / 0.563 | 2.661 / 0.468 |
-| OUTN | 2.565 | 2.508 | 2.856 | 2.745 |
-| P / VBF | 0.953 / 1.999 | 0.834 / 1.934 | 0.610 / 1.602 | 0.528 / 1.579 |
-| follower source | 1.306 | 1.194 | 1.551 | 1.394 |
+| OUTN | 2.508 | 2.460 | 2.853 | 2.741 |
+| P / VBF | 0.882 / 1.917 | 0.771 / 1.862 | 0.583 / 1.570 | 0.504 / 1.551 |
+| follower source | 1.259 | 1.154 | 1.549 | 1.390 |
 | CS gate | 1.033 | 1.099 | 1.033 | 1.099 |
 | OUT | 2.454 | 2.217 | 2.758 | 2.541 |
-| I_CS / I(Mf) | 1093 / 238 uA | 1084 / 237 | 1094 / 267 | 1085 / 262 |
+| I_CS / I(Mf) | 1093 / 239 uA | 1084 / 237 | 1094 / 268 | 1085 / 262 |
 
-Saturation margin, V_DS - V_DS,sat (mV), HG tt / HG ss_cold / WR tt / WR ss_cold: M_N 746 / 812 /
-1032 / 1046; M_P 308 / 396 / 649 / 701; Mf 1365 / 1440 / 1991 / 1977; Mf's replica 807 / 874 / 755 /
-826; MBN 1910 / 1972 / 1908 / 1969; MBP 1682 / 1774 / 1684 / 1777; follower 1639 / 1607 / 1389 /
-1404; its sink 881 / 796 / 1124 / 993; CS 560 / 638 / 567 / 647; cascode 1167 / 891 / 1464 / 1207.
-Over all five corners and both ranges the least of these is 207 mV (M_P, HG, ff_hot; core bench at
-each corner). The range switches work in triode by design. The bias legs of ulltia_bias are not
-printed by a bench: their margins (>= 0.38 V) come from scratch operating points at the five corners,
-run before the core's last changes, which do not touch them.
+Saturation margin, V_DS - V_DS,sat (mV), HG tt / HG ss_cold / WR tt / WR ss_cold: M_N 690 / 765 /
+1029 / 1042; M_P 379 / 459 / 677 / 725; Mf 1380 / 1454 / 2016 / 1997; Mf's replica 797 / 865 / 750
+/ 822; MBN 1912 / 1973 / 1908 / 1970; MBP 1680 / 1773 / 1684 / 1777; follower 1688 / 1649 / 1391 /
+1408; its sink 834 / 756 / 1122 / 989; CS 560 / 638 / 567 / 647; cascode 1167 / 891 / 1464 / 1207.
+Over the five corners and both ranges the least of these is 285 mV (M_P, HG, ff_hot), and 196 mV
+at the crossing ff / wcs / 85 C / 3.465 V; signoff/ulltia_dc.toml holds M_P's at >= 100 mV. The
+range switches work in triode by design. The bias legs of ulltia_bias are not printed by a bench:
+their margins (>= 0.38 V) come from scratch operating points at the five corners, run before the
+core's last changes, which do not touch them. A capacitance-only extraction leaves the operating
+point as it is, so these schematic figures are the drawn core's too.
 
 ## Sign-off
 
 `signoff` is the project's sign-off and a tool the project needs: it is installed on the machine
-(/usr/local/bin/signoff), not part of this repository. It judges every locked row of the
-specification (signoff/ulltia.limits.toml, an unchanged copy of the lock) on the benches here, at
-every corner and over mismatch. Only a run whose last line is **SIGNOFF PASS** is signed off. Now
-the run ends in SIGNOFF OPEN: every failure is on [signoff/pending](signoff/pending) (the model rows,
-and the parts not built yet: layout, extraction, model, faults, datasheet, crossings).
+(/usr/local/bin/signoff), not part of this repository. Only a run whose last line is
+**SIGNOFF PASS** is signed off. Its configurations, each run whole by `make test`:
+- signoff/ulltia.toml: every locked row of the specification (signoff/ulltia.limits.toml, an
+  unchanged copy of the lock) on the whole TIA, the core extracted, at every corner and over
+  mismatch, and the project's rows (the WR budget by block, the low corner). It ends in
+  SIGNOFF OPEN: what fails is on [signoff/pending](signoff/pending) (the model rows).
+- signoff/ulltia_core.toml (kind analog): the drawn core's DRC, LVS and extraction, its own row,
+  and the layout fault. SIGNOFF PASS.
+- signoff/ulltia_crossings.toml: the crossings that failed before they were mended, on the ac
+  bench, the core extracted. SIGNOFF PASS.
+- signoff/ulltia_dc.toml: the schematic operating point (M_P's headroom, Mf's bias) at the five
+  corners and one crossing, and the circuit fault (Mf's gate on P). SIGNOFF PASS.
+The parts not built yet (the model, the second circuit fault, the datasheet) are listed in
+signoff/pending too.
 
 ## Use
 
-    make test     # the measurement scripts' tests, then signoff run on every configuration in signoff/
-    make sim      # every bench at tt, both ranges: prints all figures
+    make test       # the measurement scripts' tests, make layout, then signoff run on every configuration in signoff/
+    make layout     # draw ulltia_core: build/layout/ulltia_core.gds (three Magic runs)
+    make sim        # every bench at tt, both ranges, the core extracted; and the schematic operating point
     make bench B=ac CORNER=ss_hot
-    make prbs     # rewrite the generated PRBS sources (bench/lib/prbs7_*.inc) from bench/lib/prbs.tcl
+    make crossings  # outside CI: the ac and core_op benches at the crossings, doc/crossings.md
+    make layout-png # doc/ulltia_core_layout.png from the drawn core (KLayout's Python module, $PYTHON_EXE)
+    make prbs       # rewrite the generated PRBS sources (bench/lib/prbs7_*.inc) from bench/lib/prbs.tcl
 
 Needs: ngspice (45), tclsh 8.6 with tcltest, make, the IHP SG13G2 kit under $PDK_ROOT (/opt/pdk),
-and signoff. `.ci/run` installs what is missing and runs `make test`.
+Magic (at least the version that the kit's Magic tech file requires, 8.3.613), KLayout and Netgen
+(signoff's DRC and LVS), and signoff. `.ci/run` installs what is missing that Debian has, fails
+clearly on what it can't, and runs `make test`.
 
 ## Files
 
 - cells/: the four leaf blocks and the top cell
+- layout/: ulltia_core.tcl (draws the core, Magic run 1), extblock.tcl (the poly resistors'
+  EXTBlock, run 2), assemble.tcl (both read back, ports labelled, the final GDS, run 3),
+  ulltia_core_png.py (the layout picture)
 - bench/: plain ngspice decks, one a bench (ac, noise, eye_hg, eye_wr, stab, power, ocm, startup,
-  core); bench/lib/: photodiode, LA stage, sources, the PRBS generator and its generated sources
+  core, core_op); bench/lib/: photodiode, LA stage, sources, the PRBS generator and its generated
+  sources
 - meas/: Tcl measurement scripts run as the benches' post (raw-file reader, ac, eye, window, loop
   margin, operating-point check); tests/: their tests (tests/cases/: the project's own inputs),
   and tests/faults/: planted faults
-- signoff/: the configuration, the locked limits, the open items
-- doc/: [review.md](doc/review.md) (each design-review finding, what answers it, the run that shows
-  it), [failures.md](doc/failures.md), [wr_bandwidth.md](doc/wr_bandwidth.md) (the WR bandwidth
-  budget with every pole, and the attempts); doc/design_review.rst (cases of the plan's second
-  review)
+- signoff/: the configurations, the locked limits, the open items; signoff/crossings/: the
+  crossings' configuration and run script (outside CI)
+- doc/: [review.md](doc/review.md) (each design-review finding, F1-F17 and L1-L9, what answers it,
+  the run that shows it), [failures.md](doc/failures.md), [wr_bandwidth.md](doc/wr_bandwidth.md)
+  (the WR bandwidth budget with every pole, and the attempts), [crossings.md](doc/crossings.md)
+  (generated), design_review.rst (cases of the plan's second review), the layout picture
 
 ## Notes
 
@@ -133,5 +191,9 @@ and signoff. `.ci/run` installs what is missing and runs `make test`.
   node near VDD. It is the model's default, not a rating of the kit; the figures are unaffected.
 - The kit draws one mismatch sample per device instance, fingers included, so the buffer's CS is
   drawn as five unit instances of its replica's size: HG sigma(OUT) fell from 28.3 to 22.5 mV
-  (signoff runs, 30 samples at tt). The replica stays one unit; how the remaining spread divides
-  between it and the CS was not run.
+  (signoff runs, 30 samples at tt, schematic). With the core extracted, whose every finger is a
+  device of its own, it is 19.3 mV. How the remaining spread divides between the CS, its replica
+  and the core was not run.
+- MBP's n-well junction (xjwbp) sits inside the core, on SP, which is no port: the top cell reaches
+  it by its flattened name, xcore.sp, in the schematic and in the extracted netlist alike (Magic
+  keeps the net's name sp). SP is bypassed by 1.9 pF, so the element weighs little either way.

@@ -94,3 +94,20 @@ simulations (ngspice 45, IHP SG13G2 models) unless stated.
   time constant the start-up also sees (three times stretched). Rows hg_low and wr_low
   (signoff/ulltia.toml) hold it at every corner, and at the four crossings in
   signoff/ulltia_crossings.toml.
+
+## Start-up bench stalled on the extracted core's dummies
+- Seen: signoff run of signoff/ulltia.toml with the core extracted from its first layout: the
+  start-up bench stopped at t = 1 ps on "Timestep too small" at tt and ss_cold (runs at ss_hot,
+  ff_cold and ff_hot went through). The same bench on the schematic ran at every corner.
+- Cause: Mf's row had its two dummies with gate, source, drain and body all on VSS. LVS drops
+  them, but Magic's extraction keeps them, one per finger, with the kit's pre_layout = 0 (no
+  fringe capacitance); in the start-up bench's "from the supply" cases VSS starts at -VDD while
+  every inner node starts at 0, and such a device's internal nodes, with almost no capacitance,
+  stalled the first step. Removing either dummy from the extracted netlist, or giving it the
+  kit's pre_layout = 1, let the same deck run (scratch copies of the run folder).
+- Tried: the dummies' gate, source and drain on P (body VSS). The bench ran, but Magic gives a
+  device whose source and drain share a net the whole net's diffusion as its source area
+  (24.6 um^2 and 193 um of edge on P, besides the real fingers): a false junction of ~40 fF on P.
+- Fix: gate, source and drain of the left dummy on SN, of the right one on SP, each a booster's
+  source bypassed by its 1.9 pF MIM, where that bookkeeping weighs nothing (layout/ulltia_core.tcl).
+  LVS still drops them; the start-up bench runs at every corner on the extracted core.

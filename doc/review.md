@@ -26,3 +26,40 @@ The corners and crossings beyond what is named here are not run yet (signoff/pen
 | F15 complex pole pair in the model | - | - | the model is not built | pending |
 | F16 CI time | - | each eye deck under ~2 min | signoff run ~50 s whole on 8 cores (faults included); eye decks 12-15 s each | met |
 | F17 M_P's body effect | cells/ulltia_core.spice: M_P's n-well on IN | - | M_P's V_SG ~1.0 V at tt (core bench: IN 1.549 V, GP 0.564 V) | met |
+
+Since that table (runs of 2026-12-21 on commit 27cb8e7, the core drawn and extracted):
+- F3: the drawn core's configuration (signoff/ulltia_core.toml) holds the core's own WR -3 dB
+  point, wr_core_bw >= 2.7 GHz at every corner: 3.10 GHz at ss_hot, extracted. The HG OUTN pole
+  alone is 2.06 GHz at ss_hot extracted (2.13 on the schematic), under the 2.2 GHz the review
+  asked: R_N rose again, to 1.09 kohm, for the HG gain at the crossings (L2). Missed, as before;
+  the HG bandwidth row has its margin (1.90 GHz against 1.2 at ss_hot).
+- F5: stab runs on the extracted core at the five corners: PM 79.9-85.7 deg (HG), 73.8-81.8 deg
+  (WR). The booster-load fault comes with the model.
+- F6: the planted fault (Mf's gate on P) is now caught on the schematic operating point
+  (signoff/ulltia_dc.toml, rows hg_mf_on and wr_mf_on: Mf's current), since every bench of
+  signoff/ulltia.toml simulates the drawn core's layout, which a patch of the schematic leaves
+  as it was; LVS in signoff/ulltia_core.toml would also refuse such a schematic.
+- F8: the eye benches' posts now check for the transient-op fallback too (L5).
+- F11: the smallest saturation margin of the signal path's devices over the five corners and both
+  ranges is 285 mV (M_P, HG, ff_hot; dc run), 196 mV at the crossing ff / wcs / 85 C / 3.465 V.
+
+# Review of the first landing, L1-L9: what answers each, and the run that shows it
+
+design-review.md, section "Review of the first landing". Runs of 2026-12-21 on commit 27cb8e7 (its
+cells and layout are those of this document's commit): "signoff run" is `signoff run
+signoff/ulltia.toml` (the core extracted from its layout, capacitance only; the other blocks
+schematic); "crossings" is `make crossings` (doc/crossings.md, schematic and extracted passes);
+"dc run" is `signoff run signoff/ulltia_dc.toml` (schematic operating point).
+
+| L | What answers it (file) | Run or test | Figure | Status |
+|---|---|---|---|---|
+| L1 M_P's n-well on IN | cells/ulltia.spice: xjwp (M_P's well on IN, 15.04 x 7.72 um as drawn) and xjwbp (MBP's on SP, 7.24 x 7.72 um), the kit's n-well / buried-layer junction model ddnwpsub, in the top cell, so that schematic and extracted runs both carry them | `signoff sim signoff/ulltia.toml ac`, core extracted, at ss_hot and tt, with and without the two elements (the latter on a scratch copy) | WR 2.722 GHz with, 2.763 without at ss_hot (-1.5%); tt 3.490 / 3.527 | done |
+| L2 the crossings, HG gain | signoff/crossings/ulltia_all_crossings.toml and run.tcl (make crossings); R_N 1.09 kohm (cells/ulltia_core.spice); the mended crossings as rows in signoff/ulltia_crossings.toml (CI) | crossings; signoff run of signoff/ulltia_crossings.toml | HG 64.47 dBohm at ss / bcs / 85 C / 3.135 V (extracted; 63.99 before); WR's least 55.16 dBohm at sf / bcs / 85 C / 3.135 V | met; the 0.4 dB gain target missed by WR at that one crossing (doc/wr_bandwidth.md, attempt 5) |
+| L3 M_P's headroom at the crossings | R_P 1.11 kohm (cells/ulltia_core.spice); bench/core_op.sp prints every signal-path device's margin; rows hg_mp_sat, wr_mp_sat in signoff/ulltia_dc.toml (five corners and ff / wcs / 85 C / 3.465 V) and at every crossing | dc run; crossings (schematic pass: a capacitance-only extraction leaves the operating point as it is) | least 196 mV (HG, ff / wcs / 85 C / 3.465 V; 112 before), 285 mV over the five corners | met |
+| L4 the low end | bench/ac.sp sweeps from 10 kHz; meas/ac.tcl prints hg_low_mhz, wr_low_mhz (tests/meas.test, ac-2.x); rows hg_low, wr_low <= 1 MHz in signoff/ulltia.toml and at four crossings in signoff/ulltia_crossings.toml; the CS gate's rhigh 214 kohm (cells/ulltia_buffer.spice) | signoff run; crossings | 0.836 / 0.840 MHz at ff_hot (1.15 / 1.17 before); start-up 3.35 us at ss_cold | met |
+| L5 eye posts and the fallback | meas/eye.tcl checks run.log with meas/opcheck.tcl first | tests/meas.test post-eye-1.4, 1.5 (a log with the fallback, an aborted transient and a missing log are refused) | - | done |
+| L6 bias matching | - | - | the bias legs' margins and replicas come with the model's work | not built |
+| L7 supply rejection | - | - | a datasheet figure | not built |
+| L8 IN's pad and ESD | - | - | a datasheet figure (WR bandwidth against extra capacitance at IN) | not built |
+| L9 one folder for documents | doc/ (doc/review.md, failures.md, wr_bandwidth.md, crossings.md, design_review.rst) | - | - | done |
+| Smaller: Mf's comment, xrg's value | cells/ulltia_core.spice (Mf: ~4 x 50 uA, runs give 230-280 uA, the reason given); cells/ulltia_buffer.spice (the CS gate's rhigh, now 214 kohm, its value simulated) | - | - | done |

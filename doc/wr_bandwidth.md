@@ -26,6 +26,24 @@ ss_hot): extraction and mismatch will take part of it, so the next round on the 
 The plan's proposal to spend spare power on the buffer found none to spend: the IP takes 13.8 /
 14.0 mW of its 15, and the buffer's follower current turned out to buy little (attempt 4).
 
+## The budget on the drawn core (commit 27cb8e7, the core extracted)
+
+`signoff run signoff/ulltia.toml` (core and ac benches), the core extracted from its layout
+(capacitance only), the other blocks schematic; the cells of attempt 5 below.
+
+| Block | tt | ss_hot | row (every corner) |
+|---|---|---|---|
+| Core, photocurrent to OUTN, core.wr_core_bw_ghz | 4.01 GHz | 3.10 GHz | wr_core_bw >= 2.7 |
+| of which OUTN alone, core.wr_outn_pole_ghz | 3.98 GHz | 3.37 GHz | - |
+| Z_in of the TIA at 2.5 GHz, core.wr_zin_2g5_ohm | 115 ohm | 187 ohm | - |
+| Buffer, OUTN to OUT with the LA stage, core.wr_buf_bw_ghz | 4.72 GHz | 4.015 GHz | wr_buffer_bw >= 4.0 |
+| Whole TIA, ac.wr_bw_ghz | 3.49 GHz | 2.72 GHz | wr_bw >= 2.5 (locked) |
+
+The drawn core came out lighter than the estimates it replaced (19.6 fF on IN, 8.8 fF on OUTN with
+every coupling counted), and the extracted devices take the kit's pre_layout = 0: the whole TIA
+is 2.70 GHz at ss_hot with every block schematic and 2.72 GHz with the core extracted, including
+M_P's n-well junction on IN (-1.5%). The thin margin is now the buffer's row, 0.4% at ss_hot.
+
 ## Attempts (each a change, its figure, and whether it was kept)
 
 Baseline: commit d739b44 cells, whole TIA WR 2.20 GHz at ss_hot (signoff run), core 2.49 GHz,

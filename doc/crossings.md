@@ -10,8 +10,9 @@ Each crossing is one run of
 with NAME the crossing; every status below is signoff's own, from that run's spec/table.md,
 and every figure comes from its spec/values.csv.
 
-- Run: 2026-12-21 20:40, 21 s, commit 27cb8e7f9bfd (the work tree equals it).
-- Netlist: schematic (signoff's values.csv).
+- Run: 2026-12-21 20:43, 21 s, commit 71ad9f891766 (the work tree equals it).
+- Netlist: schematic (signoff's values.csv, which says schematic whenever any cell is).
+- Cells simulated from their schematic, as signoff's closing line names them: ulltia_core, ulltia_buffer, ulltia_bias, ulltia_range; every other cell is extracted from its layout.
 - Note: the core as drawn by layout/ulltia_core.tcl (extracted pass: capacitance only); the buffer, bias and range cells and the top cell's n-well junctions are schematic in both passes
 
 ### The crossings
@@ -73,8 +74,9 @@ Each crossing is one run of
 with NAME the crossing; every status below is signoff's own, from that run's spec/table.md,
 and every figure comes from its spec/values.csv.
 
-- Run: 2026-12-21 20:41, 34 s, commit 27cb8e7f9bfd (the work tree equals it).
-- Netlist: schematic (signoff's values.csv).
+- Run: 2026-12-21 20:43, 38 s, commit 71ad9f891766 (the work tree equals it).
+- Netlist: schematic (signoff's values.csv, which says schematic whenever any cell is).
+- Cells simulated from their schematic, as signoff's closing line names them: ulltia_buffer, ulltia_bias, ulltia_range; every other cell is extracted from its layout.
 - Note: the core as drawn by layout/ulltia_core.tcl (extracted pass: capacitance only); the buffer, bias and range cells and the top cell's n-well junctions are schematic in both passes
 
 ### The crossings

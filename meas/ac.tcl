@@ -95,8 +95,10 @@ proc ac::zt_at {f mag {f0 {}}} {
     return [expr {exp(log($za) + $t * log($zb / $za))}]
 }
 
-# The -3 dB bandwidth (Hz) relative to Zt(F0).
-proc ac::bandwidth {f mag {f0 {}}} {
+# The frequency (Hz) where |Zt| first falls 3 dB below Zt(F0), walking from F0 up the sweep (UP 1)
+# or down it (UP 0), interpolated between the first point at or below the limit and the point
+# before it (log |Zt| linear in log f); an error when it never falls that far within the sweep.
+proc ac::fall_3db {f mag f0 up} {
     variable fref
     if {$f0 eq ""} {
         set f0 $fref
@@ -104,11 +106,15 @@ proc ac::bandwidth {f mag {f0 {}}} {
     set f0 [expr {double($f0)}]
     set z0 [ac::zt_at $f $mag $f0]
     lassign [ac::ascending $f $mag] f mag
+    if {!$up} {
+        set f [lreverse $f]
+        set mag [lreverse $mag]
+    }
     set limit [expr {$z0 * pow(10.0, -3.0 / 20.0)}]
     set fa $f0
     set za $z0
     foreach fb $f zb $mag {
-        if {$fb <= $f0} {
+        if {$up ? $fb <= $f0 : $fb >= $f0} {
             continue
         }
         if {$zb <= $limit} {
@@ -118,34 +124,21 @@ proc ac::bandwidth {f mag {f0 {}}} {
         set fa $fb
         set za $zb
     }
-    error "|Zt| never falls 3 dB below Zt([expr {$f0 / 1e6}] MHz) within the sweep (to [lindex $f end] Hz)"
+    if {$up} {
+        error "|Zt| never falls 3 dB below Zt([expr {$f0 / 1e6}] MHz) within the sweep (to [lindex $f end] Hz)"
+    }
+    error "|Zt| never falls 3 dB below Zt([expr {$f0 / 1e6}] MHz) at a lower frequency within the sweep (down to [lindex $f end] Hz)"
+}
+
+# The -3 dB bandwidth (Hz) relative to Zt(F0).
+proc ac::bandwidth {f mag {f0 {}}} {
+    return [ac::fall_3db $f $mag $f0 1]
 }
 
 # The low -3 dB corner (Hz) relative to Zt(F0): walking down from F0, the first sweep point at or
-# below the limit, interpolated between it and the point above it (log |Zt| linear in log f).
+# below the limit, interpolated between it and the point above it.
 proc ac::low_corner {f mag {f0 {}}} {
-    variable fref
-    if {$f0 eq ""} {
-        set f0 $fref
-    }
-    set f0 [expr {double($f0)}]
-    set z0 [ac::zt_at $f $mag $f0]
-    lassign [ac::ascending $f $mag] f mag
-    set limit [expr {$z0 * pow(10.0, -3.0 / 20.0)}]
-    set fa $f0
-    set za $z0
-    foreach fb [lreverse $f] zb [lreverse $mag] {
-        if {$fb >= $f0} {
-            continue
-        }
-        if {$zb <= $limit} {
-            set t [expr {log($limit / $za) / log($zb / $za)}]
-            return [expr {exp(log($fa) + $t * log($fb / $fa))}]
-        }
-        set fa $fb
-        set za $zb
-    }
-    error "|Zt| never falls 3 dB below Zt([expr {$f0 / 1e6}] MHz) at a lower frequency within the sweep (down to [lindex $f 0] Hz)"
+    return [ac::fall_3db $f $mag $f0 0]
 }
 
 # Peaking (dB): the largest |Zt| anywhere in the sweep over Zt(F0).

@@ -5,8 +5,8 @@
 #                 and the schematic operating point (core_op)
 #   make crossings  the ac and core_op benches at the crossings, outside CI: doc/crossings.md
 #   make layout-png doc/ulltia_core_layout.png from the drawn core
-#   make test     the measurement scripts' tests, then `signoff run` on every configuration in
-#                 signoff/ (only a last line of SIGNOFF PASS is signed off)
+#   make test     the measurement scripts' tests, make layout, then `signoff run` on every
+#                 configuration in signoff/ (only a last line of SIGNOFF PASS is signed off)
 #   make prbs     rewrite the generated PRBS photocurrent sources from bench/lib/prbs.tcl
 #   make bench B=ac [CORNER=tt]   one bench at one corner, while designing
 

@@ -21,7 +21,7 @@ xcore  IN IN OUTN RANGE RANGEB VBF VDD VSS ulltia_core
 * (layout/ulltia_core.tcl, each the generator's minimum around its ring), with the kit's only
 * well-to-substrate junction figures, its n-well / buried-layer diode ddnwpsub (diodes.lib: area
 * 70 aF/um^2, sidewall 471 aF/um at 0 V), reverse-biased at the well's own node:
-*   M_P's n-well, on IN: 15.04 x 7.72 um (116 um^2, 45.5 um of edge), ~20 fF at IN's ~1.5 V
+*   M_P's n-well, on IN: 15.04 x 7.72 um (116 um^2, 45.5 um of edge), ~23 fF at IN's ~1.55 V
 xjwp   IN VSS ddnwpsub w=7.72u l=15.04u
 *   MBP's n-well, on SP (bypassed to VDD by C_SP, 1.9 pF, so this ~10 fF matters little), reached
 *   by its flattened name inside the core, xcore.sp (SP is no port of ulltia_core): 7.24 x 7.72 um

@@ -12,8 +12,8 @@
 * RANGE / RANGEB the range (0 / VDD in high gain, HG; VDD / 0 in wide range, WR); VBF takes the
 * 50 uA, mirrored from IBIAS in ulltia_bias, that biases Mf through its replica here (F6).
 *
-* DC plan at tt, 3.3 V, 27 C (bench/core.sp prints the simulated one, README.md lists it): IN ~1.55 V,
-* GN ~2.73 V, GP ~0.56 V, OUTN ~2.57 V (HG) / ~2.86 V (WR), P ~0.95 V (HG) / ~0.6 V (WR); the stack
+* DC plan at tt, 3.3 V, 27 C (bench/core_op.sp prints the simulated one, README.md lists it): IN ~1.55 V,
+* GN ~2.73 V, GP ~0.56 V, OUTN ~2.51 V (HG) / ~2.85 V (WR), P ~0.88 V (HG) / ~0.58 V (WR); the stack
 * carries ~0.49 mA, Mf ~0.24 mA and its replica 50 uA.
 *
 * Every MOS: as/ad/ps/pd written out with the kit's own formula for its ng (sg13g2_moshv_mod.lib,

@@ -103,8 +103,9 @@ simulations (ngspice 45, IHP SG13G2 models) unless stated.
   them, but Magic's extraction keeps them, one per finger, with the kit's pre_layout = 0 (no
   fringe capacitance); in the start-up bench's "from the supply" cases VSS starts at -VDD while
   every inner node starts at 0, and such a device's internal nodes, with almost no capacitance,
-  stalled the first step. Removing either dummy from the extracted netlist, or giving it the
-  kit's pre_layout = 1, let the same deck run (scratch copies of the run folder).
+  stalled the first step. Removing the dummy with the small junction (X41) from the extracted
+  netlist, giving it the other dummy's 79 um^2 of source area, or the kit's pre_layout = 1, let
+  the same deck run; removing the other dummy did not (scratch copies of the tt run folder).
 - Tried: the dummies' gate, source and drain on P (body VSS). The bench ran, but Magic gives a
   device whose source and drain share a net the whole net's diffusion as its source area
   (24.6 um^2 and 193 um of edge on P, besides the real fingers): a false junction of ~40 fF on P.

@@ -97,7 +97,7 @@ halved, MBP 60 um) 2.193 GHz (less peaking, less bandwidth); N booster x1.5 2.34
    kohm (M_P's headroom at ff with wcs passives), R_sN 0.85 -> 0.75 kohm (WR gain as before), and
    the CS gate's rhigh 131 -> 214 kohm (the low corner, design-review L4; doc/failures.md). Under
    the load: WR 2.343 GHz at ss_hot (unchanged); HG 64.48 dBohm at ss_bcs_hot_lv (was 63.99);
-   M_P's margin 196 mV at ff_wcs_hot_hv (was 112); WR Zt 55.50 dBohm at ff_hot. R_L +7% instead
+   M_P's margin 196 mV at ff_wcs_hot_hv (was 112); WR Zt 55.55 dBohm at ff_hot. R_L +7% instead
    of R_N gave the same HG gain but took the buffer's WR -3 dB to 3.96 GHz at ss_hot, under its
    4.0 GHz row: not kept.
 6. WR poles balanced between OUTN and OUT (dropped). The OUTN pole (2.68 GHz) was slower than the

@@ -33,7 +33,8 @@ xrn  VDD OUTN VSS rppd w=2u l=8.2u
 xmn  OUTN GN IN VSS sg13_hv_nmos w=30u l=0.45u ng=8 as=6.825p ad=5.7p ps=41.14u pd=33.04u
 * M_P: CG pmos in its own n-well tied to IN (no body effect, F17). 80 um at ~0.5 mA: V_SG ~0.99 V,
 * g_m ~2.5 mS: the P side's share of the input admittance is what the IN pole lacks; 40 -> 80 um
-* bought ~8% of WR bandwidth at ss_hot. Its drain (P) keeps >= 0.2 V of saturation margin.
+* bought ~8% of WR bandwidth at ss_hot. Its drain (P) keeps >= 0.28 V of saturation margin at the five
+* corners and >= 0.19 V at every crossing (bench/core_op.sp; R_P below).
 xmp  P GP IN IN sg13_hv_pmos w=80u l=0.4u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 * Mf: the gain adder. Source on P, drain on OUTN, gate on VBFG. 20 um (4 x 5 um), four times its
 * replica, so ~4 x 50 uA; runs give 230-280 uA over the corners, more in WR, since Mf's V_DS
@@ -50,7 +51,8 @@ xmfr VBF VBF P VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=1
 * Above it Mf's gate is an AC ground and Mf a common-gate device, as the gain adder needs; without it
 * the diode would make the gate follow P, and s_f would vanish. The filter sits in a positive loop of
 * gain s_f ~0.7 (VBFG -> I(Mf) -> P -> VBF), which stretches its time constant ~3x: at 200 kohm OUT took
-* ~7 us to settle after power-up (doc/failures.md); at 48 kohm it takes < 3 us.
+* ~7 us to settle after power-up (doc/failures.md); at 48 kohm it takes < 3.4 us (ss_cold, with the
+* buffer's 214 kohm coupling bias).
 xrfg VBF VBFG VSS rhigh w=0.5u l=15u b=0
 xcfg VBFG VSS cap_cmim w=36u l=36u
 * R_P: 1.11 kohm (2 um x 8.3 um). Carries the stack, Mf and the replica, ~0.75 mA: P ~0.9 V at tt.

@@ -74,10 +74,10 @@ specification's and are never eased.
 The same benches with every block schematic (`signoff sim signoff/ulltia.toml ac core --schematic`,
 same commit): WR 2.70 GHz at ss_hot and HG 1.91 GHz, Zt within 0.03 dB of the extracted run. The
 extraction costs nothing here: the drawn core carries 19.6 fF on IN, 8.8 fF on OUTN and 16.9 fF
-on P (all couplings summed), and the extracted devices take the kit's pre_layout = 0, whose
+on P (all couplings summed; `signoff extract signoff/ulltia_core.toml`, same commit), and the extracted devices take the kit's pre_layout = 0, whose
 overlap capacitance is smaller than the schematic's estimate. M_P's n-well junction on IN
 (xjwp in the top cell, from the drawn well) costs 1.5% of WR bandwidth at ss_hot (2.763 GHz
-without it).
+without it: `signoff sim` of the ac bench on a scratch copy without the two elements, same commit).
 
 Noise comes from `.noise` (ngspice's devices are silent in transient). That the kit's rppd resistors
 make thermal noise was checked once, before this project had a bench for it, with a scratch

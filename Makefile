@@ -4,6 +4,11 @@
 #                 the two eyes, stability, power, output common mode, start-up and the core bench,
 #                 and the schematic operating point (core_op)
 #   make crossings  the ac and core_op benches at the crossings, outside CI: doc/crossings.md
+#   make model-eye  PRBS15 eyes of the real-number model at the five corners, outside CI:
+#                 doc/model_eyes.md
+#   make info     the datasheet's information benches, outside CI: build/info/
+#   make datasheet  doc/datasheet.md from the runs of make test and make info
+#   make plots    the datasheet's PNG curves (doc/*.png), outside CI
 #   make layout-png doc/ulltia_core_layout.png from the drawn core
 #   make test     the measurement scripts' tests, make layout, then `signoff run` on every
 #                 configuration in signoff/ (only a last line of SIGNOFF PASS is signed off)
@@ -13,7 +18,7 @@
 SIGNOFF  ?= signoff
 CORNER   ?= tt
 B        ?= ac
-BENCHES  := ac noise eye_hg eye_wr stab power ocm startup core
+BENCHES  := ac noise eye_hg eye_wr stab power ocm startup core model
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIMOUT   := build/sim
 
@@ -41,7 +46,7 @@ sim: layout
 	  if grep -qiE '^[a-z_0-9]+ [a-z_0-9]+: (ngspice|the )|error' $(SIMOUT)/$$b.txt; then \
 	    cat $(SIMOUT)/$$b.txt; echo "error: bench $$b did not run cleanly"; exit 1; fi; \
 	  d=$(SIMOUT)/$$b/spec/$$b/$(CORNER); \
-	  cat $$d/run.log $$(ls $$d/post.log 2>/dev/null) | grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.]' \
+	  cat $$(ls $$d/run.log $$d/command.log $$d/post.log 2>/dev/null) | grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.]' \
 	    || { echo "error: bench $$b printed no figure"; exit 1; }; \
 	done
 
@@ -106,3 +111,47 @@ CROSSINGS_NOTE ?=
 crossings: layout
 	tclsh signoff/crossings/run.tcl -config signoff/crossings/ulltia_all_crossings.toml \
 	  -out $(CROSSINGS_OUT) -doc doc/crossings.md -j 2 -note "$(CROSSINGS_NOTE)"
+
+# PRBS15 eyes of the real-number model (model/eye.tcl), outside CI: the model bench at the five
+# locked corners, then each range's eye at its own rate with that corner's parameters, in Icarus;
+# writes doc/model_eyes.md, failures too, and the waveforms in build/model-eye/ (not committed).
+# Exits 1 when a corner fails to run or an eye ratio is under 0.6. About 15 minutes on 8 cores.
+#   make model-eye [MODEL_EYE_OUT=build/model-eye] [MODEL_EYE_NOTE="what the run was on"]
+MODEL_EYE_OUT  ?= build/model-eye
+MODEL_EYE_NOTE ?=
+.PHONY: model-eye
+model-eye: layout
+	tclsh model/eye.tcl -out $(MODEL_EYE_OUT) -doc doc/model_eyes.md -j 3 -note "$(MODEL_EYE_NOTE)"
+
+# The datasheet (datasheet/datasheet.tcl): doc/datasheet.md from datasheet/datasheet.in.md and the
+# figures of the runs that `make test` (signoff run of every configuration, build/signoff/) and
+# `make info` (build/info/) left; it runs nothing itself and fails when a figure is missing.
+.PHONY: datasheet
+datasheet:
+	tclsh datasheet/datasheet.tcl -signoff build/signoff -info $(INFO_OUT) -in datasheet/datasheet.in.md -out doc/datasheet.md
+
+# The information benches (the datasheet's figures that gate nothing: supply rejection, Zt against
+# the mean photocurrent, burst recovery, RANGE settling, noise, the rppd's noise, WR bandwidth
+# against capacitance at IN), outside CI: each bench of signoff/info/ulltia_info.toml (not matched
+# by CONFIGS) with `signoff sim` at the corners it needs, the core extracted (signoff/info/run.tcl).
+# Writes build/info/figures.csv (bench, corner, name, value, netlist) and the curves' data files in
+# build/info/data/; exits 1 when any bench fails or prints no figure.
+#   make info [INFO_OUT=build/info]
+INFO_OUT ?= build/info
+.PHONY: info
+info: layout
+	tclsh signoff/info/run.tcl -config signoff/info/ulltia_info.toml -out $(INFO_OUT) -j 2
+
+# The datasheet's plots (plots/plots.tcl), outside CI: the ac, noise and two eye benches at the five
+# locked corners with `signoff sim`, the core extracted, into build/plots/; the real-number model's
+# PRBS15 eyes from the files that make model-eye leaves (run that first: it is not run again here);
+# and the layout picture (make layout-png). gnuplot (Debian: gnuplot-nox) draws doc/zt_corners.png,
+# noise_density.png, eye_hg.png, eye_wr.png and model_eye.png; build/plots/runs.txt names the runs
+# (command, corners, date, commit). Exits 1 when any run, file or plot is missing.
+#   make plots [PLOTS_OUT=build/plots] [PLOTS_MODEL=build/model-eye]
+PLOTS_OUT   ?= build/plots
+PLOTS_MODEL ?= build/model-eye
+.PHONY: plots
+plots: layout layout-png
+	@command -v gnuplot >/dev/null 2>&1 || { echo "error: gnuplot is not installed (Debian: gnuplot-nox)"; exit 1; }
+	tclsh plots/plots.tcl -out $(PLOTS_OUT) -doc doc -model $(PLOTS_MODEL) -j 2

@@ -1,9 +1,9 @@
-* ulltia core operating point: the DC plan and every signal-path device's saturation margin
+* ulltia operating point: the DC plan and every core, buffer and bias device's saturation margin
 *
-* architecture.md, DC plan; design-review.md F6, F11, L3. The core with the photodiode at IN and its
-* next stage, the buffer, at OUTN, in each range (chains _h, HG, and _w, WR), built from the leaves
-* as bench/core.sp builds them. One operating point (.op); the post fails the run when ngspice
-* reached it by its transient fallback (F8). Prints, per range (hg_, wr_):
+* architecture.md, DC plan; design-review.md F6, F11, L3, L6. The core with the photodiode at IN
+* and its next stage, the buffer, at OUTN, in each range (chains _h, HG, and _w, WR), built from
+* the leaves as bench/core.sp builds them. One operating point (.op); the post fails the run when
+* ngspice reached it by its transient fallback (F8). Prints, per range (hg_, wr_):
 *   v_in v_gn v_gp v_outn v_p v_vbf v_sf v_csg v_out  node voltages (V)
 *   i_cs_ua i_mf_ua                                   the CS's (sum of its five units) and Mf's
 *                                                     drain currents (uA)
@@ -11,6 +11,10 @@
 *                                                     magnitudes) of M_N, Mf, Mf's replica, MBN,
 *                                                     M_P, MBP, the follower, its sink, CS unit 1
 *                                                     and the cascode
+*   sat_{h,w}_bias_DEVICE_mv                         the same of every transistor of ulltia_bias
+*                                                     (a diode's V_DS is its V_GS, so its margin
+*                                                     is V_GS - V_DS,sat, about its threshold)
+*   hg_bias_sat_mv wr_bias_sat_mv                    the least of the bias margins, per range
 * Device probes (@n.x...[ids]) name the schematic's instances, so this bench runs on the schematic
 * netlist (signoff/ulltia_dc.toml lists no layout). The extracted core is a capacitance-only
 * extraction of the same devices (LVS-matched), so its operating point is the schematic's.
@@ -83,7 +87,7 @@ let wr_i_cs_ua = (@n.xbuf_w.xmcs1.nsg13_hv_nmos[ids] + @n.xbuf_w.xmcs2.nsg13_hv_
 print hg_v_in hg_v_gn hg_v_gp hg_v_outn hg_v_p hg_v_vbf hg_v_sf hg_v_csg hg_v_out hg_i_cs_ua hg_i_mf_ua
 print wr_v_in wr_v_gn wr_v_gp wr_v_outn wr_v_p wr_v_vbf wr_v_sf wr_v_csg wr_v_out wr_i_cs_ua wr_i_mf_ua
 * saturation margins, V_DS - V_DS,sat in mV (PSP gives both as magnitudes), of every device in
-* the signal path (the range switches work in triode, the bias mirrors are in ulltia_bias)
+* the signal path (the range switches work in triode) and of ulltia_bias
 foreach r h w
   foreach d xmn xmf xmfr xmbn
     let m = (@n.xcore_{$r}.{$d}.nsg13_hv_nmos[vds] - @n.xcore_{$r}.{$d}.nsg13_hv_nmos[vdss]) * 1000
@@ -97,6 +101,28 @@ foreach r h w
     let m = (@n.xbuf_{$r}.{$d}.nsg13_hv_nmos[vds] - @n.xbuf_{$r}.{$d}.nsg13_hv_nmos[vdss]) * 1000
     echo "sat_{$r}_buf_{$d}_mv = $&m"
   end
+* ulltia_bias: the mirrors' input diodes, the legs' pmos sources and the replicas (design-review
+* L6); the least of them is kept per range, starting from the first device's own margin, so that a
+* probe that fails leaves no figure rather than a default
+  let least = (@n.xbias_{$r}.xmn0.nsg13_hv_nmos[vds] - @n.xbias_{$r}.xmn0.nsg13_hv_nmos[vdss]) * 1000
+  foreach d xmn0 xmn1 xmnb xmcsr xmcb
+    let m = (@n.xbias_{$r}.{$d}.nsg13_hv_nmos[vds] - @n.xbias_{$r}.{$d}.nsg13_hv_nmos[vdss]) * 1000
+    echo "sat_{$r}_bias_{$d}_mv = $&m"
+    if m < least
+      let least = m
+    end
+  end
+  foreach d xmp0 xmp1 xmp2 xmp4
+    let m = (@n.xbias_{$r}.{$d}.nsg13_hv_pmos[vds] - @n.xbias_{$r}.{$d}.nsg13_hv_pmos[vdss]) * 1000
+    echo "sat_{$r}_bias_{$d}_mv = $&m"
+    if m < least
+      let least = m
+    end
+  end
+  let least_{$r} = least
 end
+let hg_bias_sat_mv = least_h
+let wr_bias_sat_mv = least_w
+print hg_bias_sat_mv wr_bias_sat_mv
 .endc
 .end

@@ -4,9 +4,15 @@ ulltia noise: input-referred noise in both ranges, integrated over 1 MHz to 1.2 
 * its own supply source, F9) and IBIAS reference. One .noise for each range, from OUT referred to
 * that range's photocurrent source (20 uA mean): inoise_total is the integrated input-referred
 * noise in A rms. ngspice's devices are silent in transient, so the noise figures come from .noise
-* alone; no KLU (notes/tools.md). The rppd model's thermal noise was checked once against 4kT/R
-* (a 2 x 4.4 um rppd beside an ideal 604 ohm resistor: equal spectra and totals). The post
-* (meas/opcheck.tcl) fails the run when the operating point needed the transient fallback (F8).
+* alone; no KLU (notes/tools.md). That the rppd model makes its thermal noise is shown by
+* bench/rppd_noise.sp (a 2 x 4.4 um rppd against an ideal resistor of its own DC resistance at the
+* corner's temperature: rppd_noise_ratio; `make info`). The post (meas/opcheck.tcl) fails the run
+* when the operating point needed the transient fallback (F8).
+* Information, beside the figures above: a third .noise, WR from 1 MHz to 2.5 GHz, prints
+* wr_in_rms_2g5_ua (the WR band reaches 2.5 GHz; design-review.md, the smaller findings after L9);
+* and the HG input-referred noise density of the first .noise is written to noise_hg.dat (ngspice
+* wrdata, one frequency column, names on the first line: inoise_spectrum in A/rtHz,
+* onoise_spectrum in V/rtHz at OUT).
 .param vdd=3.3
 .include ../cells/ulltia.spice
 .include lib/pd.spice
@@ -43,8 +49,16 @@ set num_threads=1
 noise v(out_hg) iph_hg dec 50 1meg 1.2g
 let hg_in_rms_ua = inoise_total * 1e6
 print hg_in_rms_ua
+* the HG spectrum: .noise leaves the integrated plot current, and its spectrum plot before it
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise_hg.dat inoise_spectrum onoise_spectrum
 noise v(out_wr) iph_wr dec 50 1meg 1.2g
 let wr_in_rms_ua = inoise_total * 1e6
 print wr_in_rms_ua
+noise v(out_wr) iph_wr dec 50 1meg 2.5g
+let wr_in_rms_2g5_ua = inoise_total * 1e6
+print wr_in_rms_2g5_ua
 .endc
 .end

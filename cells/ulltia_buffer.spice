@@ -32,8 +32,9 @@
 * leaving the whole TIA's WR bandwidth flat.
 xmsf VDD INN S VSS sg13_hv_nmos w=40u l=0.45u ng=10
 + as=8.8p ad=7.6p ps=52.4u pd=43.8u
-* sink: ~1.3 mA at ~54 uA/um (V_dsat ~ 0.43 V), 6 fingers of 4 um mirroring the 0.5 um / 25 uA
-* diode on VBN (x48, +4% of channel-length modulation). Follower current buys little bandwidth:
+* sink: ~1.3 mA at ~54 uA/um (V_dsat ~ 0.43 V), 6 fingers of 4 um mirroring the 2 um / ~110 uA
+* diode on VBN in ulltia_bias (x12 by width, x11.6 as simulated; its matching there, design-review
+* L6). Follower current buys little bandwidth:
 * 1.74 mA (8 fingers) gave the whole TIA 2.502 GHz in WR at ss_hot, 1.31 mA 2.483 GHz (scratch runs,
 * core of commit ec886d1); the 0.43 mA
 * saved went to the core's N booster, which buys more (doc/wr_bandwidth.md).
@@ -54,9 +55,9 @@ xrg VCS G VSS rhigh w=0.5u l=66u b=0
 
 * --- common source: ~1.09 mA, 5 x the 210 uA diode replica (2 of these 10 fingers) in
 * ulltia_bias; 27 uA/um, overdrive ~0.41 V, g_m ~ 4.9 mS at tt (4.1 mS at ss 85 C). The cascode's
-* replica holds the drain X at ~0.9 V, near the replica's own V_DS = V_GS (~1.03 V), so the CS
-* copies it without channel-length error and keeps its gain; the margin is >= 0.45 V at every
-* corner. Width: 40 um against 36, 44, 60 um (at the same density): narrower drops OUT below
+* replica stands on the CS replica in ulltia_bias, so the drain X sits at VCS, the replica's own
+* V_DS = V_GS (1.04 V against 1.03 at tt), and the CS copies it without channel-length error; its
+* margin is >= 0.62 V at the five corners (core_op, schematic). Width: 40 um against 36, 44, 60 um (at the same density): narrower drops OUT below
 * ~2.2 V at ss_hot for the same HG gain, wider slows the follower's pole. Drawn as five separate
 * instances of two 4 um fingers (xmcs1-5), each the size of the replica: the kit draws one mismatch
 * sample per instance, fingers included, so five instances average what one 10-finger device cannot
@@ -72,8 +73,9 @@ xmcs4 X G VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
 xmcs5 X G VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
 + as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * cascode: kills the Miller term on C_gd(CS) (F2); 24 um at 45 uA/um, the density of its replica
-* on VBC, so X = the replica's source. 24 um put the least capacitance on OUT and X: 40 um was
-* 0.2 GHz slower in WR at ss_hot, 16-20 um no faster and closer to the VBC leg's edge.
+* (4.8 um on VBC, ulltia_bias), so X = the replica's source = VCS. 24 um put the least capacitance
+* on OUT and X: 40 um was 0.2 GHz slower in WR at ss_hot, 16-20 um no faster and, with the earlier
+* replica leg, closer to that leg's edge.
 xmcc OUT VBC X VSS sg13_hv_nmos w=24u l=0.45u ng=6
 + as=5.76p ad=4.56p ps=34.88u pd=26.28u
 

@@ -1,4 +1,5 @@
-# ulltia_core layout: the kit's generators placed and wired by hand (Magic, IHP SG13G2).
+# ulltia_core layout: the kit's generators placed, and every wire drawn, by this script, with no
+# router (Magic, IHP SG13G2).
 #
 # Floorplan (y up, um; x = 0 is IN):
 #

@@ -112,3 +112,29 @@ simulations (ngspice 45, IHP SG13G2 models) unless stated.
 - Fix: gate, source and drain of the left dummy on SN, of the right one on SP, each a booster's
   source bypassed by its 1.9 pF MIM, where that bookkeeping weighs nothing (layout/ulltia_core.tcl).
   LVS still drops them; the start-up bench runs at every corner on the extracted core.
+
+## Least bias margin printed as 1e9
+- Seen: bench/core_op.sp's first cut of hg_bias_sat_mv and wr_bias_sat_mv printed 1e9 at every
+  corner while each bias device's own margin printed right (signoff sim of core_op, schematic,
+  the five corners and ff_wcs_hot_hv); a row of min = 100 mV would have passed on it.
+- Cause: the running minimum started at 1e9 and was compared in `if m < least_{$r}`, a name built
+  from the loop's variable; in ngspice 45 such a condition never held (a test deck: `if m < l{$r}`
+  false where `if m < lh` was true), and no error was raised.
+- Fix: the minimum is kept in a plain vector, least, compared as `if m < least`, and starts from
+  the first bias device's own margin, so that a failed probe leaves no figure rather than a
+  default (a lone 1e9 or 0 can no longer pass).
+
+## Buffer's WR bandwidth and the power limit with a larger VBN diode
+- Seen: VBN's diode made one 4 um finger of the follower's sink (x6, for matching; design-review
+  L6) on 40 PMOS fingers: the core bench gave wr_buf_bw_ghz 3.973 at ss_hot (row wr_buffer_bw:
+  >= 4.0; 4.015 before), and 41 fingers 3.994 (signoff sim, core extracted). With 42 fingers the
+  row held (4.015), but the power bench gave 14.79 mW in WR at tt (limit 15; 14.05 before) and
+  14.42-15.17 mW over 30 mismatch samples, sigma 0.18 mW (signoff sim --samples 30, tt).
+- Cause: the follower's current sets the buffer's first pole, and the 4 um diode's ratio to the
+  sink moves with the corner (5.9 at ss_hot, 6.0 at tt, 6.1 at ff_hot; core_op, schematic), so
+  holding ss_hot meant 1.34 mA in the sink at tt; the diode's own leg drew 0.22 mA. The stacked
+  cascode replica, which puts X at VCS, took another ~0.01 GHz.
+- Fix: a 2 um diode at the same current density on 21 fingers (x11.6 as simulated): the row
+  4.011 GHz at ss_hot, WR power 14.26 mW at tt, the sink's sigma 2.6% / 2.8% (HG / WR) against
+  2.3% with the 4 um diode and 3.9% / 4.8% with the 0.5 um one (core_op, 100 samples at tt)
+  (cells/ulltia_bias.spice).

@@ -47,7 +47,9 @@ M_P's n-well junction on IN (-1.5%). The thin margin is now the buffer's row, 0.
 ## Attempts (each a change, its figure, and whether it was kept)
 
 Baseline: commit d739b44 cells, whole TIA WR 2.20 GHz at ss_hot (signoff run), core 2.49 GHz,
-buffer 3.06 GHz. Scratch runs by hand (ngspice, same models and corners) unless marked signoff.
+buffer 3.06 GHz. Runs marked scratch are ngspice runs of decks written for the attempt and not
+kept (the kit's models, the same corners, the whole TIA or the block named); runs marked signoff
+are `signoff sim` of the project's benches.
 
 1. Core sizing (scratch, ss_hot, whole TIA WR):
    booster currents x1.5 / x2 with the devices scaled: 2.10 / 1.98 GHz (their gates load IN);

@@ -1,0 +1,169 @@
+# ulltia: transimpedance front end, IHP SG13G2 — datasheet
+
+{{generated}}
+
+ulltia is the photodiode transimpedance amplifier (TIA) of an optical receive lane on IHP SG13G2,
+built from sg13_hv devices for a 3.135-3.465 V supply over 0-85 C. It is a current-reuse
+regulated cascode: an NMOS and a PMOS common-gate stage in series share one current, each with its
+own common-source booster, and one transistor, the gain adder Mf, steers part of the PMOS branch's
+signal current into the NMOS branch's load (after "A wideband current-reuse-RGC TIA circuit with
+low-power consumption", IEICE Electronics Express, 2019). A source follower, an on-chip coupling
+capacitor and a cascoded common-source stage drive the limiting amplifier's first stage. A static
+pin selects one of two ranges:
+
+| Range | RANGE | Transimpedance | Bandwidth | For |
+|---|---|---|---|---|
+| High gain (HG) | 0 or open | at least 64 dBohm | at least 1.2 GHz | 2.5 Gb/s |
+| Wide range (WR) | 1 (VDD) | at least 55 dBohm | at least 2.5 GHz | 5 Gb/s |
+
+Every figure below says where it comes from: **extracted** (the core, ulltia_core, simulated as
+Magic extracts it from its drawn layout, capacitance only; the buffer, bias and range cells and the
+top cell as schematic, with their estimated wire loads and the n-well junctions of the top cell),
+**schematic** (every cell schematic; device probes need the schematic's instance names), or
+**model** (the real-number SystemVerilog model, model/ulltia.sv). All are ngspice 45 simulations
+with the kit's models; nothing here was measured on silicon. Noise figures come from `.noise`
+alone: ngspice's devices are silent in a transient, so the eyes carry no noise.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| IN | input (current) | Photocurrent input: the photodiode's anode, current flowing into IN (its cathode on a bias at or above VDD). IN sits at {{fig ulltia_dc core_op hg_v_in tt %.2f}} V (tt). IN is a core pin: the chip's pad and ESD count in the specification's 200 fF source, so their capacitance comes out of the photodiode's share (see WR bandwidth against capacitance at IN below). |
+| OUT | output (voltage) | Single-ended, inverting: OUT falls as the photocurrent rises. DC level {{fig ulltia_dc core_op hg_v_out tt %.2f}} V (HG) and {{fig ulltia_dc core_op wr_v_out tt %.2f}} V (WR) at tt, 20 uA mean photocurrent; drives the limiting amplifier's first differential stage directly (its input common-mode window is a row below). The output is AC-coupled inside the IP (the buffer's 2 pF coupling), so the photocurrent's mean does not move OUT's DC level. |
+| RANGE | input (static logic) | 0 V or left open: high gain (an on-chip rhigh pull-down of ~355 kohm holds an open pin low); VDD: wide range. A static pin: after a change OUT settles in the time given below. The inverter's threshold is {{info range_th th_v tt %.2f}} V at tt ({{info range_th th_v ss_cold %.2f}}-{{info range_th th_v ff_hot %.2f}} V at the corners; bench/range_th.sp): drive it below 0.8 V or above 2.4 V. |
+| IBIAS | input (current) | Bias reference: 50 uA pushed into the pin from a source of at least 1 Mohm (the benches: 50 uA in parallel with 1 Mohm and 1 pF from VDD). IBIAS sits at ~1.05 V. Every bias of the IP is a mirror of it: with IBIAS at zero the IP draws no current. |
+| VDD | supply | 3.135-3.465 V. |
+| VSS | ground | Substrate and ground. |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply VDD | 3.135 to 3.465 V (3.3 V typical) |
+| Junction temperature | 0 to 85 C |
+| Process corners judged | tt (3.3 V, 27 C); ss_hot (ss, wcs passives, 3.135 V, 85 C); ss_cold (ss, wcs, 3.135 V, 0 C); ff_cold (ff, bcs, 3.465 V, 0 C); ff_hot (ff, bcs, 3.465 V, 85 C); and ten crossings ([crossings.md](crossings.md)) |
+| Photodiode | 200 fF with 50 ohm series resistance (pad and ESD included) |
+| Mean photocurrent | 20 uA (the benches); Zt against the mean to 0.5 mA is given below |
+| Signal | 40 uA peak to peak (the eye benches: 0 and 40 uA) |
+| Load | the limiting amplifier's first stage: an sg13_hv NMOS pair (8 um / 0.45 um) on rppd loads, on its own supply |
+| Bias | IBIAS 50 uA as above |
+
+## Block diagram
+
+```
+ PD: iph || 200 fF -50 ohm- IN --+-- BG (joined to IN in the top cell)
+                                 |
+          ulltia_core (drawn)    |            ulltia_buffer
+   VDD - R_N -+- OUTN ---------- | ------> source follower -||- 2 pF -> cascoded CS on R_L -> OUT -> LA
+              |-- M_N (gate GN <- booster MBN, gate on BG)           ^ CS gate from VCS via rhigh
+              |      IN                                                (I_CS mirrors IBIAS)
+              |-- M_P (gate GP <- booster MBP, gate on BG)
+              +-- Mf (gate: its replica on P, filtered) -+
+                           P ------------------------- R_P - VSS
+   WR: shunts on R_N (pmos, RANGEB), R_P (nmos, RANGE) and R_L (pmos, RANGEB)
+   top cell: M_P's and MBP's n-well junctions to the substrate (on IN and SP)
+
+ RANGE -> ulltia_range (rhigh pull-down, inverter) -> RANGE, RANGEB
+ IBIAS (50 uA) -> ulltia_bias -> VBN (follower's sink), VCS (CS replica), VBC (cascode), VBF (Mf replica's current)
+```
+
+## The drawn core
+
+![ulltia_core layout](ulltia_core_layout.png)
+
+ulltia_core (the input stage, both boosters, Mf and its replica, the range shunts and the three
+MIM capacitors) is drawn by layout/ulltia_core.tcl from the kit's generators: 113.6 x 88.7 um =
+10,073 um^2 (Magic's bounding box of `make layout`). DRC clean (KLayout, the kit's deck; density
+and antenna rules not run) and LVS matched (Netgen) in signoff/ulltia_core.toml. The buffer, bias
+and range cells are not drawn.
+
+## Specification rows
+
+Every row of the specification (signoff/ulltia.limits.toml, the locked limits) and the project's
+own rows, at the five corners; tt and the worst corner, with where. Sample rows draw the kit's
+mismatch over 30 fixed seeds at tt.
+
+{{rows}}
+
+## Noise
+
+From `.noise` at OUT referred to the photocurrent source (bench/noise.sp), the integrated
+input-referred noise current, extracted:
+
+| | tt | worst |
+|---|---|---|
+| HG, 1 MHz-1.2 GHz (the row) | {{fig ulltia noise hg_in_rms_ua tt %.3f}} uA rms | {{worst ulltia noise hg_in_rms_ua max %.3f}} uA rms |
+| WR, 1 MHz-1.2 GHz | {{fig ulltia noise wr_in_rms_ua tt %.3f}} uA rms | {{worst ulltia noise wr_in_rms_ua max %.3f}} uA rms |
+| WR, 1 MHz-2.5 GHz (information) | {{info noise wr_in_rms_2g5_ua tt %.3f}} uA rms | {{info noise wr_in_rms_2g5_ua ff_hot %.3f}} uA rms at ff_hot |
+
+![HG input-referred noise density](noise_density.png)
+
+That the kit's rppd resistors make thermal noise is checked by bench/rppd_noise.sp (`make info`):
+one rppd's noise voltage density over that of an ideal resistor of its own resistance is
+{{info rppd_noise rppd_noise_ratio tt %.3f}} at tt (information).
+
+## Frequency response
+
+![Zt against frequency](zt_corners.png)
+
+Transimpedance against frequency in both ranges at the five corners, extracted (the ac bench).
+The low -3 dB corner, set by the output coupling and Mf's gate filter, is a project row (at most
+1 MHz): {{fig ulltia ac hg_low_mhz tt %.2f}} MHz (HG) and {{fig ulltia ac wr_low_mhz tt %.2f}} MHz
+(WR) at tt, {{worst ulltia ac hg_low_mhz max %.2f}} MHz at worst.
+
+## Eyes
+
+![HG eye, transistors](eye_hg.png)
+![WR eye, transistors](eye_wr.png)
+
+PRBS7 eyes of the transistors (the eye benches, extracted) at each range's worst corner for the eye
+ratio. PRBS15 eyes of the model at every corner: [model_eyes.md](model_eyes.md) (`make
+model-eye`), one of them:
+
+![PRBS15 eye of the model](model_eye.png)
+
+## The real-number model
+
+model/ulltia.sv: per range, OUT = VOUT + ZT0 s/(s + wl) w0^2/(s^2 + s w0/Q + w0^2) (iph - 20 uA),
+a bilinear-transform discrete-time model clocked by the bench. Its parameters come, at each
+corner, from the product of two block responses, the core's (photocurrent to OUTN with the buffer
+as its load) and the buffer's (OUTN to OUT with the LA stage as its load), extracted; its -3 dB
+point, from a sine sweep of the model in Icarus, is held within 10% of the whole TIA's
+(model/bench.tcl, the model bench of signoff/ulltia.toml):
+
+{{model}}
+
+## Crossings
+
+The ac and core_op benches at the ten crossings that the specification's ranges allow beyond the
+five locked corners (ss with bcs passives, ff with wcs passives hot and cold, ff hot at 3.135 V,
+ss cold at 3.465 V, sf and fs hot at 3.135 V with either passive corner), on the schematic and
+with the core extracted: [crossings.md](crossings.md) (`make crossings`, which records its own run).
+The crossings that failed before they were mended stand in CI as rows
+(signoff/ulltia_crossings.toml, in the rows table above).
+
+## Mismatch
+
+The kit's mismatch, 30 fixed seeds at tt, extracted: OUT's DC level spreads by
+{{sample ulltia ocm hg_vout_mv sigma %.1f}} mV (HG) and {{sample ulltia ocm wr_vout_mv sigma %.1f}}
+mV (WR), 1 sigma, untrimmed; the least window margin over the samples is
+{{sample ulltia ocm hg_margin_mv min %.0f}} mV (HG) and {{sample ulltia ocm wr_margin_mv min %.0f}}
+mV (WR). The WR bandwidth over the same samples: {{sample ulltia ac wr_bw_ghz min %.3f}} GHz at
+least, {{sample ulltia ac wr_bw_ghz mean %.3f}} GHz mean, {{sample ulltia ac wr_bw_ghz sigma %.3f}}
+GHz sigma.
+
+## Information (no row: figures from the benches of signoff/info/ulltia_info.toml, `make info`, extracted)
+
+| Figure | tt | Other corner | Bench |
+|---|---|---|---|
+{{infotable}}
+
+![Supply rejection](psrr.png)
+
+Supply rejection: a ripple on VDD reaches OUT with the gain above, which the table turns into the
+photocurrent that 10 mV of ripple looks like (design-review L7). The TIA is single-ended, with R_N
+and R_L to VDD: a pseudo-differential reference for the limiting amplifier is work beyond this IP.
+
+## Runs
+
+{{runs}}

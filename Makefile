@@ -124,11 +124,13 @@ model-eye: layout
 	tclsh model/eye.tcl -out $(MODEL_EYE_OUT) -doc doc/model_eyes.md -j 3 -note "$(MODEL_EYE_NOTE)"
 
 # The datasheet (datasheet/datasheet.tcl): doc/datasheet.md from datasheet/datasheet.in.md and the
-# figures of the runs that `make test` (signoff run of every configuration, build/signoff/) and
-# `make info` (build/info/) left; it runs nothing itself and fails when a figure is missing.
+# figures of the runs that `make test` (signoff run of every configuration, build/signoff/),
+# `make info` (build/info/) and `make crossings` (build/crossings/) left; it runs nothing itself
+# and fails when a figure is missing or a file that the signoff runs read has changed since.
 .PHONY: datasheet
 datasheet:
-	tclsh datasheet/datasheet.tcl -signoff build/signoff -info $(INFO_OUT) -in datasheet/datasheet.in.md -out doc/datasheet.md
+	tclsh datasheet/datasheet.tcl -signoff build/signoff -info $(INFO_OUT) -crossings $(CROSSINGS_OUT) \
+	  -in datasheet/datasheet.in.md -out doc/datasheet.md
 
 # The information benches (the datasheet's figures that gate nothing: supply rejection, Zt against
 # the mean photocurrent, burst recovery, RANGE settling, noise, the rppd's noise, WR bandwidth
@@ -145,8 +147,9 @@ info: layout
 # The datasheet's plots (plots/plots.tcl), outside CI: the ac, noise and two eye benches at the five
 # locked corners with `signoff sim`, the core extracted, into build/plots/; the real-number model's
 # PRBS15 eyes from the files that make model-eye leaves (run that first: it is not run again here);
-# and the layout picture (make layout-png). gnuplot (Debian: gnuplot-nox) draws doc/zt_corners.png,
-# noise_density.png, eye_hg.png, eye_wr.png and model_eye.png; build/plots/runs.txt names the runs
+# make info's supply-rejection curves (run that first too); and the layout picture (make layout-png).
+# gnuplot (Debian: gnuplot-nox) draws doc/zt_corners.png, noise_density.png, eye_hg.png, eye_wr.png,
+# model_eye.png and psrr.png; build/plots/runs.txt names the runs
 # (command, corners, date, commit). Exits 1 when any run, file or plot is missing.
 #   make plots [PLOTS_OUT=build/plots] [PLOTS_MODEL=build/model-eye]
 PLOTS_OUT   ?= build/plots
@@ -154,4 +157,4 @@ PLOTS_MODEL ?= build/model-eye
 .PHONY: plots
 plots: layout layout-png
 	@command -v gnuplot >/dev/null 2>&1 || { echo "error: gnuplot is not installed (Debian: gnuplot-nox)"; exit 1; }
-	tclsh plots/plots.tcl -out $(PLOTS_OUT) -doc doc -model $(PLOTS_MODEL) -j 2
+	tclsh plots/plots.tcl -out $(PLOTS_OUT) -doc doc -model $(PLOTS_MODEL) -info $(INFO_OUT) -j 2

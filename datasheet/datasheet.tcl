@@ -12,13 +12,20 @@
 #   - the [[spec]] rows of signoff/ulltia.limits.toml (the locked limits) and of the four
 #     configurations, for the rows table;
 #   - INFO/figures.csv of `make info` (bench, corner, name, value, netlist);
-#   - SIGNOFF/CONFIG/report.json for each run's verdict, and the run folders' times.
+#   - the run folders of `make crossings` under CROSSINGS (build/crossings);
+#   - SIGNOFF/CONFIG/report.json for each run's verdict and its inputs' SHA-256 (compared with the
+#     files as they are now: a file changed since a run stops the script), INFO/tree.txt for the
+#     tree that make info ran on, and the runs' times.
 # Placeholders of the template:
 #   {{generated}}                          this file's own note
 #   {{fig CONFIG BENCH NAME CORNER FMT}}   a figure at a corner
-#   {{worst CONFIG BENCH NAME min|max FMT}} its least or greatest over the five corners, with where
+#   {{worst CONFIG BENCH NAME min|max FMT [UNIT]}} its least or greatest over the five corners, with
+#                                          where
 #   {{sample CONFIG BENCH NAME STAT FMT}}  over the mismatch samples: min, max, mean or sigma
 #   {{info BENCH NAME CORNER FMT}}         a figure of make info
+#   {{xworst PASS BENCH NAME min|max FMT [UNIT]}}  the least or greatest over the crossings of make
+#                                          crossings (CROSSINGS/PASS/CROSSING/spec/BENCH/CROSSING/,
+#                                          PASS schematic or extracted), with where
 #   {{rows}} {{model}} {{infotable}} {{runs}}  the tables
 # A placeholder whose figure is missing, a run folder that is missing, or an unparsed line stops
 # the script with "error: ..." and exit 1, and no datasheet is written.
@@ -286,7 +293,10 @@ proc ds::rows {} {
                     set worst "[ds::fmt $v] ($c[expr {[llength $cs] > 1 ? ", of [llength $cs]" : " only"}])"
                     set met [expr {($has_min ? $v >= [dict get $row min] : 1) && ($has_max ? $v <= [dict get $row max] : 1)}]
                 }
-                if {$kind ne "row"} {
+                if {!$has_min && !$has_max} {
+                    set status "reported"
+                    set limit "reported"
+                } elseif {$kind ne "row"} {
                     set status [expr {$met ? "stretch met" : "stretch missed"}]
                 } else {
                     set status [expr {$met ? "met" : "**missed**"}]
@@ -359,32 +369,75 @@ proc ds::infotable {} {
     return [join $lines "\n"]
 }
 
+proc ds::dirty {commit dirty} {
+    if {$dirty eq ""} {
+        return $commit
+    }
+    return "$commit, except for changes not committed yet: [join [lmap l [split $dirty \n] {string range $l 3 end}] {, }]"
+}
+
+# The runs behind the sheet, and whether the files they read are this commit's: each signoff run's
+# report.json lists its inputs with their SHA-256, which are compared with the files as they are
+# now and with git's HEAD.
 proc ds::runs {} {
     variable opts
     variable configs
     variable root
     set lines {}
+    set read {}
+    set changed {}
     foreach {config spec} $configs {
         set rep [file join [dict get $opts -signoff] $config report.json]
         set text [ds::slurp $rep]
         if {![regexp {"verdict"\s*:\s*"([A-Z]+)"} $text -> verdict]} {
             error "no verdict in $rep"
         }
+        if {![regexp {"inputs"\s*:\s*\{([^\}]*)\}} $text -> inputs]} {
+            error "no inputs in $rep"
+        }
+        set n 0
+        foreach {-> path hash} [regexp -all -inline {"([^"]+)"\s*:\s*"([0-9a-f]{64})"} $inputs] {
+            set full [file normalize [file join $root $path]]
+            incr n
+            if {![file isfile $full]} {
+                lappend changed "$path (gone)"
+                continue
+            }
+            set now [lindex [exec sha256sum $full] 0]
+            if {$now ne $hash} {
+                lappend changed $path
+            }
+            lappend read $full
+        }
+        if {$n == 0} {
+            error "$rep lists no input"
+        }
         set when [clock format [file mtime $rep] -format {%Y-%m-%d %H:%M} -gmt 1]
-        lappend lines "- \`signoff run [lindex $spec 0]\` (make test), finished $when UTC: SIGNOFF $verdict."
+        lappend lines "- \`signoff run [lindex $spec 0]\` (as make test runs it), finished $when UTC: SIGNOFF $verdict; $n input files."
     }
     set csv [file join [dict get $opts -info] figures.csv]
-    lappend lines "- \`make info\` (signoff/info/run.tcl: \`signoff sim\` of signoff/info/ulltia_info.toml), finished [clock format [file mtime $csv] -format {%Y-%m-%d %H:%M} -gmt 1] UTC."
+    set tree [split [string trim [ds::slurp [file join [dict get $opts -info] tree.txt]]] \n]
+    if {![regexp {^commit (\S+)$} [lindex $tree 0] -> icommit]} {
+        error "[file join [dict get $opts -info] tree.txt] names no commit"
+    }
+    set ichanged [lmap l [lrange $tree 1 end] {regsub {^changed } $l ""}]
+    lappend lines "- \`make info\` (signoff/info/run.tcl: \`signoff sim\` of signoff/info/ulltia_info.toml), finished\
+        [clock format [file mtime $csv] -format {%Y-%m-%d %H:%M} -gmt 1] UTC, on commit $icommit[expr {[llength $ichanged] ? " with these files changed: [join $ichanged {, }]" : ""}]."
+    if {[llength $changed]} {
+        error "files that the signoff runs read have changed since: [join [lsort -unique $changed] {, }]"
+    }
     set commit [string trim [exec git -C $root rev-parse --short HEAD]]
-    set dirty [expr {[string trim [exec git -C $root status --porcelain --untracked-files=no]] ne ""}]
-    lappend lines "" "This sheet was generated on [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC\
-        at commit $commit[expr {$dirty ? " with uncommitted changes (the runs above were made on that tree)" : ""}];\
-        the runs above were made on the same sources. The PNGs are \`make plots\`'s (plots/plots.tcl), which names its\
-        own runs in build/plots/runs.txt; the crossings' and the model eyes' documents record their own runs."
+    set rel [lsort -unique [lmap f $read {string range $f [string length [file normalize $root]/] end}]]
+    set dirty [string trim [exec git -C $root status --porcelain --untracked-files=all -- {*}$rel]]
+    lappend lines "" "Every file that the signoff runs read (their report.json's SHA-256) is as it is at commit [ds::dirty $commit $dirty].\
+        This sheet was generated [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC.\
+        The PNGs are \`make plots\`'s (plots/plots.tcl), which names its own runs in build/plots/runs.txt; the\
+        crossings' and the model eyes' documents record their own runs."
     return [join $lines "\n"]
 }
 
 proc ds::expand {text} {
+    variable opts
     set out ""
     while {[regexp -indices {\{\{([^\}]*)\}\}} $text all inner]} {
         append out [string range $text 0 [expr {[lindex $all 0] - 1}]]
@@ -401,9 +454,9 @@ proc ds::expand {text} {
                 append out [format $f [ds::value $config $bench $name $corner]]
             }
             worst {
-                lassign $args config bench name how f
+                lassign $args config bench name how f unit
                 lassign [ds::worst $config $bench $name $how] v c
-                append out "[format $f $v] ($c)"
+                append out "[format $f $v][expr {$unit eq "" ? "" : " $unit"}] ($c)"
             }
             sample {
                 lassign $args config bench name stat f
@@ -412,6 +465,25 @@ proc ds::expand {text} {
             info {
                 lassign $args bench name corner f
                 append out [format $f [ds::info_value $bench $name $corner]]
+            }
+            xworst {
+                lassign $args pass bench name how f unit
+                set best {}
+                foreach dir [lsort [glob -nocomplain -type d [file join [dict get $opts -crossings] $pass *]]] {
+                    set c [file tail $dir]
+                    set figs [ds::folder [file join $dir spec $bench $c]]
+                    if {![dict exists $figs $name]} {
+                        error "no figure $name in [file join $dir spec $bench $c]"
+                    }
+                    set v [dict get $figs $name]
+                    if {$best eq "" || ($how eq "min" ? $v < [lindex $best 0] : $v > [lindex $best 0])} {
+                        set best [list $v $c]
+                    }
+                }
+                if {$best eq ""} {
+                    error "no crossing run in [file join [dict get $opts -crossings] $pass]"
+                }
+                append out "[format $f [lindex $best 0]][expr {$unit eq "" ? "" : " $unit"}] ([lindex $best 1])"
             }
             rows {append out [ds::rows]}
             model {append out [ds::model]}
@@ -427,10 +499,11 @@ proc ds::main {argv} {
     variable opts
     variable info
     variable root
-    set opts [dict create -signoff build/signoff -info build/info -in datasheet/datasheet.in.md -out doc/datasheet.md]
+    set opts [dict create -signoff build/signoff -info build/info -crossings build/crossings \
+        -in datasheet/datasheet.in.md -out doc/datasheet.md]
     foreach {k v} $argv {
         if {![dict exists $opts $k]} {
-            error "usage: tclsh datasheet/datasheet.tcl \[-signoff DIR\] \[-info DIR\] \[-in FILE\] \[-out FILE\]"
+            error "usage: tclsh datasheet/datasheet.tcl \[-signoff DIR\] \[-info DIR\] \[-crossings DIR\] \[-in FILE\] \[-out FILE\]"
         }
         dict set opts $k $v
     }

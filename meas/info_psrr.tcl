@@ -17,10 +17,14 @@
 #   ripple_peak_mhz  the sweep point where it lies, MHz
 #   psrr_db_peak     the largest |OUT/VDD| over the whole sweep, dB, and psrr_peak_mhz where it lies
 # or "error: ..." and exit 1 with no figure.
+#
+# Sourced: info_psrr::range takes plain lists of one range's frequency, |OUT/VDD| and |Zt|.
 
 namespace eval info_psrr {
     variable here [file dirname [file normalize [info script]]]
     variable ripple 10e-3
+    # The band's low end for the in-band peak (Hz): the bench's sweep starts here.
+    variable fmin 1e6
 }
 source [file join $info_psrr::here ac.tcl]
 
@@ -36,47 +40,57 @@ proc info_psrr::read {path} {
     return [list $f $sup $zt]
 }
 
-proc info_psrr::figures {dir} {
+# The figures of one range from its sweep: frequency (Hz), |OUT/VDD| (V/V) and |Zt| (ohm), in
+# either order of frequency. A list of name value pairs, without the range's prefix.
+proc info_psrr::range {f sup zt} {
     variable ripple
+    variable fmin
+    # Both checked as ac::ascending checks a sweep (finite, positive, monotonic).
+    ac::ascending $f $sup
+    ac::ascending $f $zt
+    set s100 [ac::zt_at $f $sup]
+    set z100 [ac::zt_at $f $zt]
+    set bw [ac::bandwidth $f $zt]
+    set best -1.0
+    set fbest {}
+    set top -1.0
+    set ftop {}
+    foreach x $f s $sup z $zt {
+        set i [expr {$ripple * $s / $z}]
+        if {$x >= $fmin && $x <= $bw && $i > $best} {
+            set best $i
+            set fbest $x
+        }
+        if {$s > $top} {
+            set top $s
+            set ftop $x
+        }
+    }
+    if {$fbest eq ""} {
+        error "no sweep point inside the band ([expr {$fmin / 1e6}] MHz to [expr {$bw / 1e9}] GHz)"
+    }
+    return [list psrr_db_100m [ac::db $s100] \
+        ripple_ua_100m [expr {1e6 * $ripple * $s100 / $z100}] \
+        bw_ghz [expr {$bw / 1e9}] \
+        ripple_ua_peak [expr {1e6 * $best}] \
+        ripple_peak_mhz [expr {$fbest / 1e6}] \
+        psrr_db_peak [ac::db $top] psrr_peak_mhz [expr {$ftop / 1e6}]]
+}
+
+proc info_psrr::figures {dir} {
     opcheck::log [file join $dir run.log]
     set out {}
     foreach range {hg wr} {
         set path [file join $dir psrr_$range.raw]
         if {[catch {
             lassign [info_psrr::read $path] f sup zt
-            # Both checked as ac::ascending checks a sweep (finite, positive, monotonic).
-            ac::ascending $f $sup
-            ac::ascending $f $zt
-            set s100 [ac::zt_at $f $sup]
-            set z100 [ac::zt_at $f $zt]
-            set bw [ac::bandwidth $f $zt]
-            set best -1.0
-            set fbest {}
-            set top -1.0
-            set ftop {}
-            foreach x $f s $sup z $zt {
-                set i [expr {$ripple * $s / $z}]
-                if {$x <= $bw && $i > $best} {
-                    set best $i
-                    set fbest $x
-                }
-                if {$s > $top} {
-                    set top $s
-                    set ftop $x
-                }
-            }
-            if {$fbest eq ""} {
-                error "no sweep point inside the band (up to [expr {$bw / 1e9}] GHz)"
-            }
+            set figs [info_psrr::range $f $sup $zt]
         } message]} {
             error "[file tail $path]: $message"
         }
-        lappend out ${range}_psrr_db_100m [ac::db $s100] \
-            ${range}_ripple_ua_100m [expr {1e6 * $ripple * $s100 / $z100}] \
-            ${range}_bw_ghz [expr {$bw / 1e9}] \
-            ${range}_ripple_ua_peak [expr {1e6 * $best}] \
-            ${range}_ripple_peak_mhz [expr {$fbest / 1e6}] \
-            ${range}_psrr_db_peak [ac::db $top] ${range}_psrr_peak_mhz [expr {$ftop / 1e6}]
+        foreach {name value} $figs {
+            lappend out ${range}_$name $value
+        }
     }
     return $out
 }

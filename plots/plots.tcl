@@ -2,7 +2,7 @@
 # signoff/ulltia.toml has it), reads the curves from the runs' files with meas/raw.tcl, writes the
 # gnuplot data and scripts under build/plots/ and has gnuplot draw each PNG (640 x 400) into doc/.
 #
-#     tclsh plots/plots.tcl [-out build/plots] [-doc doc] [-model build/model-eye] [-j 2]
+#     tclsh plots/plots.tcl [-out build/plots] [-doc doc] [-model build/model-eye] [-info build/info] [-j 2]
 #
 # From the project's root (make plots runs it after make layout-png; make model-eye is run before,
 # by hand). Each bench is one signoff sim at all five locked corners (a second --out into the same
@@ -27,6 +27,9 @@
 #                          sampling step, 1 ps when absent), then time in ps and OUT in V. Folded
 #                          from from_ps like the transistors' eyes; the files carry no bits,
 #                          so the dashed lines are the phase of the widest gap around the mean.
+#   doc/psrr.png           the photocurrent that 10 mV on VDD looks like, against frequency, both
+#                          ranges at the five corners, from make info's files (bench/psrr.sp; make
+#                          info is run before, as make model-eye is).
 # Writes build/plots/runs.txt: every run's command, corners, netlist, date and commit, and the
 # model's files. A run that fails, a file that is missing or can't be read, a curve outside its
 # range or a PNG that gnuplot does not write (or writes at 100 kB or more) is an "error: ..." line;
@@ -247,6 +250,62 @@ proc plots::zt {out doc folders} {
         "plot [join $curves {, }]" \
         ] \n]\n
     plots::draw $gp $png [file join $doc zt_corners.png]
+}
+
+# --- Supply rejection -------------------------------------------------------------------------
+
+# The photocurrent that 10 mV on VDD looks like, against frequency, both ranges at the five corners,
+# from make info's data files INFO/data/psrr_RANGE_CORNER.dat (bench/psrr.sp's wrdata: frequency,
+# |OUT/VDD|, that photocurrent in uA; a header line of names).
+proc plots::psrr {out doc info} {
+    variable corners
+    variable term
+    variable size
+    variable runs
+    set curves {}
+    set files {}
+    set colours {tt #000000 ss_hot #d62728 ss_cold #1f77b4 ff_cold #2ca02c ff_hot #ff7f0e}
+    foreach range {hg wr} {
+        foreach c $corners {
+            set dat [file join $info data psrr_${range}_$c.dat]
+            set lines [split [string trim [plots::slurp $dat]] \n]
+            if {![regexp {frequency\s+out_per_vdd\s+ripple_ua} [lindex $lines 0]] || [llength $lines] < 10} {
+                error "$dat: not bench/psrr.sp's data (frequency out_per_vdd ripple_ua)"
+            }
+            foreach line [lrange $lines 1 end] {
+                if {[scan $line "%g %g %g" a b r] != 3 || !($r >= 0) || [regexp -nocase {nan|inf} $line]} {
+                    error "$dat: an unreadable line '$line'"
+                }
+            }
+            lappend files $dat
+            lappend curves [format {'%s' using 1:3 with lines lw %s dt %d lc rgb '%s' title '%s %s'} \
+                $dat [expr {$c eq "tt" ? 2 : 1.2}] [expr {$range eq "hg" ? 1 : 2}] [dict get $colours $c] \
+                [string toupper $range] $c]
+        }
+    }
+    set png [file join $out psrr.png]
+    set gp [file join $out psrr.gp]
+    set when [clock format [file mtime [lindex $files 0]] -format {%Y-%m-%d %H:%M} -gmt 1]
+    plots::spit $gp [join [list \
+        [format $term $size] \
+        "set output '$png'" \
+        "set title 'ulltia supply rejection: photocurrent that 10 mV on VDD looks like, extracted core'" \
+        "set logscale x" \
+        "set xrange \[1e6:10e9\]" \
+        "set format x '%.0s%c'" \
+        "set xlabel 'ripple frequency (Hz)'" \
+        "set ylabel 'equivalent photocurrent (uA)'" \
+        "set logscale y" \
+        "set grid xtics mxtics ytics lc rgb '#dddddd'" \
+        "set key top left box opaque maxrows 5 width -2" \
+        "set bmargin 5.5" \
+        "set arrow from graph 0, first 40 to graph 1, first 40 nohead lw 1.5 lc rgb '#7f7f7f' dt 3" \
+        "set label 'dotted: the 40 uA peak-to-peak signal' at 1.3e6, first 48 textcolor rgb '#555555'" \
+        "set label \"make info (bench/psrr.sp), files of $when UTC, HG solid, WR dashed; [plots::today], commit [plots::commit]\" at screen 0.01, screen 0.03 font ',7'" \
+        "plot [join $curves {, }]" \
+        ] \n]\n
+    plots::draw $gp $png [file join $doc psrr.png]
+    lappend runs [list psrr "make info (its files, read here)" $corners extracted $when [plots::commit] $files]
 }
 
 # --- Noise ------------------------------------------------------------------------------------
@@ -694,7 +753,7 @@ proc plots::model_eye {out doc dir} {
     set lines [list [format $term $size] "set output '$png'" \
         "set multiplot layout 1,2 title 'ulltia real-number model (not transistors): PRBS15 eye of OUT over 2 UI at $corner'" \
         "set grid lc rgb '#dddddd'" "set key off" "set bmargin 5.5" "set ylabel 'OUT (V)'" \
-        "set label 1 \"make model-eye, files of [join [lsort -unique $dates] {, }] UTC; dashed: the phase of the widest gap; plotted [plots::today] (build/plots/runs.txt)\" at screen 0.01, screen 0.03 font ',7'" \
+        "set label 1 \"make model-eye, files of [lindex [lsort $dates] end] UTC; dashed: phase of the widest gap; [plots::today], commit [plots::commit]\" at screen 0.01, screen 0.03 font ',7'" \
         "set offsets 0, 0, graph 0.05, graph 0.05"]
     foreach p $panels {
         lassign $p range rate uips gap dat marks
@@ -730,7 +789,7 @@ proc plots::main {argv} {
     variable corners
     variable errors
     variable runs
-    set opts [dict create -out build/plots -doc doc -model build/model-eye -j 2]
+    set opts [dict create -out build/plots -doc doc -model build/model-eye -info build/info -j 2]
     if {[llength $argv] % 2} {
         error "usage: tclsh plots/plots.tcl [join [lmap {k v} $opts {list $k $v}] { }]"
     }
@@ -769,6 +828,9 @@ proc plots::main {argv} {
     if {[catch {plots::model_eye $out $doc [dict get $opts -model]} message]} {
         plots::fail $message
     }
+    if {[catch {plots::psrr $out $doc [dict get $opts -info]} message]} {
+        plots::fail $message
+    }
 
     set text "# The runs behind the plots in $doc/ (plots/plots.tcl). One line a run: what, command,\n"
     append text "# corners, netlist, date, commit (+changes: cells/ bench/ meas/ layout/ signoff/ differ from it).\n"
@@ -787,7 +849,7 @@ proc plots::main {argv} {
         puts "error: [llength $errors] plot(s) not drawn; see above and [file join $out runs.txt]"
         exit 1
     }
-    puts "plots: doc/zt_corners.png doc/noise_density.png doc/eye_hg.png doc/eye_wr.png doc/model_eye.png"
+    puts "plots: doc/zt_corners.png doc/noise_density.png doc/eye_hg.png doc/eye_wr.png doc/model_eye.png doc/psrr.png"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

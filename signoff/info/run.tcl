@@ -15,6 +15,8 @@
 # rppd_noise); and each data file that the bench writes is copied to OUT/data/ as
 # NAME_CORNER.dat (psrr_hg.dat at tt -> psrr_hg_tt.dat).
 #
+# OUT/tree.txt records the tree the benches ran on: "commit HASH" (git's HEAD) and a line
+# "changed PATH" for each file of cells/ bench/ meas/ layout/ signoff/ that differs from it.
 # A run fails when signoff sim exits non-zero or names the bench and corner with an ngspice error,
 # when run.log is missing, when run.log or post.log holds a line "error: ...", when a post was
 # configured and post.log is missing, when a figure is not a finite number, when the run printed
@@ -207,7 +209,12 @@ proc inforun::main {argv} {
         }
     }
     file mkdir $out
-    file delete -force [file join $out data] [file join $out figures.csv]
+    file delete -force [file join $out data] [file join $out figures.csv] [file join $out tree.txt]
+    # The tree that the benches ran on: git's HEAD and the files of cells/ bench/ meas/ layout/
+    # signoff/ that differ from it, recorded at the start (the datasheet names them).
+    variable root
+    set head [string trim [exec git -C $root rev-parse --short HEAD]]
+    set dirty [string trim [exec git -C $root status --porcelain --untracked-files=all -- cells bench meas layout signoff]]
     file mkdir [file join $out data]
     set rows {}
     set failures {}
@@ -267,6 +274,14 @@ proc inforun::main {argv} {
             puts "$bench $corner ($net): [expr {[llength $figs] / 2}] figures"
         }
     }
+    set f [open [file join $out tree.txt] w]
+    puts $f "commit $head"
+    foreach line [split $dirty \n] {
+        if {$line ne ""} {
+            puts $f "changed [string range $line 3 end]"
+        }
+    }
+    close $f
     set f [open [file join $out figures.csv] w]
     puts $f "bench,corner,name,value,netlist"
     foreach row $rows {

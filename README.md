@@ -14,8 +14,11 @@ Magic Tcl script (layout/ulltia_core.tcl), DRC clean and LVS matched, and every 
 sign-off simulates it as extracted from that layout (capacitance only), with the buffer, bias and
 range cells and the top cell as schematic. So simulated, the whole TIA meets every binding row
 of the specification at the five locked corners, both ranges, over mismatch, and at the ten
-crossings (doc/crossings.md). Not built yet: the real-number model and its rows, the second
-circuit fault, and the datasheet ([signoff/pending](signoff/pending)). Nothing is signed off.
+crossings (doc/crossings.md). A real-number SystemVerilog model (model/ulltia.sv), fitted at
+each corner to block simulations, stays within 1.3% of the transistors' -3 dB point. The
+datasheet is [doc/datasheet.md](doc/datasheet.md). Every configuration of the sign-off ends in
+SIGNOFF PASS; [signoff/pending](signoff/pending) holds no open item. Nothing here has been
+measured on silicon.
 
 ## Block diagram
 
@@ -43,53 +46,66 @@ benches include. Each size has its reason beside the device.
 
 ## Results
 
-All figures from `signoff run signoff/ulltia.toml` of 2026-12-21 on commit 27cb8e7 (its cells and
-layout are those of this README's commit), ngspice 45 with the kit's models: **extracted** core
-(Magic, capacitance only, from build/layout/ulltia_core.gds), the other blocks schematic. signoff's
-own tables call such a run "schematic", as they do whenever any cell is. tt = 3.3 V, 27 C; worst =
+All figures from `signoff run` of each configuration of 2026-12-21 on the sources of commit
+ccbc14b (every file those runs read, by the SHA-256 in their report.json, is as committed here;
+doc/datasheet.md lists the runs), ngspice 45 with the kit's models: **extracted** core (Magic,
+capacitance only, from build/layout/ulltia_core.gds), the other blocks schematic; signoff's own
+tables call such a run "schematic", as they do whenever any cell is. **Model**: the real-number
+model fitted by the model bench at the same corner (model/bench.tcl). tt = 3.3 V, 27 C; worst =
 the worst of the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and where. Targets are
 the plan's tt budgets (architecture.md, Budgets); a target missed is marked so. Limits are the
-specification's and are never eased.
+specification's and are never eased. The whole table, every row with its tt and worst figure, is
+in [doc/datasheet.md](doc/datasheet.md) (`make datasheet`).
 
-| Row (bench.figure) | Limit | tt HG | tt WR | Worst, where | tt target | |
-|---|---|---|---|---|---|---|
-| Zt at 100 MHz (ac.*_zt_dbohm) | HG >= 64, WR >= 55 dBohm | 68.16 | 58.48 | HG 65.30, WR 55.53 (ff_hot) | HG >= 67.8, WR >= 58.8 | met; WR tt target missed by 0.3 dB |
-| -3 dB bandwidth (ac.*_bw_ghz) | HG >= 1.2, WR >= 2.5 GHz | 2.27 | 3.49 | HG 1.90, WR 2.72 (ss_hot) | HG >= 1.7, WR >= 3.1 | met; WR at ss_hot by 8.9% |
-| WR bandwidth, stretch | >= 3.0 GHz (printed only) | | 3.49 | 2.72 (ss_hot) | | stretch missed at ss_hot |
-| Peaking (ac.*_peaking_db) | <= 1.5 dB | 0.36 | 1.07 | WR 1.19 (ff_hot) | <= 0.5 | met; WR target missed |
-| Low -3 dB corner (ac.*_low_mhz), project rows | <= 1 MHz | 0.49 | 0.50 | 0.84 (ff_hot) | | met |
-| Input-referred noise, 1 MHz-1.2 GHz, .noise (noise.hg_in_rms_ua) | <= 2 uA rms (stretch 1.4) | 0.352 | | 0.437 (ff_hot) | <= 0.8 | met |
-| Power (power.*_mw) | <= 15 mW at tt | 13.76 | 14.05 | tt only | <= 11 / 12 | met; target missed by 2.8 / 2.0 mW |
-| PRBS7 eye over nominal swing (eye_hg/eye_wr.ratio) | >= 0.6 | 0.993 | 1.003 | WR 0.944 (ss_hot) | | met |
-| Loop phase margin (stab.*_pm_deg) | >= 45 deg | 81.2 | 76.1 | WR 73.8 (ff_cold) | >= 60 | met |
-| Loop gain at 1 MHz / at its peak (stab.*_t0_db, *_tmax_db) | information | -4.8 / 8.3 dB | -4.8 / 8.5 dB | peak 7.0 dB (ss_hot) | T(DC) >= 3 | target missed by design (F4 in doc/review.md) |
-| Start-up settle (startup.settle_us) | <= 5 us | 2.46 | | 3.35 (ss_cold) | <= 2 | met; target missed |
-| Start-up state difference (startup.state_err_mv) | <= 10 mV | 0.12 | | 0.124 (ss_hot) | | met |
-| OUT inside the LA window, margin (ocm.*_margin_mv) | >= 0 | 1138 | 1119 | HG 731 (ss_hot) | >= 300 | met |
-| Window margin over mismatch, mean - 3 sigma, 30 samples at tt (ocm.*_margin_mv) | >= 0 | 1075 | 1072 | | | met |
-| sigma(OUT) over mismatch, 30 samples at tt (ocm.*_vout_mv) | reported | 19.3 mV | 14.1 mV | | <= 20 mV | met |
-| Block budget for WR: core / buffer -3 dB (core.wr_core_bw_ghz, wr_buf_bw_ghz) | project rows: >= 2.7 / >= 4.0 GHz | | 4.01 / 4.72 | 3.10 / 4.015 (ss_hot) | | met; the buffer by 0.4% (doc/wr_bandwidth.md) |
-| Model bandwidth against transistors (model.*) | <= 10% | | | | | not built: pending |
+| Row (bench.figure) | Limit | tt HG | tt WR | Worst, where | Model, tt HG / WR | tt target | |
+|---|---|---|---|---|---|---|---|
+| Zt at 100 MHz (ac.*_zt_dbohm) | HG >= 64, WR >= 55 dBohm | 68.32 | 58.64 | HG 65.53, WR 55.77 (ff_hot) | 68.32 / 58.64 | HG >= 67.8, WR >= 58.8 | met; WR tt target missed by 0.2 dB |
+| -3 dB bandwidth (ac.*_bw_ghz) | HG >= 1.2, WR >= 2.5 GHz | 2.26 | 3.49 | HG 1.90, WR 2.72 (ss_hot) | 2.26 / 3.44 | HG >= 1.7, WR >= 3.1 | met; WR at ss_hot by 8.8% |
+| WR bandwidth, stretch | >= 3.0 GHz (printed only) | | 3.49 | 2.72 (ss_hot) | | | stretch missed at ss_hot |
+| Peaking (ac.*_peaking_db) | <= 1.5 dB | 0.36 | 1.07 | WR 1.19 (ff_hot) | pole pair Q 0.73 / 1.00 | <= 0.5 | met; WR target missed |
+| Low -3 dB corner (ac.*_low_mhz), project rows | <= 1 MHz | 0.49 | 0.50 | 0.84 (ff_hot) | 0.49 / 0.50 (fitted) | | met |
+| Input-referred noise, 1 MHz-1.2 GHz, .noise (noise.hg_in_rms_ua) | <= 2 uA rms (stretch 1.4) | 0.350 | | 0.434 (ff_hot) | | <= 0.8 | met |
+| Power (power.*_mw) | <= 15 mW at tt | 13.98 | 14.26 | tt only | | <= 11 / 12 | met; target missed by 3.0 / 2.3 mW |
+| PRBS7 eye over nominal swing (eye_hg/eye_wr.ratio) | >= 0.6 | 0.993 | 1.003 | HG 0.986 (ff_hot), WR 0.944 (ss_hot) | PRBS15: see doc/model_eyes.md | | met |
+| Loop phase margin (stab.*_pm_deg) | >= 45 deg | 81.2 | 76.1 | WR 73.8 (ff_cold) | | >= 60 | met |
+| Start-up settle (startup.settle_us) | <= 5 us | 2.36 | | 3.54 (ss_cold) | | <= 2 | met; target missed |
+| Start-up state difference (startup.state_err_mv) | <= 10 mV | 0.12 | | 0.120 (ss_hot) | | | met |
+| OUT inside the LA window, margin (ocm.*_margin_mv) | >= 0 | 1124 | 1128 | HG 722 (ss_hot) | VOUT 2.44 / 2.75 V | >= 300 | met |
+| Window margin over mismatch, mean - 3 sigma, 30 samples at tt (ocm.*_margin_mv) | >= 0 | 1042 | 1088 | | | | met |
+| sigma(OUT) over mismatch, 30 samples at tt (ocm.*_vout_mv) | reported | 26.2 mV | 12.1 mV | | | <= 20 mV | HG target missed |
+| WR bandwidth over mismatch, 30 samples at tt (ac.wr_bw_ghz), project row | >= 2.5 GHz each | | 3.455 least | | | | met |
+| Block budget for WR: core / buffer -3 dB (core.wr_core_bw_ghz, wr_buf_bw_ghz) | project rows: >= 2.7 / >= 4.0 GHz | | 4.01 / 4.71 | 3.10 / 4.011 (ss_hot) | | | met; the buffer by 0.3% (doc/wr_bandwidth.md) |
+| Model bandwidth against the transistors (model.*_bw_err_pct) | <= 10% | 0.37% | 1.29% | HG 0.79% (ss_hot), WR 1.29% (tt) | | | met |
+| Bias legs' least saturation margin (core_op.*_bias_sat_mv, schematic), project rows | >= 100 mV | 629 | 629 | 189 (ss_hot) | | | met |
+
+sigma(OUT): on 100 samples at tt HG gives 26.1 mV now and 24.3 mV before the bias replicas were
+resized (`signoff sim signoff/ulltia.toml ocm --samples 100`, core extracted); the 19.3 mV that
+the 30 samples gave before was a low draw. The plan's 20 mV is a budget, not a row; the window
+margin over mismatch, the row, holds by more than 1 V.
 
 The same benches with every block schematic (`signoff sim signoff/ulltia.toml ac core --schematic`,
-same commit): WR 2.70 GHz at ss_hot and HG 1.91 GHz, Zt within 0.03 dB of the extracted run. The
+commit 27cb8e7): WR 2.70 GHz at ss_hot and HG 1.91 GHz, Zt within 0.03 dB of the extracted run. The
 extraction costs nothing here: the drawn core carries 19.6 fF on IN, 8.8 fF on OUTN and 16.9 fF
-on P (all couplings summed; `signoff extract signoff/ulltia_core.toml`, same commit), and the extracted devices take the kit's pre_layout = 0, whose
+on P (all couplings summed; `signoff extract signoff/ulltia_core.toml`, commit 27cb8e7), and the extracted devices take the kit's pre_layout = 0, whose
 overlap capacitance is smaller than the schematic's estimate. M_P's n-well junction on IN
 (xjwp in the top cell, from the drawn well) costs 1.5% of WR bandwidth at ss_hot (2.763 GHz
-without it: `signoff sim` of the ac bench on a scratch copy without the two elements, same commit).
+without it: `signoff sim` of the ac bench on a copy without the two elements, commit 27cb8e7).
 
 Noise comes from `.noise` (ngspice's devices are silent in transient). That the kit's rppd resistors
-make thermal noise was checked once, before this project had a bench for it, with a scratch
-`.noise` deck (2026-12-21): a 2 x 4.4 um rppd (604 ohm) gave the 3.16 nV/rtHz of an ideal 604 ohm
-resistor.
+make thermal noise is shown by bench/rppd_noise.sp at every corner (`make info`): a 2 x 4.4 um rppd
+(604 ohm at tt) makes 1.00001 times the noise of an ideal resistor of its own resistance.
 
 The crossings (ss with bcs passives, ff with wcs passives hot and cold, ff hot at 3.135 V, ss cold
 at 3.465 V, sf and fs hot at 3.135 V with either passive corner) are in
-[doc/crossings.md](doc/crossings.md), on the schematic and with the core extracted: every row met,
-the least HG gain 64.47 dBohm (ss / bcs / 85 C / 3.135 V) and WR gain 55.16 dBohm (sf / bcs / 85 C
-/ 3.135 V). The crossings that failed before they were mended stand in CI as rows
-(signoff/ulltia_crossings.toml).
+[doc/crossings.md](doc/crossings.md), on the schematic and with the core extracted. The crossings
+that failed before they were mended stand in CI as rows (signoff/ulltia_crossings.toml).
+
+The real-number model (model/ulltia.sv): per range, ZT0, a pole pair (w0, Q) and the coupling's
+high-pass, fitted at each corner to the product of the core's block response (photocurrent to
+OUTN, the buffer as its load) and the buffer's (OUTN to OUT, the LA stage as its load); the model
+bench (model/bench.tcl) runs those blocks, the fit, the model in Icarus and the whole TIA's
+transistors, and prints the two rows' errors. `make model-eye` records PRBS15 eyes of the model at
+the five corners in [doc/model_eyes.md](doc/model_eyes.md).
 
 The whole table of a run is written by signoff to build/signoff/ulltia/spec/table.md (not
 committed); `make sim` prints every figure at tt.
@@ -103,12 +119,12 @@ middle, the N branch left and the P branch right as mirror images, IN's strap eq
 M_N's and M_P's sources and both booster gates on the BG line beside it; Mf's row above IN as
 dummy | Mf/2 | replica | Mf/2 | dummy; the resistors in rows of one width, vertical; the three
 MIMs along the top edge. 113.6 x 88.7 um = 10,073 um^2 (the plan's budget ~10,000); extracted
-wiring 158 fF in all. signoff/ulltia_core.toml (`signoff run`, same commit): DRC clean (KLayout,
+wiring 158 fF in all. signoff/ulltia_core.toml (`signoff run`, sources of commit ccbc14b): DRC clean (KLayout,
 the kit's deck; density and antenna rules not run), LVS match (Netgen), the core's WR -3 dB point
 3.10 GHz at ss_hot (row: >= 2.7 GHz), and the planted layout fault (BG strapped to IN inside the
 core) caught by LVS. No resistor has dummies at its row's ends yet.
 
-### DC plan as simulated (bench/core_op.sp, schematic operating point, `signoff run signoff/ulltia_dc.toml`, commit 27cb8e7; tt, and ss_cold = ss, 3.135 V, 0 C, wcs)
+### DC plan as simulated (bench/core_op.sp, schematic operating point, `signoff run signoff/ulltia_dc.toml`, sources of commit ccbc14b; tt, and ss_cold = ss, 3.135 V, 0 C, wcs)
 
 | Net | HG tt | HG ss_cold | WR tt | WR ss_cold |
 |---|---|---|---|---|
@@ -116,21 +132,21 @@ core) caught by LVS. No resistor has dummies at its row's ends yet.
 | GN / GP | 2.730 / 0.564 | 2.662 / 0.469 | 2.729 / 0.563 | 2.661 / 0.468 |
 | OUTN | 2.508 | 2.460 | 2.853 | 2.741 |
 | P / VBF | 0.882 / 1.917 | 0.771 / 1.862 | 0.583 / 1.570 | 0.504 / 1.551 |
-| follower source | 1.259 | 1.154 | 1.549 | 1.390 |
-| CS gate | 1.033 | 1.099 | 1.033 | 1.099 |
-| OUT | 2.454 | 2.217 | 2.758 | 2.541 |
-| I_CS / I(Mf) | 1093 / 239 uA | 1084 / 237 | 1094 / 268 | 1085 / 262 |
+| follower source | 1.259 | 1.159 | 1.549 | 1.395 |
+| CS gate | 1.031 | 1.097 | 1.031 | 1.097 |
+| OUT | 2.440 | 2.205 | 2.748 | 2.533 |
+| I_CS / I(Mf) | 1111 / 239 uA | 1099 / 237 | 1112 / 268 | 1100 / 262 |
 
 Saturation margin, V_DS - V_DS,sat (mV), HG tt / HG ss_cold / WR tt / WR ss_cold: M_N 690 / 765 /
 1029 / 1042; M_P 379 / 459 / 677 / 725; Mf 1380 / 1454 / 2016 / 1997; Mf's replica 797 / 865 / 750
-/ 822; MBN 1912 / 1973 / 1908 / 1970; MBP 1680 / 1773 / 1684 / 1777; follower 1688 / 1649 / 1391 /
-1408; its sink 834 / 756 / 1122 / 989; CS 560 / 638 / 567 / 647; cascode 1167 / 891 / 1464 / 1207.
+/ 822; MBN 1912 / 1973 / 1908 / 1970; MBP 1680 / 1773 / 1684 / 1777; follower 1688 / 1647 / 1391 /
+1406; its sink 834 / 764 / 1122 / 998; CS 719 / 795 / 727 / 804; cascode 987 / 717 / 1288 / 1037.
 Over the five corners and both ranges the least of these is 285 mV (M_P, HG, ff_hot), and 196 mV
 at the crossing ff / wcs / 85 C / 3.465 V; signoff/ulltia_dc.toml holds M_P's at >= 100 mV. The
-range switches work in triode by design. The bias legs of ulltia_bias are not printed by a bench:
-their margins (>= 0.38 V) come from scratch operating points at the five corners, run before the
-core's last changes, which do not touch them. A capacitance-only extraction leaves the operating
-point as it is, so these schematic figures are the drawn core's too.
+range switches work in triode by design. The bias legs of ulltia_bias are printed too (every
+transistor, both ranges): the least is 189 mV (the pmos of the VCS/VBC leg, ss_hot; 629 mV at tt),
+held at >= 100 mV by rows hg_bias_sat and wr_bias_sat. A capacitance-only extraction leaves the
+operating point as it is, so these schematic figures are the drawn core's too.
 
 ## Sign-off
 
@@ -139,16 +155,18 @@ point as it is, so these schematic figures are the drawn core's too.
 **SIGNOFF PASS** is signed off. Its configurations, each run whole by `make test`:
 - signoff/ulltia.toml: every locked row of the specification (signoff/ulltia.limits.toml, an
   unchanged copy of the lock) on the whole TIA, the core extracted, at every corner and over
-  mismatch, and the project's rows (the WR budget by block, the low corner). It ends in
-  SIGNOFF OPEN: what fails is on [signoff/pending](signoff/pending) (the model rows).
+  mismatch, the model's agreement with the transistors (the model bench), the project's rows
+  (the WR budget by block, the low corner, the WR bandwidth over mismatch), and the second circuit
+  fault (the N booster's load at half its resistance, tests/faults/booster_load_halved.patch,
+  caught by wr_bw; its copy's layout is drawn again). SIGNOFF PASS.
 - signoff/ulltia_core.toml (kind analog): the drawn core's DRC, LVS and extraction, its own row,
   and the layout fault. SIGNOFF PASS.
 - signoff/ulltia_crossings.toml: the crossings that failed before they were mended, on the ac
   bench, the core extracted. SIGNOFF PASS.
-- signoff/ulltia_dc.toml: the schematic operating point (M_P's headroom, Mf's bias) at the five
-  corners and one crossing, and the circuit fault (Mf's gate on P). SIGNOFF PASS.
-The parts not built yet (the model, the second circuit fault, the datasheet) are listed in
-signoff/pending too.
+- signoff/ulltia_dc.toml: the schematic operating point (M_P's headroom, the bias legs' margins,
+  Mf's bias) at the five corners and one crossing, and the first circuit fault (Mf's gate on P).
+  SIGNOFF PASS.
+signoff/pending lists no open item: no row is unmet and no part of the specification is unbuilt.
 
 ## Use
 
@@ -157,12 +175,17 @@ signoff/pending too.
     make sim        # every bench at tt, both ranges, the core extracted; and the schematic operating point
     make bench B=ac CORNER=ss_hot
     make crossings  # outside CI: the ac and core_op benches at the crossings, doc/crossings.md
+    make model-eye  # outside CI (~15 min): PRBS15 eyes of the real-number model at the five corners, doc/model_eyes.md
+    make info       # outside CI: the datasheet's information benches at the five corners, build/info/
+    make plots      # outside CI: the datasheet's curves, doc/*.png (run make model-eye and make info first)
+    make datasheet  # doc/datasheet.md from the runs that make test (or signoff run) and make info left
     make layout-png # doc/ulltia_core_layout.png from the drawn core (KLayout's Python module, $PYTHON_EXE)
     make prbs       # rewrite the generated PRBS sources (bench/lib/prbs7_*.inc) from bench/lib/prbs.tcl
 
-Needs: ngspice (45), tclsh 8.6 with tcltest, make, the IHP SG13G2 kit under $PDK_ROOT (/opt/pdk),
-Magic (at least the version that the kit's Magic tech file requires, 8.3.613), KLayout and Netgen
-(signoff's DRC and LVS), and signoff. `.ci/run` installs what is missing that Debian has, fails
+Needs: ngspice (45), tclsh 8.6 with tcltest, make, Icarus Verilog (iverilog -g2012 and vvp: the
+model bench and its tests), the IHP SG13G2 kit under $PDK_ROOT (/opt/pdk), Magic (at least the
+version that the kit's Magic tech file requires, 8.3.613), KLayout and Netgen (signoff's DRC and
+LVS), and signoff; for make plots only, gnuplot (Debian: gnuplot-nox). `.ci/run` installs what is missing that Debian has, fails
 clearly on what it can't, and runs `make test`.
 
 ## Files
@@ -172,14 +195,22 @@ clearly on what it can't, and runs `make test`.
   EXTBlock, run 2), assemble.tcl (both read back, ports labelled, the final GDS, run 3),
   ulltia_core_png.py (the layout picture)
 - bench/: plain ngspice decks, one a bench (ac, noise, eye_hg, eye_wr, stab, power, ocm, startup,
-  core, core_op); bench/lib/: photodiode, LA stage, sources, the PRBS generator and its generated
-  sources
+  core, core_op; and the information benches psrr, zt_mean, burst, range_step, range_th,
+  rppd_noise, in_cap); bench/lib/: photodiode, LA stage, sources, the PRBS generator and its
+  generated sources
+- model/: the real-number model (ulltia.sv), its benches in Icarus (tb_sweep.sv, tb_prbs.sv,
+  tb_params.svh), its fit (model.tcl), the model bench (bench.tcl, with buffer.sp, the buffer's
+  block deck) and make model-eye (eye.tcl)
 - meas/: Tcl measurement scripts run as the benches' post (raw-file reader, ac, eye, window, loop
-  margin, operating-point check); tests/: their tests (tests/cases/: the project's own inputs),
-  and tests/faults/: planted faults
+  margin, operating-point check, supply rejection, capacitance at IN); tests/: their tests and the
+  model's (tests/cases/: the project's own inputs), and tests/faults/: planted faults
 - signoff/: the configurations, the locked limits, the open items; signoff/crossings/: the
-  crossings' configuration and run script (outside CI)
-- doc/: [review.md](doc/review.md) (each design-review finding, F1-F17 and L1-L9, what answers it,
+  crossings' configuration and run script (outside CI); signoff/info/: the information benches'
+  configuration and run script (make info, outside CI)
+- plots/: plots.tcl, the datasheet's curves (make plots); datasheet/: datasheet.tcl and its
+  template datasheet.in.md (make datasheet)
+- doc/: [datasheet.md](doc/datasheet.md) (generated) and its PNGs (generated by make plots and make
+  layout-png), [model_eyes.md](doc/model_eyes.md) (generated), [review.md](doc/review.md) (each design-review finding, F1-F17 and L1-L9, what answers it,
   the run that shows it), [failures.md](doc/failures.md), [wr_bandwidth.md](doc/wr_bandwidth.md)
   (the WR bandwidth budget with every pole, and the attempts), [crossings.md](doc/crossings.md)
   (generated), design_review.rst (cases of the plan's second review), the layout picture
@@ -192,8 +223,9 @@ clearly on what it can't, and runs `make test`.
 - The kit draws one mismatch sample per device instance, fingers included, so the buffer's CS is
   drawn as five unit instances of its replica's size: HG sigma(OUT) fell from 28.3 to 22.5 mV
   (signoff runs, 30 samples at tt, schematic). With the core extracted, whose every finger is a
-  device of its own, it is 19.3 mV. How the remaining spread divides between the CS, its replica
-  and the core was not run.
+  device of its own, and the bias replicas resized (design-review L6), it is 26.2 mV on the 30
+  samples and 26.1 mV on 100 (24.3 mV on 100 before the resizing). How the spread divides between
+  the CS, its replica and the core was not run.
 - MBP's n-well junction (xjwbp) sits inside the core, on SP, which is no port: the top cell reaches
   it by its flattened name, xcore.sp, in the schematic and in the extracted netlist alike (Magic
   keeps the net's name sp). SP is bypassed by 1.9 pF, so the element weighs little either way.

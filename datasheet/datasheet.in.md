@@ -92,9 +92,9 @@ input-referred noise current, extracted:
 
 | | tt | worst |
 |---|---|---|
-| HG, 1 MHz-1.2 GHz (the row) | {{fig ulltia noise hg_in_rms_ua tt %.3f}} uA rms | {{worst ulltia noise hg_in_rms_ua max %.3f}} uA rms |
-| WR, 1 MHz-1.2 GHz | {{fig ulltia noise wr_in_rms_ua tt %.3f}} uA rms | {{worst ulltia noise wr_in_rms_ua max %.3f}} uA rms |
-| WR, 1 MHz-2.5 GHz (information) | {{info noise wr_in_rms_2g5_ua tt %.3f}} uA rms | {{info noise wr_in_rms_2g5_ua ff_hot %.3f}} uA rms at ff_hot |
+| HG, 1 MHz-1.2 GHz (the row) | {{fig ulltia noise hg_in_rms_ua tt %.3f}} uA rms | {{worst ulltia noise hg_in_rms_ua max %.3f uA rms}} |
+| WR, 1 MHz-1.2 GHz | {{fig ulltia noise wr_in_rms_ua tt %.3f}} uA rms | {{worst ulltia noise wr_in_rms_ua max %.3f uA rms}} |
+| WR, 1 MHz-2.5 GHz (information, `make info`) | {{info noise wr_in_rms_2g5_ua tt %.3f}} uA rms | {{info noise wr_in_rms_2g5_ua ff_hot %.3f}} uA rms (ff_hot) |
 
 ![HG input-referred noise density](noise_density.png)
 
@@ -109,7 +109,8 @@ one rppd's noise voltage density over that of an ideal resistor of its own resis
 Transimpedance against frequency in both ranges at the five corners, extracted (the ac bench).
 The low -3 dB corner, set by the output coupling and Mf's gate filter, is a project row (at most
 1 MHz): {{fig ulltia ac hg_low_mhz tt %.2f}} MHz (HG) and {{fig ulltia ac wr_low_mhz tt %.2f}} MHz
-(WR) at tt, {{worst ulltia ac hg_low_mhz max %.2f}} MHz at worst.
+(WR) at tt, at most {{worst ulltia ac hg_low_mhz max %.2f MHz}} (HG) and {{worst ulltia ac wr_low_mhz max %.2f MHz}}
+(WR).
 
 ## Eyes
 
@@ -139,6 +140,20 @@ The ac and core_op benches at the ten crossings that the specification's ranges 
 five locked corners (ss with bcs passives, ff with wcs passives hot and cold, ff hot at 3.135 V,
 ss cold at 3.465 V, sf and fs hot at 3.135 V with either passive corner), on the schematic and
 with the core extracted: [crossings.md](crossings.md) (`make crossings`, which records its own run).
+The least (or greatest) figures over the crossings, with the core extracted unless marked
+(crossings.md gives every row's status at every crossing, in both passes):
+
+| Figure | Over the crossings | Limit |
+|---|---|---|
+| HG Zt at 100 MHz | {{xworst extracted ac hg_zt_dbohm min %.2f dBohm}} | >= 64 dBohm |
+| WR Zt at 100 MHz | {{xworst extracted ac wr_zt_dbohm min %.2f dBohm}} | >= 55 dBohm |
+| HG -3 dB point | {{xworst extracted ac hg_bw_ghz min %.3f GHz}} | >= 1.2 GHz |
+| WR -3 dB point | {{xworst extracted ac wr_bw_ghz min %.3f GHz}} | >= 2.5 GHz |
+| WR peaking | {{xworst extracted ac wr_peaking_db max %.2f dB}} | <= 1.5 dB |
+| Low -3 dB corner, HG | {{xworst extracted ac hg_low_mhz max %.2f MHz}} | <= 1 MHz (project row) |
+| M_P's saturation margin, HG (schematic pass) | {{xworst schematic core_op sat_h_core_xmp_mv min %.0f mV}} | >= 100 mV (project row) |
+| Bias legs' least saturation margin, HG (schematic pass) | {{xworst schematic core_op hg_bias_sat_mv min %.0f mV}} | >= 100 mV (project row) |
+
 The crossings that failed before they were mended stand in CI as rows
 (signoff/ulltia_crossings.toml, in the rows table above).
 

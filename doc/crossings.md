@@ -10,7 +10,7 @@ Each crossing is one run of
 with NAME the crossing; every status below is signoff's own, from that run's spec/table.md,
 and every figure comes from its spec/values.csv.
 
-- Run: 2026-12-21 20:43, 21 s, commit 71ad9f891766 (the work tree equals it).
+- Run: 2026-12-21 22:01, 23 s, commit ccbc14b2d034 with the work tree differing in meas/info_psrr.tcl.
 - Netlist: schematic (signoff's values.csv, which says schematic whenever any cell is).
 - Cells simulated from their schematic, as signoff's closing line names them: ulltia_core, ulltia_buffer, ulltia_bias, ulltia_range; every other cell is extracted from its layout.
 - Note: the core as drawn by layout/ulltia_core.tcl (extracted pass: capacitance only); the buffer, bias and range cells and the top cell's n-well junctions are schematic in both passes
@@ -36,14 +36,14 @@ A figure marked FAIL is a row not met there (or not measured); the failures are 
 
 | Row | Figure | Unit | ss_bcs_hot_lv | ff_wcs_hot_hv | ff_wcs_cold_hv | ff_bcs_hot_lv | ff_wcs_hot_lv | ss_wcs_cold_hv | sf_bcs_hot_lv | sf_wcs_hot_lv | fs_bcs_hot_lv | fs_wcs_hot_lv |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| hg_zt (>= 64) | ac.hg_zt_dbohm | dBohm | 64.483 | 69.152 | 70.954 | 65.218 | 69.058 | 70.127 | 64.602 | 68.443 | 65.119 | 68.96 |
-| hg_bw (>= 1.2) | ac.hg_bw_ghz | GHz | 2.1882 | 2.0853 | 2.2009 | 2.3483 | 2.011 | 2.1617 | 2.2675 | 1.9637 | 2.2914 | 1.9785 |
-| wr_zt (>= 55) | ac.wr_zt_dbohm | dBohm | 55.918 | 59.038 | 60.602 | 55.63 | 59.11 | 60.746 | 55.175 | 58.639 | 56.231 | 59.656 |
-| wr_bw (>= 2.5) | ac.wr_bw_ghz | GHz | 2.9228 | 3.354 | 3.7863 | 3.3857 | 3.1138 | 3.343 | 3.1585 | 2.9156 | 3.1688 | 2.9197 |
-| hg_peaking (<= 1.5) | ac.hg_peaking_db | dB | 0.31183 | 0.38284 | 0.36747 | 0.3691 | 0.36258 | 0.34463 | 0.33727 | 0.36656 | 0.34799 | 0.33377 |
-| wr_peaking (<= 1.5) | ac.wr_peaking_db | dB | 0.99052 | 1.2572 | 1.1365 | 1.1956 | 1.1955 | 1.0363 | 1.1209 | 1.1419 | 1.0818 | 1.0865 |
-| hg_low (<= 1) | ac.hg_low_mhz | MHz | 0.84689 | 0.41279 | 0.33333 | 0.84193 | 0.4142 | 0.33578 | 0.85019 | 0.41857 | 0.83911 | 0.41404 |
-| wr_low (<= 1) | ac.wr_low_mhz | MHz | 0.85111 | 0.42025 | 0.34039 | 0.84634 | 0.42152 | 0.34359 | 0.8535 | 0.42528 | 0.84382 | 0.42171 |
+| hg_zt (>= 64) | ac.hg_zt_dbohm | dBohm | 64.859 | 69.147 | 70.951 | 65.465 | 69.057 | 70.239 | 64.952 | 68.549 | 65.406 | 69 |
+| hg_bw (>= 1.2) | ac.hg_bw_ghz | GHz | 2.1826 | 2.0868 | 2.1987 | 2.3472 | 2.0117 | 2.1563 | 2.2629 | 1.9597 | 2.2892 | 1.9777 |
+| wr_zt (>= 55) | ac.wr_zt_dbohm | dBohm | 56.291 | 59.034 | 60.598 | 55.876 | 59.111 | 60.857 | 55.523 | 58.748 | 56.516 | 59.698 |
+| wr_bw (>= 2.5) | ac.wr_bw_ghz | GHz | 2.9221 | 3.36 | 3.7847 | 3.3912 | 3.1184 | 3.3374 | 3.1595 | 2.9162 | 3.1719 | 2.9226 |
+| hg_peaking (<= 1.5) | ac.hg_peaking_db | dB | 0.32709 | 0.39364 | 0.37352 | 0.35822 | 0.37367 | 0.35198 | 0.34911 | 0.3781 | 0.33758 | 0.34494 |
+| wr_peaking (<= 1.5) | ac.wr_peaking_db | dB | 0.98248 | 1.2539 | 1.129 | 1.1886 | 1.1917 | 1.0283 | 1.1131 | 1.1364 | 1.0743 | 1.0819 |
+| hg_low (<= 1) | ac.hg_low_mhz | MHz | 0.84869 | 0.41331 | 0.33389 | 0.84389 | 0.41473 | 0.33626 | 0.85205 | 0.41908 | 0.84102 | 0.41456 |
+| wr_low (<= 1) | ac.wr_low_mhz | MHz | 0.85298 | 0.42075 | 0.34095 | 0.84832 | 0.42203 | 0.34408 | 0.85544 | 0.42579 | 0.84577 | 0.42222 |
 | hg_mp_sat (>= 100) | core_op.sat_h_core_xmp_mv | mV | 474.08 | 195.77 | 224.69 | 303.33 | 222.42 | 437.5 | 382.51 | 305.61 | 401.22 | 323.62 |
 | wr_mp_sat (>= 100) | core_op.sat_w_core_xmp_mv | mV | 704.7 | 554.91 | 594.73 | 580.98 | 533.36 | 752.66 | 634.19 | 590.47 | 656.11 | 611.7 |
 
@@ -74,7 +74,7 @@ Each crossing is one run of
 with NAME the crossing; every status below is signoff's own, from that run's spec/table.md,
 and every figure comes from its spec/values.csv.
 
-- Run: 2026-12-21 20:43, 38 s, commit 71ad9f891766 (the work tree equals it).
+- Run: 2026-12-21 22:01, 42 s, commit ccbc14b2d034 with the work tree differing in meas/info_psrr.tcl.
 - Netlist: schematic (signoff's values.csv, which says schematic whenever any cell is).
 - Cells simulated from their schematic, as signoff's closing line names them: ulltia_buffer, ulltia_bias, ulltia_range; every other cell is extracted from its layout.
 - Note: the core as drawn by layout/ulltia_core.tcl (extracted pass: capacitance only); the buffer, bias and range cells and the top cell's n-well junctions are schematic in both passes
@@ -100,14 +100,14 @@ A figure marked FAIL is a row not met there (or not measured); the failures are 
 
 | Row | Figure | Unit | ss_bcs_hot_lv | ff_wcs_hot_hv | ff_wcs_cold_hv | ff_bcs_hot_lv | ff_wcs_hot_lv | ss_wcs_cold_hv | sf_bcs_hot_lv | sf_wcs_hot_lv | fs_bcs_hot_lv | fs_wcs_hot_lv |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| hg_zt (>= 64) | ac.hg_zt_dbohm | dBohm | 64.47 | 69.138 | 70.943 | 65.202 | 69.046 | 70.118 | 64.586 | 68.431 | 65.106 | 68.951 |
-| hg_bw (>= 1.2) | ac.hg_bw_ghz | GHz | 2.1872 | 2.0559 | 2.1473 | 2.3396 | 1.9953 | 2.1222 | 2.2662 | 1.9559 | 2.2833 | 1.9651 |
-| wr_zt (>= 55) | ac.wr_zt_dbohm | dBohm | 55.901 | 59.02 | 60.586 | 55.611 | 59.093 | 60.733 | 55.155 | 58.623 | 56.214 | 59.643 |
-| wr_bw (>= 2.5) | ac.wr_bw_ghz | GHz | 2.9462 | 3.3754 | 3.8005 | 3.4137 | 3.138 | 3.3515 | 3.1867 | 2.9395 | 3.1905 | 2.9385 |
-| hg_peaking (<= 1.5) | ac.hg_peaking_db | dB | 0.32217 | 0.39627 | 0.37961 | 0.34349 | 0.37447 | 0.35369 | 0.34704 | 0.37795 | 0.31904 | 0.3429 |
-| wr_peaking (<= 1.5) | ac.wr_peaking_db | dB | 0.95468 | 1.1789 | 1.0483 | 1.144 | 1.1431 | 0.97214 | 1.0789 | 1.1024 | 1.0402 | 1.0453 |
-| hg_low (<= 1) | ac.hg_low_mhz | MHz | 0.84213 | 0.41064 | 0.33172 | 0.83673 | 0.41218 | 0.33435 | 0.84493 | 0.41652 | 0.83439 | 0.41226 |
-| wr_low (<= 1) | ac.wr_low_mhz | MHz | 0.84571 | 0.4176 | 0.33843 | 0.84036 | 0.41899 | 0.34184 | 0.84747 | 0.42279 | 0.83846 | 0.4195 |
+| hg_zt (>= 64) | ac.hg_zt_dbohm | dBohm | 64.846 | 69.134 | 70.94 | 65.449 | 69.045 | 70.23 | 64.937 | 68.537 | 65.393 | 68.991 |
+| hg_bw (>= 1.2) | ac.hg_bw_ghz | GHz | 2.1818 | 2.0573 | 2.145 | 2.3387 | 1.9961 | 2.1167 | 2.2618 | 1.9518 | 2.2812 | 1.9643 |
+| wr_zt (>= 55) | ac.wr_zt_dbohm | dBohm | 56.275 | 59.016 | 60.582 | 55.856 | 59.094 | 60.844 | 55.504 | 58.731 | 56.5 | 59.684 |
+| wr_bw (>= 2.5) | ac.wr_bw_ghz | GHz | 2.9456 | 3.3813 | 3.7989 | 3.419 | 3.1427 | 3.346 | 3.1877 | 2.9401 | 3.1937 | 2.9414 |
+| hg_peaking (<= 1.5) | ac.hg_peaking_db | dB | 0.33889 | 0.40683 | 0.38545 | 0.35921 | 0.38534 | 0.36085 | 0.36345 | 0.38926 | 0.33487 | 0.35385 |
+| wr_peaking (<= 1.5) | ac.wr_peaking_db | dB | 0.94628 | 1.1762 | 1.0406 | 1.1376 | 1.1397 | 0.96355 | 1.071 | 1.0967 | 1.0328 | 1.0408 |
+| hg_low (<= 1) | ac.hg_low_mhz | MHz | 0.84393 | 0.41117 | 0.33229 | 0.83869 | 0.41271 | 0.33484 | 0.84679 | 0.41703 | 0.83632 | 0.41278 |
+| wr_low (<= 1) | ac.wr_low_mhz | MHz | 0.84757 | 0.41811 | 0.33898 | 0.84235 | 0.4195 | 0.34233 | 0.84939 | 0.4233 | 0.84042 | 0.42001 |
 
 Rows (signoff/crossings/ulltia_all_crossings.toml):
 

@@ -138,3 +138,41 @@ simulations (ngspice 45, IHP SG13G2 models) unless stated.
   4.011 GHz at ss_hot, WR power 14.26 mW at tt, the sink's sigma 2.6% / 2.8% (HG / WR) against
   2.3% with the 4 um diode and 3.9% / 4.8% with the 0.5 um one (core_op, 100 samples at tt)
   (cells/ulltia_bias.spice).
+
+## The model's first integrator was too slow for PRBS15
+- Seen: model/ulltia.sv's first cut integrated the pole pair by semi-implicit Euler in 0.1 ps
+  substeps inside each clock; in Icarus 13 a 94 ns sweep took 5.8 s (about 160,000 substeps a
+  second), so one PRBS15 eye (13 us) would have taken ~15 minutes.
+- Cause: Icarus runs real arithmetic in behavioural loops slowly; the step had to stay small for
+  the pair's damping to be right.
+- Fix: each section as the bilinear transform of its s-domain form, prewarped at its own corner,
+  one update a clock (0.8 s for the same sweep; the step can be UI/64); tests/model.test holds
+  the -3 dB point and the step response to their closed forms.
+
+## The model's parameters were zero at time 0
+- Seen: the model's first sweep in Icarus printed nan for every point.
+- Cause: the range's parameters were picked in `always @*`, which waits for a change of its inputs
+  and so never ran while RANGE held still: w0 and Q stayed 0 and the pair divided by zero.
+- Fix: continuous assignments (model/ulltia.sv), which hold from time 0.
+
+## The burst bench's first run was too short at ss_cold
+- Seen: bench/burst.sp, run for 3 us, gave "error" at ss_cold: after the 1 mA burst OUT undershoots
+  by 4.2 mV and comes back with a ~0.8 us time constant, still 1.2 mV off at 3 us (signoff sim of
+  signoff/info/ulltia_info.toml, core extracted).
+- Cause: the output coupling's slow return after the undershoot.
+- Fix: the transient runs 6 us, and the deck still checks that OUT has come back by its end.
+
+## The supply-ripple peak sat at the sweep's end
+- Seen: bench/psrr.sp's first peak of the photocurrent equivalent of 10 mV on VDD came out at
+  10 GHz in every run (547 uA in HG at tt), the end of the sweep.
+- Cause: above the band |Zt| falls faster than OUT over VDD, so the ratio grows without meaning.
+- Fix: the peak is taken inside the range's own band, from 1 MHz to its -3 dB point
+  (meas/info_psrr.tcl); its lower bound, missing at first although the header named it, was found
+  by tests/info.test (info-1.4) and added.
+
+## RANGE's pull-down current was written wrong
+- Seen: cells/ulltia_range.spice said the rhigh pull-down draws < 10 uA with RANGE at VDD;
+  bench/range_th.sp gives 9.2 uA at tt and 14.8 uA at ff_hot (signoff sim of
+  signoff/info/ulltia_info.toml).
+- Cause: the comment took the typical resistance, not the bcs / 85 C one (~235 kohm).
+- Fix: the comment gives the simulated currents; the datasheet prints them (information).

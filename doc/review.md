@@ -23,7 +23,7 @@ The corners and crossings beyond what is named here are not run yet (signoff/pen
 | F12 eye polarity | meas/eye.tcl: classes by bit with Zt's sign, signed opening, phase search over 3 UI | a closed eye gives a negative ratio | tests (meas.test): closed eyes negative and open ones positive for both signs of Zt | met |
 | F13 start-up band | bench/startup.sp: 5 mV band | - | signoff run: settle 0.82-2.85 us | met |
 | F14 RANGE left open | cells/ulltia_range.spice: rhigh pull-down ~355 kohm; bench/startup.sp's open-pin case | a start-up case with RANGE open | signoff run: open_hg_mv = 0 at the five corners (the open pin settles as HG) | met |
-| F15 complex pole pair in the model | - | - | the model is not built | pending |
+| F15 complex pole pair in the model | model/ulltia.sv: per range ZT0, w0 and Q (a real pair for Q < 0.5, a complex one above) and the coupling's high-pass; model/model.tcl fits w0 and Q by least squares to the product of the core's and the buffer's block responses; model/bench.tcl (the model bench) | signoff run (rows hg_model_bw, wr_model_bw, five corners, core extracted); tests/model.test | fitted Q 0.72-0.76 (HG) and 0.97-1.02 (WR): complex pairs; model -3 dB within 0.79% (HG) and 1.29% (WR) of the transistors' | met |
 | F16 CI time | - | each eye deck under ~2 min | signoff run ~50 s whole on 8 cores (faults included); eye decks 12-15 s each | met |
 | F17 M_P's body effect | cells/ulltia_core.spice: M_P's n-well on IN | - | M_P's V_SG ~1.0 V at tt (core bench: IN 1.549 V, GP 0.564 V) | met |
 
@@ -34,7 +34,11 @@ Since that table (runs of 2026-12-21 on commit 27cb8e7, the core drawn and extra
   asked: R_N rose again, to 1.09 kohm, for the HG gain at the crossings (L2). Missed, as before;
   the HG bandwidth row has its margin (1.90 GHz against 1.2 at ss_hot).
 - F5: stab runs on the extracted core at the five corners: PM 79.9-85.7 deg (HG), 73.8-81.8 deg
-  (WR). The booster-load fault comes with the model.
+  (WR). The booster-load fault (tests/faults/booster_load_halved.patch: R_BN at half its
+  resistance, in the schematic and the layout alike) is a [[fault]] of signoff/ulltia.toml: its
+  copy's layout is drawn again and wr_bw fails at every corner (0.385 GHz at ss_hot, signoff run's
+  faults check); on a patched copy at tt (`signoff sim signoff/ulltia.toml ac model stab`) the PM
+  moved from 81 / 76 to 117 deg and the model's fitted F0 from 2.19 / 2.71 to 0.57 / 0.59 GHz.
 - F6: the planted fault (Mf's gate on P) is now caught on the schematic operating point
   (signoff/ulltia_dc.toml, rows hg_mf_on and wr_mf_on: Mf's current), since every bench of
   signoff/ulltia.toml simulates the drawn core's layout, which a patch of the schematic leaves
@@ -58,8 +62,13 @@ schematic); "crossings" is `make crossings` (doc/crossings.md, schematic and ext
 | L3 M_P's headroom at the crossings | R_P 1.11 kohm (cells/ulltia_core.spice); bench/core_op.sp prints every signal-path device's margin; rows hg_mp_sat, wr_mp_sat in signoff/ulltia_dc.toml (five corners and ff / wcs / 85 C / 3.465 V) and at every crossing | dc run; crossings (schematic pass: a capacitance-only extraction leaves the operating point as it is) | least 196 mV (HG, ff / wcs / 85 C / 3.465 V; 112 before), 285 mV over the five corners | met |
 | L4 the low end | bench/ac.sp sweeps from 10 kHz; meas/ac.tcl prints hg_low_mhz, wr_low_mhz (tests/meas.test, ac-2.x); rows hg_low, wr_low <= 1 MHz in signoff/ulltia.toml and at four crossings in signoff/ulltia_crossings.toml; the CS gate's rhigh 214 kohm (cells/ulltia_buffer.spice) | signoff run; crossings | 0.836 / 0.840 MHz at ff_hot (1.15 / 1.17 before); start-up 3.35 us at ss_cold | met |
 | L5 eye posts and the fallback | meas/eye.tcl checks run.log with meas/opcheck.tcl first | tests/meas.test post-eye-1.4, 1.5 (a log with the fallback, an aborted transient and a missing log are refused) | - | done |
-| L6 bias matching | - | - | the bias legs' margins and replicas come with the model's work | not built |
-| L7 supply rejection | - | - | a datasheet figure | not built |
-| L8 IN's pad and ESD | - | - | a datasheet figure (WR bandwidth against extra capacitance at IN) | not built |
+| L6 bias matching | bench/core_op.sp prints every ulltia_bias transistor's saturation margin and the least per range; rows hg_bias_sat, wr_bias_sat (>= 100 mV) in signoff/ulltia_dc.toml; cells/ulltia_bias.spice: VBN's diode 2 um x 0.45 um at the sink's current density (mirrored x12, was 0.5 um x48), the cascode's replica 4.8 um (1/5 of the cascode at its density) stacked on the CS replica so that X = VCS (the 35 uA VBC leg removed); row wr_bw_mismatch (ac.wr_bw_ghz >= 2.5 GHz, every one of 30 samples at tt) in signoff/ulltia.toml | dc run (five corners and ff / wcs / 85 C / 3.465 V); `signoff sim signoff/ulltia_dc.toml core_op --corner tt --samples 100` (sink current's spread); signoff run (wr_bw_mismatch) | least bias margin 189 mV (the VBC/VCS leg's pmos xmp2, ss_hot; 629 mV at tt); sigma of the follower's sink current 2.6% / 2.8% (HG / WR) against 3.9% / 4.8% with the 0.5 um diode; WR bandwidth over 30 samples 3.455 GHz least, 3.487 mean, sigma 0.019 GHz | done; the ~2% aim for the sink's spread missed (a 4 um diode gives 2.3% for 0.16 mA more, WR power then over 15 mW in some samples: doc/failures.md) |
+| L7 supply rejection | bench/psrr.sp (OUT over VDD and Zt from one operating point, 1 MHz-10 GHz; meas/info_psrr.tcl, tested in tests/info.test); doc/datasheet.md (table and doc/psrr.png) | `make info` (signoff/info/ulltia_info.toml, core extracted, five corners) | 10 mV on VDD looks like 14.8 uA (HG) and 21.3 uA (WR) of photocurrent at tt, the largest inside each band; 18.8 / 27.4 uA at ff_cold | done (information); a pseudo-differential reference is beyond the specification |
+| L8 IN's pad and ESD | bench/in_cap.sp (five WR TIAs with 0-100 fF of kit MIM at IN; meas/info_incap.tcl, tested in tests/info.test); doc/datasheet.md states the reading (IN is a core pin; pad and ESD count in the 200 fF source) | `make info` at ss_hot, core extracted | WR -3 dB point 2.721 GHz with none, 2.630 with 50 fF, 2.539 with 100 fF (-6.7%) | done (information) |
 | L9 one folder for documents | doc/ (doc/review.md, failures.md, wr_bandwidth.md, crossings.md, design_review.rst) | - | - | done |
 | Smaller: Mf's comment, xrg's value | cells/ulltia_core.spice (Mf: ~4 x 50 uA, runs give 230-280 uA, the reason given); cells/ulltia_buffer.spice (the CS gate's rhigh, now 214 kohm, its value simulated) | - | - | done |
+| Smaller: RANGE's levels, WR noise to 2.5 GHz, burst recovery, RANGE settling | bench/range_th.sp (RANGE's threshold and the pull-down's current), bench/noise.sp (wr_in_rms_2g5_ua), bench/burst.sp, bench/range_step.sp; doc/datasheet.md (pins and information table) | `make info`, core extracted, five corners | threshold 1.52 V at tt (1.43-1.62 V); WR noise to 2.5 GHz 0.702 uA rms at tt, 0.870 at ff_hot; recovery after 1 mA for 10 ns 592 / 416 ns (HG / WR) at tt, 726 / 527 ns at ss_cold; RANGE change settled in 2.39 / 2.68 us at tt, 3.47 / 3.92 us at ss_cold (the review quotes 370-490 ns and 1.6-1.9 us without its criterion; these use OUT within 5 mV, and the two are not compared) | done (information) |
+
+The rows L6, L7, L8 and the last row above, and F5's and F15's figures: runs of 2026-12-21 on the
+sources of commit ccbc14b (`signoff run` of each configuration and `make info`; doc/datasheet.md
+lists them).

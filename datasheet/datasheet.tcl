@@ -43,16 +43,7 @@ namespace eval ds {
     variable cache [dict create]
     variable info {}
 }
-
-proc ds::slurp {path} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
-}
+source [file join $ds::root meas conf.tcl]
 
 # Every "name = number" line of the logs of one run folder, as a dict (the last value wins).
 proc ds::folder {dir} {
@@ -71,7 +62,7 @@ proc ds::folder {dir} {
             continue
         }
         set any 1
-        foreach line [split [ds::slurp $path] "\n"] {
+        foreach line [split [conf::slurp $path] "\n"] {
             if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> n v]
                     && [string is double -strict $v]} {
                 dict set figs $n $v
@@ -154,65 +145,17 @@ proc ds::info_value {bench name corner} {
     error "no figure $bench.$name at $corner in figures.csv of make info"
 }
 
-# The [[spec]] rows of a TOML file: a list of dicts (name figure min max unit about stretch samples
-# statistic corners); only the keys that rows use here are read.
+# The [[spec]] rows of a TOML file, as dicts of their keys (conf::tables, meas/conf.tcl).
 proc ds::rows_of {path} {
-    set out {}
-    set cur {}
-    set in 0
-    foreach line [split [ds::slurp $path] "\n"] {
-        set line [string trim $line]
-        if {[regexp {^\[\[?([a-z_]+)\]?\]$} $line -> table]} {
-            if {$in} {
-                lappend out $cur
-            }
-            set in [expr {$table eq "spec"}]
-            set cur [dict create file [file tail $path]]
-            continue
-        }
-        if {!$in || $line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[regexp {^([a-z_]+)\s*=\s*"(.*)"\s*$} $line -> k v]} {
-            dict set cur $k $v
-        } elseif {[regexp {^([a-z_]+)\s*=\s*([-+0-9.eE]+|true|false)\s*$} $line -> k v]} {
-            dict set cur $k $v
-        } elseif {[regexp {^([a-z_]+)\s*=\s*\[(.*)\]\s*$} $line -> k v]} {
-            dict set cur $k [regsub -all {[",]} $v " "]
-        } else {
-            error "an unparsed line in a \[\[spec\]\] of $path: '$line'"
-        }
-    }
-    if {$in} {
-        lappend out $cur
-    }
-    return $out
-}
-
-# A configuration and the files it includes, included first.
-proc ds::files {path} {
-    set out {}
-    foreach line [split [ds::slurp $path] "\n"] {
-        if {[regexp {^include\s*=\s*"([^"]+)"} $line -> inc]} {
-            variable root
-            set out [concat $out [ds::files [file join $root $inc]]]
-        }
-    }
-    return [concat $out [list $path]]
+    return [lmap block [conf::tables $path spec] {lindex $block 1}]
 }
 
 # The [[corner]] names of FILES.
 proc ds::corners_of {files} {
     set out {}
     foreach path $files {
-        set in 0
-        foreach line [split [ds::slurp $path] "\n"] {
-            set line [string trim $line]
-            if {[regexp {^\[\[?([a-z_]+)\]?\]$} $line -> table]} {
-                set in [expr {$table eq "corner"}]
-            } elseif {$in && [regexp {^name\s*=\s*"([^"]+)"} $line -> n]} {
-                lappend out $n
-            }
+        foreach block [conf::tables $path corner] {
+            lappend out [dict get [lindex $block 1] name]
         }
     }
     if {[llength $out] == 0} {
@@ -239,7 +182,7 @@ proc ds::rows {} {
     set lines [list "| Row | Figure | Limit | tt | Worst (where) | From | Status |" "|---|---|---|---|---|---|---|"]
     foreach {config spec} $configs {
         lassign $spec file from
-        set files [ds::files [file join $root $file]]
+        set files [conf::includes [file join $root $file]]
         set ccorners [ds::corners_of $files]
         foreach path $files {
             foreach row [ds::rows_of $path] {
@@ -388,7 +331,7 @@ proc ds::runs {} {
     set changed {}
     foreach {config spec} $configs {
         set rep [file join [dict get $opts -signoff] $config report.json]
-        set text [ds::slurp $rep]
+        set text [conf::slurp $rep]
         if {![regexp {"verdict"\s*:\s*"([A-Z]+)"} $text -> verdict]} {
             error "no verdict in $rep"
         }
@@ -416,7 +359,7 @@ proc ds::runs {} {
         lappend lines "- \`signoff run [lindex $spec 0]\` (as make test runs it), finished $when UTC: SIGNOFF $verdict; $n input files."
     }
     set csv [file join [dict get $opts -info] figures.csv]
-    set tree [split [string trim [ds::slurp [file join [dict get $opts -info] tree.txt]]] \n]
+    set tree [split [string trim [conf::slurp [file join [dict get $opts -info] tree.txt]]] \n]
     if {![regexp {^commit (\S+)$} [lindex $tree 0] -> icommit]} {
         error "[file join [dict get $opts -info] tree.txt] names no commit"
     }
@@ -508,7 +451,7 @@ proc ds::main {argv} {
         dict set opts $k $v
     }
     set csv [file join [dict get $opts -info] figures.csv]
-    set lines [split [string trim [ds::slurp $csv]] "\n"]
+    set lines [split [string trim [conf::slurp $csv]] "\n"]
     foreach line [lrange $lines 1 end] {
         set f [split $line ,]
         if {[llength $f] != 5 || ![string is double -strict [lindex $f 3]]} {
@@ -516,7 +459,7 @@ proc ds::main {argv} {
         }
         lappend info $f
     }
-    set text [ds::expand [ds::slurp [file join $root [dict get $opts -in]]]]
+    set text [ds::expand [conf::slurp [file join $root [dict get $opts -in]]]]
     set f [open [file join $root [dict get $opts -out]] w]
     puts -nonewline $f $text
     close $f

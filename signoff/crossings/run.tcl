@@ -37,54 +37,18 @@ namespace eval crossings {
     variable table_header "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
     variable values_header "row,where,value,unit,netlist"
 }
-
-proc crossings::slurp {path} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    if {[string trim $text] eq ""} {
-        error "$path is empty"
-    }
-    return $text
-}
+source [file join $crossings::root meas conf.tcl]
 
 # The [[corner]] and [[spec]] blocks of the TOML configuration PATH: {corners rows}, each a list
-# of dicts of their keys (strings unquoted, numbers as written). Other tables are passed over; a
-# line inside a corner or a spec that is not a comment, a blank or `key = "string"` / `key = number`
-# is an error.
+# of dicts of their keys, as conf::tables reads them (meas/conf.tcl: a line inside a corner or a
+# spec that it cannot read is an error); a corner needs name, process, vdd and temp, a spec name,
+# figure and about.
 proc crossings::config {path} {
     set corners {}
     set rows {}
-    set section ""
-    set current {}
-    set n 0
-    foreach line [split [crossings::slurp $path] \n] {
-        incr n
-        set line [string trim $line]
-        if {[regexp {^\[\[?([A-Za-z_.]+)\]\]?$} $line -> name]} {
-            crossings::Close $section $current corners rows
-            set section $name
-            set current {}
-            continue
-        }
-        if {$section ni {corner spec} || $line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[regexp {^([A-Za-z_]+)\s*=\s*"([^"]*)"\s*(#.*)?$} $line -> key value]} {
-        } elseif {[regexp {^([A-Za-z_]+)\s*=\s*([-+0-9.eE]+)\s*(#.*)?$} $line -> key value]
-                && [string is double -strict $value]} {
-        } else {
-            error "[file tail $path] line $n: not read: '$line'"
-        }
-        if {[dict exists $current $key]} {
-            error "[file tail $path] line $n: $key given twice"
-        }
-        dict set current $key $value
+    foreach block [conf::tables $path {corner spec}] {
+        crossings::Close {*}$block corners rows
     }
-    crossings::Close $section $current corners rows
     if {[llength $corners] == 0} {
         error "[file tail $path] has no \[\[corner\]\]"
     }
@@ -119,7 +83,7 @@ proc crossings::Close {section current cvar rvar} {
 # signoff's spec/table.md of a run folder: a dict, about -> {limit worst where status}.
 proc crossings::read_table {path} {
     variable table_header
-    set lines [split [string trim [crossings::slurp $path]] \n]
+    set lines [split [string trim [conf::slurp $path]] \n]
     if {[string trim [lindex $lines 0]] ne $table_header} {
         error "[file tail $path]: an unknown header '[lindex $lines 0]'"
     }
@@ -150,7 +114,7 @@ proc crossings::read_table {path} {
 # signoff's spec/values.csv of a run folder: a dict, name -> list of {where value unit netlist}.
 proc crossings::read_values {path} {
     variable values_header
-    set lines [split [string trim [crossings::slurp $path]] \n]
+    set lines [split [string trim [conf::slurp $path]] \n]
     if {[string trim [lindex $lines 0]] ne $values_header} {
         error "[file tail $path]: an unknown header '[lindex $lines 0]'"
     }
@@ -350,7 +314,7 @@ proc crossings::main {argv} {
             catch {exec {*}[dict get $opts -signoff] sim $config {*}$benches {*}$flags --corner $corner \
                 --out $dir -j [dict get $opts -j] > $log 2>@1}
             # signoff's closing line names the cells it simulated from their schematic.
-            if {![catch {crossings::slurp $log} logtext]
+            if {![catch {conf::slurp $log} logtext]
                     && [regexp {Schematic of ([^;\n]+);} $logtext -> cells] && $cells ni $schematic} {
                 lappend schematic $cells
             }

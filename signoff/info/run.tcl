@@ -68,42 +68,24 @@ namespace eval inforun {
     lappend plan rppd_noise $all {} {rppd_ohm rppd_nv_rthz ideal_nv_rthz rppd_noise_ratio}
     lappend plan range_th $all {} {th_v ipd_ua}
 }
-
-proc inforun::slurp {path} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
-}
+source [file join $inforun::root meas conf.tcl]
 
 # The [[corner]] names and [[bench]] blocks of the TOML configuration PATH: {corners benches}, with
-# benches a dict name -> dict of its keys (strings only). Other tables and keys are passed over.
+# benches a dict name -> dict of its keys, as conf::tables reads them (meas/conf.tcl).
 proc inforun::config {path} {
     set corners {}
     set benches [dict create]
-    set section ""
-    set current {}
-    set n 0
-    foreach line [split [inforun::slurp $path] \n] {
-        incr n
-        set line [string trim $line]
-        if {[regexp {^\[\[?([A-Za-z_.]+)\]\]?$} $line -> name]} {
-            inforun::Close $section $current corners benches
-            set section $name
-            set current {}
-            continue
+    foreach block [conf::tables $path {corner bench}] {
+        lassign $block table current
+        if {![dict exists $current name]} {
+            error "a \[\[$table\]\] without a name"
         }
-        if {$section ni {corner bench} || $line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[regexp {^([A-Za-z_]+)\s*=\s*"([^"]*)"\s*(#.*)?$} $line -> key value]} {
-            dict set current $key $value
+        if {$table eq "corner"} {
+            lappend corners [dict get $current name]
+        } else {
+            dict set benches [dict get $current name] $current
         }
     }
-    inforun::Close $section $current corners benches
     if {[llength $corners] == 0} {
         error "[file tail $path] has no \[\[corner\]\]"
     }
@@ -111,21 +93,6 @@ proc inforun::config {path} {
         error "[file tail $path] has no \[\[bench\]\]"
     }
     return [list $corners $benches]
-}
-
-proc inforun::Close {section current cvar bvar} {
-    upvar 1 $cvar corners $bvar benches
-    if {$section ni {corner bench}} {
-        return
-    }
-    if {![dict exists $current name]} {
-        error "a \[\[$section\]\] without a name"
-    }
-    if {$section eq "corner"} {
-        lappend corners [dict get $current name]
-    } else {
-        dict set benches [dict get $current name] $current
-    }
 }
 
 # The figures of one run's log text: a list of name value pairs, from the lines "name = number"
@@ -225,13 +192,13 @@ proc inforun::main {argv} {
             --out $dir -j [dict get $opts -j]]
         puts "== $bench: [join $cmd]"
         set rc [catch {exec {*}$cmd > $log 2>@1}]
-        set logtext [expr {[file isfile $log] ? [inforun::slurp $log] : ""}]
+        set logtext [expr {[file isfile $log] ? [conf::slurp $log empty] : ""}]
         if {$rc} {
             lappend failures "$bench: signoff sim exited non-zero (see $log)"
             puts "error: [lindex $failures end]"
         }
         set uses_ip [regexp {\.include\s+\.\./cells/ulltia\.spice} \
-            [inforun::slurp [dict get [dict get $benches $bench] deck]]]
+            [conf::slurp [dict get [dict get $benches $bench] deck]]]
         foreach corner $bcorners {
             set run [file join $dir spec $bench $corner]
             if {[catch {
@@ -239,9 +206,9 @@ proc inforun::main {argv} {
                     error "signoff: $said"
                 }
                 set net [inforun::netlist $logtext $uses_ip]
-                set figs [inforun::figures [inforun::slurp [file join $run run.log]] "run.log"]
+                set figs [inforun::figures [conf::slurp [file join $run run.log] empty] "run.log"]
                 if {[dict exists [dict get $benches $bench] post]} {
-                    set post [inforun::slurp [file join $run post.log]]
+                    set post [conf::slurp [file join $run post.log] empty]
                     lappend figs {*}[inforun::figures $post "post.log"]
                 }
                 if {[llength $figs] == 0} {

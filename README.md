@@ -202,8 +202,9 @@ clearly on what it can't, and runs `make test`.
   tb_params.svh), its fit (model.tcl), the model bench (bench.tcl, with buffer.sp, the buffer's
   block deck) and make model-eye (eye.tcl)
 - meas/: Tcl measurement scripts run as the benches' post (raw-file reader, ac, eye, window, loop
-  margin, operating-point check, supply rejection, capacitance at IN); tests/: their tests and the
-  model's (tests/cases/: the project's own inputs), and tests/faults/: planted faults
+  margin, operating-point check, supply rejection, capacitance at IN) and the run scripts' reader of
+  files and configurations (conf.tcl); tests/: their tests and the model's (tests/cases/: the
+  project's own inputs), and tests/faults/: planted faults
 - signoff/: the configurations, the locked limits, the open items; signoff/crossings/: the
   crossings' configuration and run script (outside CI); signoff/info/: the information benches'
   configuration and run script (make info, outside CI)

@@ -371,8 +371,10 @@ proc ds::runs {} {
     }
     set commit [string trim [exec git -C $root rev-parse --short HEAD]]
     set rel [lsort -unique [lmap f $read {string range $f [string length [file normalize $root]/] end}]]
-    set dirty [string trim [exec git -C $root status --porcelain --untracked-files=all -- {*}$rel]]
-    lappend lines "" "Every file that the signoff runs read (their report.json's SHA-256) is as it is at commit [ds::dirty $commit $dirty].\
+    set dirty [string trimright [exec git -C $root status --porcelain --untracked-files=all -- {*}$rel]]
+    lappend lines "" "Every input that signoff lists in these runs' report.json (the cells, decks, layout and fault\
+        patches, by SHA-256; not the scripts that the benches call, in meas/ and model/) is as it is at\
+        commit [ds::dirty $commit $dirty].\
         This sheet was generated [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC.\
         The PNGs are \`make plots\`'s (plots/plots.tcl), which names its own runs in build/plots/runs.txt; the\
         crossings' and the model eyes' documents record their own runs."

@@ -20,7 +20,7 @@
 // corner is exact: with k = tan(w DT / 2), s -> (w / k) (1 - 1/z) / (1 + 1/z). At DT = 1 ps the
 // -3 dB point of a 3 GHz pair moves by ~1e-4; tests/model.test holds the -3 dB point and the step
 // response to their continuous-time closed forms.
-// Not modelled: the slow settling of OUT after a change of RANGE (the coupling's, ~2 us, a
+// Not modelled: the slow settling of OUT after a change of RANGE (the coupling's, 2.4-3.9 us, a
 // datasheet figure of the transistors), noise, and limiting at large photocurrent.
 `timescale 1ps / 1fs
 

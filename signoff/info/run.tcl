@@ -181,7 +181,7 @@ proc inforun::main {argv} {
     # signoff/ that differ from it, recorded at the start (the datasheet names them).
     variable root
     set head [string trim [exec git -C $root rev-parse --short HEAD]]
-    set dirty [string trim [exec git -C $root status --porcelain --untracked-files=all -- cells bench meas layout signoff]]
+    set dirty [string trimright [exec git -C $root status --porcelain --untracked-files=all -- cells bench meas layout signoff]]
     file mkdir [file join $out data]
     set rows {}
     set failures {}

@@ -47,8 +47,8 @@ benches include. Each size has its reason beside the device.
 ## Results
 
 All figures from `signoff run` of each configuration of 2026-12-21 on the sources of commit
-ccbc14b (every file those runs read, by the SHA-256 in their report.json, is as committed here;
-doc/datasheet.md lists the runs), ngspice 45 with the kit's models: **extracted** core (Magic,
+ccbc14b (every input that signoff lists in those runs' report.json, cells, decks, layout and
+fault patches by SHA-256, is as committed here; doc/datasheet.md lists the runs), ngspice 45 with the kit's models: **extracted** core (Magic,
 capacitance only, from build/layout/ulltia_core.gds), the other blocks schematic; signoff's own
 tables call such a run "schematic", as they do whenever any cell is. **Model**: the real-number
 model fitted by the model bench at the same corner (model/bench.tcl). tt = 3.3 V, 27 C; worst =

@@ -255,6 +255,6 @@ and R_L to VDD: a pseudo-differential reference for the limiting amplifier is wo
 - `signoff run signoff/ulltia_dc.toml` (as make test runs it), finished 2026-12-21 21:57 UTC: SIGNOFF PASS; 13 input files.
 - `signoff run signoff/ulltia_crossings.toml` (as make test runs it), finished 2026-12-21 21:57 UTC: SIGNOFF PASS; 14 input files.
 - `signoff run signoff/ulltia_core.toml` (as make test runs it), finished 2026-12-21 21:57 UTC: SIGNOFF PASS; 11 input files.
-- `make info` (signoff/info/run.tcl: `signoff sim` of signoff/info/ulltia_info.toml), finished 2026-12-21 22:01 UTC, on commit ccbc14b with these files changed: eas/info_psrr.tcl, signoff/info/run.tcl.
+- `make info` (signoff/info/run.tcl: `signoff sim` of signoff/info/ulltia_info.toml), finished 2026-12-21 22:31 UTC, on commit a33458a.
 
-Every file that the signoff runs read (their report.json's SHA-256) is as it is at commit ccbc14b. This sheet was generated 2026-12-21 22:04 UTC. The PNGs are `make plots`'s (plots/plots.tcl), which names its own runs in build/plots/runs.txt; the crossings' and the model eyes' documents record their own runs.
+Every input that signoff lists in these runs' report.json (the cells, decks, layout and fault patches, by SHA-256; not the scripts that the benches call, in meas/ and model/) is as it is at commit a33458a. This sheet was generated 2026-12-21 22:37 UTC. The PNGs are `make plots`'s (plots/plots.tcl), which names its own runs in build/plots/runs.txt; the crossings' and the model eyes' documents record their own runs.

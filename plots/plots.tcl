@@ -4,8 +4,8 @@
 #
 #     tclsh plots/plots.tcl [-out build/plots] [-doc doc] [-model build/model-eye] [-info build/info] [-j 2]
 #
-# From the project's root (make plots runs it after make layout-png; make model-eye is run before,
-# by hand). Each bench is one signoff sim at all five locked corners (a second --out into the same
+# From the project's root (make plots runs it after make layout-png; make model-eye and make info
+# are run before it, each as its own make target). Each bench is one signoff sim at all five locked corners (a second --out into the same
 # folder would empty it), into OUT/BENCH/spec/BENCH/CORNER/.
 #   doc/zt_corners.png     |Zt| in dBohm, 10 MHz to 20 GHz, both ranges at the five corners, from
 #                          the ac bench (ac_hg.raw, ac_wr.raw); the specification's 64 and 55 dBohm

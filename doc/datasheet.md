@@ -30,8 +30,8 @@ alone: ngspice's devices are silent in a transient, so the eyes carry no noise.
 |---|---|---|
 | IN | input (current) | Photocurrent input: the photodiode's anode, current flowing into IN (its cathode on a bias at or above VDD). IN sits at 1.55 V (tt). IN is a core pin: the chip's pad and ESD count in the specification's 200 fF source, so their capacitance comes out of the photodiode's share (see WR bandwidth against capacitance at IN below). |
 | OUT | output (voltage) | Single-ended, inverting: OUT falls as the photocurrent rises. DC level 2.44 V (HG) and 2.75 V (WR) at tt, 20 uA mean photocurrent; drives the limiting amplifier's first differential stage directly (its input common-mode window is a row below). The output is AC-coupled inside the IP (the buffer's 2 pF coupling), so the photocurrent's mean does not move OUT's DC level. |
-| RANGE | input (static logic) | 0 V or left open: high gain (an on-chip rhigh pull-down of ~355 kohm holds an open pin low); VDD: wide range. A static pin: after a change OUT settles in the time given below. The inverter's threshold is 1.52 V at tt (1.43-1.62 V at the corners; bench/range_th.sp): drive it below 0.8 V or above 2.4 V. |
-| IBIAS | input (current) | Bias reference: 50 uA pushed into the pin from a source of at least 1 Mohm (the benches: 50 uA in parallel with 1 Mohm and 1 pF from VDD). IBIAS sits at ~1.05 V. Every bias of the IP is a mirror of it: with IBIAS at zero the IP draws no current. |
+| RANGE | input (static logic) | 0 V or left open: high gain (an on-chip rhigh pull-down holds an open pin low; a driver holding RANGE at VDD feeds it 9.2 uA at tt, 14.8 uA at ff_hot); VDD: wide range. A static pin: after a change OUT settles in the time given below. The inverter's threshold is 1.52 V at tt (1.43-1.62 V at the corners; bench/range_th.sp). Recommended levels, with ~0.6 V to the threshold at any corner: below 0.8 V and above 2.4 V (not simulated as such). |
+| IBIAS | input (current) | Bias reference: 50 uA pushed into the pin from a source of at least 1 Mohm (the benches: 50 uA in parallel with 1 Mohm and 1 pF from VDD). IBIAS is the gate and drain of an NMOS diode (cells/ulltia_bias.spice): a current input, not a voltage reference. Every bias of the IP is a mirror of it: with IBIAS at zero the IP draws no current. |
 | VDD | supply | 3.135-3.465 V. |
 | VSS | ground | Substrate and ground. |
 
@@ -257,4 +257,4 @@ and R_L to VDD: a pseudo-differential reference for the limiting amplifier is wo
 - `signoff run signoff/ulltia_core.toml` (as make test runs it), finished 2026-12-21 21:57 UTC: SIGNOFF PASS; 11 input files.
 - `make info` (signoff/info/run.tcl: `signoff sim` of signoff/info/ulltia_info.toml), finished 2026-12-21 22:31 UTC, on commit a33458a.
 
-Every input that signoff lists in these runs' report.json (the cells, decks, layout and fault patches, by SHA-256; not the scripts that the benches call, in meas/ and model/) is as it is at commit a33458a. This sheet was generated 2026-12-21 22:37 UTC. The PNGs are `make plots`'s (plots/plots.tcl), which names its own runs in build/plots/runs.txt; the crossings' and the model eyes' documents record their own runs.
+Every input that signoff lists in these runs' report.json (the cells, decks, layout and fault patches, by SHA-256; not the scripts that the benches call, in meas/ and model/) is as it is at commit 2912eb5. This sheet was generated 2026-12-21 22:41 UTC. The PNGs are `make plots`'s (plots/plots.tcl), which names its own runs in build/plots/runs.txt; the crossings' and the model eyes' documents record their own runs.

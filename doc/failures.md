@@ -142,7 +142,7 @@ simulations (ngspice 45, IHP SG13G2 models) unless stated.
 ## The model's first integrator was too slow for PRBS15
 - Seen: model/ulltia.sv's first cut integrated the pole pair by semi-implicit Euler in 0.1 ps
   substeps inside each clock; in Icarus 13 a 94 ns sweep took 5.8 s (about 160,000 substeps a
-  second), so one PRBS15 eye (13 us) would have taken ~15 minutes.
+  second; a scratch run of model/tb_sweep.sv at four frequencies), so one PRBS15 eye (13 us) would have taken ~15 minutes.
 - Cause: Icarus runs real arithmetic in behavioural loops slowly; the step had to stay small for
   the pair's damping to be right.
 - Fix: each section as the bilinear transform of its s-domain form, prewarped at its own corner,
@@ -150,7 +150,7 @@ simulations (ngspice 45, IHP SG13G2 models) unless stated.
   the -3 dB point and the step response to their closed forms.
 
 ## The model's parameters were zero at time 0
-- Seen: the model's first sweep in Icarus printed nan for every point.
+- Seen: the model's first sweep in Icarus (the same scratch run) printed nan for every point.
 - Cause: the range's parameters were picked in `always @*`, which waits for a change of its inputs
   and so never ran while RANGE held still: w0 and Q stayed 0 and the pair divided by zero.
 - Fix: continuous assignments (model/ulltia.sv), which hold from time 0.

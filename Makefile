@@ -68,28 +68,30 @@ test:
 signoff: layout
 	@set -e; for c in $(CONFIGS); do $(SIGNOFF) run $$c; done
 
-# The core's layout (layout/ulltia_core.tcl): three headless Magic runs, as signoff's drawn-layout
-# notes ask for the kit's poly resistors: draw with the kit's tech; paint EXTBlock (and an rhigh's
-# nSD) with the vendor-layer tech; read both with 'gds readonly true', label the ports, write the GDS.
+# Each leaf's layout (layout/CELL.tcl): three headless Magic runs, as the kit's poly resistors need:
+# draw with the kit's tech and check the guard rings (layout/lib.tcl); paint EXTBlock (and an
+# rhigh's nSD) with the vendor-layer tech; read both with 'gds readonly true', label the ports,
+# write the GDS.
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT   := build/layout
+LEAVES   := $(filter-out lib extblock assemble,$(patsubst layout/%.tcl,%,$(wildcard layout/ulltia_*.tcl)))
 
-layout: $(LAYOUT)/ulltia_core.gds
+layout: $(LEAVES:%=$(LAYOUT)/%.gds)
 
-$(LAYOUT)/ulltia_core.gds: layout/ulltia_core.tcl layout/extblock.tcl layout/assemble.tcl
+$(LAYOUT)/%.gds: layout/%.tcl layout/lib.tcl layout/extblock.tcl layout/assemble.tcl
 	@command -v $(MAGIC) >/dev/null 2>&1 || { echo "error: Magic ($(MAGIC)) is not installed: make layout needs it"; exit 1; }
 	@test -f "$(MAGICRC)" || { echo "error: no IHP SG13G2 Magic setup at $(MAGICRC) (is PDK_ROOT set?)"; exit 1; }
-	@mkdir -p $(LAYOUT); rm -f $(LAYOUT)/ulltia_core*.gds
-	@set -e; for step in "draw:drawn:-rcfile $(MAGICRC) layout/ulltia_core.tcl" \
+	@mkdir -p $(LAYOUT); rm -f $(LAYOUT)/$*.gds $(LAYOUT)/$*_drawn.gds $(LAYOUT)/$*_extblock.gds
+	@set -e; for step in "draw:drawn:-rcfile $(MAGICRC) layout/$*.tcl" \
 	    "extblock:extblock:-norcfile layout/extblock.tcl" "assemble:assembled:-rcfile $(MAGICRC) layout/assemble.tcl"; do \
 	  name=$${step%%:*}; rest=$${step#*:}; done=$${rest%%:*}; args=$${rest#*:}; \
-	  $(MAGIC) -dnull -noconsole $$args > $(LAYOUT)/$$name.log 2>&1 < /dev/null || true; \
-	  grep -q "^ulltia_core layout: $$done" $(LAYOUT)/$$name.log \
-	    || { tail -n 20 $(LAYOUT)/$$name.log; echo "error: Magic's $$name run did not finish; see $(LAYOUT)/$$name.log"; exit 1; }; \
+	  CELL=$* $(MAGIC) -dnull -noconsole $$args > $(LAYOUT)/$*_$$name.log 2>&1 < /dev/null || true; \
+	  grep -q "^$* layout: $$done" $(LAYOUT)/$*_$$name.log \
+	    || { grep '^error' $(LAYOUT)/$*_$$name.log; tail -n 20 $(LAYOUT)/$*_$$name.log; echo "error: Magic's $$name run of $* did not finish; see $(LAYOUT)/$*_$$name.log"; exit 1; }; \
 	done
-	@test -s $@ || { echo "error: Magic wrote no $@; see $(LAYOUT)/*.log"; exit 1; }
-	@grep -h "bounding box" $(LAYOUT)/draw.log
+	@test -s $@ || { echo "error: Magic wrote no $@; see $(LAYOUT)/$*_*.log"; exit 1; }
+	@grep -h "bounding box\| ring " $(LAYOUT)/$*_draw.log
 
 # The layout's picture (doc/ulltia_core_layout.png), drawn by KLayout from the GDS.
 layout-png: $(LAYOUT)/ulltia_core.gds

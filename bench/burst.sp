@@ -23,6 +23,7 @@ ulltia burst: recovery after a 1 mA, 10 ns photocurrent burst, both ranges
 .csparam tend={t0 + tr + pw + tr}
 .include ../cells/ulltia.spice
 .include lib/pd.spice
+.include lib/nwell.spice
 .include lib/la.spice
 .include lib/sources.spice
 
@@ -38,6 +39,7 @@ xpd_hg a_hg in_hg kpd ulltia_pd
 xrd_hg range_hg 0 ulltia_range_drive v0=0 v1=0
 xib_hg ibias_hg vref ulltia_iref
 xhg in_hg out_hg range_hg ibias_hg vdd_hg 0 ulltia
+xnwhg in_hg 0 ulltia_nwell
 xho_hg out_hg hold_hg 0 ulltia_la_hold
 xla_hg out_hg hold_hg lap_hg lan_hg vla 0 ulltia_la
 
@@ -48,6 +50,7 @@ xpd_wr a_wr in_wr kpd ulltia_pd
 xrd_wr range_wr 0 ulltia_range_drive v0={vdd} v1={vdd}
 xib_wr ibias_wr vref ulltia_iref
 xwr in_wr out_wr range_wr ibias_wr vdd_wr 0 ulltia
+xnwwr in_wr 0 ulltia_nwell
 xho_wr out_wr hold_wr 0 ulltia_la_hold
 xla_wr out_wr hold_wr lap_wr lan_wr vla 0 ulltia_la
 

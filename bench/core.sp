@@ -23,6 +23,7 @@
 .include ../cells/ulltia_bias.spice
 .include ../cells/ulltia_range.spice
 .include lib/pd.spice
+.include lib/nwell.spice
 .include lib/la.spice
 .include lib/sources.spice
 
@@ -36,8 +37,9 @@ vref vref 0 {vdd}
 iph_h pdk a_h dc 20u ac 0
 xpd_h a_h in_h pdk ulltia_pd
 xcore_h in_h in_h outn_h rng_h rngb_h vbf_h vdd 0 ulltia_core
-xbuf_h outn_h out_h rngb_h vbn_h vcs_h vbc_h vdd 0 ulltia_buffer
-xbias_h ib_h vbn_h vbf_h vcs_h vbc_h vdd 0 ulltia_bias
+xnwcore_h in_h 0 ulltia_nwell
+xbuf_h outn_h out_h rngb_h ibn_h ics_h vdd 0 ulltia_buffer
+xbias_h ib_h ibn_h ics_h vbf_h vdd 0 ulltia_bias
 xrange_h rng_h rngb_h vdd 0 ulltia_range
 xiref_h ib_h vref ulltia_iref
 xrd_h rng_h 0 ulltia_range_drive v0=0 v1=0
@@ -49,8 +51,9 @@ iout_h 0 outn_h dc 0 ac 0
 iph_w pdk a_w dc 20u ac 0
 xpd_w a_w in_w pdk ulltia_pd
 xcore_w in_w in_w outn_w rng_w rngb_w vbf_w vdd 0 ulltia_core
-xbuf_w outn_w out_w rngb_w vbn_w vcs_w vbc_w vdd 0 ulltia_buffer
-xbias_w ib_w vbn_w vbf_w vcs_w vbc_w vdd 0 ulltia_bias
+xnwcore_w in_w 0 ulltia_nwell
+xbuf_w outn_w out_w rngb_w ibn_w ics_w vdd 0 ulltia_buffer
+xbias_w ib_w ibn_w ics_w vbf_w vdd 0 ulltia_bias
 xrange_w rng_w rngb_w vdd 0 ulltia_range
 xiref_w ib_w vref ulltia_iref
 xrd_w rng_w 0 ulltia_range_drive v0={vdd} v1={vdd}
@@ -61,8 +64,9 @@ iout_w 0 outn_w dc 0 ac 0
 * --- Z_in chains: the 20 uA mean and the AC test current straight into IN, no photodiode
 iz_h pdk in_zh dc 20u ac 0
 xcore_zh in_zh in_zh outn_zh rng_zh rngb_zh vbf_zh vdd 0 ulltia_core
-xbuf_zh outn_zh out_zh rngb_zh vbn_zh vcs_zh vbc_zh vdd 0 ulltia_buffer
-xbias_zh ib_zh vbn_zh vbf_zh vcs_zh vbc_zh vdd 0 ulltia_bias
+xnwcore_zh in_zh 0 ulltia_nwell
+xbuf_zh outn_zh out_zh rngb_zh ibn_zh ics_zh vdd 0 ulltia_buffer
+xbias_zh ib_zh ibn_zh ics_zh vbf_zh vdd 0 ulltia_bias
 xrange_zh rng_zh rngb_zh vdd 0 ulltia_range
 xiref_zh ib_zh vref ulltia_iref
 xrd_zh rng_zh 0 ulltia_range_drive v0=0 v1=0
@@ -71,8 +75,9 @@ xhold_zh out_zh hold_zh 0 ulltia_la_hold
 
 iz_w pdk in_zw dc 20u ac 0
 xcore_zw in_zw in_zw outn_zw rng_zw rngb_zw vbf_zw vdd 0 ulltia_core
-xbuf_zw outn_zw out_zw rngb_zw vbn_zw vcs_zw vbc_zw vdd 0 ulltia_buffer
-xbias_zw ib_zw vbn_zw vbf_zw vcs_zw vbc_zw vdd 0 ulltia_bias
+xnwcore_zw in_zw 0 ulltia_nwell
+xbuf_zw outn_zw out_zw rngb_zw ibn_zw ics_zw vdd 0 ulltia_buffer
+xbias_zw ib_zw ibn_zw ics_zw vbf_zw vdd 0 ulltia_bias
 xrange_zw rng_zw rngb_zw vdd 0 ulltia_range
 xiref_zw ib_zw vref ulltia_iref
 xrd_zw rng_zw 0 ulltia_range_drive v0={vdd} v1={vdd}

@@ -12,6 +12,7 @@
 *                                                     M_P, MBP, the follower, its sink, CS unit 1
 *                                                     and the cascode
 *   sat_{h,w}_bias_DEVICE_mv                         the same of every transistor of ulltia_bias
+*   sat_{h,w}_buf_{xmnb,xmcsr,xmcb}_mv               and of the replicas in ulltia_buffer
 *                                                     (a diode's V_DS is its V_GS, so its margin
 *                                                     is V_GS - V_DS,sat, about its threshold)
 *   hg_bias_sat_mv wr_bias_sat_mv                    the least of the bias margins, per range
@@ -25,6 +26,7 @@
 .include ../cells/ulltia_bias.spice
 .include ../cells/ulltia_range.spice
 .include lib/pd.spice
+.include lib/nwell.spice
 .include lib/la.spice
 .include lib/sources.spice
 
@@ -38,8 +40,9 @@ vref vref 0 {vdd}
 iph_h pdk a_h dc 20u
 xpd_h a_h in_h pdk ulltia_pd
 xcore_h in_h in_h outn_h rng_h rngb_h vbf_h vdd 0 ulltia_core
-xbuf_h outn_h out_h rngb_h vbn_h vcs_h vbc_h vdd 0 ulltia_buffer
-xbias_h ib_h vbn_h vbf_h vcs_h vbc_h vdd 0 ulltia_bias
+xnwcore_h in_h 0 ulltia_nwell
+xbuf_h outn_h out_h rngb_h ibn_h ics_h vdd 0 ulltia_buffer
+xbias_h ib_h ibn_h ics_h vbf_h vdd 0 ulltia_bias
 xrange_h rng_h rngb_h vdd 0 ulltia_range
 xiref_h ib_h vref ulltia_iref
 xrd_h rng_h 0 ulltia_range_drive v0=0 v1=0
@@ -50,8 +53,9 @@ xhold_h out_h hold_h 0 ulltia_la_hold
 iph_w pdk a_w dc 20u
 xpd_w a_w in_w pdk ulltia_pd
 xcore_w in_w in_w outn_w rng_w rngb_w vbf_w vdd 0 ulltia_core
-xbuf_w outn_w out_w rngb_w vbn_w vcs_w vbc_w vdd 0 ulltia_buffer
-xbias_w ib_w vbn_w vbf_w vcs_w vbc_w vdd 0 ulltia_bias
+xnwcore_w in_w 0 ulltia_nwell
+xbuf_w outn_w out_w rngb_w ibn_w ics_w vdd 0 ulltia_buffer
+xbias_w ib_w ibn_w ics_w vbf_w vdd 0 ulltia_bias
 xrange_w rng_w rngb_w vdd 0 ulltia_range
 xiref_w ib_w vref ulltia_iref
 xrd_w rng_w 0 ulltia_range_drive v0={vdd} v1={vdd}
@@ -101,11 +105,10 @@ foreach r h w
     let m = (@n.xbuf_{$r}.{$d}.nsg13_hv_nmos[vds] - @n.xbuf_{$r}.{$d}.nsg13_hv_nmos[vdss]) * 1000
     echo "sat_{$r}_buf_{$d}_mv = $&m"
   end
-* ulltia_bias: the mirrors' input diodes, the legs' pmos sources and the replicas (design-review
-* L6); the least of them is kept per range, starting from the first device's own margin, so that a
-* probe that fails leaves no figure rather than a default
+* the bias chain: ulltia_bias's mirrors and legs, and the replicas in ulltia_buffer; the least
+* starts from the first device's own margin, so that a failed probe leaves no figure
   let least = (@n.xbias_{$r}.xmn0.nsg13_hv_nmos[vds] - @n.xbias_{$r}.xmn0.nsg13_hv_nmos[vdss]) * 1000
-  foreach d xmn0 xmn1 xmnb xmcsr xmcb
+  foreach d xmn0 xmn1
     let m = (@n.xbias_{$r}.{$d}.nsg13_hv_nmos[vds] - @n.xbias_{$r}.{$d}.nsg13_hv_nmos[vdss]) * 1000
     echo "sat_{$r}_bias_{$d}_mv = $&m"
     if m < least
@@ -115,6 +118,13 @@ foreach r h w
   foreach d xmp0 xmp1 xmp2 xmp4
     let m = (@n.xbias_{$r}.{$d}.nsg13_hv_pmos[vds] - @n.xbias_{$r}.{$d}.nsg13_hv_pmos[vdss]) * 1000
     echo "sat_{$r}_bias_{$d}_mv = $&m"
+    if m < least
+      let least = m
+    end
+  end
+  foreach d xmnb xmcsr xmcb
+    let m = (@n.xbuf_{$r}.{$d}.nsg13_hv_nmos[vds] - @n.xbuf_{$r}.{$d}.nsg13_hv_nmos[vdss]) * 1000
+    echo "sat_{$r}_buf_{$d}_mv = $&m"
     if m < least
       let least = m
     end

@@ -11,6 +11,7 @@ ulltia eye_wr: PRBS7 eye at 5 Gb/s in the wide range
 .param vdd=3.3
 .include ../cells/ulltia.spice
 .include lib/pd.spice
+.include lib/nwell.spice
 .include lib/la.spice
 .include lib/sources.spice
 .include lib/prbs7_5g.inc
@@ -27,6 +28,7 @@ xpd  a in kpd ulltia_pd
 xrd  range 0 ulltia_range_drive v0={vdd} v1={vdd}
 xib  ibias vref ulltia_iref
 xdut in out range ibias vdd_t 0 ulltia
+xnwdut in 0 ulltia_nwell
 xho  out hold 0 ulltia_la_hold
 xla  out hold lap lan vla 0 ulltia_la
 

@@ -22,6 +22,7 @@ ulltia in_cap: wide-range bandwidth against extra capacitance at IN, 0-100 fF
 .param side(c)={(sqrt(4*cjsw*cjsw + cap_carea*c*1e-15) - 2*cjsw) / cap_carea}
 .include ../cells/ulltia.spice
 .include lib/pd.spice
+.include lib/nwell.spice
 .include lib/la.spice
 .include lib/sources.spice
 
@@ -37,6 +38,7 @@ xpd_c0 a_c0 in_c0 kpd ulltia_pd
 xrd_c0 range_c0 0 ulltia_range_drive v0={vdd} v1={vdd}
 xib_c0 ibias_c0 vref ulltia_iref
 xwr_c0 in_c0 out_c0 range_c0 ibias_c0 vdd_c0 0 ulltia
+xnwwr_c0 in_c0 0 ulltia_nwell
 xho_c0 out_c0 hold_c0 0 ulltia_la_hold
 xla_c0 out_c0 hold_c0 lap_c0 lan_c0 vla 0 ulltia_la
 
@@ -48,6 +50,7 @@ xcin_c25 in_c25 0 cap_cmim w={side(25)*1u} l={side(25)*1u}
 xrd_c25 range_c25 0 ulltia_range_drive v0={vdd} v1={vdd}
 xib_c25 ibias_c25 vref ulltia_iref
 xwr_c25 in_c25 out_c25 range_c25 ibias_c25 vdd_c25 0 ulltia
+xnwwr_c25 in_c25 0 ulltia_nwell
 xho_c25 out_c25 hold_c25 0 ulltia_la_hold
 xla_c25 out_c25 hold_c25 lap_c25 lan_c25 vla 0 ulltia_la
 
@@ -59,6 +62,7 @@ xcin_c50 in_c50 0 cap_cmim w={side(50)*1u} l={side(50)*1u}
 xrd_c50 range_c50 0 ulltia_range_drive v0={vdd} v1={vdd}
 xib_c50 ibias_c50 vref ulltia_iref
 xwr_c50 in_c50 out_c50 range_c50 ibias_c50 vdd_c50 0 ulltia
+xnwwr_c50 in_c50 0 ulltia_nwell
 xho_c50 out_c50 hold_c50 0 ulltia_la_hold
 xla_c50 out_c50 hold_c50 lap_c50 lan_c50 vla 0 ulltia_la
 
@@ -70,6 +74,7 @@ xcin_c75 in_c75 0 cap_cmim w={side(75)*1u} l={side(75)*1u}
 xrd_c75 range_c75 0 ulltia_range_drive v0={vdd} v1={vdd}
 xib_c75 ibias_c75 vref ulltia_iref
 xwr_c75 in_c75 out_c75 range_c75 ibias_c75 vdd_c75 0 ulltia
+xnwwr_c75 in_c75 0 ulltia_nwell
 xho_c75 out_c75 hold_c75 0 ulltia_la_hold
 xla_c75 out_c75 hold_c75 lap_c75 lan_c75 vla 0 ulltia_la
 
@@ -81,6 +86,7 @@ xcin_c100 in_c100 0 cap_cmim w={side(100)*1u} l={side(100)*1u}
 xrd_c100 range_c100 0 ulltia_range_drive v0={vdd} v1={vdd}
 xib_c100 ibias_c100 vref ulltia_iref
 xwr_c100 in_c100 out_c100 range_c100 ibias_c100 vdd_c100 0 ulltia
+xnwwr_c100 in_c100 0 ulltia_nwell
 xho_c100 out_c100 hold_c100 0 ulltia_la_hold
 xla_c100 out_c100 hold_c100 lap_c100 lan_c100 vla 0 ulltia_la
 

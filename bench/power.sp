@@ -8,6 +8,7 @@ ulltia power: total power into the IP's pins in both ranges, 3.3 V, 27 C
 .param vdd=3.3
 .include ../cells/ulltia.spice
 .include lib/pd.spice
+.include lib/nwell.spice
 .include lib/la.spice
 .include lib/sources.spice
 
@@ -25,6 +26,7 @@ xib_hg iref_hg vref ulltia_iref
 * ammeter: I_REF into the IBIAS pin
 vir_hg iref_hg ibias_hg dc 0
 xhg in_hg out_hg range_hg ibias_hg vdd_hg 0 ulltia
+xnwhg in_hg 0 ulltia_nwell
 xho_hg out_hg hold_hg 0 ulltia_la_hold
 xla_hg out_hg hold_hg lap_hg lan_hg vla 0 ulltia_la
 
@@ -36,6 +38,7 @@ xrd_wr range_wr 0 ulltia_range_drive v0={vdd} v1={vdd}
 xib_wr iref_wr vref ulltia_iref
 vir_wr iref_wr ibias_wr dc 0
 xwr in_wr out_wr range_wr ibias_wr vdd_wr 0 ulltia
+xnwwr in_wr 0 ulltia_nwell
 xho_wr out_wr hold_wr 0 ulltia_la_hold
 xla_wr out_wr hold_wr lap_wr lan_wr vla 0 ulltia_la
 
@@ -48,6 +51,7 @@ xrd_h2 range_h2 0 ulltia_range_drive v0=0 v1=0
 xib_h2 iref_h2 vref ulltia_iref
 vir_h2 iref_h2 ibias_h2 dc 0
 xh2 in_h2 out_h2 range_h2 ibias_h2 vdd_h2 0 ulltia
+xnwh2 in_h2 0 ulltia_nwell
 xho_h2 out_h2 hold_h2 0 ulltia_la_hold
 xla_h2 out_h2 hold_h2 lap_h2 lan_h2 vla 0 ulltia_la iref=200u
 

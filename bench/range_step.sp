@@ -20,6 +20,7 @@ ulltia range_step: settling of OUT after a RANGE change, either way
 .csparam tst={tstep}
 .include ../cells/ulltia.spice
 .include lib/pd.spice
+.include lib/nwell.spice
 .include lib/la.spice
 .include lib/sources.spice
 
@@ -35,6 +36,7 @@ xpd_hw a_hw in_hw kpd ulltia_pd
 xrd_hw range_hw 0 ulltia_range_drive v0=0 v1={vdd} td={tstep}
 xib_hw ibias_hw vref ulltia_iref
 xhw in_hw out_hw range_hw ibias_hw vdd_hw 0 ulltia
+xnwhw in_hw 0 ulltia_nwell
 xho_hw out_hw hold_hw 0 ulltia_la_hold
 xla_hw out_hw hold_hw lap_hw lan_hw vla 0 ulltia_la
 
@@ -45,6 +47,7 @@ xpd_wh a_wh in_wh kpd ulltia_pd
 xrd_wh range_wh 0 ulltia_range_drive v0={vdd} v1=0 td={tstep}
 xib_wh ibias_wh vref ulltia_iref
 xwh in_wh out_wh range_wh ibias_wh vdd_wh 0 ulltia
+xnwwh in_wh 0 ulltia_nwell
 xho_wh out_wh hold_wh 0 ulltia_la_hold
 xla_wh out_wh hold_wh lap_wh lan_wh vla 0 ulltia_la
 

@@ -10,6 +10,7 @@ ulltia range_th: the RANGE pin's logic threshold
 .param vdd=3.3
 .include ../cells/ulltia.spice
 .include lib/pd.spice
+.include lib/nwell.spice
 .include lib/la.spice
 .include lib/sources.spice
 
@@ -23,6 +24,7 @@ iph kpd a dc 20u
 xpd a in kpd ulltia_pd
 xib ibias vref ulltia_iref
 xtia in out range ibias vdd 0 ulltia
+xnwtia in 0 ulltia_nwell
 xho out hold 0 ulltia_la_hold
 xla out hold lap lan vla 0 ulltia_la
 * the RANGE drive: a DC level through 1 kohm, as bench/lib/sources.spice's ulltia_range_drive; the

@@ -21,6 +21,7 @@
 .include ../cells/ulltia_bias.spice
 .include ../cells/ulltia_range.spice
 .include lib/pd.spice
+.include lib/nwell.spice
 .include lib/la.spice
 .include lib/sources.spice
 
@@ -36,8 +37,9 @@ vx_h in_h j_h dc 0
 vy_h bg_h j_h dc 0 ac 0
 ij_h 0 j_h dc 0 ac 0
 xcore_h in_h bg_h outn_h rng_h rngb_h vbf_h vdd 0 ulltia_core
-xbuf_h outn_h out_h rngb_h vbn_h vcs_h vbc_h vdd 0 ulltia_buffer
-xbias_h ib_h vbn_h vbf_h vcs_h vbc_h vdd 0 ulltia_bias
+xnwcore_h in_h 0 ulltia_nwell
+xbuf_h outn_h out_h rngb_h ibn_h ics_h vdd 0 ulltia_buffer
+xbias_h ib_h ibn_h ics_h vbf_h vdd 0 ulltia_bias
 xrange_h rng_h rngb_h vdd 0 ulltia_range
 xiref_h ib_h vref ulltia_iref
 xrd_h rng_h 0 ulltia_range_drive v0=0 v1=0
@@ -51,8 +53,9 @@ vx_w in_w j_w dc 0
 vy_w bg_w j_w dc 0 ac 0
 ij_w 0 j_w dc 0 ac 0
 xcore_w in_w bg_w outn_w rng_w rngb_w vbf_w vdd 0 ulltia_core
-xbuf_w outn_w out_w rngb_w vbn_w vcs_w vbc_w vdd 0 ulltia_buffer
-xbias_w ib_w vbn_w vbf_w vcs_w vbc_w vdd 0 ulltia_bias
+xnwcore_w in_w 0 ulltia_nwell
+xbuf_w outn_w out_w rngb_w ibn_w ics_w vdd 0 ulltia_buffer
+xbias_w ib_w ibn_w ics_w vbf_w vdd 0 ulltia_bias
 xrange_w rng_w rngb_w vdd 0 ulltia_range
 xiref_w ib_w vref ulltia_iref
 xrd_w rng_w 0 ulltia_range_drive v0={vdd} v1={vdd}

@@ -25,6 +25,7 @@ ulltia startup: settling from a supply ramp, and the state reached from opposite
 .csparam vsup={vdd}
 .include ../cells/ulltia.spice
 .include lib/pd.spice
+.include lib/nwell.spice
 .include lib/la.spice
 .include lib/sources.spice
 
@@ -37,6 +38,7 @@ xpd_zhg a_zhg in_zhg sup_zhg ulltia_pd
 xrd_zhg range_zhg vss_zhg ulltia_range_drive v0=0 v1=0
 xib_zhg ibias_zhg sup_zhg ulltia_iref
 xzhg in_zhg out_zhg range_zhg ibias_zhg vdd_zhg vss_zhg ulltia
+xnwzhg in_zhg vss_zhg ulltia_nwell
 xho_zhg out_zhg hold_zhg vss_zhg ulltia_la_hold
 xla_zhg out_zhg hold_zhg lap_zhg lan_zhg sup_zhg vss_zhg ulltia_la
 
@@ -49,6 +51,7 @@ xpd_zwr a_zwr in_zwr sup_zwr ulltia_pd
 xrd_zwr range_zwr sup_zwr ulltia_range_drive v0=0 v1=0
 xib_zwr ibias_zwr sup_zwr ulltia_iref
 xzwr in_zwr out_zwr range_zwr ibias_zwr vdd_zwr vss_zwr ulltia
+xnwzwr in_zwr vss_zwr ulltia_nwell
 xho_zwr out_zwr hold_zwr vss_zwr ulltia_la_hold
 xla_zwr out_zwr hold_zwr lap_zwr lan_zwr sup_zwr vss_zwr ulltia_la
 
@@ -60,6 +63,7 @@ iph_zop sup_zop a_zop dc 20u
 xpd_zop a_zop in_zop sup_zop ulltia_pd
 xib_zop ibias_zop sup_zop ulltia_iref
 xzop in_zop out_zop range_zop ibias_zop vdd_zop vss_zop ulltia
+xnwzop in_zop vss_zop ulltia_nwell
 xho_zop out_zop hold_zop vss_zop ulltia_la_hold
 xla_zop out_zop hold_zop lap_zop lan_zop sup_zop vss_zop ulltia_la
 
@@ -73,6 +77,7 @@ xpd_shg a_shg in_shg sup_shg ulltia_pd
 xrd_shg range_shg vss_shg ulltia_range_drive v0=0 v1=0
 xib_shg ibias_shg sup_shg ulltia_iref
 xshg in_shg out_shg range_shg ibias_shg vdd_shg vss_shg ulltia
+xnwshg in_shg vss_shg ulltia_nwell
 xho_shg out_shg hold_shg vss_shg ulltia_la_hold
 xla_shg out_shg hold_shg lap_shg lan_shg sup_shg vss_shg ulltia_la
 
@@ -86,6 +91,7 @@ xpd_swr a_swr in_swr sup_swr ulltia_pd
 xrd_swr range_swr sup_swr ulltia_range_drive v0=0 v1=0
 xib_swr ibias_swr sup_swr ulltia_iref
 xswr in_swr out_swr range_swr ibias_swr vdd_swr vss_swr ulltia
+xnwswr in_swr vss_swr ulltia_nwell
 xho_swr out_swr hold_swr vss_swr ulltia_la_hold
 xla_swr out_swr hold_swr lap_swr lan_swr sup_swr vss_swr ulltia_la
 
@@ -98,6 +104,7 @@ iph_sop sup_sop a_sop dc 20u
 xpd_sop a_sop in_sop sup_sop ulltia_pd
 xib_sop ibias_sop sup_sop ulltia_iref
 xsop in_sop out_sop range_sop ibias_sop vdd_sop vss_sop ulltia
+xnwsop in_sop vss_sop ulltia_nwell
 xho_sop out_sop hold_sop vss_sop ulltia_la_hold
 xla_sop out_sop hold_sop lap_sop lan_sop sup_sop vss_sop ulltia_la
 

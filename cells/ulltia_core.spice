@@ -82,8 +82,9 @@ xrbp GP VSS VSS rppd w=1u l=10u
 xmbp GP BG SP SP sg13_hv_pmos w=30u l=0.4u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
 * R_SP: 3.54 kohm (1 x 13.5 um) degeneration to VDD, ~0.76 V across it.
 xrsp VDD SP VSS rppd w=1u l=13.5u
-* C_SP: cap_cmim 36 x 36 um (~1.9 pF) bypasses R_SP to VDD.
-xcsp VDD SP cap_cmim w=36u l=36u
+* C_SP: cap_cmim 36 x 36 um (~1.9 pF) bypasses R_SP to VSS, so that MBP's V_SG, and with it the
+* stack's current, does not follow a supply ripple.
+xcsp SP VSS cap_cmim w=36u l=36u
 
 * --- Wide-range shunts at the rail ends (F11): off in HG, on in WR.
 * R_sN: 0.75 kohm (2 x 5.5 um) plus the switch's ~0.2 kohm: R_N || 0.95 k ~ 0.51 kohm in WR, the

@@ -28,8 +28,8 @@
 # (ulltia_core_res.tcl, for layout/extblock.tcl) and the port labels (ulltia_core_ports.tcl, for
 # layout/assemble.tcl).
 
-set out build/layout
-set top ulltia_core_drawn
+set cell ulltia_core
+source layout/lib.tcl
 
 # --- Device sizes, as in cells/ulltia_core.spice (total width w, fingers nf; w/nf per finger).
 set mn   {w 30 l 0.45 nf 8}     ;# M_N, CG nmos
@@ -61,78 +61,6 @@ set mimgap 1.0     ;# between the MIMs' Metal5 plates
 set rgap   0.3     ;# between resistor rings, each contacted on both sides (LU.d1)
 set tgap   0.7     ;# from an nmos ring (thick gate oxide) to a resistor's ring (TGO.b)
 
-# --- Generator geometry (the kit's sg13g2 generators, read from their output)
-proc g {v} { expr {round($v * 200) / 200.0} }
-proc pitch {d} { expr {[dict get $d l] + 0.38} }                         ;# finger pitch
-proc wf {d} { expr {double([dict get $d w]) / [dict get $d nf]} }        ;# finger width
-proc half {d} { expr {[dict get $d nf] * [pitch $d] / 2.0} }             ;# centre to outer column
-proc col {d x k} { expr {$x + ($k - [dict get $d nf] / 2.0) * [pitch $d]} } ;# source/drain column k
-proc ring {d} { expr {[half $d] + 0.66} }                                ;# centre to ring's outer edge
-proc well {d} { expr {[half $d] + 1.28} }                                ;# centre to n-well edge (pmos)
-proc rring {r} { expr {[dict get $r w] / 2.0 + 0.71} }                   ;# resistor ring half width
-proc rpad {r} { expr {[dict get $r l] / 2.0 + 0.24} }                    ;# centre to terminal pad
-
-# --- Drawing
-proc rect {layer x1 y1 x2 y2} {
-    box [g [expr {min($x1,$x2)}]]um [g [expr {min($y1,$y2)}]]um [g [expr {max($x1,$x2)}]]um [g [expr {max($y1,$y2)}]]um
-    paint $layer
-}
-proc hw {layer y x1 x2 {w 0.3}} { rect $layer [expr {min($x1,$x2) - $w/2}] [expr {$y - $w/2}] [expr {max($x1,$x2) + $w/2}] [expr {$y + $w/2}] }
-proc vw {layer x y1 y2 {w 0.3}} { rect $layer [expr {$x - $w/2}] [expr {min($y1,$y2) - $w/2}] [expr {$x + $w/2}] [expr {max($y1,$y2) + $w/2}] }
-proc via {layers x y {s 0.4}} { foreach v $layers { rect $v [expr {$x - $s/2}] [expr {$y - $s/2}] [expr {$x + $s/2}] [expr {$y + $s/2}] } }
-set up2 {via1}
-set up3 {via1 via2}
-set ports {}
-proc port {name layer x y} { lappend ::ports [list $name $layer [g $x] [g $y]] }
-
-# A device: the generator draws it into a cell of its own, placed with its centre at (x, y).
-# MOS: ring contacts on the left and right side only, so that gates leave through top and bottom.
-set mosopt {guard 1 full_metal 0 gtc 0 gbc 0 viagate 0 conn_gates 1 doports 0}
-# Via1 only at the ends that go to a strap (the generator's even, "drain" columns at the bottom, its
-# odd ones at the top): source and drain Metal2 do not run side by side over the fingers.
-set viaends {viadrn +20 viasrc -20}
-set resopt {bar 0 guard 1 full_metal 0 glc 1 grc 1 gtc 0 gbc 0 doports 0}
-set resistors {}
-proc device {name gen x y params} {
-    set name ulltia_core_$name
-    load $name -silent
-    box 0 0 0 0
-    sg13g2::${gen}_draw [dict merge [sg13g2::${gen}_defaults] $params]
-    load $::top -silent
-    getcell $name child 0 0 parent [g $x]um [g $y]um
-}
-proc mos {name gen d x y {more {}}} {
-    device $name $gen $x $y [dict merge $::mosopt [list w [wf $d] l [dict get $d l] nf [dict get $d nf]] $more]
-}
-proc res {name gen r x y} {
-    device $name $gen $x $y [dict merge $::resopt [list w [dict get $r w] l [dict get $r l]]]
-    lappend ::resistors [list $gen [g $x] [g $y] [dict get $r w] [dict get $r l]]
-}
-# Source (even) or drain (odd) columns of a MOS at x, y (width wf) run to a strap at ys.
-proc tostrap {d x y ys parity} {
-    set e [expr {[wf $d] / 2.0 - 0.03}]
-    set yc [expr {$ys > $y ? $y + $e : $y - $e}]
-    for {set k $parity} {$k <= [dict get $d nf]} {incr k 2} {
-        vw metal2 [col $d $x $k] $yc $ys 0.2
-    }
-    set nf [dict get $d nf]
-    hw metal2 $ys [col $d $x $parity] [col $d $x [expr {$nf - ($nf - $parity) % 2}]]
-}
-# A Metal1 stub from the middle of a gate strip (ys) out to y2, clear of the source and drain
-# columns on the strip's other side.
-proc stub {x ys y2} {
-    set d [expr {$y2 > $ys ? 0.15 : -0.15}]
-    rect metal1 [expr {$x - 0.15}] $ys [expr {$x + 0.15}] [expr {$y2 + $d}]
-}
-# Middle of the top (+1) or bottom (-1) gate strip of a MOS at y.
-proc strip {d y side} { expr {$y + $side * ([wf $d] / 2.0 + 0.22)} }
-# A gate's stub from its top or bottom strip at finger k, out to y2.
-proc gate {d x y side k y2} {
-    set xg [expr {[col $d $x $k] + [pitch $d] / 2.0}]
-    stub $xg [strip $d $y $side] $y2
-    return $xg
-}
-
 load $top -silent
 drc off
 
@@ -154,7 +82,6 @@ set xMPtie [expr {$xMP - [half $mp] - 0.51}]
 vw metal1 $xMPtie 0 [expr {$yMP - [wf $mp] / 2.0}] 0.16
 via $up2 $xMPtie 0 0.3
 hw metal2 0 [col $mn $xMN 0] [col $mp $xMP 0]
-port IN metal2 0 0
 # Drains: OUTN above M_N, P above M_P.
 set yOUTN1 [expr {$yMN + [wf $mn] / 2.0 + $strap}]
 set yP [expr {$yMP + [wf $mp] / 2.0 + $strap}]
@@ -212,11 +139,11 @@ set xFa [expr {-[ring $mfr] - [ring $mfh]}]
 set xFb [expr {-$xFa}]
 set xDL [expr {$xFa - [ring $mfh] - [ring $dum]}]
 set xDR [expr {-$xDL}]
-mos dummy_l sg13_hv_nmos $dum $xDL $yF [dict merge $rowopt {guard 0}]
+mos dummy_l sg13_hv_nmos $dum $xDL $yF $rowopt
 mos mf_a    sg13_hv_nmos $mfh $xFa $yF [dict merge $rowopt $viaends]
 mos mf_rep  sg13_hv_nmos $mfr 0 $yF [dict merge $rowopt $viaends]
 mos mf_b    sg13_hv_nmos $mfh $xFb $yF [dict merge $rowopt $viaends]
-mos dummy_r sg13_hv_nmos $dum $xDR $yF [dict merge $rowopt {guard 0}]
+mos dummy_r sg13_hv_nmos $dum $xDR $yF $rowopt
 # P: the sources of both halves and of the replica down to M_P's drain strap.
 tostrap $mfh $xFa $yF $yP 0
 tostrap $mfr 0 $yF $yP 0
@@ -274,12 +201,15 @@ res rn   rppd $rn   $xRN  [ryc $rn $yR0]
 res rsn2 rppd $rsn2 $xRsN [ryc $rsn2 $yR0]
 res rp   rppd $rp   $xRP  [ryc $rp $yR0]
 res rsp2 rppd $rsp2 $xRsP [ryc $rsp2 $yR0]
+set xDAl [expr {$xRsN - [rring $rsn2] - $rgap - [rring $rsn2]}]
+set xDAr [expr {-$xDAl}]
+rdummy rdum_al rppd $rsn2 $xDAl [ryc $rsn2 $yR0]
+rdummy rdum_ar rppd $rsp2 $xDAr [ryc $rsp2 $yR0]
 set yRb [expr {$yR0 + 1.14 - 0.24}]
 vw metal2 $xOUTN $yOUTN1 $yRb
 hw metal2 $yRb $xRsN $xOUTN
 vw metal2 $xRP $yP $yRb
 hw metal2 $yRb $xRP $xRsP
-port OUTN metal2 $xOUTN [expr {($yOUTN1 + $yOUTN2) / 2.0}]
 # R_FG (rhigh) between them over the replica: VBF below, VBFG above.
 set xFGt [expr {$xGa}]
 set yFG [ryc $rfg [expr {$yVBFG + 0.4}]]
@@ -290,7 +220,6 @@ via {via2} $xRd [expr {$yFt - 0.6}]
 vw metal3 $xRd [expr {$yFt - 0.6}] $yFGb
 hw metal3 $yFGb 0 $xRd 0.4
 via {via2} 0 $yFGb
-port VBF metal3 $xRd [expr {$yVBFG + 0.5}]
 via $up3 $xFGt $yVBFG
 vw metal3 $xFGt $yVBFG $yFGt
 hw metal3 $yFGt $xFGt 0 0.4
@@ -298,21 +227,29 @@ via {via2} 0 $yFGt
 
 # 1 um wide: R_SN R_BN left of MBN, R_BP R_SP right of M_P, each booster's load ending on its
 # drain strap (GN, GP) at yBD.
-set xRBN [expr {$xMBN - [ring $mbn] - $tgap - [rring $rbn]}]
+set xDBi [expr {$xMBN - [ring $mbn] - $tgap - [rring $rbn]}]
+set xRBN [expr {$xDBi - [rring $rbn] - $rgap - [rring $rbn]}]
 set xRSN [expr {$xRBN - [rring $rbn] - $rgap - [rring $rsn]}]
+set xDBo [expr {$xRSN - [rring $rsn] - $rgap - [rring $rsn]}]
 set yRBN [expr {$yBD - [rpad $rbn]}]
+rdummy rdum_bi rppd $rbn $xDBi $yRBN
 res rbn rppd $rbn $xRBN $yRBN
 res rsn rppd $rsn $xRSN [expr {$yBD - [rpad $rsn]}]
+rdummy rdum_bo rppd $rsn $xDBo [expr {$yBD - [rpad $rsn]}]
 hw metal2 $yBD [col $mbn $xMBN 1] $xRBN
 set ySNr [expr {$yBD - 2 * [rpad $rsn]}]
 vw metal2 $xRSN $ySNr $ySN
 hw metal2 $ySN $xRSN [col $mbn $xMBN 0]
-set xRBP [expr {$xMP + [well $mp] + 0.3 + [rring $rbp]}]
+set xDCi [expr {$xMP + [well $mp] + 0.3 + [rring $rbp]}]
+set xRBP [expr {$xDCi + [rring $rbp] + $rgap + [rring $rbp]}]
 set xRSP [expr {$xRBP + [rring $rbp] + $rgap + [rring $rsp]}]
+set xDCo [expr {$xRSP + [rring $rsp] + $rgap + [rring $rsp]}]
 set yRBP [expr {$yBD + [rpad $rbp]}]
 set yRSP [expr {$yBD + [rpad $rsp]}]
+rdummy rdum_ci rppd $rbp $xDCi $yRBP
 res rbp rppd $rbp $xRBP $yRBP
 res rsp rppd $rsp $xRSP $yRSP
+rdummy rdum_co rppd $rsp $xDCo $yRSP
 hw metal2 $yBD [col $mbp $xMBP 1] $xRBP
 vw metal2 $xRSP $yBD $ySP
 hw metal2 $ySP $xRSP [col $mbp $xMBP 0]
@@ -331,10 +268,8 @@ set xt [expr {$xSWN - [half $swn] - 0.51}]
 vw metal1 $xt $ySWN $ySWNs 0.16
 via $up2 $xt $ySWNs 0.3
 hw metal2 $ySWNs $xt $xSWN
-set yRB [expr {$ySWN - [wf $swn] / 2.0 - 0.9}]
-set xg [gate $swn $xSWN $ySWN -1 0 $yRB]
-via {metal1} $xg $yRB
-port RANGEB metal1 $xg $yRB
+set yRB [expr {$ySWNs + 1.3}]
+set xRB [gate $swn $xSWN $ySWN 1 0 $yRB]
 
 # SWP's thick gate oxide clear of R_sP's ring (TGO.b)
 set ySWP [expr {[ryc $rsp2 $yR0] + [dict get $rsp2 l] / 2.0 + 1.14 + 0.6 + [wf $swp] / 2.0 + 0.74}]
@@ -346,18 +281,16 @@ set xt [expr {$xRsP - [half $swp] - 0.51}]
 vw metal1 $xt $ySWP $ySWPs 0.16
 via $up2 $xt $ySWPs 0.3
 hw metal2 $ySWPs $xt [col $swp $xRsP 0]
-set yRA [expr {$ySWP - [wf $swp] / 2.0 - 0.9}]
-set xg [gate $swp $xRsP $ySWP -1 0 $yRA]
-via {metal1} $xg $yRA
-port RANGE metal1 $xg $yRA
+set yRA [expr {$ySWPs + 0.53}]
+set xRA [gate $swp $xRsP $ySWP 1 0 $yRA]
 
 # ============================================================================================
 # Supplies: VSS in Metal3 and VDD in Metal4, one vertical each side and a rail of each along the
 # top; every ring of the substrate (nmos, rppd) is tied to VSS in metal.
 # ============================================================================================
-set xVDDL [expr {min($xSWN - [well $swn], $xRSN - [rring $rsn]) - 1.1}]
+set xVDDL [expr {min($xSWN - [well $swn], $xDBo - [rring $rsn], $xDAl - [rring $rsn2]) - 1.1}]
 set xVSSL [expr {$xVDDL - 1.4}]
-set xVDDR [expr {$xRSP + [rring $rsp] + 1.0}]
+set xVDDR [expr {max($xDCo + [rring $rsp], $xDAr + [rring $rsp2]) + 1.0}]
 set xVSSR [expr {$xVDDR + 1.4}]
 set yVDDT [expr {max($ySWNs, $ySWPs, $yFGt + 0.9) + 1.0}]
 set yVSST [expr {$yVDDT + 1.6}]
@@ -369,14 +302,17 @@ via {via3} $xVDDL $yRBNb
 vw metal4 $xVDDL $yRBNb $yVDDT $railw
 hw metal2 $yBD [expr {$xRBN - 1.06}] $xVSSL
 via {via1} [expr {$xRSN - 1.06}] $yBD 0.3
+via {via1} [expr {$xDBo - 1.06}] $yBD 0.3
 via {via1} [expr {$xRBN - 1.06}] $yBD 0.3
-hw metal1 $yMBN [expr {$xRBN + 1.06}] [expr {$xMBN - [half $mbn] - 0.51}] 0.16
+hw metal1 $yMBN [expr {$xRBN + 1.06}] [ringx $mbn $xMBN -1] 0.16
 via {via2} $xVSSL $yBD
 vw metal3 $xVSSL $yBD $yVSST $railw
 # right: R_BP's upper end and ring (VSS), R_SP's upper end (VDD)
 set yRBPt [expr {$yRBP + [rpad $rbp]}]
 set yRSPt [expr {$yRSP + [rpad $rsp]}]
-hw metal2 $yRBPt [expr {$xRBP - 1.06}] $xVSSR
+hw metal2 $yRBPt [expr {$xDCi - 1.06}] $xVSSR
+via {via1} [expr {$xDCi - 1.06}] $yRBPt 0.3
+via {via1} [expr {$xDCo - 1.06}] $yRBPt 0.3
 via {via1} [expr {$xRBP - 1.06}] $yRBPt 0.3
 via {via1} [expr {$xRSP - 1.06}] $yRBPt 0.3
 via {via2} $xVSSR $yRBPt
@@ -445,34 +381,68 @@ hw metal5 $ySN $xRSN $xSN 0.6
 vw metal5 $xSN $ySN $yTV 0.6
 hw metal5 $yDL $xSN $xDL 0.6
 tovss [expr {-$xCP}]
-# C_SP: top plate VDD (down onto the VDD rail), bottom SP from R_SP's lower end in Metal5
-set xCV [expr {$xCP - 8.0}]
-topplate $xCV
-vw metal5 $xCV $yVDDT $yTV 0.6
-via {via4} $xCV $yVDDT
-set xSPm [expr {$xCP - $cw / 2.0 + 4.0}]
+# C_SP: top plate SP, from R_SP's lower end up the right side in Metal5; bottom VSS
+set xSP [expr {$xCP - $cw / 2.0 + 2.0}]
+topplate $xSP
 via {via2 via3 via4} $xRSP $ySP
-hw metal5 $ySP $xRSP $xSPm 0.6
-vw metal5 $xSPm $ySP [expr {$yMb + 0.5}] 0.6
-hw metal5 $yDR $xDR $xSPm 0.6
+hw metal5 $ySP $xRSP $xSP 0.6
+vw metal5 $xSP $ySP $yTV 0.6
+hw metal5 $yDR $xSP $xDR 0.6
+tovss $xCP
 # the rails, joining the verticals and reaching the MIMs' taps
-hw metal4 $yVDDT $xVDDL $xCV $railw
-hw metal3 $yVSST [expr {-$xCP}] $xVSSR $railw
+hw metal4 $yVDDT $xVDDL $xVDDR $railw
+hw metal3 $yVSST [expr {-$xCP}] $xCP $railw
 port VDD metal4 [expr {($xVDDL + $xRN) / 2.0}] $yVDDT
 port VSS metal3 [expr {($xVSSL - $xCP) / 2.0}] $yVSST
 
-# ============================================================================================
-# Out: the drawn cell, the resistor bodies and the ports for the next two Magic runs.
-# ============================================================================================
-file mkdir $out
-select top cell
-puts "ulltia_core: bounding box [box values] um"
-gds write $out/$top.gds
-set f [open $out/ulltia_core_res.tcl w]
-puts $f "set resistors [list $resistors]"
-close $f
-set f [open $out/ulltia_core_ports.tcl w]
-puts $f "set ports [list $ports]"
-close $f
-puts "ulltia_core layout: drawn"
-quit -noprompt
+# edge ports: OUTN, RANGEB and RANGE west, VBF and IN south, the rails east
+set xW [expr {-$xCP - $cw / 2.0 - 0.6}]
+set xE [expr {-$xW}]
+set yS -11.4
+set yON 13.0
+hw metal2 $yON [expr {$xW + 0.15}] $xOUTN
+port OUTN metal2 [expr {$xW + 0.3}] $yON
+hw metal1 $yRB [expr {$xW + 0.15}] $xRB
+port RANGEB metal1 [expr {$xW + 0.3}] $yRB
+hw metal1 $yRA [expr {$xW + 0.15}] $xRA
+port RANGE metal1 [expr {$xW + 0.3}] $yRA
+set yVF 15.0
+set xVF -1.5
+via {via3} $xRd $yVF
+hw metal4 $yVF $xVF $xRd
+vw metal4 $xVF $yVF [expr {$yS + 0.15}]
+port VBF metal4 $xVF [expr {$yS + 0.3}]
+port IN metal2 0 [expr {$yS + 0.3}]
+vw metal2 0 0 [expr {$yS + 0.15}]
+hw metal3 $yVSST $xCP [expr {$xE - 0.4}] $railw
+hw metal4 $yVDDT $xVDDR [expr {$xE - 0.4}] $railw
+
+# ring ties
+tie mn metal1 [ringx $mn $xMN -1] $yMN VSS
+tie mbn metal1 [ringx $mbn $xMBN -1] $yMBN VSS
+tie swp metal1 [ringx $swp $xRsP -1] $ySWP VSS
+tie dummy_l metal1 [ringx $dum $xDL -1] $yF VSS
+tie mf_a metal1 [ringx $mfh $xFa -1] $yF VSS
+tie mf_rep metal1 [ringx $mfr 0 -1] $yF VSS
+tie mf_b metal1 [ringx $mfh $xFb -1] $yF VSS
+tie dummy_r metal1 [ringx $dum $xDR -1] $yF VSS
+tie rn metal1 [rringx $rn $xRN -1] [ryc $rn $yR0] VSS
+tie rsn2 metal1 [rringx $rsn2 $xRsN -1] [ryc $rsn2 $yR0] VSS
+tie rp metal1 [rringx $rp $xRP -1] [ryc $rp $yR0] VSS
+tie rsp2 metal1 [rringx $rsp2 $xRsP -1] [ryc $rsp2 $yR0] VSS
+tie rfg metal1 [rringx $rfg 0 -1] $yFG VSS
+tie rbn metal1 [rringx $rbn $xRBN -1] $yRBN VSS
+tie rsn metal1 [rringx $rsn $xRSN -1] [expr {$yBD - [rpad $rsn]}] VSS
+tie rbp metal1 [rringx $rbp $xRBP -1] $yRBP VSS
+tie rsp metal1 [rringx $rsp $xRSP -1] $yRSP VSS
+tie rdum_al metal1 [rringx $rsn2 $xDAl -1] [ryc $rsn2 $yR0] VSS
+tie rdum_ar metal1 [rringx $rsp2 $xDAr -1] [ryc $rsp2 $yR0] VSS
+tie rdum_bi metal1 [rringx $rbn $xDBi -1] $yRBN VSS
+tie rdum_bo metal1 [rringx $rsn $xDBo -1] [expr {$yBD - [rpad $rsn]}] VSS
+tie rdum_ci metal1 [rringx $rbp $xDCi -1] $yRBP VSS
+tie rdum_co metal1 [rringx $rsp $xDCo -1] $yRSP VSS
+tie mp metal1 [ringx $mp $xMP -1] $yMP IN
+tie mbp metal1 [ringx $mbp $xMBP -1] $yMBP SP
+netpoint SP metal2 [col $mbp $xMBP 0] $ySP
+tie swn metal1 [ringx $swn $xSWN -1] $ySWN VDD
+finish

@@ -3,9 +3,10 @@
 #
 #     SIGNOFF_DIR=run/folder tclsh meas/info_psrr.tcl
 #
-# Checks run.log with meas/opcheck.tcl (F8), reads psrr_hg.raw and psrr_wr.raw (plot "AC Analysis",
+# Checks run.log with meas/opcheck.tcl, reads psrr_CASE.raw of the four cases (hg, wr: quiet
+# photodiode bias; hgv, wrv: the cathode on the IP's VDD) (plot "AC Analysis",
 # frequency and the complex vectors sup = OUT per volt of the IP's VDD, zt = OUT per ampere of
-# photocurrent, from one operating point) and prints for each range (hg_, wr_):
+# photocurrent, from one operating point) and prints for each case (hg_, wr_, hgv_, wrv_):
 #   psrr_db_100m     20 log10 |OUT/VDD| at 100 MHz, log-log interpolated (ac::zt_at)
 #   ripple_ua_100m   10 mV x |OUT/VDD| / |Zt| at 100 MHz, uA: the photocurrent that 10 mV of supply
 #                    ripple looks like
@@ -80,7 +81,7 @@ proc info_psrr::range {f sup zt} {
 proc info_psrr::figures {dir} {
     opcheck::log [file join $dir run.log]
     set out {}
-    foreach range {hg wr} {
+    foreach range {hg wr hgv wrv} {
         set path [file join $dir psrr_$range.raw]
         if {[catch {
             lassign [info_psrr::read $path] f sup zt

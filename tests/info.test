@@ -92,6 +92,12 @@ proc want_range {want range} {
     }
     return $out
 }
+# the cathode-on-VDD cases carry the other range's curves
+foreach {to from} {hgv wr wrv hg} {
+    dict for {name value} [want_range $psrr_want $from] {
+        dict set psrr_want ${to}_$name $value
+    }
+}
 
 # FIGS against WANT (dicts): one 1 or 0 a figure, in WANT's order, the bandwidth to 0.1% (it is
 # interpolated between sweep points), everything else, taken on a sweep point, to TOL.
@@ -290,14 +296,14 @@ if {[catch {
     puts $setup_error
 }
 
-test info-3.1 {meas/info_psrr.tcl prints its fourteen figures, each against its closed form} -body {
+test info-3.1 {meas/info_psrr.tcl prints its twenty-eight figures, four cases, each against its closed form} -body {
     if {$setup_error ne ""} {error $setup_error}
     lassign [post $dir_psrr meas/info_psrr.tcl] rc lines
     set figs [figures $lines]
     # Printed to 6 digits.
     list $rc [llength $lines] [expr {[dict keys $figs] eq [dict keys $psrr_want]}] \
         [against $figs $psrr_want 1e-5]
-} -result {0 14 1 {1 1 1 1 1 1 1 1 1 1 1 1 1 1}}
+} -result {0 28 1 {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}}
 
 test info-3.2 {meas/info_psrr.tcl refuses a folder without psrr_wr.raw} -body {
     if {$setup_error ne ""} {error $setup_error}

@@ -1,6 +1,7 @@
 * Ideal supply and photocurrent responses with closed forms, for the tests of meas/info_psrr.tcl
 *
-* Written as bench/psrr.sp writes them: psrr_hg.raw and psrr_wr.raw, plot "AC Analysis", frequency
+* Written as bench/psrr.sp writes them: psrr_hg.raw, psrr_wr.raw, psrr_hgv.raw and psrr_wrv.raw
+* (the last two the first two's curves swapped, so that a case read for another shows), plot "AC Analysis", frequency
 * and the complex vectors sup (OUT per volt of VDD) and zt (OUT per ampere), on its sweep (1 MHz to
 * 10 GHz, 50 points a decade). Each curve is the voltage of a network driven by an ac current.
 *
@@ -48,5 +49,13 @@ let sup = v(sw)
 let zt = v(zw)
 settype voltage sup zt
 write psrr_wr.raw frequency sup zt
+let sup = v(sw)
+let zt = v(zw)
+settype voltage sup zt
+write psrr_hgv.raw frequency sup zt
+let sup = v(sh)
+let zt = v(zh)
+settype voltage sup zt
+write psrr_wrv.raw frequency sup zt
 .endc
 .end

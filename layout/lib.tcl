@@ -1,0 +1,140 @@
+# procs shared by the leaf layout scripts; each script sets cell before sourcing this file
+
+set out build/layout
+set top ${cell}_drawn
+
+# generator geometry (the kit's sg13g2 generators, read from their output)
+proc g {v} { expr {round($v * 200) / 200.0} }
+proc pitch {d} { expr {[dict get $d l] + 0.38} }
+proc wf {d} { expr {double([dict get $d w]) / [dict get $d nf]} }
+proc half {d} { expr {[dict get $d nf] * [pitch $d] / 2.0} }
+proc col {d x k} { expr {$x + ($k - [dict get $d nf] / 2.0) * [pitch $d]} }
+proc ring {d} { expr {[half $d] + 0.66} }
+proc well {d} { expr {[half $d] + 1.28} }
+proc rring {r} { expr {[dict get $r w] / 2.0 + 0.71} }
+proc rpad {r} { expr {[dict get $r l] / 2.0 + 0.24} }
+
+# wires
+proc rect {layer x1 y1 x2 y2} {
+    box [g [expr {min($x1,$x2)}]]um [g [expr {min($y1,$y2)}]]um [g [expr {max($x1,$x2)}]]um [g [expr {max($y1,$y2)}]]um
+    paint $layer
+}
+proc hw {layer y x1 x2 {w 0.3}} { rect $layer [expr {min($x1,$x2) - $w/2}] [expr {$y - $w/2}] [expr {max($x1,$x2) + $w/2}] [expr {$y + $w/2}] }
+proc vw {layer x y1 y2 {w 0.3}} { rect $layer [expr {$x - $w/2}] [expr {min($y1,$y2) - $w/2}] [expr {$x + $w/2}] [expr {max($y1,$y2) + $w/2}] }
+proc via {layers x y {s 0.4}} { foreach v $layers { rect $v [expr {$x - $s/2}] [expr {$y - $s/2}] [expr {$x + $s/2}] [expr {$y + $s/2}] } }
+set up2 {via1}
+set up3 {via1 via2}
+
+# ports, and the nets that guard rings must reach
+set ports {}
+set nets {}
+set ties {}
+proc port {name layer x y} {
+    lappend ::ports [list $name $layer [g $x] [g $y]]
+    lappend ::nets [list $name $layer [g $x] [g $y]]
+}
+proc netpoint {name layer x y} { lappend ::nets [list $name $layer [g $x] [g $y]] }
+proc tie {name layer x y net} { lappend ::ties [list $name $layer [g $x] [g $y] $net] }
+
+# devices: the generator draws each into a cell of its own, centred at (x, y)
+# mos rings are contacted on the left and right only, so that gates leave through top and bottom
+set mosopt {guard 1 full_metal 0 gtc 0 gbc 0 viagate 0 conn_gates 1 doports 0}
+set viaends {viadrn +20 viasrc -20}
+set resopt {bar 0 guard 1 full_metal 0 glc 1 grc 1 gtc 0 gbc 0 doports 0}
+set resistors {}
+proc device {name gen x y params} {
+    set name ${::cell}_$name
+    load $name -silent
+    box 0 0 0 0
+    sg13g2::${gen}_draw [dict merge [sg13g2::${gen}_defaults] $params]
+    load $::top -silent
+    getcell $name child 0 0 parent [g $x]um [g $y]um
+}
+proc mos {name gen d x y {more {}}} {
+    device $name $gen $x $y [dict merge $::mosopt [list w [wf $d] l [dict get $d l] nf [dict get $d nf]] $more]
+}
+proc res {name gen r x y {more {}}} {
+    device $name $gen $x $y [dict merge $::resopt [list w [dict get $r w] l [dict get $r l]] $more]
+    lappend ::resistors [list $gen [g $x] [g $y] [dict get $r w] [dict get $r l]]
+}
+# a dummy resistor: heads without vias, both on its own ring's left side in metal1
+proc rdummy {name gen r x y} {
+    res $name $gen $r $x $y {vias 0}
+    foreach s {-1 1} {
+        hw metal1 [expr {$y + $s * [rpad $r]}] [rringx $r $x -1] $x
+    }
+}
+proc mim {name x y c} { device $name cap_cmim $x $y [dict merge {doports 0} $c] }
+
+# source (even) or drain (odd) columns of a mos at x, y run to a metal2 strap at ys
+proc tostrap {d x y ys parity} {
+    set e [expr {[wf $d] / 2.0 - 0.03}]
+    set yc [expr {$ys > $y ? $y + $e : $y - $e}]
+    for {set k $parity} {$k <= [dict get $d nf]} {incr k 2} {
+        vw metal2 [col $d $x $k] $yc $ys 0.2
+    }
+    set nf [dict get $d nf]
+    hw metal2 $ys [col $d $x $parity] [col $d $x [expr {$nf - ($nf - $parity) % 2}]]
+}
+# a metal1 stub from a gate strip at ys out to y2
+proc stub {x ys y2} {
+    set d [expr {$y2 > $ys ? 0.15 : -0.15}]
+    rect metal1 [expr {$x - 0.15}] $ys [expr {$x + 0.15}] [expr {$y2 + $d}]
+}
+proc strip {d y side} { expr {$y + $side * ([wf $d] / 2.0 + 0.22)} }
+proc gate {d x y side k y2} {
+    set xg [expr {[col $d $x $k] + [pitch $d] / 2.0}]
+    stub $xg [strip $d $y $side] $y2
+    return $xg
+}
+# the left (-1) or right (+1) side of a mos ring, where its contacts are
+proc ringx {d x side} { expr {$x + $side * ([half $d] + 0.51)} }
+proc rringx {r x side} { expr {$x + $side * ([dict get $r w] / 2.0 + 0.56)} }
+
+# the selection box of the net under a point, followed in metal and vias only: the substrate and
+# the wells are not followed, so a ring that reaches its rail only through them shows apart
+proc netbox {flat layer x y} {
+    load $flat -silent
+    box [g [expr {$x - 0.02}]]um [g [expr {$y - 0.02}]]um [g [expr {$x + 0.02}]]um [g [expr {$y + 0.02}]]um
+    select clear
+    select area $layer
+    select net
+    set b [select bbox]
+    select clear
+    return $b
+}
+
+# out: the drawn gds, the resistor bodies for extblock.tcl, the ports for assemble.tcl, and the
+# ring check; the done line is printed only when every ring reaches its net
+proc finish {} {
+    global out top cell ports resistors ties nets
+    file mkdir $out
+    load $top -silent
+    select top cell
+    puts "$cell: bounding box [box values] um"
+    gds write $out/$top.gds
+    set f [open $out/${cell}_res.tcl w]
+    puts $f "set resistors [list $resistors]"
+    close $f
+    set f [open $out/${cell}_ports.tcl w]
+    puts $f "set ports [list $ports]"
+    close $f
+    flatten ${cell}_flat
+    set bad 0
+    foreach t $ties {
+        lassign $t name layer x y net
+        set i [lsearch -index 0 $nets $net]
+        if {$i < 0} { puts "error: $cell ring $name: no point of net $net"; incr bad; continue }
+        lassign [lindex $nets $i] - nl nx ny
+        set a [netbox ${cell}_flat $layer $x $y]
+        set b [netbox ${cell}_flat $nl $nx $ny]
+        if {$a eq "" || $a ne $b} {
+            puts "error: $cell ring $name does not reach $net in metal"
+            incr bad
+        } else {
+            puts "$cell ring $name: $net"
+        }
+    }
+    if {$bad == 0 && [llength $ties] > 0} { puts "$cell layout: drawn" }
+    quit -noprompt
+}

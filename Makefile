@@ -77,7 +77,16 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT   := build/layout
 LEAVES   := $(filter-out lib extblock assemble,$(patsubst layout/%.tcl,%,$(wildcard layout/ulltia_*.tcl)))
 
-layout: $(LEAVES:%=$(LAYOUT)/%.gds)
+layout: $(LEAVES:%=$(LAYOUT)/%.gds) $(LAYOUT)/ulltia.gds
+
+# the top: one Magic run places the four leaves' GDS and draws the wires, rings and pins
+$(LAYOUT)/ulltia.gds: layout/ulltia.tcl $(LEAVES:%=$(LAYOUT)/%.gds)
+	@rm -f $@
+	@$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ulltia.tcl > $(LAYOUT)/ulltia.log 2>&1 < /dev/null || true
+	@grep -q "^ulltia layout: assembled" $(LAYOUT)/ulltia.log \
+	  || { grep '^error' $(LAYOUT)/ulltia.log; tail -n 20 $(LAYOUT)/ulltia.log; echo "error: Magic's run of the top did not finish; see $(LAYOUT)/ulltia.log"; exit 1; }
+	@test -s $@ || { echo "error: Magic wrote no $@"; exit 1; }
+	@grep -h "bounding box" $(LAYOUT)/ulltia.log
 
 $(LAYOUT)/%.gds: layout/%.tcl layout/lib.tcl layout/extblock.tcl layout/assemble.tcl
 	@command -v $(MAGIC) >/dev/null 2>&1 || { echo "error: Magic ($(MAGIC)) is not installed: make layout needs it"; exit 1; }

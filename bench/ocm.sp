@@ -10,8 +10,6 @@ ulltia ocm: OUT's DC level against the limiting amplifier's input window, both r
 *     differential input; gain = the change of its differential output over the 20 mV change of
 *     input at each point (an input offset of the instance cancels), written as window.raw with
 *     the sweep vector (ngspice names it v(v-sweep)).
-*   - The deck prints i_cs_ua_hg and i_cs_ua_wr, the buffer's common-source drain current (mean of
-*     the last 20 ns), F1.
 * The post (meas/window.tcl) prints hg_margin_mv wr_margin_mv hg_vout_mv wr_vout_mv win_lo_mv
 * win_hi_mv.
 .param vdd=3.3
@@ -60,29 +58,10 @@ vdn  cm inn_w dc 5m
 xlaw inp_w inn_w outp_w outn_w vlaw 0 ulltia_la
 
 .save v(out_hg) v(out_wr) v(outp_w) v(outn_w)
-+ @n.xhg.xbuf.xmcs1.nsg13_hv_nmos[ids] @n.xhg.xbuf.xmcs2.nsg13_hv_nmos[ids]
-+ @n.xhg.xbuf.xmcs3.nsg13_hv_nmos[ids] @n.xhg.xbuf.xmcs4.nsg13_hv_nmos[ids]
-+ @n.xhg.xbuf.xmcs5.nsg13_hv_nmos[ids]
-+ @n.xwr.xbuf.xmcs1.nsg13_hv_nmos[ids] @n.xwr.xbuf.xmcs2.nsg13_hv_nmos[ids]
-+ @n.xwr.xbuf.xmcs3.nsg13_hv_nmos[ids] @n.xwr.xbuf.xmcs4.nsg13_hv_nmos[ids]
-+ @n.xwr.xbuf.xmcs5.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
 tran 1n 2u 0 10n
-* the CS is five instances (xmcs1-5): its current is their sum
-let ids_hg = @n.xhg.xbuf.xmcs1.nsg13_hv_nmos[ids] + @n.xhg.xbuf.xmcs2.nsg13_hv_nmos[ids]
-+ + @n.xhg.xbuf.xmcs3.nsg13_hv_nmos[ids] + @n.xhg.xbuf.xmcs4.nsg13_hv_nmos[ids]
-+ + @n.xhg.xbuf.xmcs5.nsg13_hv_nmos[ids]
-let ids_wr = @n.xwr.xbuf.xmcs1.nsg13_hv_nmos[ids] + @n.xwr.xbuf.xmcs2.nsg13_hv_nmos[ids]
-+ + @n.xwr.xbuf.xmcs3.nsg13_hv_nmos[ids] + @n.xwr.xbuf.xmcs4.nsg13_hv_nmos[ids]
-+ + @n.xwr.xbuf.xmcs5.nsg13_hv_nmos[ids]
-meas tran ics_hg avg ids_hg from=1.98u to=2u
-meas tran ics_wr avg ids_wr from=1.98u to=2u
-let i_cs_ua_hg = ics_hg * 1e6
-let i_cs_ua_wr = ics_wr * 1e6
-print i_cs_ua_hg
-print i_cs_ua_wr
 let out = v(out_hg)
 settype voltage out
 write vout_hg.raw time out

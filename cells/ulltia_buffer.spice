@@ -57,10 +57,4 @@ xmsw SH RANGEB VDD VDD sg13_hv_pmos w=24u l=0.4u ng=6
 + as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xrs SH OUT VSS rppd w=2u l=8.9u b=0
 
-* wire loads, until drawn
-xcw1 INN VSS cparasitic c=5f
-xcw2 S VSS cparasitic c=12f
-xcw3 G VSS cparasitic c=4f
-xcw4 OUT VSS cparasitic c=10f
-
 .ends ulltia_buffer

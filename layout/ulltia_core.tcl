@@ -395,7 +395,7 @@ hw metal3 $yVSST [expr {-$xCP}] $xCP $railw
 port VDD metal4 [expr {($xVDDL + $xRN) / 2.0}] $yVDDT
 port VSS metal3 [expr {($xVSSL - $xCP) / 2.0}] $yVSST
 
-# edge ports: OUTN, RANGEB and RANGE west, VBF and IN south, the rails east
+# edge ports: OUTN, RANGEB and RANGE west; VBF and IN south; the rails east
 set xW [expr {-$xCP - $cw / 2.0 - 0.6}]
 set xE [expr {-$xW}]
 set yS -11.4

@@ -1,39 +1,56 @@
-# The model bench (architecture.md, bench table: model; Corners, layout, model): the real-number
-# model's -3 dB points against the transistors', at the corner that signoff gives.
+# the model bench: tclsh model/bench.tcl from the project's root, run by signoff (a command bench of
+# signoff/ulltia.toml), which sets SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST (doc/model.md).
 #
-#     tclsh model/bench.tcl        (a command bench of signoff/ulltia.toml, from the project root)
+# the rows hg_model_bw and wr_model_bw compare the model, fitted to block decks built from the
+# leaves (model/core.sp, model/buffer.sp), with the whole TIA (the top cell as the ac bench builds
+# it, from signoff's netlist when the top is listed there, else cells/ulltia.spice): -3 dB points by
+# the ac bench's definitions. With every cell schematic the block decks join the leaves as the top
+# does, so the row holds the fit and the model alone; with the top extracted it holds the wires
+# between the blocks too. The pair stands for more than two poles (IN, P, OUTN, the CS gate, OUT):
+# beyond the band the transistors roll off faster than its 40 dB a decade, and the model reads
+# high there, by *_err_2bw_db at twice the transistors' -3 dB point.
 #
-# signoff sets SIGNOFF_DIR (this run's folder), SIGNOFF_HEADER (models, corner, temperature,
-# options, .param vdd) and SIGNOFF_NETLIST (the leaf blocks, the core extracted). In SIGNOFF_DIR:
-#  1. tia.sp: the ac bench's own circuit (bench/ac.sp: the whole TIA, top cell and leaves, with
-#     the photodiode and the LA stage, both ranges), its cells from signoff's netlist and the top
-#     cell's subcircuit from cells/ulltia.spice. Its operating point gives OUT's and OUTN's DC
-#     levels; its .ac (10 kHz-20 GHz, 100 points a decade, the ac bench's sweep) gives the core's
-#     block response, photocurrent to OUTN with the buffer as its load, and the whole TIA's, to OUT.
-#  2. buffer.sp (model/buffer.sp): the buffer's block response, OUTN to OUT with the LA stage as
-#     its load, its input driven at OUTN's DC level from run 1.
-#  3. The fit (model/model.tcl) of each range's ZT0, F0, Q and FHP to the product of the two block
-#     responses, and VOUT from run 1; written to params.txt.
-#  4. The model (model/ulltia.sv) in Icarus, swept by model/tb_sweep.sv: its Zt at 100 MHz and its
-#     -3 dB point; the transistors' -3 dB point from run 1's OUT, both by the ac bench's
-#     definitions (meas/ac.tcl).
-# Prints, per range (hg_, wr_): bw_err_pct = |model - transistors| / transistors in %, the model's
-# zt_dbohm and bw_ghz, the transistors' tia_bw_ghz, and the fitted zt0_ohm, f0_ghz, q, fhp_mhz,
-# vout_v. Exits 1 with "error: ..." and no figure when a simulation, a check of its log
-# (meas/opcheck.tcl, design-review.md F8) or the fit fails.
+# prints per range (hg_, wr_): bw_err_pct (the row), zt_dbohm and bw_ghz (the model's), tia_bw_ghz
+# (the whole TIA's); the fit: zt0_ohm f0_ghz q fhp_mhz td_ps vout_v; as information,
+# err_2bw_db = 20 log10 |Zt model / Zt TIA| at twice tia_bw_ghz, and prbs_rms_mv, prbs_rms_pct: the
+# rms difference of the model's PRBS7 waveform from the whole TIA's transient (the eye benches'
+# source and rate, the second pattern), in mV and over the nominal swing 40 uA x |Zt(100 MHz)|.
+# a failed simulation, log check or fit prints "error: ..." and exits 1, with no figure.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model model.tcl]
 source [file join $root meas opcheck.tcl]
+source [file join $root bench lib prbs.tcl]
 
-# The netlist lines of a deck between its title and its .control block, less its .include of the
-# top cell and its .save lines; includes of bench/lib/ made absolute.
-proc deck_body {path libdir} {
+namespace eval mbench {
+    # range, eye deck, bit rate, 10-90% edge: the eye benches' (prbs::decks)
+    variable ranges {hg eye_hg.sp 2.5e9 80e-12 wr eye_wr.sp 5.0e9 40e-12}
+    # PRBS7: the first pattern settles, the second is compared
+    variable patterns 2
+    # transient step, a fraction of UI, as the eye benches take it
+    variable per_ui 50
+    # model steps a bit
+    variable steps 64
+}
+
+proc mbench::slurp {path} {
     set f [open $path r]
-    set lines [lrange [split [read $f] "\n"] 1 end]
+    set text [read $f]
     close $f
+    return $text
+}
+
+proc mbench::spit {path lines} {
+    set f [open $path w]
+    puts $f [join $lines "\n"]
+    close $f
+}
+
+# a deck's netlist lines between its title and its .control block, less its includes of cells/,
+# .save and .param vdd lines; includes of bench/lib/ made absolute
+proc mbench::deck_body {path libdir} {
     set out {}
-    foreach line $lines {
+    foreach line [lrange [split [mbench::slurp $path] "\n"] 1 end] {
         if {[regexp -nocase {^\s*\.control} $line]} {
             break
         }
@@ -49,37 +66,54 @@ proc deck_body {path libdir} {
     return $out
 }
 
-# The subcircuit NAME of a SPICE file, .subckt to .ends, as lines.
-proc subckt {path name} {
-    set f [open $path r]
-    set lines [split [read $f] "\n"]
-    close $f
+# subcircuit NAME of a SPICE file, .subckt to .ends, as lines; "" when the file has none
+proc mbench::subckt {path name} {
     set out {}
-    foreach line $lines {
+    foreach line [split [mbench::slurp $path] "\n"] {
         if {[llength $out] == 0} {
-            if {[regexp -nocase "^\\.subckt\\s+$name\\s" $line]} {
+            if {[regexp -nocase "^\\s*\\.subckt\\s+$name\\s" $line]} {
                 lappend out $line
             }
             continue
         }
         lappend out $line
-        if {[regexp -nocase {^\.ends} $line]} {
+        if {[regexp -nocase {^\s*\.ends} $line]} {
             return $out
         }
     }
-    error "no subcircuit $name (.subckt to .ends) in $path"
+    if {[llength $out]} {
+        error "subcircuit $name has no .ends in $path"
+    }
+    return {}
 }
 
-proc spit {path lines} {
-    set f [open $path w]
-    puts $f [join $lines "\n"]
-    close $f
+# the top cell: signoff's (the whole IP, extracted when listed with its layout), else the
+# schematic's, which joins the leaves of signoff's netlist
+proc mbench::top {netlist root} {
+    set lines [mbench::subckt $netlist ulltia]
+    if {[llength $lines]} {
+        return [list $lines $netlist]
+    }
+    set path [file join $root cells ulltia.spice]
+    set lines [mbench::subckt $path ulltia]
+    if {![llength $lines]} {
+        error "no subcircuit ulltia in $netlist or $path"
+    }
+    return [list $lines $path]
 }
 
-# Runs ngspice on DECK in DIR and checks its log.
-proc ngspice {dir deck} {
+# model/NAME with its line `.include blocks.inc` replaced by the lines INC, written to DIR
+proc mbench::block {dir name inc} {
+    set text [mbench::slurp [file join $::root model $name]]
+    if {![regsub -line {^\.include blocks\.inc$} $text [join $inc "\n"] text]} {
+        error "model/$name has no line '.include blocks.inc'"
+    }
+    mbench::spit [file join $dir $name] [list [string trimright $text]]
+}
+
+# ngspice on DECK in DIR, its log checked
+proc mbench::ngspice {dir deck} {
     set log [file join $dir [file rootname $deck].log]
-    # In DIR, where the deck writes its raw files.
     set here [pwd]
     cd $dir
     set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
@@ -92,13 +126,20 @@ proc ngspice {dir deck} {
     }
 }
 
-# Vector NAME of the one plot of raw file PATH that holds it.
-proc vec {path name} {
-    return [raw::vector [raw::find [raw::read $path] [list $name]] $name]
+# vector NAME of the one plot of raw file PATH that holds it
+proc mbench::vec {path name} {
+    if {[catch {raw::vector [raw::find [raw::read $path] [list $name]] $name} v]} {
+        error "[file tail $path]: $v"
+    }
+    return $v
 }
 
-proc main {} {
+proc mbench::main {} {
     global env root
+    variable ranges
+    variable patterns
+    variable per_ui
+    variable steps
     foreach var {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists env($var)] || $env($var) eq ""} {
             error "$var is not set: run this bench through signoff"
@@ -112,61 +153,42 @@ proc main {} {
     set dir $env(SIGNOFF_DIR)
     set lib [file join $root bench lib]
     set common [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
+    set parts [lmap n {pd nwell la sources} {string cat ".include " [file join $lib $n.spice]}]
 
-    # 1. The whole TIA: the ac bench's circuit.
-    set deck [list "ulltia model bench: the whole TIA (bench/ac.sp's circuit)" {*}$common \
-        {*}[subckt [file join $root cells ulltia.spice] ulltia] \
-        {*}[deck_body [file join $root bench ac.sp] $lib] \
-        ".save v(out_hg) v(out_wr) v(xhg.outn) v(xwr.outn)" \
-        ".control" "set num_threads=1" "op" \
-        "write tia_op.raw" \
-        "ac dec 100 10k 20g" \
-        "write tia_ac.raw" \
-        ".endc" ".end"]
-    spit [file join $dir tia.sp] $deck
-    ngspice $dir tia.sp
-    set op [file join $dir tia_op.raw]
-    set ac [file join $dir tia_ac.raw]
+    # core block deck
+    mbench::block $dir core.sp [concat $common $parts]
+    mbench::ngspice $dir core.sp
+    set cac [file join $dir core_ac.raw]
     foreach r {hg wr} {
-        set vout($r) [lindex [vec $op v(out_$r)] 0]
-        set voutn($r) [lindex [vec $op v(x$r.outn)] 0]
+        set voutn($r) [lindex [mbench::vec [file join $dir core_op.raw] v(outn_$r)] 0]
     }
 
-    # 2. The buffer's block response, driven at OUTN's DC level.
-    set inc [list {*}$common ".include [file join $lib pd.spice]" ".include [file join $lib la.spice]" \
-        ".include [file join $lib sources.spice]" \
-        [format ".param outn_hg=%.6f outn_wr=%.6f" $voutn(hg) $voutn(wr)]]
-    spit [file join $dir blocks.inc] $inc
-    set f [open [file join $root model buffer.sp] r]
-    set text [read $f]
-    close $f
-    if {![regsub -line {^\.include blocks\.inc$} $text [join $inc "\n"] text]} {
-        error "model/buffer.sp has no line '.include blocks.inc'"
-    }
-    spit [file join $dir buffer.sp] [list $text]
-    ngspice $dir buffer.sp
+    # buffer block deck, driven at OUTN's DC level
+    mbench::block $dir buffer.sp [concat $common $parts \
+        [list [format ".param outn_hg=%.6f outn_wr=%.6f" $voutn(hg) $voutn(wr)]]]
+    mbench::ngspice $dir buffer.sp
     set bop [file join $dir buffer_op.raw]
     set bac [file join $dir buffer_ac.raw]
 
-    # 3. The fit.
-    set f [raw::re [vec $ac frequency]]
-    set fb [raw::re [vec $bac frequency]]
+    # the fit
+    set f [raw::re [mbench::vec $cac frequency]]
+    set fb [raw::re [mbench::vec $bac frequency]]
     set params [dict create]
     foreach r {hg wr} {
-        set vin [lindex [vec $bop v(inn_$r)] 0]
+        set vin [lindex [mbench::vec $bop v(inn_$r)] 0]
         if {abs($vin - $voutn($r)) > 5e-3} {
             error [format "the buffer's input sits at %.4f V, not at OUTN's %.4f V (%s)" $vin $voutn($r) $r]
         }
-        set zc [vec $ac v(x$r.outn)]
-        set g [lmap o [vec $bac v(out_$r)] i [vec $bac v(inn_$r)] {model::cdiv $o $i}]
-        if {[llength $fb] != [llength $f]} {
-            error "the block runs' sweeps differ"
+        set zc [mbench::vec $cac v(outn_$r)]
+        set g [lmap o [mbench::vec $bac v(out_$r)] i [mbench::vec $bac v(inn_$r)] {model::cdiv $o $i}]
+        set vout [lindex [mbench::vec $bop v(out_$r)] 0]
+        if {[catch {model::product $f $zc $fb $g} message]} {
+            error "the $r block responses: $message"
         }
-        if {[catch {model::fit $f $zc $g $vout($r)} p]} {
+        if {[catch {model::fit $f $zc $g $vout} p]} {
             error "the $r fit: $p"
         }
         dict set params [string toupper $r] $p
-        set tia($r) [raw::mag [vec $ac v(out_$r)]]
     }
     set ch [open [file join $dir params.txt] w]
     puts $ch "# ulltia model parameters (model/bench.tcl) at corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : {?}}]"
@@ -177,29 +199,77 @@ proc main {} {
     }
     close $ch
 
-    # 4. The model in Icarus, and the transistors.
-    set resp [model::sweep $params [model::grid $params] [file join $dir icarus]]
-    set out {}
+    # the whole TIA: the ac bench's circuit, then each eye bench's
+    lassign [mbench::top $env(SIGNOFF_NETLIST) $root] top from
+    mbench::spit [file join $dir top.txt] [list "the top cell's subcircuit from $from"]
+    mbench::spit [file join $dir tia.sp] [list "ulltia model bench: the whole TIA, the ac bench's circuit" \
+        {*}$common {*}$top {*}[mbench::deck_body [file join $root bench ac.sp] $lib] \
+        ".save v(out_hg) v(out_wr)" ".control" "set num_threads=1" "ac dec 100 10k 20g" \
+        "write tia_ac.raw" ".endc" ".end"]
+    mbench::ngspice $dir tia.sp
+    set ac [file join $dir tia_ac.raw]
+    set ft [raw::re [mbench::vec $ac frequency]]
+    foreach {r deck rate edge} $ranges {
+        set tia($r) [raw::mag [mbench::vec $ac v(out_$r)]]
+        set ui [expr {1.0 / $rate}]
+        set nbits($r) [expr {$patterns * 127}]
+        set stop [expr {$prbs::t0 + $nbits($r) * $ui}]
+        set step [format %.6g [expr {$ui / $per_ui}]]
+        mbench::spit [file join $dir tia_$r.sp] [list "ulltia model bench: the whole TIA, bench/$deck's circuit" \
+            {*}$common {*}$top {*}[mbench::deck_body [file join $root bench $deck] $lib] \
+            ".save v(out)" ".control" "set num_threads=1" \
+            [format "tran %s %.6g 0 %s" $step $stop $step] "write tia_${r}_tran.raw time v(out)" ".endc" ".end"]
+        mbench::ngspice $dir tia_$r.sp
+    }
+
+    # the model in Icarus: its sweep, with twice each range's -3 dB point
     foreach r {hg wr} {
+        set bw_tia($r) [ac::bandwidth $ft $tia($r)]
+    }
+    set grid [lsort -real -unique [concat [model::grid $params] [expr {2.0 * $bw_tia(hg)}] [expr {2.0 * $bw_tia(wr)}]]]
+    set resp [model::sweep $params $grid [file join $dir icarus]]
+    set out {}
+    foreach {r deck rate edge} $ranges {
         lassign [dict get $resp $r] fm mm
         set bw_model [ac::bandwidth $fm $mm]
         set zt_model [ac::zt_at $fm $mm]
-        set bw_tia [ac::bandwidth $f $tia($r)]
+        set f2 [expr {2.0 * $bw_tia($r)}]
+        set err2 [expr {20.0 * log10([ac::zt_at $fm $mm $f2] / [ac::zt_at $ft $tia($r) $f2])}]
+
+        # PRBS7 through the model, against the transistors' transient
+        set ui [expr {1.0 / $rate}]
+        set bits [prbs::bits 7 $nbits($r)]
+        lassign [model::prbs $params $bits $rate $edge $r [file join $dir icarus prbs_$r] \
+            [list T0 $prbs::t0 LO $prbs::lo HI $prbs::hi STEPS $steps]] tm vm
+        set tran [file join $dir tia_${r}_tran.raw]
+        set tt [mbench::vec $tran time]
+        set vt [mbench::vec $tran v(out)]
+        set from [expr {$prbs::t0 + ($nbits($r) - 127) * $ui}]
+        set to [expr {$prbs::t0 + $nbits($r) * $ui}]
+        if {[catch {model::rms $tm $vm $tt $vt $from $to} rms]} {
+            error "the $r waveforms: $rms"
+        }
+        set swing [expr {($prbs::hi - $prbs::lo) * [ac::zt_at $ft $tia($r)]}]
+
         set p [dict get $params [string toupper $r]]
-        lappend out ${r}_bw_err_pct [expr {abs($bw_model - $bw_tia) / $bw_tia * 100.0}] \
+        lappend out ${r}_bw_err_pct [expr {abs($bw_model - $bw_tia($r)) / $bw_tia($r) * 100.0}] \
             ${r}_zt_dbohm [ac::db $zt_model] ${r}_bw_ghz [expr {$bw_model / 1e9}] \
-            ${r}_tia_bw_ghz [expr {$bw_tia / 1e9}] \
+            ${r}_tia_bw_ghz [expr {$bw_tia($r) / 1e9}] \
             ${r}_zt0_ohm [dict get $p ZT0] ${r}_f0_ghz [expr {[dict get $p F0] / 1e9}] \
             ${r}_q [dict get $p Q] ${r}_fhp_mhz [expr {[dict get $p FHP] / 1e6}] \
-            ${r}_vout_v [dict get $p VOUT]
+            ${r}_td_ps [expr {[dict get $p TD] * 1e12}] ${r}_vout_v [dict get $p VOUT] \
+            ${r}_err_2bw_db $err2 ${r}_prbs_rms_mv [expr {$rms * 1e3}] \
+            ${r}_prbs_rms_pct [expr {$rms / $swing * 100.0}]
     }
     return $out
 }
 
-if {[catch {main} result]} {
-    puts "error: $result"
-    exit 1
-}
-foreach {name value} $result {
-    puts [format "%s = %.6g" $name $value]
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {mbench::main} result]} {
+        puts "error: $result"
+        exit 1
+    }
+    foreach {name value} $result {
+        puts [format "%s = %.6g" $name $value]
+    }
 }

@@ -1,24 +1,5 @@
-# The real-number model's fit and its runs in Icarus (architecture.md, Corners, layout, model;
-# design-review.md, F15). Sourced by model/bench.tcl (the model bench), model/eye.tcl (make
-# model-eye) and tests/model.test.
-#
-# The fit, per range, from the product H(f) of two block responses at one corner, the core's
-# (photocurrent to OUTN, the buffer as its load) and the buffer's (OUTN to OUT, the LA stage as
-# its load):
-#   ZT0   H at 100 MHz: |H| log-log interpolated (meas/ac.tcl, ac::zt_at), with the sign of Re H
-#         at the sweep point nearest 100 MHz; an error when H is so far from real there
-#         (|Re H| < |H| / 2) that its sign says nothing.
-#   F0, Q the pole pair w0^2 / (s^2 + s w0/Q + w0^2), whose |.|^-2 is 1 + (1/Q^2 - 2) x^2 + x^4
-#         with x = f / F0: a straight least-squares fit of (ZT0 / |H|)^2 - 1 = a u + b u^2,
-#         u = (f / 1 GHz)^2, over the sweep points from 100 MHz up to the first where |H| has
-#         fallen 6 dB below |ZT0|, so that the fit spans the whole -3 dB region; then
-#         F0 = 1 GHz b^(-1/4) and 1/Q^2 = a (F0 / 1 GHz)^2 + 2. An error when b <= 0 or
-#         1/Q^2 <= 0 (no pole pair fits), or when fewer than four points lie in the span.
-#   FHP   the low -3 dB corner of |H| (ac::low_corner), taken as one first-order high-pass.
-# VOUT, OUT's DC level, comes from the whole TIA's operating point.
-#
-# The model's own response: model/tb_sweep.sv in Icarus (iverilog -g2012, vvp), its -3 dB point by
-# the ac bench's definition (ac::bandwidth on the model's |Zt|).
+# the model's fit, its runs in Icarus and the waveform comparison (doc/model.md), sourced by
+# model/bench.tcl, model/eye.tcl and tests/model.test
 
 namespace eval model {
     variable here [file dirname [file normalize [info script]]]
@@ -27,7 +8,7 @@ namespace eval model {
     # The fit's span: down to |H| = |ZT0| / 2 (6 dB).
     variable span_db 6.0
     # The parameters of model/ulltia.sv, per range.
-    variable names {ZT0 F0 Q FHP VOUT}
+    variable names {ZT0 F0 Q FHP TD VOUT}
 }
 source [file join $model::here .. meas raw.tcl]
 source [file join $model::here .. meas ac.tcl]
@@ -90,20 +71,43 @@ proc model::zt0 {f z} {
     return [expr {$re > 0 ? $m : -$m}]
 }
 
+# The fit's span on ascending frequencies F with |H| = MAG: the indices {i0 i1} of the first point
+# at or above 100 MHz and of the first after it where |H| has fallen span_db below |ZT0|.
+proc model::span {f mag zt0} {
+    variable fref
+    variable span_db
+    set floor [expr {abs($zt0) * pow(10.0, -$span_db / 20.0)}]
+    set i0 {}
+    set i 0
+    foreach x $f m $mag {
+        if {$x >= $fref * (1.0 - 1e-9)} {
+            if {$i0 eq ""} {
+                set i0 $i
+            }
+            if {$m < $floor} {
+                break
+            }
+        }
+        incr i
+    }
+    if {$i0 eq "" || $i >= [llength $f]} {
+        error "|Zt| never falls $span_db dB below ZT0 within the sweep"
+    }
+    set n [expr {$i - $i0 + 1}]
+    if {$n < 4} {
+        error "only $n sweep point(s) from [expr {$fref / 1e6}] MHz to the $span_db dB fall: no pole pair to fit"
+    }
+    return [list $i0 $i]
+}
+
 # The pole pair {F0 Q} that fits |Z| (ohm) on frequencies F, given ZT0.
 proc model::pair {f mag zt0} {
-    variable fref
     variable fnorm
-    variable span_db
     lassign [ac::ascending $f $mag] f mag
-    set floor [expr {abs($zt0) * pow(10.0, -$span_db / 20.0)}]
-    # Sums of the normal equations of y = a u + b u^2.
+    lassign [model::span $f $mag $zt0] i0 i1
+    # sums of the normal equations of y = a u + b u^2
     set suu 0.0; set suuu 0.0; set suuuu 0.0; set suy 0.0; set suuy 0.0
-    set n 0
-    foreach x $f m $mag {
-        if {$x < $fref * (1.0 - 1e-9)} {
-            continue
-        }
+    foreach x [lrange $f $i0 $i1] m [lrange $mag $i0 $i1] {
         set u [expr {($x / $fnorm) ** 2}]
         set y [expr {($zt0 / $m) ** 2 - 1.0}]
         set suu [expr {$suu + $u * $u}]
@@ -111,16 +115,6 @@ proc model::pair {f mag zt0} {
         set suuuu [expr {$suuuu + $u * $u * $u * $u}]
         set suy [expr {$suy + $u * $y}]
         set suuy [expr {$suuy + $u * $u * $y}]
-        incr n
-        if {$m < $floor} {
-            break
-        }
-    }
-    if {$n < 4} {
-        error "only $n sweep point(s) from [expr {$fref / 1e6}] MHz to the $span_db dB fall: no pole pair to fit"
-    }
-    if {$m >= $floor} {
-        error "|Zt| never falls $span_db dB below ZT0 within the sweep"
     }
     set det [expr {$suu * $suuuu - $suuu * $suuu}]
     if {$det <= 0} {
@@ -139,18 +133,87 @@ proc model::pair {f mag zt0} {
     return [list $f0 [expr {1.0 / sqrt($iq2)}]]
 }
 
-# The model's parameters for one range from the complex block responses (frequencies F, core Zc,
-# buffer G) and OUT's DC level: a dict of ZT0 F0 Q FHP VOUT.
+# The model's continuous-time response at frequencies F for one range's parameters P (a dict of
+# ZT0 F0 Q FHP, and TD, taken as 0 when absent): ZT0 e^(-s TD) s / (s + wl) w0^2 / (s^2 + s w0/Q +
+# w0^2), as {re im} pairs.
+proc model::response {p f} {
+    set zt0 [dict get $p ZT0]
+    set f0 [dict get $p F0]
+    set q [dict get $p Q]
+    set fhp [dict get $p FHP]
+    set td [expr {[dict exists $p TD] ? [dict get $p TD] : 0.0}]
+    set pi [expr {acos(-1)}]
+    set out {}
+    foreach x $f {
+        set u [expr {$x / $f0}]
+        set h [model::cdiv [list $zt0 0.0] [list [expr {1.0 - $u * $u}] [expr {$u / $q}]]]
+        set v [expr {$x / $fhp}]
+        set h [model::cmul $h [list [expr {$v * $v / (1.0 + $v * $v)}] [expr {$v / (1.0 + $v * $v)}]]]
+        set a [expr {-2.0 * $pi * $x * $td}]
+        lappend out [model::cmul $h [list [expr {cos($a)}] [expr {sin($a)}]]]
+    }
+    return $out
+}
+
+# The delay TD (s) of the transistors' complex response H on ascending frequencies F against the
+# model without delay (parameters P): the least-squares slope of the phase of H / model against
+# w, through the origin, over the pole pair's span; the phase unwrapped from 100 MHz up.
+proc model::delay {f h p} {
+    if {[llength $f] != [llength $h]} {
+        error "a response whose frequencies and values differ in number"
+    }
+    set prev {}
+    foreach x $f {
+        if {$prev ne "" && !($x > $prev)} {
+            error "the frequencies are not ascending (at $x Hz)"
+        }
+        set prev $x
+    }
+    set mag [lmap v $h {expr {hypot([lindex $v 0], [lindex $v 1])}}]
+    lassign [model::span $f $mag [dict get $p ZT0]] i0 i1
+    set fs [lrange $f $i0 $i1]
+    set m [model::response [dict remove $p TD] $fs]
+    set pi [expr {acos(-1)}]
+    set sww 0.0
+    set swp 0.0
+    set last {}
+    foreach x $fs v [lrange $h $i0 $i1] w $m {
+        lassign [model::cdiv $v $w] re im
+        set ph [expr {atan2($im, $re)}]
+        if {$last eq ""} {
+            if {abs($ph) > $pi / 2.0} {
+                error [format "the transistors' phase at %.4g Hz is %.0f deg off the model's: no delay fits" \
+                    $x [expr {$ph * 180.0 / $pi}]]
+            }
+        } else {
+            set ph [expr {$ph - 2.0 * $pi * round(($ph - $last) / (2.0 * $pi))}]
+        }
+        set last $ph
+        set w [expr {2.0 * $pi * $x}]
+        set sww [expr {$sww + $w * $w}]
+        set swp [expr {$swp + $w * $ph}]
+    }
+    set td [expr {-$swp / $sww}]
+    # a lead under 0.1 ps is rounding
+    if {$td < -1e-13} {
+        error [format "the transistors lead the model's pair (a delay of %.2f ps): no delay fits" [expr {$td * 1e12}]]
+    }
+    return [expr {max($td, 0.0)}]
+}
+
+# The model's parameters for one range from the complex block responses (ascending frequencies F,
+# core Zc, buffer G) and OUT's DC level: a dict of ZT0 F0 Q FHP TD VOUT.
 proc model::fit {f zc g vout} {
     set h [model::product $f $zc $f $g]
     set mag [lmap v $h {expr {hypot([lindex $v 0], [lindex $v 1])}}]
     set zt0 [model::zt0 $f $h]
     lassign [model::pair $f $mag $zt0] f0 q
     set fhp [ac::low_corner $f $mag]
+    set td [model::delay $f $h [dict create ZT0 $zt0 F0 $f0 Q $q FHP $fhp]]
     if {!($vout > 0)} {
         error "OUT's DC level $vout V is not above zero"
     }
-    return [dict create ZT0 $zt0 F0 $f0 Q $q FHP $fhp VOUT $vout]
+    return [dict create ZT0 $zt0 F0 $f0 Q $q FHP $fhp TD $td VOUT $vout]
 }
 
 # The -P options of iverilog for the parameters PARAMS (a dict of HG and WR dicts) on module TOP.
@@ -185,7 +248,8 @@ proc model::run {args} {
     return $out
 }
 
-# The model's response in Icarus at frequencies FREQS, in folder DIR: a dict hg|wr -> {F MAG}.
+# The model's response in Icarus at frequencies FREQS, in folder DIR: a dict hg|wr -> {F MAG PHASE},
+# PHASE in degrees.
 proc model::sweep {params freqs dir} {
     variable here
     file mkdir $dir
@@ -199,15 +263,17 @@ proc model::sweep {params freqs dir} {
     model::run iverilog -g2012 -I $here -o $vvp {*}[model::defines tb_sweep $params] \
         [file join $here ulltia.sv] [file join $here tb_sweep.sv]
     set out [model::run vvp -n $vvp +freqs=$fpath]
-    set resp [dict create hg {{} {}} wr {{} {}}]
+    set resp [dict create hg {{} {} {}} wr {{} {} {}}]
     set done 0
     foreach line [split $out "\n"] {
         if {[regexp {^point (hg|wr) (\S+) (\S+) (\S+)$} $line -> r x m p]} {
-            if {![string is double -strict $m] || [regexp -nocase {nan|inf} $m]} {
-                error "the model's sweep gave |Zt| = $m at $x Hz ($r)"
+            foreach v [list $m $p] {
+                if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} {
+                    error "the model's sweep gave $m ohm at $p deg at $x Hz ($r)"
+                }
             }
-            lassign [dict get $resp $r] fs ms
-            dict set resp $r [list [lappend fs $x] [lappend ms $m]]
+            lassign [dict get $resp $r] fs ms ps
+            dict set resp $r [list [lappend fs $x] [lappend ms $m] [lappend ps $p]]
         } elseif {$line eq "done"} {
             set done 1
         }
@@ -278,4 +344,72 @@ proc model::prbs {params bits rate edge range dir {extra {}}} {
         lappend v $b
     }
     return [list $t $v]
+}
+
+# Waveform (T, V) at the ascending times X, linear between its points; an error when a time of X
+# lies outside T or T is not ascending.
+proc model::interp {t v x} {
+    if {[llength $t] != [llength $v] || [llength $t] < 2} {
+        error "a waveform of [llength $t] times and [llength $v] values"
+    }
+    foreach a $t b $v {
+        if {![string is double -strict $a] || ![string is double -strict $b] || [regexp -nocase {nan|inf} "$a $b"]} {
+            error "a waveform point that is not a finite number ($a, $b)"
+        }
+    }
+    set n [llength $t]
+    if {[lindex $x 0] < [lindex $t 0] || [lindex $x end] > [lindex $t end]} {
+        error [format "the times %.4g to %.4g ns lie outside the waveform's %.4g to %.4g ns" \
+            [expr {[lindex $x 0] * 1e9}] [expr {[lindex $x end] * 1e9}] \
+            [expr {[lindex $t 0] * 1e9}] [expr {[lindex $t end] * 1e9}]]
+    }
+    set out {}
+    set i 0
+    set prev {}
+    foreach xi $x {
+        if {$prev ne "" && $xi < $prev} {
+            error "the times to read are not ascending (at $xi s)"
+        }
+        set prev $xi
+        while {$i < $n - 2 && [lindex $t [expr {$i + 1}]] < $xi} {
+            incr i
+        }
+        set ta [lindex $t $i]
+        set tb [lindex $t [expr {$i + 1}]]
+        if {$tb < $ta} {
+            error "the waveform's time is not ascending (at $tb s)"
+        }
+        set va [lindex $v $i]
+        set vb [lindex $v [expr {$i + 1}]]
+        lappend out [expr {$tb == $ta ? $vb : $va + ($xi - $ta) / ($tb - $ta) * ($vb - $va)}]
+    }
+    return $out
+}
+
+# The rms difference (V) of waveform 2 (T2, V2) from waveform 1 (T1, V1) at waveform 1's points
+# within [FROM, TO], waveform 2 read between its own points.
+proc model::rms {t1 v1 t2 v2 from to} {
+    if {[llength $t1] != [llength $v1]} {
+        error "a waveform of [llength $t1] times and [llength $v1] values"
+    }
+    set x {}
+    set y {}
+    foreach a $t1 b $v1 {
+        if {![string is double -strict $a] || ![string is double -strict $b] || [regexp -nocase {nan|inf} "$a $b"]} {
+            error "a waveform point that is not a finite number ($a, $b)"
+        }
+        if {$a >= $from && $a <= $to} {
+            lappend x $a
+            lappend y $b
+        }
+    }
+    if {[llength $x] < 2} {
+        error [format "fewer than two points of the first waveform within %.4g to %.4g ns" \
+            [expr {$from * 1e9}] [expr {$to * 1e9}]]
+    }
+    set sum 0.0
+    foreach a $y b [model::interp $t2 $v2 $x] {
+        set sum [expr {$sum + ($a - $b) ** 2}]
+    }
+    return [expr {sqrt($sum / [llength $x])}]
 }

@@ -59,20 +59,20 @@ module tb_sweep;
                 acc_s = 0.0;
                 acc_c = 0.0;
                 vmean = r[0] ? WR_VOUT : HG_VOUT;
-                // The sine's time origin: the step count since this point began, on the falling
-                // edges, so that iph holds still at each rising edge.
+                // step k: iph set on a falling edge, taken on the rising edge, and OUT read on the
+                // next falling edge, after the model's update; t counts from this point's start
                 for (k = 0; k < nsettle + nmeas; k++) begin
-                    @(negedge clk);
                     t = k * DT;
                     iph = IMEAN + IAMP * $sin(2.0 * PI * f * t);
                     @(posedge clk);
+                    @(negedge clk);
                     if (k >= nsettle) begin
                         acc_s += (out - vmean) * $sin(2.0 * PI * f * t);
                         acc_c += (out - vmean) * $cos(2.0 * PI * f * t);
                     end
                 end
-                // The output sampled after the edge at t answers the input at t: over whole
-                // periods, 2/N sum(v sin) and 2/N sum(v cos) are its in-phase and quadrature parts.
+                // over whole periods, 2/N sum(v sin) and 2/N sum(v cos) are OUT's in-phase and
+                // quadrature parts
                 acc_s = 2.0 * acc_s / nmeas;
                 acc_c = 2.0 * acc_c / nmeas;
                 mag = $sqrt(acc_s * acc_s + acc_c * acc_c) / IAMP;

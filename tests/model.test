@@ -8,9 +8,10 @@
 # parameters give closed-form answers: the pole pair's -3 dB point,
 #     x^2 = (f3 / F0)^2 = ((2 - 1/Q^2) + sqrt((2 - 1/Q^2)^2 + 4)) / 2,
 # its step response, 1 - exp(-zeta w0 t) (cos wd t + zeta / sqrt(1 - zeta^2) sin wd t) with
-# zeta = 1 / 2Q, wd = w0 sqrt(1 - zeta^2), and the high-pass's exp(-t wl) decay. The two ranges
-# get unequal parameters, so that swapped ranges, a factor of 2 in F0, or F0 and Q swapped each
-# fail; a missing parameter must stop the run.
+# zeta = 1 / 2Q, wd = w0 sqrt(1 - zeta^2), the high-pass's exp(-t wl) decay, and the delay's
+# e^(-s TD): the same step TD later, a phase of -360 f TD. The two ranges get unequal parameters, so
+# that swapped ranges, a factor of 2 in F0, or F0 and Q swapped each fail; a missing parameter must
+# stop the run.
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -18,6 +19,7 @@ configure {*}$argv
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model model.tcl]
+source [file join $root model bench.tcl]
 
 set tmpbase [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
 set work [file join $tmpbase ulltia-model-[pid]]
@@ -26,10 +28,10 @@ file mkdir $work
 
 set pi [expr {acos(-1)}]
 
-# Known parameters: unequal ranges.
+# Known parameters: unequal ranges, no delay (the delay's own tests set it).
 set known [dict create \
-    HG [dict create ZT0 -2500.0 F0 2.0e9 Q 0.80 FHP 1e3 VOUT 2.40] \
-    WR [dict create ZT0 -800.0 F0 3.5e9 Q 0.45 FHP 1e3 VOUT 2.70]]
+    HG [dict create ZT0 -2500.0 F0 2.0e9 Q 0.80 FHP 1e3 TD 0.0 VOUT 2.40] \
+    WR [dict create ZT0 -800.0 F0 3.5e9 Q 0.45 FHP 1e3 TD 0.0 VOUT 2.70]]
 
 proc f3db {f0 q} {
     set c [expr {2.0 - 1.0 / ($q * $q)}]
@@ -124,6 +126,36 @@ test fit-missing-parameter {a parameter left out of the set is named} -body {
     model::defines tb_sweep $p
 } -returnCodes error -result {the model's parameter WR_Q is missing}
 
+test fit-delay {a known delay is found again from the phase, through the whole fit} -body {
+    # core: the model's own form with TD = 83 ps; buffer: a flat gain of 0.85
+    set p [dict create ZT0 -3000.0 F0 2.4e9 Q 0.7 FHP 0.5e6 TD 83e-12]
+    set g [lrepeat [llength $sweep] {0.85 0.0}]
+    set fit [model::fit $sweep [model::response $p $sweep] $g 2.45]
+    list [near [dict get $fit TD] 83e-12 1e-3] [near [dict get $fit F0] 2.4e9 1e-3]
+} -result {1 1}
+
+test fit-delay-wraps {a delay whose phase passes 180 degrees within the span is unwrapped} -body {
+    # 300 ps: -324 degrees at 3 GHz, inside the span of a 2.4 GHz pair
+    set p [dict create ZT0 900.0 F0 2.4e9 Q 0.7 FHP 0.5e6 TD 300e-12]
+    near [model::delay $sweep [model::response $p $sweep] [dict remove $p TD]] 300e-12 1e-3
+} -result 1
+
+test fit-delay-lead {a response that leads the pair gives no delay} -body {
+    set p [dict create ZT0 -2500.0 F0 2e9 Q 0.7 FHP 1e3 TD -50e-12]
+    model::delay $sweep [model::response $p $sweep] [dict remove $p TD]
+} -returnCodes error -match glob -result {*lead the model's pair*}
+
+test fit-delay-garbled {a response whose phase at 100 MHz is far off the model's gives no delay} -body {
+    # the sign of ZT0 given wrong: 180 degrees off
+    set p [dict create ZT0 -2500.0 F0 2e9 Q 0.7 FHP 1e3]
+    model::delay $sweep [model::response [dict replace $p ZT0 2500.0] $sweep] $p
+} -returnCodes error -match glob -result {*deg off the model's*}
+
+test fit-delay-descending {frequencies out of order are refused by the delay fit} -body {
+    set p [dict create ZT0 -2500.0 F0 2e9 Q 0.7 FHP 1e3]
+    model::delay [lreverse $sweep] [lreverse [model::response $p $sweep]] $p
+} -returnCodes error -match glob -result {*not ascending*}
+
 # --- The model in Icarus --------------------------------------------------------------------
 
 test icarus-bandwidth {the model's -3 dB point and Zt(100 MHz) in each range match the closed form} -body {
@@ -191,6 +223,113 @@ test icarus-missing-parameter {a parameter not given stops the model at time zer
     model::run vvp -n $vvp +freqs=$fp
 } -returnCodes error -match glob -result {*wide-range parameter is missing*}
 
+test icarus-phase {the sweep's phase matches the closed form: OUT read after the model's update} -body {
+    # reading OUT before the update would lag by 360 f DT: 0.36 deg at 1 GHz, 0.72 at 2 GHz
+    set fs {1e9 2e9}
+    set resp [model::sweep $known $fs [file join $work phase]]
+    set out {}
+    foreach r {hg wr} R {HG WR} {
+        lassign [dict get $resp $r] fm mm pm
+        foreach x $fs p $pm z [model::response [dict get $known $R] $fs] {
+            set want [expr {atan2([lindex $z 1], [lindex $z 0]) * 180.0 / $::pi}]
+            lappend out [expr {abs($p - $want) < 0.05}]
+        }
+    }
+    set out
+} -result {1 1 1 1}
+
+test icarus-delay-sine {a delay of whole and part steps shifts the phase by -360 f TD, not the magnitude} -body {
+    # WR 100.4 ps at DT = 1 ps: 100 whole steps and 0.4 of one; HG 37 ps, whole steps only
+    set p $known
+    dict set p WR TD 100.4e-12
+    dict set p HG TD 37e-12
+    set fs {5e8 1e9 2e9}
+    set resp [model::sweep $p $fs [file join $work delay-sine]]
+    set out {}
+    foreach r {hg wr} R {HG WR} {
+        lassign [dict get $resp $r] fm mm pm
+        foreach x $fs m $mm ph $pm z [model::response [dict get $p $R] $fs] {
+            set want [expr {atan2([lindex $z 1], [lindex $z 0]) * 180.0 / $::pi}]
+            set d [expr {$ph - $want - 360.0 * round(($ph - $want) / 360.0)}]
+            lappend out [expr {abs($d) < 0.05 && [near $m [expr {hypot([lindex $z 0], [lindex $z 1])}] 1e-3]}]
+        }
+    }
+    set out
+} -result {1 1 1 1 1 1}
+
+test icarus-delay-step {a step comes out TD later, with the same shape (WR, TD 37.5 ps)} -body {
+    # the icarus-step case in WR (Q 0.45) with the delay: OUT holds until ts + TD, then follows
+    # the closed form from there
+    set p $known
+    dict set p WR TD 37.5e-12
+    set bits [concat [lrepeat 40 0] [lrepeat 60 1]]
+    lassign [model::prbs $p $bits 15.625e9 1e-12 wr [file join $work delay-step] \
+        {T0 0 LO 0 HI 1e-6 IMEAN 0.5e-6}] t v
+    set td 37.5e-12
+    set ts [expr {40 * 64e-12 + 0.625e-12}]
+    set w0 [expr {2.0 * $::pi * 3.5e9}]
+    set z [expr {1.0 / (2.0 * 0.45)}]
+    set s1 [expr {$w0 * (-$z + sqrt($z * $z - 1.0))}]
+    set s2 [expr {$w0 * (-$z - sqrt($z * $z - 1.0))}]
+    set v0 [expr {2.7 + 800.0 * 0.5e-6}]
+    set worst 0.0
+    foreach dt {-20e-12 -2e-12 0.05e-9 0.1e-9 0.2e-9 0.3e-9 0.5e-9} {
+        set i [expr {int(round(($ts + $td + $dt) / 1e-12))}]
+        # an overdamped pair's step: 1 - (s2 e^(s1 t) - s1 e^(s2 t)) / (s2 - s1)
+        set y [expr {$dt <= 0 ? 0.0 : 1.0 - ($s2 * exp($s1 * $dt) - $s1 * exp($s2 * $dt)) / ($s2 - $s1)}]
+        set want [expr {$v0 - 800.0 * 1e-6 * $y}]
+        set worst [expr {max($worst, abs([lindex $v $i] - $want) / (800.0 * 1e-6))}]
+    }
+    expr {$worst < 0.01}
+} -result 1
+
+test icarus-missing-delay {a delay not given stops the model at time zero} -body {
+    set vvp [file join $work missing-td.vvp]
+    set opts [lsearch -all -inline -not -glob [model::defines tb_sweep $known] *HG_TD=*]
+    model::run iverilog -g2012 -I [file join $root model] -o $vvp {*}$opts [file join $root model ulltia.sv] \
+        [file join $root model tb_sweep.sv]
+    set fp [file join $work missing-td.txt]
+    set ch [open $fp w]
+    puts $ch 1e8
+    close $ch
+    model::run vvp -n $vvp +freqs=$fp
+} -returnCodes error -match glob -result {*high-gain parameter is missing*}
+
+# --- The waveform comparison ----------------------------------------------------------------
+
+test rms-shifted-sine {two sines, tau apart on different grids, differ by sqrt(2) sin(pi f tau) rms} -body {
+    # 1 GHz, 1 V, tau = 80 ps: sqrt(2) sin(0.08 pi) = 0.3510 V; 10 whole periods
+    set f 1e9
+    set t1 {}; set v1 {}
+    for {set k 0} {$k <= 10000} {incr k} {
+        set t [expr {$k * 1e-12}]
+        lappend t1 $t
+        lappend v1 [expr {sin(2.0 * $::pi * $f * $t)}]
+    }
+    set t2 {}; set v2 {}
+    for {set k 0} {$k <= 4000} {incr k} {
+        set t [expr {$k * 2.5e-12}]
+        lappend t2 $t
+        lappend v2 [expr {sin(2.0 * $::pi * $f * ($t - 80e-12))}]
+    }
+    set want [expr {sqrt(2.0) * sin($::pi * $f * 80e-12)}]
+    # a constant offset of 5 mV alone: 5 mV rms
+    set v3 [lmap x $v1 {expr {$x + 5e-3}}]
+    list [near [model::rms $t1 $v1 $t2 $v2 0 10e-9] $want 2e-3] [near [model::rms $t1 $v1 $t1 $v3 0 10e-9] 5e-3 1e-9]
+} -result {1 1}
+
+test rms-garbled {a waveform point that is not a number is refused} -body {
+    model::rms {0 1e-9 2e-9} {0 0.1 0.2} {0 1e-9 2e-9} {0 nan 0.2} 0 2e-9
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test rms-outside {a span outside the second waveform is refused} -body {
+    model::rms {0 1e-9 2e-9 3e-9} {0 0.1 0.2 0.3} {0 1e-9 2e-9} {0 0.1 0.2} 0 3e-9
+} -returnCodes error -match glob -result {*outside the waveform*}
+
+test rms-lengths {a waveform whose times and values differ in number is refused} -body {
+    model::rms {0 1e-9 2e-9} {0 0.1 0.2} {0 1e-9 2e-9} {0 0.1} 0 2e-9
+} -returnCodes error -match glob -result {*3 times and 2 values*}
+
 # --- The bench script -----------------------------------------------------------------------
 
 test bench-outside-signoff {the bench refuses to run without signoff's environment} -body {
@@ -202,6 +341,68 @@ test bench-outside-signoff {the bench refuses to run without signoff's environme
     array set ::env $env_saved
     list $code [string match "error: SIGNOFF_DIR is not set*" $out]
 } -result {1 1}
+
+test bench-top-from-netlist {the top cell comes from signoff's netlist when it is there, else from cells/} -body {
+    set a [file join $work netlist-top.spice]
+    set ch [open $a w]
+    puts $ch ".subckt ulltia_core A B\nr1 A B 1\n.ends\n.subckt ulltia IN OUT RANGE IBIAS VDD VSS\nr1 IN x1_outn 1\n.ends ulltia"
+    close $ch
+    set b [file join $work netlist-leaves.spice]
+    set ch [open $b w]
+    puts $ch ".subckt ulltia_core A B\nr1 A B 1\n.ends"
+    close $ch
+    lassign [mbench::top $a $root] la fa
+    lassign [mbench::top $b $root] lb fb
+    list [llength $la] [lindex $la 1] [expr {$fa eq $a}] [expr {$fb eq [file join $root cells ulltia.spice]}] \
+        [string match -nocase ".subckt ulltia *" [lindex $lb 0]]
+} -result {3 {r1 IN x1_outn 1} 1 1 1}
+
+test bench-subckt-unended {a subcircuit without .ends is refused} -body {
+    set a [file join $work unended.spice]
+    set ch [open $a w]
+    puts $ch ".subckt ulltia IN OUT RANGE IBIAS VDD VSS\nr1 IN OUT 1"
+    close $ch
+    mbench::top $a $root
+} -returnCodes error -match glob -result {*has no .ends*}
+
+test bench-garbled-raw {a raw file cut short is refused with its name} -body {
+    set a [file join $work cut.raw]
+    set ch [open $a w]
+    puts $ch "Title: cut\nDate: today\nPlotname: AC Analysis\nFlags: complex\nNo. Variables: 2\nNo. Points: 10\nVariables:\n\t0\tfrequency\tfrequency\n\t1\tv(out)\tvoltage\nBinary:"
+    close $ch
+    mbench::vec $a v(out)
+} -returnCodes error -match glob -result {cut.raw: *}
+
+test bench-missing-netlist {a netlist that names no file stops the bench, with no figure} -body {
+    set env_saved [array get ::env]
+    set ::env(SIGNOFF_DIR) [file join $work nonetlist]
+    file mkdir $::env(SIGNOFF_DIR)
+    set ::env(SIGNOFF_HEADER) [file join $work header.spice]
+    set ch [open $::env(SIGNOFF_HEADER) w]
+    puts $ch ".param vdd=3.3"
+    close $ch
+    set ::env(SIGNOFF_NETLIST) [file join $work nosuch.spice]
+    set code [catch {exec tclsh [file join $root model bench.tcl] 2>@1} out]
+    array set ::env $env_saved
+    list $code [string match "error: SIGNOFF_NETLIST names no file*" $out] [regexp {=} $out]
+} -result {1 1 0}
+
+test bench-netlist-without-leaves {a netlist without the leaves fails in ngspice, with no figure} -body {
+    set env_saved [array get ::env]
+    set ::env(SIGNOFF_DIR) [file join $work noleaves]
+    file mkdir $::env(SIGNOFF_DIR)
+    set ::env(SIGNOFF_HEADER) [file join $work header.spice]
+    set ch [open $::env(SIGNOFF_HEADER) w]
+    puts $ch ".param vdd=3.3"
+    close $ch
+    set ::env(SIGNOFF_NETLIST) [file join $work empty.spice]
+    set ch [open $::env(SIGNOFF_NETLIST) w]
+    puts $ch "* no cells"
+    close $ch
+    set code [catch {exec tclsh [file join $root model bench.tcl] 2>@1} out]
+    array set ::env $env_saved
+    list $code [string match "error: ngspice failed on core.sp*" $out] [regexp {=} $out]
+} -result {1 1 0}
 
 file delete -force $work
 cleanupTests

@@ -125,12 +125,21 @@ model-eye`), one of them:
 
 ## The real-number model
 
-model/ulltia.sv: per range, OUT = VOUT + ZT0 s/(s + wl) w0^2/(s^2 + s w0/Q + w0^2) (iph - 20 uA),
-a bilinear-transform discrete-time model clocked by the bench. Its parameters come, at each
-corner, from the product of two block responses, the core's (photocurrent to OUTN with the buffer
-as its load) and the buffer's (OUTN to OUT with the LA stage as its load), extracted; its -3 dB
-point, from a sine sweep of the model in Icarus, is held within 10% of the whole TIA's
-(model/bench.tcl, the model bench of signoff/ulltia.toml):
+model/ulltia.sv: per range, OUT = VOUT + ZT0 e^(-s TD) s/(s + wl) w0^2/(s^2 + s w0/Q + w0^2)
+(iph - 20 uA), a bilinear-transform discrete-time model clocked by the bench, the delay TD a line of
+whole clock steps read linearly between two taps ([model.md](model.md)). Its parameters come, at
+each corner, from two block decks built from the leaves: the core's (photocurrent to OUTN with the
+buffer as its load) and the buffer's (OUTN to OUT with the LA stage as its load); TD is the slope of
+the phase that the pole pair leaves out. The rows compare the model's -3 dB point, from a sine sweep
+of the model in Icarus, with the whole TIA's, the top cell as the ac bench builds it (model/bench.tcl,
+the model bench of signoff/ulltia.toml): with the top extracted, that includes the wires between
+the blocks, which the block decks lack. Beyond the band the transistors roll off faster than the
+pair's 40 dB a decade, and the model reads high: at twice the -3 dB point by up to
+{{worst ulltia model hg_err_2bw_db max %.1f dB}} (HG) and {{worst ulltia model wr_err_2bw_db max %.1f dB}}
+(WR). The model's PRBS7 waveform (the eye benches' source and rates) differs from the whole TIA's
+transient by at most {{worst ulltia model hg_prbs_rms_pct max %.1f %}} (HG) and
+{{worst ulltia model wr_prbs_rms_pct max %.1f %}} (WR) of the nominal swing, rms. The fit and the
+rows at each corner:
 
 {{model}}
 

@@ -1,0 +1,260 @@
+# ulltia_buffer: the output buffer
+
+An NMOS source follower from INN (the core's OUTN), AC-coupled by a 2 pF MIM into an NMOS
+common-source stage with an NMOS cascode and an rppd load R_L to VDD. The CS gate is biased from its
+replica's level VCS through rhigh, so the CS current mirrors the bias cell's ICS whatever INN does.
+In the wide range (RANGEB low) a pmos switch at the VDD end puts an rppd branch across R_L. The
+follower's sink and its diode, and the CS's replica with the cascode's replica stacked on it, stand
+in this cell beside the devices they bias; ulltia_bias sends the two currents IBN and ICS.
+Schematic: cells/ulltia_buffer.spice. Layout: layout/ulltia_buffer.tcl (`make
+build/layout/ulltia_buffer.gds`). Sign-off: signoff/ulltia_buffer.toml.
+
+## Ports
+
+Positions are in the cell's own coordinates (um); the cell spans (0, 0) to (138.3, 62.2). Each port
+is labelled on a 0.3 um pad of its layer at the cell's edge.
+
+| Port | Dir | Layer | Position | Connects |
+|---|---|---|---|---|
+| INN | in | Metal2 | (138.15, 23.1), east edge | the core's OUTN; the follower's gate |
+| OUT | out | Metal2 | (0.15, 3.9), west edge | the limiting amplifier's input; cascode drain, R_L, R_s |
+| RANGEB | in | Metal2 | (4.81, 0.15), south edge | ulltia_range; the wide-range switch's gate (low = WR) |
+| IBN | in | Metal2 | (123.105, 0.15), south edge | ~105 uA into the sink's diode, from ulltia_bias |
+| ICS | in | Metal2 | (21.13, 0.15), south edge | ~210 uA into the replica stack, from ulltia_bias |
+| VDD | supply | Metal4 | (1.6, 62.05), north edge | rail x 1.2-2.0 from y 1.2 to 62.2, and y 1.2-2.0 from x 1.2 to 138.3 |
+| VSS | supply | Metal3 | (0.4, 62.05), north edge | rail x 0-0.8 from y 0 to 62.2, and y 0-0.8 from x 0 to 138.3 |
+
+The rails run up the west edge from the south edge to the north edge and along the whole south
+edge, so that the top can join them at either end. INN lies 23.1 um above the south edge (0.37 of
+the height), where the follower's gate is. The core's OUTN is on its west edge, 24.4 um above its
+south edge (`make build/layout/ulltia_core.gds` on the working tree of 2026-12-22): with the south
+edges level the two are 1.3 um apart. Raising INN to mid-height (31.1 um) would add ~8 um of
+Metal2 under C_C's bottom plate.
+
+## Floorplan
+
+```
+  y (um)
+ 62 +--------------------+ +-------------+ +-------------+      +--------------------+
+    | C_ICS, 2 pF        | | C_VCS, 1 pF | | C_IBN, 1 pF |      | C_C, 2 pF          |
+    | top ICS            | | top VCS     | | top IBN     | 6.5  | top G, bottom S    |
+ 52 |                    | +-------------+ +-------------+      |                    |
+ 24 +--------------------+   VCS |              IBN |           +--------------------+
+       Msw (over R_s) ICS |      |                  |           G tab          S |
+    dum R_L R_s dum | CS row (dum u1 u2 r u3 r u4 u5 dum) | rhigh  |   dum Msk Mnb Msk dum Msf -> INN
+                    | cascode row (Mcc Mcb)               | row    +-> IBN line
+ 18                 | G ============ Metal4, y 17.7, x 39 to 102 =====+
+  4 OUT <=== OUT strap
+  0 +== VSS (Metal3), VDD (Metal4): south edge and west edge =========================== 138
+       RANGEB   ICS                                                         IBN
+```
+
+The four MIMs stand along the north edge and set the width (138.3 um). The signal runs from east
+to west: INN reaches the follower's gate within 2 um of the edge; the follower and its sink, side by
+side under C_C, take S up into C_C's bottom plate; G leaves C_C's top plate by a TopMetal1 tab at
+its south-west corner and runs 63 um of Metal4 to the CS row; X is one Metal2 strap between the CS
+row and the cascode row; OUT is one Metal2 strap from the cascode's drains past R_s and R_L to the
+west edge. The MIM row is wider than the devices under it, so one node has to span the difference;
+G was given it, the node where a fF costs least: -0.013 GHz of the row per fF on G, -0.015 on S
+and on X, -0.043 on OUT (bench/core.sp at ss_hot, every cell schematic, 5 fF added at one node at a
+time; scratch runs). C_C stands 6.5 um from C_IBN: Magic couples TopMetal1 edges up to 8 um apart
+(its side halo), ~55 aF/um at 2.6 um, which at the 1 um gap of the other MIMs would have put
+~1.5 fF of C_IBN's top plate on G, and as much of its bottom plate on S.
+
+## Devices
+
+| Device | Size | What sets it |
+|---|---|---|
+| xmsf, follower | 40 um / 0.45, 10 x 4 um | the load on OUTN (~23 fF at INN) against its output resistance (~165 ohm) into the CS gate |
+| xmsk, sink | 24 um / 0.45, 6 x 4 um | ~1.3 mA at ~54 uA/um, x12 its diode |
+| xmnb, sink's diode | 2 um / 0.45 | the sink's current density at IBN's 105 uA |
+| xcc, coupling | cap_cmim 36.5 um, 2 pF | 96% of the follower's swing at the CS gate against ~70 fF there |
+| xrg, CS gate bias | rhigh 0.5 x 66 um, 214 kohm (drawn as five of 13.2 um in series) | the low corner with C_C (~0.36 MHz at tt, ~0.85 MHz at ff_hot) |
+| xmcsr, CS replica | 8 um / 0.45, 2 x 4 um | one unit of the CS, at ICS's 210 uA |
+| xmcb, cascode replica | 4.8 um / 0.45, 1 finger | the cascode's density, stacked on the CS replica so that X = VCS |
+| xmcs1-5, CS | five units of 8 um / 0.45, 2 x 4 um | ~1.09 mA (5 x the replica); one mismatch draw each |
+| xmcc, cascode | 24 um / 0.45, 6 x 4 um | ~45 uA/um, the least capacitance on OUT and X |
+| xrl, R_L | rppd 3 x 8.7 um, ~0.77 kohm | OUT >= 2.2 V at ss_hot, HG gain 2.91 at tt |
+| xmsw, WR switch | pmos 24 um / 0.4, 6 x 4 um | ~0.2 kohm on, little drain behind R_s |
+| xrs, R_s | rppd 2 x 8.9 um, 1.18 kohm | R_L to ~0.5 kohm in WR, WR gain 1.88 at tt |
+| xcbn, xcbs | cap_cmim 26 um, 1 pF | IBN's corner ~50 MHz; a second pole from VCS to the CS gate |
+| xcbc | cap_cmim 36.5 um, 2 pF | the cascode's gate an AC ground for its ~30 fF of C_gs |
+
+Every NMOS uses 4 um fingers (the sink's diode excepted), so that the replicas are whole fingers of
+the devices they bias. Narrower fingers (1-2 um) simulate faster follower and CS stages, but only
+through the model's bulk resistance (rbulko = 0.002*ng/w in sg13g2_moshv_parm.lib), whose real value
+depends on the substrate taps of the drawn layout; the sizes do not count on it. Junction areas in
+the schematic are the kit's own formulas (sg13g2_moshv_mod.lib, z1 = 0.34 um, z2 = 0.38 um, wf =
+w/ng the finger width):
+
+- odd ng: as = ad = wf*(z1 + (ng-1)/2*z2), ps = pd = 2*(wf*((ng-1)/2+1) + z1 + (ng-1)/2*z2)
+- even ng: as = wf*(2*z1 + (ng-2)/2*z2), ad = wf*z2/2*ng, ps = 2*(wf*(2 + (ng-2)/2) + 2*z1 +
+  (ng-2)/2*z2), pd = (wf + z2)*ng
+
+## Derivations (schematic, as run when each size was set)
+
+Two poles set the buffer's bandwidth: the follower's output resistance into the CS gate (C_G ~1.2 fF
+per um of CS width, plus S and G wiring) and R_L into OUT's load (cascode drain, limiting amplifier
+input, wiring). OUT's DC level, VDD - I_CS R_L, must stay >= ~2.1 V at ss_hot, which bounds I_CS R_L
+to ~1 V and so the CS gain to (g_m/I) x 1 V; the HG gain must hold at ff_hot. The CS is therefore
+narrow and dense (27 uA/um, 40 um): C_G is about half that of the earlier 80 um CS at 18 uA/um, and
+R_L is larger. The WR gain is set by the shunt alone. bench/core.sp at ss_hot (3.135 V, 85 C, wcs),
+OUT over OUTN with the LA stage as load: -3 dB 4.03 GHz WR, 2.87 GHz HG; gain 2.91 HG / 1.88 WR at
+tt.
+
+Follower. ~1.3 mA. Its width is set by OUTN's load: C_gd + C_gs(1 - A_SF) + C_gb ~ 0.6 fF per um,
+so 40 um gives ~23 fF (+5 fF of wire) at INN; g_m + g_mb ~ 6 mS at tt (R_out ~ 165 ohm). 32 or 48 um
+moved the buffer's WR -3 dB by -6% / +5% at ss_hot, and the core's by the opposite, leaving the
+whole TIA's WR bandwidth flat. Follower current buys little bandwidth: 1.74 mA (8 sink fingers)
+gave the whole TIA 2.502 GHz in WR at ss_hot, 1.31 mA 2.483 GHz (scratch runs, core of commit
+ec886d1); the 0.43 mA saved went to the core's N booster, which buys more (doc/wr_bandwidth.md).
+
+Sink and its diode. ~1.3 mA at ~54 uA/um (V_dsat ~ 0.43 V), 6 fingers of 4 um mirroring a 2 um x
+0.45 um diode at the same density, so that V_GS tracks: x12 by width, x11.6 as simulated (the
+half-width finger's narrow-channel shift; 11.3 at ss_cold, 12.0 at ff_hot), so IBN is 21 PMOS
+fingers (105 uA), not 20, to hold the sink's 1.29 mA at tt (HG; core_op, schematic). Sigma of the
+sink's current over the kit's tt mismatch, the diode's own draw / diode and sink (a scratch .op deck
+of 300-400 copies, the rest ideal): 0.5 um diode (x48, 25 uA) 4.7% / 4.8-5.0%; 2 um 2.4% /
+2.7-2.8%; 4 um (x6, one of the sink's fingers) 2.0% / 2.5-2.6%; 8 um (x3) 1.7% / 2.2%. The floor is
+the sink's own draw, 1.4% (one 6-finger instance: its threshold and the kit's per-instance length
+draw). In the whole TIA (signoff sim of core_op, schematic, tt, 100 samples; HG / WR) sigma(I_sink)
+is 3.9% / 4.8% with the 0.5 um diode, 2.6% / 2.8% with this one and 2.3% / 2.3% with the 4 um diode
+(x6, 42 fingers), which was dropped for power: 0.16 mA more, WR power 14.79 mW at tt (limit 15),
+and over 30 mismatch samples 14.42-15.17 mW, sigma 0.18 mW (signoff sim of the power bench at tt,
+core extracted). The buffer's WR -3 dB point at ss_hot follows the sink's current: the 4 um diode on
+40 fingers gave 3.973 GHz, 41 gave 3.994, 42 gave 4.015; this one on 21 gives 4.011 (signoff sim of
+the core bench at ss_hot, core extracted). C_IBN, 1 pF: IBN's corner is ~50 MHz with the diode's
+0.32 mS (~12 MHz with the 0.5 um diode), but the diode's noise now reaches the sink x12 rather than
+x50: the TIA's input-referred noise fell (HG 0.352 -> 0.350 uA rms, WR 0.527 -> 0.521; signoff sim
+of the noise bench at tt, core extracted).
+
+Coupling. 2.0 pF (36.5 um square at 1.5 fF/um^2) into ~0.07 pF at G (the CS gate with its C_gd term,
+rhigh, wire): ~96% of the follower's swing reaches the CS gate. The bottom plate is on the
+low-impedance follower output S. A 1.2 pF MIM (28 um) sheds ~4 fF of bottom plate at S but loses
+2.5% of gain and needs a larger rhigh for the 1 MHz corner: no net gain. CS gate bias: 214 kohm
+rhigh (0.5 x 66 um) from VCS: corner 1/(2 pi R (C_cc + C_G)) ~ 0.36 MHz at tt, ~0.5 MHz at bcs and
+85 C (rhigh -25%, -2300 ppm/K). This high-pass and Mf's gate filter in ulltia_core set the TIA's low
+-3 dB corner together: with 131 kohm (0.5 x 40.5 um) it was 1.18 MHz at ff_hot, over the 1 MHz of
+the low-corner row; 214 kohm gives ~0.85 MHz there, and the start-up settle grows from 2.9 to 3.4 us
+at ss_cold (row: 5 us).
+
+Common source and its replicas. ~1.09 mA, five times the 210 uA replica unit; 27 uA/um, overdrive
+~0.41 V, g_m ~ 4.9 mS at tt (4.1 mS at ss 85 C). The cascode's replica stands on the CS replica, so
+the drain X sits at VCS, the replica's own V_DS = V_GS (1.04 V against 1.03 at tt; 0.99-1.12 V over
+the five corners), and the CS copies it without channel-length error: I_CS 1.09-1.13 mA over the
+five corners, the CS's margin >= 0.62 V (core_op, schematic). Unlike the cascoded replica tried
+before (doc/failures.md), each device of the stack is a diode (V_DS = V_GS): 0.6-1.0 V of saturation
+margin at every corner. Width: 40 um against 36, 44, 60 um at the same density: narrower drops OUT
+below ~2.2 V at ss_hot for the same HG gain, wider slows the follower's pole. Ratio 5, not 10: the
+replica keeps the 8 um of gate it had when the CS was twice as wide, and with it OUT's mismatch
+spread (HG sigma 23.4 mV against 27.2 mV at ratio 10 and 22.4 mV with the earlier CS; 100 seeds of
+the kit's tt mismatch, OUT from .op, the CS then one 10-finger instance); it costs 60 uA. Five
+separate CS instances of the replica's size: the kit draws one mismatch sample per instance, fingers
+included, so five average what one 10-finger device cannot (HG sigma(OUT) 28.3 -> 22.5 mV, 30
+samples at tt). The ICS leg's pmos drain is ~2.4 V at tt and 2.61 V at ss_hot: its saturation margin
+there, 189 mV, is the least of the bias cell (core_op, schematic). The cascode's replica: 4.8 um =
+24 um / 5, one finger, at the cascode's ~46 uA/um. Sigma of X from this replica and the cascode (a
+scratch .op deck of 300 copies, the kit's tt mismatch, the rest ideal): 7.3 mV, against 11.3 mV with
+the earlier 0.75 um replica on its own 35 uA leg over a 23 kohm rppd (X ~0.9 V); through the CS's
+output conductance that is 0.09% of I_CS (0.16% before). Stacked, it draws no current of its own.
+C_VCS, 1 pF: with rhigh and C_C the CS gate sees VCS through a second pole. C_ICS, 2 pF: the
+cascode's gate is an AC ground for its ~30 fF of C_gs.
+
+Cascode. It kills the Miller term on C_gd(CS); 24 um at 45 uA/um, the density of its replica, so X
+= VCS. 24 um put the least capacitance on OUT and X: 40 um was 0.2 GHz slower in WR at ss_hot, 16-20
+um no faster and, with the earlier replica leg, closer to that leg's edge.
+
+Load and shunt. R_L ~ 0.77 kohm (HG, tt): 3 um x 8.7 um, 0.36 mA/um. OUT = VDD - I_CS R_L ~ 2.45 V
+at tt, >= 2.2 V at ss_hot; HG gain 2.91 at tt, 2.37 at ff_hot. 3 um rather than 4 um wide: ~1 fF
+less at OUT, +1% of WR bandwidth. The wide-range shunt at the VDD end: the pmos switch (on when
+RANGEB is low, R_on ~ 0.2 kohm at tt, 0.3 kohm at ss 85 C) in series with R_s = 1.18 kohm (2 um x
+8.9 um): the branch (~1.38 kohm) takes R_L to ~0.5 kohm, WR gain 1.88 at tt (1 dB below the earlier
+2.10; WR Zt has the margin at ff_hot). In HG the switch's drain hangs behind R_s, not on OUT. A 32
+or 48 um switch gained < 1% in WR and cost 5-12% of the HG buffer's bandwidth through its drain
+behind R_s.
+
+Wire loads, until drawn (removed now that extraction gives them): INN ~5 fF for ~30 um from the
+core's OUTN; S ~12 fF (the MIM's bottom plate to the substrate, ~1330 um^2 at ~6 aF/um^2, plus
+wiring); G ~4 fF; OUT ~10 fF (cascode drain, R_L, R_s and the route to the limiting amplifier).
+
+## Layout
+
+Matching. The CS row is dummy | u1 | u2 | r | u3 | r | u4 | u5 | dummy: the replica's two fingers
+stand either side of the middle unit, so that the five units and the replica have the row's centre
+as their common centroid, and every unit stays whole, one instance each as in the schematic. The
+cascode row below it holds the cascode and, beside it, its replica under the CS replica's first
+finger. The sink row is dummy | half the sink | diode | half the sink | dummy, with the follower
+beside it in the same ring. Each row is drawn from the kit's devices without rings of their own,
+0.3 um apart, inside one ring round the block; the rings are 0.4 um wide so that their ThickGateOx
+stays 0.86 um wide where no device's meets it. The MOS dummies are off, gate, source and drain on
+the bias net that a MIM holds (VCS in the CS row, IBN in the sink row), not on VSS: the core's
+all-VSS dummies stalled the start-up bench (doc/failures.md). The resistor dummies (one at each end
+of the R_L / R_s row and of the rhigh row, each of its neighbour's size) have both heads on their
+own ring, VSS. Signoff's match drops both kinds: the layout netlist that Netgen compares
+(build/signoff/ulltia_buffer/cells/ulltia_buffer/netgen.layout.spice, from `signoff run`) holds the
+schematic's 15 devices (the five CS units as one), with no dummy and the five rhigh pieces as one.
+
+rhigh is drawn as five 13.2 um pieces in series; the extracted netlist simulates the five pieces,
+whose four extra pairs of heads add 1.28 kohm: 215.31 against 214.03 kohm at tt, 141.43 against
+140.32 kohm at ff_hot (an .op of both forms, `signoff sim --schematic` on a scratch deck).
+
+Rings. Every ring is tied to its rail in metal and registered, so that `make
+build/layout/ulltia_buffer.gds` checks it: the two MOS blocks' rings to VSS (one through the
+Metal3 line beside the CS block, one through the sink's source strap), the resistor rings drawn in
+full Metal1 and joined to each other and to VSS, the switch's n-well ring to VDD through its source
+strap.
+
+Gate contacts. Each NMOS has its gate contacts at the one end that its gate leaves by (the
+generator's topc or botc 0, which shifts the diffusion 0.095 um off the origin; the script places it
+back): the strip at the other end was idle metal on the node, beside the drain or source columns.
+
+Extraction. Magic's rules for the kit give a MIM's top plate a capacitance to the substrate although
+the bottom plate lies under it: a lone 36.5 um cap_cmim extracts 5.17 fF from the top plate to the
+substrate, 3.63 fF from top to bottom plate and 14.29 fF from the bottom plate to the substrate
+(Magic's extraction of the kit's generator cell alone, cthresh 0). On C_C the first puts ~5 fF on
+G; the design carries it as extracted.
+
+## Extracted figures
+
+Area 8602.3 um^2, bounding box 138.3 x 62.2 um (`signoff run signoff/ulltia_buffer.toml`,
+ulltia_buffer.area_um2). Capacitance on each node, the sum of the capacitors that Magic extracts on
+it (build/extracted/ulltia_buffer.spice of `signoff extract signoff/ulltia_buffer.toml
+ulltia_buffer`; capacitance only). The extracted devices carry the kit's pre_layout = 0, so these
+replace both the removed wire loads and the layout estimate that the kit's MOS model adds in the
+schematic: they do not compare one for one with the estimates above.
+
+| Node | Total | To VSS | Largest couplings |
+|---|---|---|---|
+| INN | 5.88 fF | 3.19 fF | S 1.44 (the follower's own source), VDD 1.20 |
+| S | 25.18 fF | 17.18 fF (C_C's bottom plate ~14) | G 2.83 (across C_C), VDD 2.59, INN 1.44, IBN 1.14 |
+| G | 20.78 fF | 16.01 fF (C_C's top plate ~5, the Metal4 run ~4) | S 2.83, X 1.13, VCS 0.36 |
+| X | 9.11 fF | 4.21 fF | OUT 1.52, VCS 1.46, G 1.13, ICS 0.76 |
+| OUT | 6.72 fF | 3.63 fF | X 1.52, ICS 0.94 |
+
+The row, the buffer's WR -3 dB point from OUTN to OUT with the LA stage as load
+(core.wr_buf_bw_ghz, limit >= 4.0 GHz), from `signoff run signoff/ulltia_buffer.toml`: the buffer
+extracted from this layout, every other cell of the core bench's chains schematic. Beside it, the
+same bench with every cell schematic and the buffer's estimated wire loads (a scratch configuration,
+the cell as it stood before this work), and, for information, the HG buffer's point and the core's
+WR point with this buffer as its load (core.buf_bw_ghz, core.wr_core_bw_ghz; the top's wire from
+OUTN to INN is not in either).
+
+| Corner | WR buffer, extracted | WR buffer, schematic with estimates | HG buffer, extracted | core WR, buffer extracted |
+|---|---|---|---|---|
+| tt | 4.715 GHz | 4.711 GHz | 3.391 GHz | 4.022 GHz |
+| ss_hot | 4.087 GHz | 4.016 GHz | 2.955 GHz | 3.096 GHz |
+| ss_cold | 4.527 GHz | 4.409 GHz | 3.189 GHz | 3.523 GHz |
+| ff_cold | 5.200 GHz | 5.307 GHz | 3.757 GHz | 4.854 GHz |
+| ff_hot | 4.644 GHz | 4.780 GHz | 3.476 GHz | 4.262 GHz |
+
+Attempts at ss_hot (signoff run of this configuration): the first full layout, with both gate
+strips on every NMOS, gave 4.045 GHz; with the gate contacts at one end only, 4.087 GHz.
+
+Start-up with the drawn buffer: bench/startup.sp ran at the five corners on a scratch configuration
+that lists build/layout/ulltia_buffer.gds and the other cells' schematics (`signoff sim ...
+startup --corner C`): settle_us 2.39 (tt), 2.49 (ss_hot), 3.50 (ss_cold), 1.81 (ff_cold), 1.44
+(ff_hot); state_err_mv <= 0.12 mV.
+
+Planted fault: tests/faults/buffer_cs_drain_on_vcs.patch takes the last CS unit's drain down to the
+VCS line in place of the dummy beside it; LVS fails with X and VCS one net
+(signoff/ulltia_buffer.toml, [[fault]]).

@@ -1,15 +1,16 @@
 # ulltia: build, simulate and sign off.
-#   make layout   draw ulltia_core (layout/ulltia_core.tcl, three Magic runs): build/layout/
-#   make sim      the whole TIA at tt in both ranges, the core extracted: every figure of ac, noise,
-#                 the two eyes, stability, power, output common mode, start-up and the core bench,
-#                 and the schematic operating point (core_op)
+#   make layout   draw the four leaves (layout/ulltia_*.tcl, three Magic runs each) and the top
+#                 (layout/ulltia.tcl): build/layout/
+#   make sim      the whole TIA at tt in both ranges, every cell extracted: every figure of ac, noise,
+#                 the two eyes, stability, power, output common mode, start-up, the core bench and
+#                 supply rejection, and the schematic operating point (core_op)
 #   make crossings  the ac and core_op benches at the crossings, outside CI: doc/crossings.md
 #   make model-eye  PRBS15 eyes of the real-number model at the five corners, outside CI:
 #                 doc/model_eyes.md
 #   make info     the datasheet's information benches, outside CI: build/info/
 #   make datasheet  doc/datasheet.md from the runs of make test and make info
 #   make plots    the datasheet's PNG curves (doc/*.png), outside CI
-#   make layout-png doc/ulltia_core_layout.png from the drawn core
+#   make layout-png doc/ulltia_layout.png and doc/ulltia_core_layout.png from the drawn gds
 #   make test     the measurement scripts' tests, make layout, then `signoff run` on every
 #                 configuration in signoff/ (only a last line of SIGNOFF PASS is signed off)
 #   make prbs     rewrite the generated PRBS photocurrent sources from bench/lib/prbs.tcl
@@ -18,7 +19,7 @@
 SIGNOFF  ?= signoff
 CORNER   ?= tt
 B        ?= ac
-BENCHES  := ac noise eye_hg eye_wr stab power ocm startup core model
+BENCHES  := ac noise eye_hg eye_wr stab power ocm startup core psrr model
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIMOUT   := build/sim
 
@@ -31,14 +32,14 @@ prbs:
 
 # One output folder per bench. Each bench's figures ("name = number") are printed from its ngspice
 # log and its post script's output; a bench that fails in signoff sim, reports a fault, or prints
-# no figure fails the target. The benches of signoff/ulltia.toml run with the core extracted from
+# no figure fails the target. The benches of signoff/ulltia.toml run with every cell extracted from
 # its layout (hence layout first); core_op, whose device probes need the schematic's instance
 # names, runs from signoff/ulltia_dc.toml, where every cell is schematic.
 SIMRUNS  := $(addprefix ulltia:,$(BENCHES)) ulltia_dc:core_op
 sim: layout
 	@set -e; for r in $(SIMRUNS); do \
 	  c=$${r%%:*}; b=$${r#*:}; \
-	  echo "== $$b at $(CORNER) (signoff/$$c.toml: $$( [ $$c = ulltia ] && echo 'core extracted' || echo schematic ))"; \
+	  echo "== $$b at $(CORNER) (signoff/$$c.toml: $$( [ $$c = ulltia ] && echo 'every cell extracted' || echo schematic ))"; \
 	  mkdir -p $(SIMOUT); \
 	  $(SIGNOFF) sim signoff/$$c.toml $$b --corner $(CORNER) --out $(SIMOUT)/$$b -j 1 > $(SIMOUT)/$$b.txt 2>&1 \
 	    || { cat $(SIMOUT)/$$b.txt; echo "error: signoff sim failed on bench $$b"; exit 1; }; \
@@ -102,17 +103,19 @@ $(LAYOUT)/%.gds: layout/%.tcl layout/lib.tcl layout/extblock.tcl layout/assemble
 	@test -s $@ || { echo "error: Magic wrote no $@; see $(LAYOUT)/$*_*.log"; exit 1; }
 	@grep -h "bounding box\| ring " $(LAYOUT)/$*_draw.log
 
-# The layout's picture (doc/ulltia_core_layout.png), drawn by KLayout from the GDS.
-layout-png: $(LAYOUT)/ulltia_core.gds
+# the layouts' pictures, doc/ulltia_layout.png (the whole ip) and doc/ulltia_core_layout.png, drawn by
+# KLayout from the gds
+layout-png: $(LAYOUT)/ulltia.gds $(LAYOUT)/ulltia_core.gds
 	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE (a Python with the klayout module) is not set"; exit 1; }
-	$(PYTHON_EXE) layout/ulltia_core_png.py $< doc/ulltia_core_layout.png
+	$(PYTHON_EXE) layout/png.py $(LAYOUT)/ulltia.gds doc/ulltia_layout.png
+	$(PYTHON_EXE) layout/png.py $(LAYOUT)/ulltia_core.gds doc/ulltia_core_layout.png
 
 clean:
 	rm -rf build
 
 # The crossings (specification.md, The check; architecture.md, Corners, layout, model), outside CI:
 # the ac and core_op benches at every corner of signoff/crossings/ulltia_all_crossings.toml (not
-# matched by CONFIGS), one signoff sim a corner, on the schematic and with the core extracted, and
+# matched by CONFIGS), one signoff sim a corner, on the schematic and with every cell extracted, and
 # doc/crossings.md written from their results. Exits 1 when any row is missed at a crossing (the
 # document records it).
 #   make crossings [CROSSINGS_OUT=build/crossings] [CROSSINGS_NOTE="what the run was on"]
@@ -146,7 +149,7 @@ datasheet:
 # The information benches (the datasheet's figures that gate nothing: supply rejection, Zt against
 # the mean photocurrent, burst recovery, RANGE settling, noise, the rppd's noise, WR bandwidth
 # against capacitance at IN), outside CI: each bench of signoff/info/ulltia_info.toml (not matched
-# by CONFIGS) with `signoff sim` at the corners it needs, the core extracted (signoff/info/run.tcl).
+# by CONFIGS) with `signoff sim` at the corners it needs, every cell extracted (signoff/info/run.tcl).
 # Writes build/info/figures.csv (bench, corner, name, value, netlist) and the curves' data files in
 # build/info/data/; exits 1 when any bench fails or prints no figure.
 #   make info [INFO_OUT=build/info]
@@ -156,7 +159,7 @@ info: layout
 	tclsh signoff/info/run.tcl -config signoff/info/ulltia_info.toml -out $(INFO_OUT) -j 2
 
 # The datasheet's plots (plots/plots.tcl), outside CI: the ac, noise and two eye benches at the five
-# locked corners with `signoff sim`, the core extracted, into build/plots/; the real-number model's
+# locked corners with `signoff sim`, every cell extracted, into build/plots/; the real-number model's
 # PRBS15 eyes from the files that make model-eye leaves (run that first: it is not run again here);
 # make info's supply-rejection curves (run that first too); and the layout picture (make layout-png).
 # gnuplot (Debian: gnuplot-nox) draws doc/zt_corners.png, noise_density.png, eye_hg.png, eye_wr.png,

@@ -6,10 +6,10 @@
 #
 # Reads, and never runs:
 #   - SIGNOFF/CONFIG/spec/BENCH/CORNER/{run,post,command}.log of `signoff run signoff/CONFIG.toml`
-#     (make test) for CONFIG = ulltia, ulltia_dc, ulltia_crossings, ulltia_core: every
+#     (make test) for every CONFIG of the list below: every
 #     "name = number" line that a bench printed, at each corner and each mismatch sample
 #     (CORNER = tt_sample_N);
-#   - the [[spec]] rows of signoff/ulltia.limits.toml (the locked limits) and of the four
+#   - the [[spec]] rows of signoff/ulltia.limits.toml (the locked limits) and of the
 #     configurations, for the rows table;
 #   - INFO/figures.csv of `make info` (bench, corner, name, value, netlist);
 #   - the run folders of `make crossings` under CROSSINGS (build/crossings);
@@ -38,7 +38,11 @@ namespace eval ds {
         ulltia           {signoff/ulltia.toml           extracted}
         ulltia_dc        {signoff/ulltia_dc.toml        schematic}
         ulltia_crossings {signoff/ulltia_crossings.toml extracted}
-        ulltia_core      {signoff/ulltia_core.toml      extracted}
+        ulltia_core      {signoff/ulltia_core.toml      {core extracted, the rest schematic}}
+        ulltia_buffer    {signoff/ulltia_buffer.toml    {buffer extracted, the rest schematic}}
+        ulltia_bias      {signoff/ulltia_bias.toml      {bias extracted}}
+        ulltia_range     {signoff/ulltia_range.toml     {range extracted, the rest schematic}}
+        ulltia_top       {signoff/ulltia_top.toml       extracted}
     }
     variable cache [dict create]
     variable info {}
@@ -202,7 +206,7 @@ proc ds::rows {} {
                     [expr {$has_max ? [list "<= [dict get $row max]"] : {}}]] ", "]
                 set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
                 set how [expr {$has_min ? "min" : "max"}]
-                set src [expr {$bench eq "model" ? "model against extracted" : $from}]
+                set src [expr {$bench eq "model" ? "model against the whole ip, extracted" : $from}]
                 set kind [expr {[dict exists $row stretch] && [dict get $row stretch] eq "true" ? "stretch, printed" : "row"}]
                 if {[dict exists $row samples]} {
                     set vals [ds::samples $config $bench $name]
@@ -278,6 +282,8 @@ proc ds::infotable {} {
         {Supply ripple: the same, WR} psrr wr_ripple_ua_peak uA max %.1f
         {Supply ripple: OUT over VDD at 100 MHz, HG} psrr hg_psrr_db_100m dB max %.1f
         {Supply ripple: OUT over VDD at 100 MHz, WR} psrr wr_psrr_db_100m dB max %.1f
+        {Supply ripple with the photodiode's cathode on VDD, in-band peak, HG} psrr hgv_ripple_ua_peak uA max %.1f
+        {Supply ripple with the photodiode's cathode on VDD, in-band peak, WR} psrr wrv_ripple_ua_peak uA max %.1f
         {Zt at 100 MHz with 0 mean photocurrent, HG} zt_mean hg_zt_dbohm_0 dBohm min %.2f
         {Zt at 100 MHz with 0.5 mA mean photocurrent, HG} zt_mean hg_zt_dbohm_500 dBohm min %.2f
         {Zt at 100 MHz with 0 mean photocurrent, WR} zt_mean wr_zt_dbohm_0 dBohm min %.2f

@@ -44,13 +44,7 @@ proc leaf {c x y {flip 0}} {
 proc px {c n} { lindex [dict get $::pins $c $n] 1 }
 proc py {c n} { lindex [dict get $::pins $c $n] 2 }
 
-# floorplan
-#   +---------------------------- ring ----------------------------+
-#   |  range  |        |  bias        |:|                          |
-#   |---------------- channel --------|:|         core             |
-#   |  buffer (flipped)           INN |-| OUTN                     |
-#   |                                 |:|          IN              |
-#   +---------------------------- ring ------------|---------------+
+# placement: the buffer flipped, its INN level with OUTN; bias and range flipped above it
 set pins {}
 lassign [size ulltia_core] cx0 cy0 cx1 cy1
 lassign [size ulltia_buffer] - - bw bh

@@ -1,24 +1,3 @@
-# ulltia_bias layout (Magic, IHP SG13G2): the kit's generators placed and wired by this script.
-#
-# Floorplan (y up, um; origin at the lower-left corner; each name is a pmos drain column, the two
-# fingers beside it; d a dummy device):
-#
-#                                                                    IBN ICS (north edge)
-#   A  d | ICS IBN ICS IBF ICS IBN ICS IBN ICS IBF ICS IBN ICS | d     PB IBN ICS IBF
-#   B  d | ICS ICS ICS IBN IBF | IBN PB PB PB | IBF ICS IBN ICS ICS ICS | d    |  |  |  |
-#   C  d | ICS IBN ICS IBF ICS IBN ICS IBN ICS IBF ICS IBN ICS | d     |  |  |  IBF (east edge)
-#              d | mn0 | mn1 | mn0 | d        (nmos, 5 um x 4 um fingers)     PB
-#   ========================= VSS (Metal3) =========================
-#                        IBIAS (south edge)
-#
-# The pmos rows are the diode's 4 um x 2 um unit fingers on shared diffusion, every gate on PB and
-# every source on VDD. Rows A and C hold the same legs in mirror order about the diode; row B holds
-# the diode's five fingers in the middle of the array, and the odd fingers (IBN's 21st, IBF's two
-# in row B) at the breaks beside it. Each pmos row carries Metal3 tracks over its fingers (VDD,
-# IBN, ICS, IBF, and PB over the upper gate strip) out to Metal2 verticals in the east channel; a
-# column reaches its track by a Via2, a gate strip by a Via1 and a Via2. VDD is a Metal4 strap over
-# each row's VDD track, the three joined at both ends.
-
 set cell ulltia_bias
 source layout/lib.tcl
 

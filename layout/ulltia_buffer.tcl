@@ -1,29 +1,3 @@
-# ulltia_buffer layout: the kit's generators placed, and every wire drawn, by this script, with no
-# router (Magic, IHP SG13G2).
-#
-# Floorplan (y up, um; x = 0 is the west edge):
-#
-#  62 +---------------+ +----------+ +----------+      +---------------+
-#     | C_ICS         | | C_VCS    | | C_IBN    |      | C_C           |
-#     | top ICS       | | top VCS  | | top IBN  | 6.5  | top G,        |
-#  52 |               | +----------+ +----------+      | bottom S      |
-#  24 +---------------+   VCS |           IBN |        +---------------+
-#        Msw  ICS |           |               |      G tab       S |
-#     dum R_L R_s dum | CS row   | rhigh row |          dum Msk Mnb Msk dum Msf --> INN
-#                     | cascodes |           |    IBN --> IBN line
-#  18                 | G ====== Metal4 ============ G
-#   4 OUT <=== OUT strap
-#   0 +== VSS (Metal3), VDD (Metal4) along the south edge and up the west edge ======+ 138
-#       RANGEB   ICS                                                  IBN
-#
-# The signal runs west from INN: the follower and its sink under C_C, S up into C_C's bottom
-# plate, G from C_C's tab along Metal4 to the CS row, X between the CS and cascode rows, OUT along
-# one strap past R_L and R_s to the west edge. The MIM row sets the width, and G is the node that
-# spans it. C_C stands 6.5 um from C_IBN: the extractor couples TopMetal1 plates up to 8 um apart.
-# Every MOS has vertical fingers, sources and drains up or down to Metal2 straps, and its gate out
-# through an uncontacted side of its ring in Metal1. Matched rows are islands of the kit's devices
-# (drawn without rings) inside one ring.
-
 set cell ulltia_buffer
 source layout/lib.tcl
 

@@ -1,19 +1,3 @@
-# ulltia_range layout (Magic, IHP SG13G2): the kit's generators placed and wired by this script.
-#
-# Floorplan (y up, um; origin at the lower-left corner):
-#
-#   ===================== VDD (Metal4) =====================  RANGEB (north edge)
-#   d   R4  R3  R2  R1  d                                   |
-#   |   |   |   |   |   |                                    |
-#   |   |   |   |   |   |      pmos (source VDD, drain RANGEB)
-#   |   |   |   |   |   |      nmos (source VSS, drain RANGEB)
-#   ===================== VSS (Metal3) =====================
-#                   RANGE (south edge)
-#
-# The pull-down is four straight rhigh segments in series, joined at alternate ends in Metal2,
-# with a dummy segment at each end of the row, both its ends on VSS; the inverter stands east of
-# the row.
-
 set cell ulltia_range
 source layout/lib.tcl
 

@@ -1,4 +1,4 @@
-# The datasheet's plots: runs the benches that they need with `signoff sim` (the core extracted, as
+# The datasheet's plots: runs the benches that they need with `signoff sim` (every cell extracted, as
 # signoff/ulltia.toml has it), reads the curves from the runs' files with meas/raw.tcl, writes the
 # gnuplot data and scripts under build/plots/ and has gnuplot draw each PNG (640 x 400) into doc/.
 #
@@ -128,18 +128,18 @@ proc plots::sim {out bench corners jobs} {
     }
     set kinds [lsort -unique $kinds]
     if {[llength $kinds] != 1} {
-        error "bench $bench ran with the core extracted at some corners and not at others"
+        error "bench $bench ran extracted at some corners and not at others"
     }
     lappend runs [list $bench [join $cmd] $corners [lindex $kinds 0] [plots::now] [plots::commit]]
     return $folders
 }
 
-# "extracted core" when the run's cells.spice holds ulltia_core as signoff extracted it from the
+# "extracted" when the run's cells.spice holds the top, ulltia, as signoff extracted it from the
 # layout, else "schematic".
 proc plots::netlist {dir} {
     set text [plots::slurp [file join $dir cells.spice]]
-    if {[regexp -line {^\* ulltia_core, extracted} $text]} {
-        return "extracted core"
+    if {[regexp -line {^\* ulltia, extracted} $text]} {
+        return "extracted"
     }
     return "schematic"
 }
@@ -289,7 +289,7 @@ proc plots::psrr {out doc info} {
     plots::spit $gp [join [list \
         [format $term $size] \
         "set output '$png'" \
-        "set title 'ulltia supply rejection: photocurrent that 10 mV on VDD looks like, extracted core'" \
+        "set title 'ulltia supply rejection: photocurrent that 10 mV on VDD looks like, extracted'" \
         "set logscale x" \
         "set xrange \[1e6:10e9\]" \
         "set format x '%.0s%c'" \

@@ -7,7 +7,7 @@
 #
 # Two passes. schematic: every cell from its SPICE netlist (signoff sim --schematic), benches ac and
 # core_op (the operating point, whose device probes need the schematic's instance names).
-# extracted: the drawn core as signoff extracts it from its layout key, bench ac; the rows of
+# extracted: every cell as signoff extracts it from its layout key, bench ac; the rows of
 # core_op are not run there (a capacitance-only extraction leaves the operating point as it is).
 # For each pass and each [[corner]] of the configuration, in its order, one
 #     signoff sim CONFIG BENCHES [--schematic] --corner NAME --out OUT/PASS/NAME -j N
@@ -31,7 +31,7 @@ namespace eval crossings {
     # Each pass: its name, the benches it runs, signoff sim's extra flags, and its heading.
     variable passes {
         schematic {ac core_op} {--schematic} "On the schematic"
-        extracted {ac}         {}            "With the core extracted from its layout"
+        extracted {ac}         {}            "With every cell extracted from its layout"
     }
     # The header of signoff's spec/table.md and spec/values.csv, as this script reads them.
     variable table_header "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"

@@ -10,7 +10,7 @@
 # OUT/BENCH/spec/BENCH/CORNER: every "name = number" line of run.log and post.log (the ngspice log
 # and the post's output, the lines signoff reads as figures) goes to OUT/figures.csv as
 #     bench,corner,name,value,netlist
-# with netlist "extracted core" when signoff's closing line leaves ulltia_core out of the cells it
+# with netlist "extracted" when signoff's closing line leaves ulltia out of the cells it
 # simulated from their schematic, else "schematic" (also for a deck that uses no cell of the IP,
 # rppd_noise); and each data file that the bench writes is copied to OUT/data/ as
 # NAME_CORNER.dat (psrr_hg.dat at tt -> psrr_hg_tt.dat).
@@ -54,8 +54,9 @@ namespace eval inforun {
     # (design-review.md, L8). rppd_noise: all five, which hold tt, 0 C and 85 C. range_th: all five.
     variable all {tt ss_hot ss_cold ff_cold ff_hot}
     variable plan {}
-    lappend plan psrr $all {psrr_hg.dat psrr_wr.dat} [inforun::both {psrr_db_100m ripple_ua_100m \
-        bw_ghz ripple_ua_peak ripple_peak_mhz psrr_db_peak psrr_peak_mhz}]
+    set psrr {psrr_db_100m ripple_ua_100m bw_ghz ripple_ua_peak ripple_peak_mhz psrr_db_peak psrr_peak_mhz}
+    lappend plan psrr $all {psrr_hg.dat psrr_wr.dat psrr_hgv.dat psrr_wrv.dat} \
+        [concat [inforun::both $psrr] [lmap n $psrr {string cat hgv_ $n}] [lmap n $psrr {string cat wrv_ $n}]]
     lappend plan zt_mean $all {zt_mean.dat} \
         [inforun::both [inforun::each zt_dbohm_ {0 20 50 100 200 300 400 500}]]
     lappend plan burst $all {burst.dat} [inforun::both {recover_ns swing_mv}]
@@ -119,19 +120,19 @@ proc inforun::figures {text what} {
     return $out
 }
 
-# "extracted core" or "schematic", from signoff sim's output: its closing line names the cells
-# that it simulated from their schematic ("Schematic of A, B; runs in ..."), or says "Configured
-# netlists" when every cell was as configured (the core extracted) or none was used.
+# "extracted" or "schematic", from signoff sim's output: its closing line names the cells that it
+# simulated from their schematic ("Schematic of A, B; runs in ..."), or says "Configured netlists"
+# when every cell was as configured (every cell extracted) or none was used.
 proc inforun::netlist {logtext uses_ip} {
     if {!$uses_ip} {
         return schematic
     }
     if {[regexp {Schematic of ([^;\n]+);} $logtext -> cells]} {
         set cells [lmap c [split $cells ,] {string trim $c}]
-        return [expr {"ulltia_core" in $cells ? "schematic" : "extracted core"}]
+        return [expr {"ulltia" in $cells ? "schematic" : "extracted"}]
     }
     if {[regexp {Configured netlists} $logtext]} {
-        return "extracted core"
+        return "extracted"
     }
     error "signoff's closing line does not say which cells were schematic"
 }

@@ -1,8 +1,7 @@
-# The picture of the core's layout, doc/ulltia_core_layout.png, from build/layout/ulltia_core.gds.
-# KLayout, not Magic: Magic's 'plot pnm' under -dnull (no display) drew only the contact cuts and
+# a layout's picture from its gds (make layout-png): KLayout, not Magic: Magic's 'plot pnm' under -dnull (no display) drew only the contact cuts and
 # stopped half way, so the picture is drawn by KLayout's layout view with the kit's layer colours
 # ($PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp).
-#   $PYTHON_EXE layout/ulltia_core_png.py GDS PNG
+#   $PYTHON_EXE layout/png.py GDS PNG
 import os
 import sys
 

@@ -28,7 +28,7 @@ alone: ngspice's devices are silent in a transient, so the eyes carry no noise.
 
 | Pin | Direction | Function |
 |---|---|---|
-| IN | input (current) | Photocurrent input: the photodiode's anode, current flowing into IN (its cathode on a bias at or above VDD). IN sits at {{fig ulltia_dc core_op hg_v_in tt %.2f}} V (tt). IN is a core pin: the chip's pad and ESD count in the specification's 200 fF source, so their capacitance comes out of the photodiode's share (see WR bandwidth against capacitance at IN below). |
+| IN | input (current) | Photocurrent input: the photodiode's anode, current flowing into IN. Its cathode wants a quiet bias at or above VDD, not the IP's own VDD: the 200 fF carries a ripple on the cathode straight into IN (10 mV of ripple looks like {{info psrr hgv_ripple_ua_peak tt %.0f}} / {{info psrr wrv_ripple_ua_peak tt %.0f}} uA of photocurrent, HG / WR at tt, with the cathode on VDD, against {{info psrr hg_ripple_ua_peak tt %.1f}} / {{info psrr wr_ripple_ua_peak tt %.1f}} uA with a quiet bias). IN sits at {{fig ulltia_dc core_op hg_v_in tt %.2f}} V (tt). IN is a core pin: the chip's pad and ESD count in the specification's 200 fF source, so their capacitance comes out of the photodiode's share (see WR bandwidth against capacitance at IN below). |
 | OUT | output (voltage) | Single-ended, inverting: OUT falls as the photocurrent rises. DC level {{fig ulltia_dc core_op hg_v_out tt %.2f}} V (HG) and {{fig ulltia_dc core_op wr_v_out tt %.2f}} V (WR) at tt, 20 uA mean photocurrent; drives the limiting amplifier's first differential stage directly (its input common-mode window is a row below). The output is AC-coupled inside the IP (the buffer's 2 pF coupling), so the photocurrent's mean does not move OUT's DC level. |
 | RANGE | input (static logic) | 0 V or left open: high gain (an on-chip rhigh pull-down holds an open pin low; a driver holding RANGE at VDD feeds it {{info range_th ipd_ua tt %.1f}} uA at tt, {{info range_th ipd_ua ff_hot %.1f}} uA at ff_hot); VDD: wide range. A static pin: after a change OUT settles in the time given below. The inverter's threshold is {{info range_th th_v tt %.2f}} V at tt ({{info range_th th_v ss_cold %.2f}}-{{info range_th th_v ff_hot %.2f}} V at the corners; bench/range_th.sp). Recommended levels, with ~0.6 V to the threshold at any corner: below 0.8 V and above 2.4 V (not simulated as such). |
 | IBIAS | input (current) | Bias reference: 50 uA pushed into the pin from a source of at least 1 Mohm (the benches: 50 uA in parallel with 1 Mohm and 1 pF from VDD). IBIAS is the gate and drain of an NMOS diode (cells/ulltia_bias.spice): a current input, not a voltage reference. Every bias of the IP is a mirror of it: with IBIAS at zero the IP draws no current. |
@@ -53,29 +53,41 @@ alone: ngspice's devices are silent in a transient, so the eyes carry no noise.
 ```
  PD: iph || 200 fF -50 ohm- IN --+-- BG (joined to IN in the top cell)
                                  |
-          ulltia_core (drawn)    |            ulltia_buffer
+          ulltia_core            |            ulltia_buffer
    VDD - R_N -+- OUTN ---------- | ------> source follower -||- 2 pF -> cascoded CS on R_L -> OUT -> LA
               |-- M_N (gate GN <- booster MBN, gate on BG)           ^ CS gate from VCS via rhigh
-              |      IN                                                (I_CS mirrors IBIAS)
+              |      IN                                                (CS replica beside the CS)
               |-- M_P (gate GP <- booster MBP, gate on BG)
               +-- Mf (gate: its replica on P, filtered) -+
                            P ------------------------- R_P - VSS
    WR: shunts on R_N (pmos, RANGEB), R_P (nmos, RANGE) and R_L (pmos, RANGEB)
-   top cell: M_P's and MBP's n-well junctions to the substrate (on IN and SP)
 
  RANGE -> ulltia_range (rhigh pull-down, inverter) -> RANGE, RANGEB
- IBIAS (50 uA) -> ulltia_bias -> VBN (follower's sink), VCS (CS replica), VBC (cascode), VBF (Mf replica's current)
+ IBIAS (50 uA) -> ulltia_bias -> IBN (follower's sink diode), ICS (CS and cascode replicas), IBF (Mf's replica)
 ```
 
-## The drawn core
+## Layout
 
-![ulltia_core layout](ulltia_core_layout.png)
+![ulltia layout](ulltia_layout.png)
 
-ulltia_core (the input stage, both boosters, Mf and its replica, the range shunts and the three
-MIM capacitors) is drawn by layout/ulltia_core.tcl from the kit's generators: 113.6 x 88.7 um =
-10,073 um^2 (Magic's bounding box of `make layout`). DRC clean (KLayout, the kit's deck; density
-and antenna rules not run) and LVS matched (Netgen) in signoff/ulltia_core.toml. The buffer, bias
-and range cells are not drawn.
+Every cell is drawn by a Magic Tcl script from the kit's generators, and the top by
+layout/ulltia.tcl, which places the four leaves' GDS and draws the wires between their ports, a
+VSS ring on Metal3 with a VDD ring on Metal4 over it, and the pins: IN at the south edge, OUT at the
+west edge, RANGE and IBIAS at the north edge (Magic's bounding boxes of `make layout`):
+
+| Cell | Size (um) | Area (um^2) |
+|---|---|---|
+| ulltia (the whole IP) | 264.7 x 112.4 | 29,744 |
+| ulltia_core | 113.6 x 88.7 | 10,073 |
+| ulltia_buffer | 138.3 x 62.2 | 8,602 |
+| ulltia_bias | 77.2 x 27.9 | 2,153 |
+| ulltia_range | 17.4 x 32.2 | 559 |
+
+Each cell and the top are DRC clean (KLayout, the kit's deck; density and antenna rules not run)
+and LVS matched (Netgen) in their own configurations, and every bench simulates the extraction
+(capacitance only): a deck that instantiates the top gets the whole IP, wires between the blocks
+included. Neither the MOS model nor the extraction carries a well's junction to the substrate, so
+every bench attaches M_P's n-well on IN as an element of its own (bench/lib/nwell.spice).
 
 ## Specification rows
 
@@ -185,8 +197,11 @@ GHz sigma.
 ![Supply rejection](psrr.png)
 
 Supply rejection: a ripple on VDD reaches OUT with the gain above, which the table turns into the
-photocurrent that 10 mV of ripple looks like (design-review L7). The TIA is single-ended, with R_N
-and R_L to VDD: a pseudo-differential reference for the limiting amplifier is work beyond this IP.
+photocurrent that 10 mV of ripple looks like, with the photodiode's cathode on a quiet bias (the
+curves) and on the IP's own VDD. MBP's source bypass goes to VSS, so that the stack's current does
+not follow the supply. The in-band figure with a quiet bias is a project row at tt (hg_ripple,
+wr_ripple). The TIA is single-ended, with R_N and R_L to VDD: a pseudo-differential reference for
+the limiting amplifier is work beyond this IP.
 
 ## Runs
 

@@ -176,3 +176,65 @@ simulations (ngspice 45, IHP SG13G2 models) unless stated.
   signoff/info/ulltia_info.toml).
 - Cause: the comment took the typical resistance, not the bcs / 85 C one (~235 kohm).
 - Fix: the comment gives the simulated currents; the datasheet prints them (information).
+
+## Mf's row reached VSS only through the substrate
+- Seen: the ring check of make layout (layout/lib.tcl, finish) on the core of commit 9e26383: "ring
+  mf does not reach VSS in metal". The Metal1 tie aimed at the left dummy's ring, but the dummies
+  were drawn without rings; LVS merges every body into one substrate node and passed it.
+- Fix: the dummies drawn with rings abutting those of Mf and its replica, so that one ring row holds
+  all five, tied at its left end (layout/ulltia_core.tcl); every ring of the four leaves is now
+  checked by make layout.
+
+## C_SP's bottom plate floated once it moved to VSS
+- Seen: signoff extract of the core after C_SP moved from VDD to VSS: "port VSS lacks 1 cap_cmim
+  bottom plate". The VSS rail ended at the right VSS vertical, short of C_SP's tap.
+- Fix: the VSS rail runs to C_SP's tap and on to the core's east edge.
+
+## A MOS dummy finger kept by LVS
+- Seen: signoff extract of ulltia_bias with a dummy finger in a leg's diffusion (gate on PB,
+  source and drain on the rail): "sg13_hv_nmos: 3 in the layout, 2 in the schematic".
+- Cause: LVS drops a MOS dummy only when its gate, source and drain share one net.
+- Fix: each dummy a one-finger device of its own, gate, source and drain on PB (pmos) or IBIAS
+  (nmos). It adds a junction area on those nodes (83.7 um^2 on PB, 20.1 um^2 on IBIAS), which
+  carry no signal.
+
+## Via pads under the minimum Metal2 area, and too close to a rail's via
+- Seen: KLayout's DRC of ulltia_bias: M2.d (0.144 um^2) at 53 places, M2.b (0.21 um spacing) at 8;
+  of ulltia_buffer: M2.d on the rhigh dummies' heads.
+- Fix: the pads grown to 0.3 x 0.5 um and 0.3 x 0.6 um; rings beside a rail's via column tied
+  straight to that column.
+
+## Gate stubs overshooting their strip
+- Seen: KLayout's DRC of ulltia_range (M1.b) and ulltia_buffer (M1.b at the generator's widened
+  column ends): a stub ran 0.15 um past the gate strip, 0.1 um from the contact's Metal1.
+- Fix: the stub ends at the strip's centre; Metal1 bars drawn flush with the column ends.
+
+## Source columns left open by the via ends
+- Seen: LVS of the first ulltia_buffer: the cascode replica's and the sink diode's sources open.
+- Cause: the generator calls the even columns "drn" and the odd ones "src", and "+" is the south
+  end; the via ends were set by name.
+- Fix: via ends set per column from where each strap lies (layout/ulltia_buffer.tcl).
+
+## Thick-gate oxide over a narrow finger
+- Seen: KLayout's DRC of ulltia_buffer, TGO.f: a ring drawn as a cell of its own left a 0.84 um
+  strip of ThickGateOx over the sink diode's narrow finger (Magic derives the layer per cell).
+- Fix: that ring's diffusion 0.4 um wide.
+
+## The buffer's layout fault stopped failing
+- Seen: signoff run of signoff/ulltia_buffer.toml: the first planted fault (the replica's gate
+  stubbed to G) passed LVS once the replica had no gate contact on that side, and the faults check
+  flagged it.
+- Fix: a slip that still stands in the layout, a CS unit's drain on the VCS line
+  (tests/faults/buffer_cs_drain_on_vcs.patch).
+
+## The model led the transistors by 66-81 ps
+- Seen: the same PRBS7 pattern through the model and the whole TIA at tt: 20.0 mV rms apart (HG),
+  10.6 mV (WR), until the transistors' trace was shifted by 81 / 66 ps.
+- Cause: the pole pair stands for more than two poles and loses the others' phase.
+- Fix: a delay per range, fitted from the phase (model/ulltia.sv, model/model.tcl): 1.48 / 0.96 mV
+  rms at tt (signoff sim of the model bench, every cell schematic).
+
+## The model's sweep read OUT before the update
+- Seen: model/tb_sweep.sv sampled OUT at the clock edge that updates it: a phase error of
+  -360 f DT (0.36 deg at 1 GHz).
+- Fix: the input set on one falling edge, OUT read on the next (tests/model.test holds 0.05 deg).

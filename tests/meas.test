@@ -722,6 +722,21 @@ test crossings-1.3 {signoff's table and values: met, missed, a row without a fig
 0 {} {} {} {no row in table.md}
 0 figures at ff_wcs_hot_hv in values.csv (met on the schematic)}
 
+test crossings-1.5 {an extracted run's status, "met" or "missed" alone, is read as such} -body {
+    lassign [crossings::config $cross_config] corners rows
+    set text [string map {"met on the schematic" "met" "missed on the schematic" "missed"} \
+        [slurp [file join $cases crossings_table.md]]]
+    spit [file join $work extracted_table.md] $text
+    set table [crossings::read_table [file join $work extracted_table.md]]
+    set values [crossings::read_values [file join $cases crossings_values.csv]]
+    set out {}
+    foreach name {hg_zt hg_bw} {
+        set row [lindex $rows [lsearch -exact [lmap r $rows {dict get $r name}] $name]]
+        lappend out [lindex [crossings::result $row ss_bcs_hot_lv $table $values] 0]
+    }
+    set out
+} -result {0 1}
+
 test crossings-1.4 {garbled, truncated, empty or missing table and values are refused} -body {
     set table [slurp [file join $cases crossings_table.md]]
     set values [slurp [file join $cases crossings_values.csv]]

@@ -151,7 +151,8 @@ proc crossings::result {row corner table values} {
         return [list 0 {} {} {} "[llength $hits] figures at $corner in values.csv ($status)"]
     }
     lassign [lindex $hits 0] - value unit netlist
-    set ok [string match "met *" $status]
+    # "met" alone when every cell was as configured, "met on the schematic" when any was schematic
+    set ok [expr {$status eq "met" || [string match "met *" $status]}]
     return [list $ok $value $unit $netlist "$limit; $status"]
 }
 

@@ -238,3 +238,10 @@ simulations (ngspice 45, IHP SG13G2 models) unless stated.
 - Seen: model/tb_sweep.sv sampled OUT at the clock edge that updates it: a phase error of
   -360 f DT (0.36 deg at 1 GHz).
 - Fix: the input set on one falling edge, OUT read on the next (tests/model.test holds 0.05 deg).
+
+## The crossings script read every extracted row as failed
+- Seen: make crossings with every cell extracted marked each row of the extracted pass FAIL,
+  although signoff's table said it was met.
+- Cause: signoff/crossings/run.tcl took a row as met only when its status read "met ..." with a
+  suffix, as "met on the schematic" does; with every cell extracted signoff writes "met" alone.
+- Fix: "met" alone counts too; tests/meas.test crossings-1.5 holds it.

@@ -87,11 +87,27 @@ The bench prints as information, no row holding them:
 
 ## Figures
 
-Runs: `signoff sim signoff/ulltia.toml model --corner CORNER --schematic --out /tmp/model/sch_CORNER
--j 1`, every cell schematic (the top listed in signoff/ulltia.toml and taken from signoff's netlist),
-on commit 0091065 with the working tree's uncommitted changes of the time (among them the model's
-files, the top listed in signoff/ulltia.toml, cells/ulltia_range.spice). No
-extracted run yet: build/layout/ulltia.gds and ulltia_buffer.gds are not drawn.
+The model bench of `make test` (`signoff run signoff/ulltia.toml`) on the sources of commit
+db4ead1, every cell extracted: the block decks take the leaves' extractions, the whole TIA the
+top's (wires between the blocks included).
+
+| Corner | Range | TD (ps) | -3 dB model / TIA (GHz) | bw_err_pct | err_2bw_db | PRBS7 rms (mV) | rms / swing (%) |
+|---|---|---|---|---|---|---|---|
+| tt | HG | 80.7 | 2.264 / 2.270 | 0.26 | +3.52 | 1.22 | 1.17 |
+| tt | WR | 64.9 | 3.441 / 3.473 | 0.93 | +6.28 | 0.71 | 2.09 |
+| ss_hot | HG | 94.7 | 1.902 / 1.916 | 0.73 | +4.01 | 1.27 | 1.21 |
+| ss_hot | WR | 75.7 | 2.705 / 2.725 | 0.74 | +5.65 | 0.67 | 1.79 |
+| ss_cold | HG | 86.9 | 2.046 / 2.057 | 0.55 | +3.61 | 1.57 | 1.22 |
+| ss_cold | WR | 69.7 | 3.058 / 3.082 | 0.77 | +6.09 | 0.80 | 1.81 |
+| ff_cold | HG | 70.8 | 2.553 / 2.550 | 0.10 | +2.89 | 1.04 | 1.12 |
+| ff_cold | WR | 57.9 | 4.080 / 4.112 | 0.77 | +6.54 | 0.65 | 2.21 |
+| ff_hot | HG | 78.6 | 2.405 / 2.409 | 0.18 | +3.63 | 0.89 | 1.18 |
+| ff_hot | WR | 63.9 | 3.614 / 3.638 | 0.67 | +6.33 | 0.54 | 2.20 |
+
+The same bench with every cell schematic: `signoff sim signoff/ulltia.toml model --corner CORNER
+--schematic --out /tmp/model/sch_CORNER -j 1` (the top listed in signoff/ulltia.toml and taken
+from signoff's netlist), on commit 0091065 with the working tree's uncommitted changes of the time
+(among them the model's files, the top listed in signoff/ulltia.toml, cells/ulltia_range.spice):
 
 | Corner | Range | TD (ps) | -3 dB model / TIA (GHz) | bw_err_pct | err_2bw_db | PRBS7 rms (mV) | rms / swing (%) | Run time |
 |---|---|---|---|---|---|---|---|---|

@@ -85,10 +85,10 @@ layout" is the layout build with its ring check (layout/lib.tcl, finish).
 | D1 Mf's row floats | layout/ulltia_core.tcl: the dummies drawn with rings abutting those of Mf and its replica, one ring row tied to VSS at its left end; layout/lib.tcl: every guard ring registered with `tie` and followed in metal only after drawing, for all four leaves | make layout (ring lines in build/layout/CELL_draw.log) | before the fix, on the core of commit 9e26383: "ring mf does not reach VSS in metal"; now every ring of the four leaves reaches its net | done |
 | D2 a junction reached by a flattened name | bench/lib/nwell.spice (M_P's n-well on IN, attached at IN by every deck); cells/ulltia.spice holds only drawn cells; MBP's junction on SP dropped | signoff sim of the ac bench at ss_hot, core extracted, on a scratch copy with the element on xcore.sp and on the tree without it | WR -3 dB 2.7212 GHz with it, 2.7209 without; HG Zt 68.453 and 68.454 dBohm (SP is bypassed to VSS by 1.9 pF) | done |
 | D3 supply ripple | cells/ulltia_core.spice and layout/ulltia_core.tcl: C_SP to VSS; bench/psrr.sp: a second pair of TIAs with the photodiode's cathode on the IP's VDD (meas/info_psrr.tcl, tests/info.test); rows hg_ripple, wr_ripple in signoff/ulltia.toml; the datasheet's IN pin asks for a quiet photodiode bias | signoff sim of the psrr bench at tt, every cell extracted | 10 mV as photocurrent, in band: 6.65 / 14.12 uA (HG / WR) with a quiet bias, 27.0 / 52.7 uA with the cathode on VDD; 14.8 / 22.1 uA with C_SP to VDD (the review's scratch copy) | rows at 7.0 / 15.0 uA |
-| D5 the model's delay | model/ulltia.sv (HG_TD, WR_TD), model/model.tcl (the fit from the phase), tests/model.test | signoff sim of the model bench, every cell schematic (doc/model.md) | PRBS7 waveforms 1.48 / 0.96 mV rms apart at tt (20.0 / 10.6 before) | done |
-| D6 the model row a fit residual | model/core.sp and model/buffer.sp (each block's own deck at the corner); model/bench.tcl compares with the whole IP, prints the error at twice the -3 dB point and the PRBS7 rms difference; doc/model.md names the roll-off that two poles cannot follow | as D5 | error at twice the -3 dB point +2.5 to +3.1 dB (HG), +4.5 to +5.6 dB (WR) over the five corners | done |
+| D5 the model's delay | model/ulltia.sv (HG_TD, WR_TD), model/model.tcl (the fit from the phase), tests/model.test | the model bench of signoff run ulltia, every cell extracted (doc/model.md) | PRBS7 waveforms 1.22 / 0.71 mV rms apart at tt (20.0 / 10.6 mV without the delay, every cell schematic) | done |
+| D6 the model row a fit residual | model/core.sp and model/buffer.sp (each block's own deck at the corner); model/bench.tcl compares with the whole IP, prints the error at twice the -3 dB point and the PRBS7 rms difference; doc/model.md names the roll-off that two poles cannot follow | as D5 | error at twice the -3 dB point +2.9 to +4.0 dB (HG), +5.7 to +6.5 dB (WR) over the five corners; the rows 0.73% (HG) and 0.93% (WR) at worst | done |
 | D7 tb_sweep sampled before the update | model/tb_sweep.sv reads OUT on the falling edge after the update | tests/model.test | phase within 0.05 deg of the closed form at 1 GHz (0.36 deg off before) | done |
 | D8 resistor rows without end dummies | layout/ulltia_core.tcl (six dummies: both ends of the 2 um row and of both 1 um rows), layout/ulltia_buffer.tcl, layout/ulltia_bias.tcl, layout/ulltia_range.tcl; layout/lib.tcl, rdummy: heads without vias, shorted to their own ring | signoff run ulltia_core, ulltia_buffer, ulltia_range (LVS drops each as shorted) | - | done |
-| P3 wires between the blocks | signoff/ulltia.toml lists the drawn top with its layout beside the leaves; decks that instantiate ulltia simulate the whole extraction; stab and core keep the leaves' | signoff run ulltia | see the README's results | done |
-| P4 the floorplan | layout/ulltia.tcl: IN at the south edge straight below the core's centre, the buffer west of the core with INN level with OUTN, bias and range above the buffer, PMOS rows folded in three | make layout | 264.7 x 112.4 um = 0.0297 mm^2; OUTN's wire between the cells 3.8 um | done |
+| P3 wires between the blocks | signoff/ulltia.toml lists the drawn top with its layout beside the leaves; decks that instantiate ulltia simulate the whole extraction; stab and core keep the leaves' | signoff run ulltia, signoff run ulltia_top | every row met with the whole IP extracted; WR -3 dB 2.725 GHz at ss_hot (2.721 with the core alone extracted) | done |
+| P4 the floorplan | layout/ulltia.tcl: IN at the south edge straight below the core's centre, the buffer west of the core with INN level with OUTN, bias and range above the buffer, PMOS rows folded in three | make layout; signoff extract of the top | 264.7 x 112.4 um = 0.0297 mm^2; OUTN's wire between the cells 3.8 um, but ~10 fF from the core's OUTN column to the follower's gate against the 5 fF estimate (doc/top.md), with no loss of WR bandwidth | done; OUTN's 5 fF missed |
 | P5 VBF undecoupled | cells/ulltia_bias.spice: IBF leaves undecoupled; the decoupling MIMs sit on the buffer's inputs (cells/ulltia_buffer.spice) | signoff run ulltia_bias (IBF 52.5-53.5 uA over the five corners) | - | done |

@@ -16,10 +16,10 @@ pin selects one of two ranges:
 | High gain (HG) | 0 or open | at least 64 dBohm | at least 1.2 GHz | 2.5 Gb/s |
 | Wide range (WR) | 1 (VDD) | at least 55 dBohm | at least 2.5 GHz | 5 Gb/s |
 
-Every figure below says where it comes from: **extracted** (the core, ulltia_core, simulated as
-Magic extracts it from its drawn layout, capacitance only; the buffer, bias and range cells and the
-top cell as schematic, with their estimated wire loads and the n-well junctions of the top cell),
-**schematic** (every cell schematic; device probes need the schematic's instance names), or
+Every figure below says where it comes from: **extracted** (the whole IP simulated as Magic
+extracts it from its drawn layout, capacitance only, every cell and the wires between them, with
+M_P's n-well junction on IN as a bench element; a bench that builds its own top from the leaves,
+stab and core, takes the leaves' extractions), **schematic** (every cell schematic; device probes need the schematic's instance names), or
 **model** (the real-number SystemVerilog model, model/ulltia.sv). All are ngspice 45 simulations
 with the kit's models; nothing here was measured on silicon. Noise figures come from `.noise`
 alone: ngspice's devices are silent in a transient, so the eyes carry no noise.
@@ -160,8 +160,8 @@ rows at each corner:
 The ac and core_op benches at the ten crossings that the specification's ranges allow beyond the
 five locked corners (ss with bcs passives, ff with wcs passives hot and cold, ff hot at 3.135 V,
 ss cold at 3.465 V, sf and fs hot at 3.135 V with either passive corner), on the schematic and
-with the core extracted: [crossings.md](crossings.md) (`make crossings`, which records its own run).
-The least (or greatest) figures over the crossings, with the core extracted unless marked
+with every cell extracted: [crossings.md](crossings.md) (`make crossings`, which records its own
+run). The least (or greatest) figures over the crossings, extracted unless marked
 (crossings.md gives every row's status at every crossing, in both passes):
 
 | Figure | Over the crossings | Limit |

@@ -16,10 +16,10 @@ pin selects one of two ranges:
 | High gain (HG) | 0 or open | at least 64 dBohm | at least 1.2 GHz | 2.5 Gb/s |
 | Wide range (WR) | 1 (VDD) | at least 55 dBohm | at least 2.5 GHz | 5 Gb/s |
 
-Every figure below says where it comes from: **extracted** (the core, ulltia_core, simulated as
-Magic extracts it from its drawn layout, capacitance only; the buffer, bias and range cells and the
-top cell as schematic, with their estimated wire loads and the n-well junctions of the top cell),
-**schematic** (every cell schematic; device probes need the schematic's instance names), or
+Every figure below says where it comes from: **extracted** (the whole IP simulated as Magic
+extracts it from its drawn layout, capacitance only, every cell and the wires between them, with
+M_P's n-well junction on IN as a bench element; a bench that builds its own top from the leaves,
+stab and core, takes the leaves' extractions), **schematic** (every cell schematic; device probes need the schematic's instance names), or
 **model** (the real-number SystemVerilog model, model/ulltia.sv). All are ngspice 45 simulations
 with the kit's models; nothing here was measured on silicon. Noise figures come from `.noise`
 alone: ngspice's devices are silent in a transient, so the eyes carry no noise.
@@ -28,9 +28,9 @@ alone: ngspice's devices are silent in a transient, so the eyes carry no noise.
 
 | Pin | Direction | Function |
 |---|---|---|
-| IN | input (current) | Photocurrent input: the photodiode's anode, current flowing into IN (its cathode on a bias at or above VDD). IN sits at 1.55 V (tt). IN is a core pin: the chip's pad and ESD count in the specification's 200 fF source, so their capacitance comes out of the photodiode's share (see WR bandwidth against capacitance at IN below). |
+| IN | input (current) | Photocurrent input: the photodiode's anode, current flowing into IN. Its cathode wants a quiet bias at or above VDD, not the IP's own VDD: the 200 fF carries a ripple on the cathode straight into IN (10 mV of ripple looks like 27 / 53 uA of photocurrent, HG / WR at tt, with the cathode on VDD, against 6.7 / 14.1 uA with a quiet bias). IN sits at 1.55 V (tt). IN is a core pin: the chip's pad and ESD count in the specification's 200 fF source, so their capacitance comes out of the photodiode's share (see WR bandwidth against capacitance at IN below). |
 | OUT | output (voltage) | Single-ended, inverting: OUT falls as the photocurrent rises. DC level 2.44 V (HG) and 2.75 V (WR) at tt, 20 uA mean photocurrent; drives the limiting amplifier's first differential stage directly (its input common-mode window is a row below). The output is AC-coupled inside the IP (the buffer's 2 pF coupling), so the photocurrent's mean does not move OUT's DC level. |
-| RANGE | input (static logic) | 0 V or left open: high gain (an on-chip rhigh pull-down holds an open pin low; a driver holding RANGE at VDD feeds it 9.2 uA at tt, 14.8 uA at ff_hot); VDD: wide range. A static pin: after a change OUT settles in the time given below. The inverter's threshold is 1.52 V at tt (1.43-1.62 V at the corners; bench/range_th.sp). Recommended levels, with ~0.6 V to the threshold at any corner: below 0.8 V and above 2.4 V (not simulated as such). |
+| RANGE | input (static logic) | 0 V or left open: high gain (an on-chip rhigh pull-down holds an open pin low; a driver holding RANGE at VDD feeds it 9.2 uA at tt, 14.7 uA at ff_hot); VDD: wide range. A static pin: after a change OUT settles in the time given below. The inverter's threshold is 1.52 V at tt (1.43-1.62 V at the corners; bench/range_th.sp). Recommended levels, with ~0.6 V to the threshold at any corner: below 0.8 V and above 2.4 V (not simulated as such). |
 | IBIAS | input (current) | Bias reference: 50 uA pushed into the pin from a source of at least 1 Mohm (the benches: 50 uA in parallel with 1 Mohm and 1 pF from VDD). IBIAS is the gate and drain of an NMOS diode (cells/ulltia_bias.spice): a current input, not a voltage reference. Every bias of the IP is a mirror of it: with IBIAS at zero the IP draws no current. |
 | VDD | supply | 3.135-3.465 V. |
 | VSS | ground | Substrate and ground. |
@@ -53,29 +53,41 @@ alone: ngspice's devices are silent in a transient, so the eyes carry no noise.
 ```
  PD: iph || 200 fF -50 ohm- IN --+-- BG (joined to IN in the top cell)
                                  |
-          ulltia_core (drawn)    |            ulltia_buffer
+          ulltia_core            |            ulltia_buffer
    VDD - R_N -+- OUTN ---------- | ------> source follower -||- 2 pF -> cascoded CS on R_L -> OUT -> LA
               |-- M_N (gate GN <- booster MBN, gate on BG)           ^ CS gate from VCS via rhigh
-              |      IN                                                (I_CS mirrors IBIAS)
+              |      IN                                                (CS replica beside the CS)
               |-- M_P (gate GP <- booster MBP, gate on BG)
               +-- Mf (gate: its replica on P, filtered) -+
                            P ------------------------- R_P - VSS
    WR: shunts on R_N (pmos, RANGEB), R_P (nmos, RANGE) and R_L (pmos, RANGEB)
-   top cell: M_P's and MBP's n-well junctions to the substrate (on IN and SP)
 
  RANGE -> ulltia_range (rhigh pull-down, inverter) -> RANGE, RANGEB
- IBIAS (50 uA) -> ulltia_bias -> VBN (follower's sink), VCS (CS replica), VBC (cascode), VBF (Mf replica's current)
+ IBIAS (50 uA) -> ulltia_bias -> IBN (follower's sink diode), ICS (CS and cascode replicas), IBF (Mf's replica)
 ```
 
-## The drawn core
+## Layout
 
-![ulltia_core layout](ulltia_core_layout.png)
+![ulltia layout](ulltia_layout.png)
 
-ulltia_core (the input stage, both boosters, Mf and its replica, the range shunts and the three
-MIM capacitors) is drawn by layout/ulltia_core.tcl from the kit's generators: 113.6 x 88.7 um =
-10,073 um^2 (Magic's bounding box of `make layout`). DRC clean (KLayout, the kit's deck; density
-and antenna rules not run) and LVS matched (Netgen) in signoff/ulltia_core.toml. The buffer, bias
-and range cells are not drawn.
+Every cell is drawn by a Magic Tcl script from the kit's generators, and the top by
+layout/ulltia.tcl, which places the four leaves' GDS and draws the wires between their ports, a
+VSS ring on Metal3 with a VDD ring on Metal4 over it, and the pins: IN at the south edge, OUT at the
+west edge, RANGE and IBIAS at the north edge (Magic's bounding boxes of `make layout`):
+
+| Cell | Size (um) | Area (um^2) |
+|---|---|---|
+| ulltia (the whole IP) | 264.7 x 112.4 | 29,744 |
+| ulltia_core | 113.6 x 88.7 | 10,073 |
+| ulltia_buffer | 138.3 x 62.2 | 8,602 |
+| ulltia_bias | 77.2 x 27.9 | 2,153 |
+| ulltia_range | 17.4 x 32.2 | 559 |
+
+Each cell and the top are DRC clean (KLayout, the kit's deck; density and antenna rules not run)
+and LVS matched (Netgen) in their own configurations, and every bench simulates the extraction
+(capacitance only): a deck that instantiates the top gets the whole IP, wires between the blocks
+included. Neither the MOS model nor the extraction carries a well's junction to the substrate, so
+every bench attaches M_P's n-well on IN as an element of its own (bench/lib/nwell.spice).
 
 ## Specification rows
 
@@ -85,48 +97,54 @@ mismatch over 30 fixed seeds at tt.
 
 | Row | Figure | Limit | tt | Worst (where) | From | Status |
 |---|---|---|---|---|---|---|
-| High-gain transimpedance at 100 MHz | ac.hg_zt_dbohm | >= 64 dBohm | 68.32 | 65.53 (ff_hot, of 5) | extracted | met |
-| High-gain -3 dB bandwidth, photodiode and limiting-amplifier load | ac.hg_bw_ghz | >= 1.2 GHz | 2.263 | 1.896 (ss_hot, of 5) | extracted | met |
-| Wide-range transimpedance at 100 MHz | ac.wr_zt_dbohm | >= 55 dBohm | 58.64 | 55.77 (ff_hot, of 5) | extracted | met |
-| Wide-range -3 dB bandwidth | ac.wr_bw_ghz | >= 2.5 GHz | 3.488 | 2.721 (ss_hot, of 5) | extracted | met |
-| Wide-range -3 dB bandwidth, stretch | ac.wr_bw_ghz | >= 3.0 GHz | 3.488 | 2.721 (ss_hot, of 5) | extracted | stretch missed |
-| High-gain peaking above the 100 MHz transimpedance | ac.hg_peaking_db | <= 1.5 dB | 0.364 | 0.375 (ff_hot, of 5) | extracted | met |
-| Wide-range peaking above the 100 MHz transimpedance | ac.wr_peaking_db | <= 1.5 dB | 1.065 | 1.189 (ff_hot, of 5) | extracted | met |
-| High-gain input-referred noise, 1 MHz to 1.2 GHz, from .noise | noise.hg_in_rms_ua | <= 2.0 uA rms | 0.35 | 0.434 (ff_hot, of 5) | extracted | met |
-| High-gain input-referred noise, stretch | noise.hg_in_rms_ua | <= 1.4 uA rms | 0.35 | 0.434 (ff_hot, of 5) | extracted | stretch met |
+| High-gain transimpedance at 100 MHz | ac.hg_zt_dbohm | >= 64 dBohm | 68.3 | 65.52 (ff_hot, of 5) | extracted | met |
+| High-gain -3 dB bandwidth, photodiode and limiting-amplifier load | ac.hg_bw_ghz | >= 1.2 GHz | 2.27 | 1.916 (ss_hot, of 5) | extracted | met |
+| Wide-range transimpedance at 100 MHz | ac.wr_zt_dbohm | >= 55 dBohm | 58.63 | 55.76 (ff_hot, of 5) | extracted | met |
+| Wide-range -3 dB bandwidth | ac.wr_bw_ghz | >= 2.5 GHz | 3.473 | 2.725 (ss_hot, of 5) | extracted | met |
+| Wide-range -3 dB bandwidth, stretch | ac.wr_bw_ghz | >= 3.0 GHz | 3.473 | 2.725 (ss_hot, of 5) | extracted | stretch missed |
+| High-gain peaking above the 100 MHz transimpedance | ac.hg_peaking_db | <= 1.5 dB | 0.395 | 0.405 (ff_hot, of 5) | extracted | met |
+| Wide-range peaking above the 100 MHz transimpedance | ac.wr_peaking_db | <= 1.5 dB | 1.047 | 1.145 (ff_hot, of 5) | extracted | met |
+| High-gain input-referred noise, 1 MHz to 1.2 GHz, from .noise | noise.hg_in_rms_ua | <= 2.0 uA rms | 0.358 | 0.443 (ff_hot, of 5) | extracted | met |
+| High-gain input-referred noise, stretch | noise.hg_in_rms_ua | <= 1.4 uA rms | 0.358 | 0.443 (ff_hot, of 5) | extracted | stretch met |
 | Total power, high-gain range, 3.3 V, 27 C, typical | power.hg_mw | <= 15 mW | 13.98 | 13.98 (tt only) | extracted | met |
 | Total power, wide range, 3.3 V, 27 C, typical | power.wr_mw | <= 15 mW | 14.26 | 14.26 (tt only) | extracted | met |
-| High-gain PRBS7 eye opening over nominal swing, typical | eye_hg.ratio | >= 0.6  | 0.993 | 0.993 (tt only) | extracted | met |
-| Wide-range PRBS7 eye opening over nominal swing, typical | eye_wr.ratio | >= 0.6  | 1.003 | 1.003 (tt only) | extracted | met |
-| High-gain PRBS7 eye opening over nominal swing | eye_hg.ratio | >= 0.6  | 0.993 | 0.986 (ff_hot, of 5) | extracted | met |
-| Wide-range PRBS7 eye opening over nominal swing | eye_wr.ratio | >= 0.6  | 1.003 | 0.944 (ss_hot, of 5) | extracted | met |
-| Regulated-cascode loop phase margin, high gain | stab.hg_pm_deg | >= 45 deg | 81.17 | 79.85 (ff_cold, of 5) | extracted | met |
-| Regulated-cascode loop phase margin, wide range | stab.wr_pm_deg | >= 45 deg | 76.11 | 73.84 (ff_cold, of 5) | extracted | met |
-| Start-up from a supply ramp, worst range | startup.settle_us | <= 5 us | 2.357 | 3.537 (ss_cold, of 5) | extracted | met |
-| Operating point reached from opposite initial states, largest difference | startup.state_err_mv | <= 10 mV | 0.119 | 0.120 (ss_hot, of 5) | extracted | met |
+| High-gain PRBS7 eye opening over nominal swing, typical | eye_hg.ratio | >= 0.6  | 0.988 | 0.988 (tt only) | extracted | met |
+| Wide-range PRBS7 eye opening over nominal swing, typical | eye_wr.ratio | >= 0.6  | 0.999 | 0.999 (tt only) | extracted | met |
+| High-gain PRBS7 eye opening over nominal swing | eye_hg.ratio | >= 0.6  | 0.988 | 0.975 (ff_cold, of 5) | extracted | met |
+| Wide-range PRBS7 eye opening over nominal swing | eye_wr.ratio | >= 0.6  | 0.999 | 0.942 (ss_hot, of 5) | extracted | met |
+| Regulated-cascode loop phase margin, high gain | stab.hg_pm_deg | >= 45 deg | 80.85 | 79.53 (ff_cold, of 5) | extracted | met |
+| Regulated-cascode loop phase margin, wide range | stab.wr_pm_deg | >= 45 deg | 75.62 | 73.29 (ff_cold, of 5) | extracted | met |
+| Start-up from a supply ramp, worst range | startup.settle_us | <= 5 us | 2.385 | 3.522 (ss_cold, of 5) | extracted | met |
+| Operating point reached from opposite initial states, largest difference | startup.state_err_mv | <= 10 mV | 0.119 | 0.121 (ss_hot, of 5) | extracted | met |
 | High-gain output DC level inside the limiting amplifier's window, margin | ocm.hg_margin_mv | >= 0 mV | 1124.2 | 721.5 (ss_hot, of 5) | extracted | met |
 | Wide-range output DC level inside the limiting amplifier's window, margin | ocm.wr_margin_mv | >= 0 mV | 1128.5 | 1000.2 (ff_hot, of 5) | extracted | met |
-| High-gain window margin over mismatch, mean - 3 sigma | ocm.hg_margin_mv | >= 0 mV | 1041.7 (mean - 3 sigma, 30 samples) | tt only | extracted | met |
-| Wide-range window margin over mismatch, mean - 3 sigma | ocm.wr_margin_mv | >= 0 mV | 1088.4 (mean - 3 sigma, 30 samples) | tt only | extracted | met |
-| High-gain output DC level, 1 sigma over mismatch, untrimmed (reported) | ocm.hg_vout_mv | reported mV | 26.17 (sigma of 30 samples) | tt only | extracted | reported |
-| Wide-range output DC level, 1 sigma over mismatch, untrimmed (reported) | ocm.wr_vout_mv | reported mV | 12.11 (sigma of 30 samples) | tt only | extracted | reported |
-| Model -3 dB bandwidth against the transistors', high gain | model.hg_bw_err_pct | <= 10 % | 0.365 | 0.785 (ss_hot, of 5) | model against extracted | met |
-| Model -3 dB bandwidth against the transistors', wide range | model.wr_bw_err_pct | <= 10 % | 1.289 | 1.289 (tt, of 5) | model against extracted | met |
-| Core's WR -3 dB point, photocurrent to OUTN with the buffer as load (budget) | core.wr_core_bw_ghz | >= 2.7 GHz | 4.01 | 3.098 (ss_hot, of 5) | extracted | met |
-| Buffer's WR -3 dB point, OUTN to OUT with the LA stage as load (budget, design-review F2) | core.wr_buf_bw_ghz | >= 4.0 GHz | 4.708 | 4.011 (ss_hot, of 5) | extracted | met |
-| High-gain low -3 dB corner (output coupling and Mf's gate filter), project row | ac.hg_low_mhz | <= 1 MHz | 0.492 | 0.838 (ff_hot, of 5) | extracted | met |
-| Wide-range low -3 dB corner (output coupling and Mf's gate filter), project row | ac.wr_low_mhz | <= 1 MHz | 0.499 | 0.841 (ff_hot, of 5) | extracted | met |
-| Wide-range -3 dB bandwidth over mismatch, every one of 30 samples, typical (project row) | ac.wr_bw_ghz | >= 2.5 GHz | 3.455 (worst of 30 samples) | tt only | extracted | met |
+| High-gain window margin over mismatch, mean - 3 sigma | ocm.hg_margin_mv | >= 0 mV | 1071.8 (mean - 3 sigma, 30 samples) | tt only | extracted | met |
+| Wide-range window margin over mismatch, mean - 3 sigma | ocm.wr_margin_mv | >= 0 mV | 1082.7 (mean - 3 sigma, 30 samples) | tt only | extracted | met |
+| High-gain output DC level, 1 sigma over mismatch, untrimmed (reported) | ocm.hg_vout_mv | reported mV | 17.30 (sigma of 30 samples) | tt only | extracted | reported |
+| Wide-range output DC level, 1 sigma over mismatch, untrimmed (reported) | ocm.wr_vout_mv | reported mV | 13.76 (sigma of 30 samples) | tt only | extracted | reported |
+| Model -3 dB bandwidth against the transistors', high gain | model.hg_bw_err_pct | <= 10 % | 0.257 | 0.731 (ss_hot, of 5) | model against the whole ip, extracted | met |
+| Model -3 dB bandwidth against the transistors', wide range | model.wr_bw_err_pct | <= 10 % | 0.934 | 0.934 (tt, of 5) | model against the whole ip, extracted | met |
+| Core's WR -3 dB point, photocurrent to OUTN with the buffer as load (budget) | core.wr_core_bw_ghz | >= 2.7 GHz | 3.941 | 3.040 (ss_hot, of 5) | extracted | met |
+| Buffer's WR -3 dB point, OUTN to OUT with the LA stage as load (budget, design-review F2) | core.wr_buf_bw_ghz | >= 4.0 GHz | 4.711 | 4.085 (ss_hot, of 5) | extracted | met |
+| High-gain low -3 dB corner (output coupling and Mf's gate filter), project row | ac.hg_low_mhz | <= 1 MHz | 0.488 | 0.829 (ff_hot, of 5) | extracted | met |
+| Wide-range low -3 dB corner (output coupling and Mf's gate filter), project row | ac.wr_low_mhz | <= 1 MHz | 0.496 | 0.834 (ff_hot, of 5) | extracted | met |
+| Wide-range -3 dB bandwidth over mismatch, every one of 30 samples, typical (project row) | ac.wr_bw_ghz | >= 2.5 GHz | 3.441 (worst of 30 samples) | tt only | extracted | met |
+| Photocurrent that 10 mV of supply ripple looks like, in band, high gain (project row) | psrr.hg_ripple_ua_peak | <= 7.0 uA | 6.65 | 6.650 (tt only) | extracted | met |
+| Photocurrent that 10 mV of supply ripple looks like, in band, wide range (project row) | psrr.wr_ripple_ua_peak | <= 15.0 uA | 14.12 | 14.12 (tt only) | extracted | met |
 | M_P's saturation margin V_DS - V_DS,sat, high gain (design-review F11, L3), schematic operating point | core_op.sat_h_core_xmp_mv | >= 100 mV | 378.6 | 195.8 (ff_wcs_hot_hv, of 6) | schematic | met |
 | M_P's saturation margin V_DS - V_DS,sat, wide range (design-review F11, L3), schematic operating point | core_op.sat_w_core_xmp_mv | >= 100 mV | 677.0 | 554.9 (ff_wcs_hot_hv, of 6) | schematic | met |
-| Least saturation margin V_DS - V_DS,sat of ulltia_bias's transistors, high gain (design-review F11, L6), schematic operating point | core_op.hg_bias_sat_mv | >= 100 mV | 629.4 | 189.2 (ss_hot, of 6) | schematic | met |
-| Least saturation margin V_DS - V_DS,sat of ulltia_bias's transistors, wide range (design-review F11, L6), schematic operating point | core_op.wr_bias_sat_mv | >= 100 mV | 629.4 | 189.2 (ss_hot, of 6) | schematic | met |
+| Least saturation margin V_DS - V_DS,sat of the bias chain (ulltia_bias and the replicas in ulltia_buffer), high gain (design-review F11, L6), schematic operating point | core_op.hg_bias_sat_mv | >= 100 mV | 629.4 | 189.2 (ss_hot, of 6) | schematic | met |
+| Least saturation margin V_DS - V_DS,sat of the bias chain (ulltia_bias and the replicas in ulltia_buffer), wide range (design-review F11, L6), schematic operating point | core_op.wr_bias_sat_mv | >= 100 mV | 629.4 | 189.2 (ss_hot, of 6) | schematic | met |
 | Mf's drain current, high gain (design-review F6), schematic operating point | core_op.hg_i_mf_ua | >= 150 uA | 239.0 | 230.6 (ff_wcs_hot_hv, of 6) | schematic | met |
 | Mf's drain current, wide range (design-review F6), schematic operating point | core_op.wr_i_mf_ua | >= 150 uA | 268.2 | 252.9 (ss_hot, of 6) | schematic | met |
-| High-gain transimpedance at 100 MHz (hg_zt's limit), crossing | ac.hg_zt_dbohm | >= 64 dBohm | - | 64.85 (ss_bcs_hot_lv only) | extracted | met |
-| High-gain low -3 dB corner (output coupling and Mf's gate filter), crossings | ac.hg_low_mhz | <= 1 MHz | - | 0.847 (sf_bcs_hot_lv, of 4) | extracted | met |
-| Wide-range low -3 dB corner (output coupling and Mf's gate filter), crossings | ac.wr_low_mhz | <= 1 MHz | - | 0.849 (sf_bcs_hot_lv, of 4) | extracted | met |
-| Core's WR -3 dB point, photocurrent to OUTN with the buffer as load | core.wr_core_bw_ghz | >= 2.7 GHz | 4.01 | 3.098 (ss_hot, of 5) | extracted | met |
+| High-gain transimpedance at 100 MHz (hg_zt's limit), crossing | ac.hg_zt_dbohm | >= 64 dBohm | - | 64.83 (ss_bcs_hot_lv only) | extracted | met |
+| High-gain low -3 dB corner (output coupling and Mf's gate filter), crossings | ac.hg_low_mhz | <= 1 MHz | - | 0.838 (sf_bcs_hot_lv, of 4) | extracted | met |
+| Wide-range low -3 dB corner (output coupling and Mf's gate filter), crossings | ac.wr_low_mhz | <= 1 MHz | - | 0.842 (sf_bcs_hot_lv, of 4) | extracted | met |
+| Core's WR -3 dB point, photocurrent to OUTN with the buffer as load | core.wr_core_bw_ghz | >= 2.7 GHz | 3.963 | 3.050 (ss_hot, of 5) | core extracted, the rest schematic | met |
+| Buffer's WR -3 dB point, OUTN to OUT with the LA stage as load | core.wr_buf_bw_ghz | >= 4.0 GHz | 4.715 | 4.087 (ss_hot, of 5) | buffer extracted, the rest schematic | met |
+| ICS's current into the cascode and CS replicas, 210 uA +-15%, the bias cell extracted | bias.ics_ua | >= 178.5, <= 241.5 uA | 221.9 | 219.1 (ss_hot, of 5) | bias extracted | met |
+| RANGE's threshold, the range cell extracted | range.th_v | >= 0.8, <= 2.4 V | 1.516 | 1.432 (ss_cold, of 5) | range extracted, the rest schematic | met |
+| Wide-range -3 dB bandwidth of the whole drawn ip, wires between the blocks included | ac.wr_bw_ghz | >= 2.5 GHz | 3.473 | 2.725 (ss_hot, of 5) | extracted | met |
 
 ## Noise
 
@@ -135,9 +153,9 @@ input-referred noise current, extracted:
 
 | | tt | worst |
 |---|---|---|
-| HG, 1 MHz-1.2 GHz (the row) | 0.350 uA rms | 0.434 uA (ff_hot) |
-| WR, 1 MHz-1.2 GHz | 0.521 uA rms | 0.663 uA (ff_hot) |
-| WR, 1 MHz-2.5 GHz (information, `make info`) | 0.702 uA rms | 0.870 uA rms (ff_hot) |
+| HG, 1 MHz-1.2 GHz (the row) | 0.358 uA rms | 0.443 uA (ff_hot) |
+| WR, 1 MHz-1.2 GHz | 0.520 uA rms | 0.660 uA (ff_hot) |
+| WR, 1 MHz-2.5 GHz (information, `make info`) | 0.697 uA rms | 0.863 uA rms (ff_hot) |
 
 ![HG input-referred noise density](noise_density.png)
 
@@ -152,7 +170,7 @@ one rppd's noise voltage density over that of an ideal resistor of its own resis
 Transimpedance against frequency in both ranges at the five corners, extracted (the ac bench).
 The low -3 dB corner, set by the output coupling and Mf's gate filter, is a project row (at most
 1 MHz): 0.49 MHz (HG) and 0.50 MHz
-(WR) at tt, at most 0.84 MHz (ff_hot) (HG) and 0.84 MHz (ff_hot)
+(WR) at tt, at most 0.83 MHz (ff_hot) (HG) and 0.83 MHz (ff_hot)
 (WR).
 
 ## Eyes
@@ -168,43 +186,52 @@ model-eye`), one of them:
 
 ## The real-number model
 
-model/ulltia.sv: per range, OUT = VOUT + ZT0 s/(s + wl) w0^2/(s^2 + s w0/Q + w0^2) (iph - 20 uA),
-a bilinear-transform discrete-time model clocked by the bench. Its parameters come, at each
-corner, from the product of two block responses, the core's (photocurrent to OUTN with the buffer
-as its load) and the buffer's (OUTN to OUT with the LA stage as its load), extracted; its -3 dB
-point, from a sine sweep of the model in Icarus, is held within 10% of the whole TIA's
-(model/bench.tcl, the model bench of signoff/ulltia.toml):
+model/ulltia.sv: per range, OUT = VOUT + ZT0 e^(-s TD) s/(s + wl) w0^2/(s^2 + s w0/Q + w0^2)
+(iph - 20 uA), a bilinear-transform discrete-time model clocked by the bench, the delay TD a line of
+whole clock steps read linearly between two taps ([model.md](model.md)). Its parameters come, at
+each corner, from two block decks built from the leaves: the core's (photocurrent to OUTN with the
+buffer as its load) and the buffer's (OUTN to OUT with the LA stage as its load); TD is the slope of
+the phase that the pole pair leaves out. The rows compare the model's -3 dB point, from a sine sweep
+of the model in Icarus, with the whole TIA's, the top cell as the ac bench builds it (model/bench.tcl,
+the model bench of signoff/ulltia.toml): with the top extracted, that includes the wires between
+the blocks, which the block decks lack. Beyond the band the transistors roll off faster than the
+pair's 40 dB a decade, and the model reads high: at twice the -3 dB point by up to
+4.0 dB (ss_hot) (HG) and 6.5 dB (ff_cold)
+(WR). The model's PRBS7 waveform (the eye benches' source and rates) differs from the whole TIA's
+transient by at most 1.2 % (ss_cold) (HG) and
+2.2 % (ff_cold) (WR) of the nominal swing, rms. The fit and the
+rows at each corner:
 
 | Corner | Range | ZT0 (ohm) | F0 (GHz) | Q | FHP (MHz) | VOUT (V) | Model Zt (dBohm) | Model -3 dB (GHz) | Transistors' -3 dB (GHz) | Error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | HG | -2605 | 2.187 | 0.731 | 0.492 | 2.440 | 68.32 | 2.255 | 2.263 | 0.37 |
-| tt | WR | -855 | 2.709 | 1.001 | 0.499 | 2.748 | 58.64 | 3.443 | 3.488 | 1.29 |
-| ss_hot | HG | -2645 | 1.778 | 0.752 | 0.417 | 2.197 | 68.45 | 1.881 | 1.896 | 0.79 |
-| ss_hot | WR | -938 | 2.147 | 0.973 | 0.424 | 2.523 | 59.45 | 2.692 | 2.721 | 1.07 |
-| ss_cold | HG | -3228 | 1.989 | 0.719 | 0.335 | 2.205 | 70.18 | 2.019 | 2.030 | 0.53 |
-| ss_cold | WR | -1106 | 2.429 | 0.968 | 0.343 | 2.533 | 60.88 | 3.038 | 3.073 | 1.15 |
-| ff_cold | HG | -2337 | 2.531 | 0.719 | 0.682 | 2.681 | 67.37 | 2.566 | 2.570 | 0.14 |
-| ff_cold | WR | -735 | 3.242 | 0.997 | 0.689 | 2.967 | 57.33 | 4.113 | 4.160 | 1.14 |
-| ff_hot | HG | -1891 | 2.280 | 0.756 | 0.837 | 2.674 | 65.53 | 2.421 | 2.431 | 0.40 |
-| ff_hot | WR | -614 | 2.841 | 1.020 | 0.841 | 2.959 | 55.77 | 3.641 | 3.683 | 1.13 |
+| tt | HG | -2600 | 2.207 | 0.727 | 0.488 | 2.440 | 68.30 | 2.264 | 2.270 | 0.26 |
+| tt | WR | -854 | 2.706 | 1.002 | 0.496 | 2.748 | 58.63 | 3.441 | 3.473 | 0.93 |
+| ss_hot | HG | -2639 | 1.805 | 0.749 | 0.413 | 2.197 | 68.43 | 1.902 | 1.916 | 0.73 |
+| ss_hot | WR | -936 | 2.155 | 0.974 | 0.421 | 2.523 | 59.44 | 2.705 | 2.725 | 0.74 |
+| ss_cold | HG | -3221 | 2.014 | 0.720 | 0.332 | 2.205 | 70.16 | 2.046 | 2.057 | 0.55 |
+| ss_cold | WR | -1104 | 2.441 | 0.971 | 0.341 | 2.533 | 60.87 | 3.058 | 3.082 | 0.77 |
+| ff_cold | HG | -2334 | 2.535 | 0.713 | 0.676 | 2.681 | 67.36 | 2.553 | 2.550 | 0.10 |
+| ff_cold | WR | -735 | 3.219 | 0.995 | 0.684 | 2.967 | 57.33 | 4.080 | 4.112 | 0.77 |
+| ff_hot | HG | -1888 | 2.279 | 0.750 | 0.829 | 2.674 | 65.52 | 2.405 | 2.409 | 0.18 |
+| ff_hot | WR | -614 | 2.833 | 1.009 | 0.834 | 2.959 | 55.76 | 3.614 | 3.638 | 0.67 |
 
 ## Crossings
 
 The ac and core_op benches at the ten crossings that the specification's ranges allow beyond the
 five locked corners (ss with bcs passives, ff with wcs passives hot and cold, ff hot at 3.135 V,
 ss cold at 3.465 V, sf and fs hot at 3.135 V with either passive corner), on the schematic and
-with the core extracted: [crossings.md](crossings.md) (`make crossings`, which records its own run).
-The least (or greatest) figures over the crossings, with the core extracted unless marked
+with every cell extracted: [crossings.md](crossings.md) (`make crossings`, which records its own
+run). The least (or greatest) figures over the crossings, extracted unless marked
 (crossings.md gives every row's status at every crossing, in both passes):
 
 | Figure | Over the crossings | Limit |
 |---|---|---|
-| HG Zt at 100 MHz | 64.85 dBohm (ss_bcs_hot_lv) | >= 64 dBohm |
-| WR Zt at 100 MHz | 55.50 dBohm (sf_bcs_hot_lv) | >= 55 dBohm |
-| HG -3 dB point | 1.952 GHz (sf_wcs_hot_lv) | >= 1.2 GHz |
-| WR -3 dB point | 2.940 GHz (sf_wcs_hot_lv) | >= 2.5 GHz |
-| WR peaking | 1.18 dB (ff_wcs_hot_hv) | <= 1.5 dB |
-| Low -3 dB corner, HG | 0.85 MHz (sf_bcs_hot_lv) | <= 1 MHz (project row) |
+| HG Zt at 100 MHz | 64.83 dBohm (ss_bcs_hot_lv) | >= 64 dBohm |
+| WR Zt at 100 MHz | 55.49 dBohm (sf_bcs_hot_lv) | >= 55 dBohm |
+| HG -3 dB point | 1.976 GHz (sf_wcs_hot_lv) | >= 1.2 GHz |
+| WR -3 dB point | 2.913 GHz (ss_bcs_hot_lv) | >= 2.5 GHz |
+| WR peaking | 1.19 dB (ff_wcs_hot_hv) | <= 1.5 dB |
+| Low -3 dB corner, HG | 0.84 MHz (sf_bcs_hot_lv) | <= 1 MHz (project row) |
 | M_P's saturation margin, HG (schematic pass) | 196 mV (ff_wcs_hot_hv) | >= 100 mV (project row) |
 | Bias legs' least saturation margin, HG (schematic pass) | 189 mV (ss_bcs_hot_lv) | >= 100 mV (project row) |
 
@@ -214,47 +241,56 @@ The crossings that failed before they were mended stand in CI as rows
 ## Mismatch
 
 The kit's mismatch, 30 fixed seeds at tt, extracted: OUT's DC level spreads by
-26.2 mV (HG) and 12.1
+17.3 mV (HG) and 13.8
 mV (WR), 1 sigma, untrimmed; the least window margin over the samples is
-1067 mV (HG) and 1104
-mV (WR). The WR bandwidth over the same samples: 3.455 GHz at
-least, 3.487 GHz mean, 0.019
+1094 mV (HG) and 1095
+mV (WR). The WR bandwidth over the same samples: 3.441 GHz at
+least, 3.469 GHz mean, 0.013
 GHz sigma.
 
 ## Information (no row: figures from the benches of signoff/info/ulltia_info.toml, `make info`, extracted)
 
 | Figure | tt | Other corner | Bench |
 |---|---|---|---|
-| Supply ripple: photocurrent that 10 mV on VDD looks like, in-band peak, HG | 14.8 uA | 18.8 uA (ff_cold, the greatest) | psrr |
-| Supply ripple: the same, WR | 21.3 uA | 27.4 uA (ff_cold, the greatest) | psrr |
-| Supply ripple: OUT over VDD at 100 MHz, HG | 8.2 dB | 9.4 dB (ss_cold, the greatest) | psrr |
-| Supply ripple: OUT over VDD at 100 MHz, WR | 1.9 dB | 3.6 dB (ss_cold, the greatest) | psrr |
-| Zt at 100 MHz with 0 mean photocurrent, HG | 68.33 dBohm | 65.54 dBohm (ff_hot, the least) | zt_mean |
-| Zt at 100 MHz with 0.5 mA mean photocurrent, HG | 67.99 dBohm | 65.37 dBohm (ff_hot, the least) | zt_mean |
-| Zt at 100 MHz with 0 mean photocurrent, WR | 58.66 dBohm | 55.79 dBohm (ff_hot, the least) | zt_mean |
-| Zt at 100 MHz with 0.5 mA mean photocurrent, WR | 58.03 dBohm | 55.30 dBohm (ff_hot, the least) | zt_mean |
-| Recovery after a 1 mA, 10 ns burst, OUT within 5 mV, HG | 592 ns | 726 ns (ss_cold, the greatest) | burst |
-| Recovery after a 1 mA, 10 ns burst, WR | 416 ns | 527 ns (ss_cold, the greatest) | burst |
-| Settling after RANGE 0 to 1, OUT within 5 mV | 2.39 us | 3.47 us (ss_cold, the greatest) | range_step |
-| Settling after RANGE 1 to 0, OUT within 5 mV | 2.68 us | 3.92 us (ss_cold, the greatest) | range_step |
-| WR input-referred noise, 1 MHz-2.5 GHz (.noise) | 0.702 uA rms | 0.870 uA rms (ff_hot, the greatest) | noise |
+| Supply ripple: photocurrent that 10 mV on VDD looks like, in-band peak, HG | 6.7 uA | 8.2 uA (ff_hot, the greatest) | psrr |
+| Supply ripple: the same, WR | 14.1 uA | 20.3 uA (ff_hot, the greatest) | psrr |
+| Supply ripple: OUT over VDD at 100 MHz, HG | -2.0 dB | 0.8 dB (ss_cold, the greatest) | psrr |
+| Supply ripple: OUT over VDD at 100 MHz, WR | -7.8 dB | -4.7 dB (ss_cold, the greatest) | psrr |
+| Supply ripple with the photodiode's cathode on VDD, in-band peak, HG | 27.0 uA | 31.0 uA (ff_cold, the greatest) | psrr |
+| Supply ripple with the photodiode's cathode on VDD, in-band peak, WR | 52.7 uA | 60.0 uA (ff_cold, the greatest) | psrr |
+| Zt at 100 MHz with 0 mean photocurrent, HG | 68.31 dBohm | 65.53 dBohm (ff_hot, the least) | zt_mean |
+| Zt at 100 MHz with 0.5 mA mean photocurrent, HG | 67.96 dBohm | 65.36 dBohm (ff_hot, the least) | zt_mean |
+| Zt at 100 MHz with 0 mean photocurrent, WR | 58.65 dBohm | 55.78 dBohm (ff_hot, the least) | zt_mean |
+| Zt at 100 MHz with 0.5 mA mean photocurrent, WR | 58.01 dBohm | 55.29 dBohm (ff_hot, the least) | zt_mean |
+| Recovery after a 1 mA, 10 ns burst, OUT within 5 mV, HG | 598 ns | 735 ns (ss_cold, the greatest) | burst |
+| Recovery after a 1 mA, 10 ns burst, WR | 418 ns | 530 ns (ss_cold, the greatest) | burst |
+| Settling after RANGE 0 to 1, OUT within 5 mV | 2.41 us | 3.50 us (ss_cold, the greatest) | range_step |
+| Settling after RANGE 1 to 0, OUT within 5 mV | 2.70 us | 3.95 us (ss_cold, the greatest) | range_step |
+| WR input-referred noise, 1 MHz-2.5 GHz (.noise) | 0.697 uA rms | 0.863 uA rms (ff_hot, the greatest) | noise |
 | RANGE threshold | 1.52 V | 1.43 V (ss_cold, the least) | range_th |
-| RANGE pull-down current with RANGE at VDD | 9.2 uA | 14.8 uA (ff_hot, the greatest) | range_th |
+| RANGE pull-down current with RANGE at VDD | 9.2 uA | 14.7 uA (ff_hot, the greatest) | range_th |
 | rppd noise over an ideal resistor's of its resistance | 1.00001  | 1.00001  (tt, the greatest) | rppd_noise |
-| WR -3 dB point at ss_hot with extra capacitance at IN (kit MIM) | - | 0 fF: 2.721; 25 fF: 2.676; 50 fF: 2.630; 75 fF: 2.584; 100 fF: 2.539 GHz | in_cap |
+| WR -3 dB point at ss_hot with extra capacitance at IN (kit MIM) | - | 0 fF: 2.725; 25 fF: 2.679; 50 fF: 2.633; 75 fF: 2.587; 100 fF: 2.541 GHz | in_cap |
 
 ![Supply rejection](psrr.png)
 
 Supply rejection: a ripple on VDD reaches OUT with the gain above, which the table turns into the
-photocurrent that 10 mV of ripple looks like (design-review L7). The TIA is single-ended, with R_N
-and R_L to VDD: a pseudo-differential reference for the limiting amplifier is work beyond this IP.
+photocurrent that 10 mV of ripple looks like, with the photodiode's cathode on a quiet bias (the
+curves) and on the IP's own VDD. MBP's source bypass goes to VSS, so that the stack's current does
+not follow the supply. The in-band figure with a quiet bias is a project row at tt (hg_ripple,
+wr_ripple). The TIA is single-ended, with R_N and R_L to VDD: a pseudo-differential reference for
+the limiting amplifier is work beyond this IP.
 
 ## Runs
 
-- `signoff run signoff/ulltia.toml` (as make test runs it), finished 2026-12-21 21:56 UTC: SIGNOFF PASS; 25 input files.
-- `signoff run signoff/ulltia_dc.toml` (as make test runs it), finished 2026-12-21 21:57 UTC: SIGNOFF PASS; 13 input files.
-- `signoff run signoff/ulltia_crossings.toml` (as make test runs it), finished 2026-12-21 21:57 UTC: SIGNOFF PASS; 14 input files.
-- `signoff run signoff/ulltia_core.toml` (as make test runs it), finished 2026-12-21 21:57 UTC: SIGNOFF PASS; 11 input files.
-- `make info` (signoff/info/run.tcl: `signoff sim` of signoff/info/ulltia_info.toml), finished 2026-12-21 22:31 UTC, on commit a33458a.
+- `signoff run signoff/ulltia.toml` (as make test runs it), finished 2026-12-22 01:09 UTC: SIGNOFF PASS; 32 input files.
+- `signoff run signoff/ulltia_dc.toml` (as make test runs it), finished 2026-12-22 01:10 UTC: SIGNOFF PASS; 14 input files.
+- `signoff run signoff/ulltia_crossings.toml` (as make test runs it), finished 2026-12-22 01:10 UTC: SIGNOFF PASS; 16 input files.
+- `signoff run signoff/ulltia_core.toml` (as make test runs it), finished 2026-12-22 01:10 UTC: SIGNOFF PASS; 12 input files.
+- `signoff run signoff/ulltia_buffer.toml` (as make test runs it), finished 2026-12-22 01:10 UTC: SIGNOFF PASS; 12 input files.
+- `signoff run signoff/ulltia_bias.toml` (as make test runs it), finished 2026-12-22 01:09 UTC: SIGNOFF PASS; 5 input files.
+- `signoff run signoff/ulltia_range.toml` (as make test runs it), finished 2026-12-22 01:11 UTC: SIGNOFF PASS; 4 input files.
+- `signoff run signoff/ulltia_top.toml` (as make test runs it), finished 2026-12-22 01:11 UTC: SIGNOFF PASS; 16 input files.
+- `make info` (signoff/info/run.tcl: `signoff sim` of signoff/info/ulltia_info.toml), finished 2026-12-22 01:09 UTC, on commit db4ead1.
 
-Every input that signoff lists in these runs' report.json (the cells, decks, layout and fault patches, by SHA-256; not the scripts that the benches call, in meas/ and model/) is as it is at commit 2912eb5. This sheet was generated 2026-12-21 22:41 UTC. The PNGs are `make plots`'s (plots/plots.tcl), which names its own runs in build/plots/runs.txt; the crossings' and the model eyes' documents record their own runs.
+Every input that signoff lists in these runs' report.json (the cells, decks, layout and fault patches, by SHA-256; not the scripts that the benches call, in meas/ and model/) is as it is at commit 1ae908a. This sheet was generated 2026-12-22 01:41 UTC. The PNGs are `make plots`'s (plots/plots.tcl), which names its own runs in build/plots/runs.txt; the crossings' and the model eyes' documents record their own runs.

@@ -11,7 +11,7 @@ drc off
 set gap   2.0       ;# leaf to leaf, leaf to ring
 set vch   3.8       ;# vertical channel, core to the left column
 set hch   4.0       ;# horizontal channel, buffer to the bias row
-set ringw 2.5
+set ringw 2.5       ;# 0.035 ohm/um at the kit's 88 mohm/sq
 set tk    1.0       ;# track pitch in a channel
 
 # leaves: size from the gds, ports from the drawing run; a flipped leaf mirrors about its top edge
@@ -125,7 +125,7 @@ foreach c {ulltia_buffer ulltia_range} {
 }
 
 # range: core's west edge, up the vertical channel, over the bias row in metal5 to the range cell
-set yRAh [expr {$yR0 + $rh + 1.7}]
+set yRAh [expr {$yR0 + $rh + 1.7}]    ;# clear of the range cell's VSS rail
 hw metal1 [py ulltia_core RANGE] $xRA [px ulltia_core RANGE]
 via $up3 $xRA [py ulltia_core RANGE]
 vw metal3 $xRA [py ulltia_core RANGE] $yRAh

@@ -396,18 +396,18 @@ port VDD metal4 [expr {($xVDDL + $xRN) / 2.0}] $yVDDT
 port VSS metal3 [expr {($xVSSL - $xCP) / 2.0}] $yVSST
 
 # edge ports: OUTN, RANGEB and RANGE west; VBF and IN south; the rails east
-set xW [expr {-$xCP - $cw / 2.0 - 0.6}]
+set xW [expr {-$xCP - $cw / 2.0 - 0.6}]   ;# the MIMs' outer edge
 set xE [expr {-$xW}]
-set yS -11.4
-set yON 13.0
+set yS -11.4                                ;# below the SN strap
+set yON 13.0                                ;# between the VSS ties at yF and R_N's row
 hw metal2 $yON [expr {$xW + 0.15}] $xOUTN
 port OUTN metal2 [expr {$xW + 0.3}] $yON
 hw metal1 $yRB [expr {$xW + 0.15}] $xRB
 port RANGEB metal1 [expr {$xW + 0.3}] $yRB
 hw metal1 $yRA [expr {$xW + 0.15}] $xRA
 port RANGE metal1 [expr {$xW + 0.3}] $yRA
-set yVF 15.0
-set xVF -1.5
+set yVF 15.0                                ;# on VBF's Metal3, below R_FG
+set xVF -1.5                                ;# clear of IN's way down at x = 0
 via {via3} $xRd $yVF
 hw metal4 $yVF $xVF $xRd
 vw metal4 $xVF $yVF [expr {$yS + 0.15}]

@@ -58,7 +58,7 @@ is a bench part (bench/lib/nwell.spice) that every deck attaches at IN.
 ## Results
 
 All figures from `make test` (`signoff run` of each configuration) of 2026-12-22 on the sources of
-commit db4ead1, ngspice 45 with the kit's models: **extracted** means the whole IP as signoff
+commit 53c0c4a (the same figures, to the printed digits, as on commit db4ead1's), ngspice 45 with the kit's models: **extracted** means the whole IP as signoff
 extracts it from build/layout/ulltia.gds (Magic, capacitance only), every cell and the wires
 between them; signoff's tables call it "configured". **Model**: the real-number model fitted by
 the model bench at the same corner (model/bench.tcl). tt = 3.3 V, 27 C; worst = the worst of the
@@ -95,14 +95,16 @@ RANGE's threshold 1.43-1.62 V (row 0.8-2.4), and the whole IP's WR -3 dB point 2
 (signoff/ulltia_top.toml, row 2.5).
 
 sigma(OUT): HG 17.3 mV on the 30 samples with every cell extracted, against 26.2 mV before, when
-the buffer, its replicas and the bias cell were schematic: each extracted finger is a device of its
+the buffer, its replicas and the bias cell were schematic (`signoff run signoff/ulltia.toml` on the
+sources of commit ccbc14b, the core alone extracted): each extracted finger is a device of its
 own and draws its own sample, and the CS's replica now stands in the CS's row. How the spread
 divides between the CS, its replica and the core was not run.
 
 Supply ripple (bench/psrr.sp, tt, extracted): 10 mV looks like 6.65 / 14.12 uA (HG / WR) in band
 with the photodiode's cathode on a quiet bias, and 27.0 / 52.7 uA with the cathode on the IP's
 VDD, which the datasheet's IN pin warns against. With MBP's source bypass to VDD it was 14.8 /
-22.1 uA (quiet bias, every cell schematic).
+22.1 uA (quiet bias, every cell schematic, tt: the scratch copy of the design review's finding D3,
+not run here).
 
 Noise comes from `.noise` (ngspice's devices are silent in transient). That the kit's rppd resistors
 make thermal noise is shown by bench/rppd_noise.sp at every corner (`make info`).

@@ -283,14 +283,14 @@ the limiting amplifier is work beyond this IP.
 
 ## Runs
 
-- `signoff run signoff/ulltia.toml` (as make test runs it), finished 2026-12-22 01:09 UTC: SIGNOFF PASS; 32 input files.
-- `signoff run signoff/ulltia_dc.toml` (as make test runs it), finished 2026-12-22 01:10 UTC: SIGNOFF PASS; 14 input files.
-- `signoff run signoff/ulltia_crossings.toml` (as make test runs it), finished 2026-12-22 01:10 UTC: SIGNOFF PASS; 16 input files.
-- `signoff run signoff/ulltia_core.toml` (as make test runs it), finished 2026-12-22 01:10 UTC: SIGNOFF PASS; 12 input files.
-- `signoff run signoff/ulltia_buffer.toml` (as make test runs it), finished 2026-12-22 01:10 UTC: SIGNOFF PASS; 12 input files.
-- `signoff run signoff/ulltia_bias.toml` (as make test runs it), finished 2026-12-22 01:09 UTC: SIGNOFF PASS; 5 input files.
-- `signoff run signoff/ulltia_range.toml` (as make test runs it), finished 2026-12-22 01:11 UTC: SIGNOFF PASS; 4 input files.
-- `signoff run signoff/ulltia_top.toml` (as make test runs it), finished 2026-12-22 01:11 UTC: SIGNOFF PASS; 16 input files.
-- `make info` (signoff/info/run.tcl: `signoff sim` of signoff/info/ulltia_info.toml), finished 2026-12-22 01:09 UTC, on commit db4ead1.
+- `signoff run signoff/ulltia.toml` (as make test runs it), finished 2026-12-22 02:07 UTC: SIGNOFF PASS; 32 input files.
+- `signoff run signoff/ulltia_dc.toml` (as make test runs it), finished 2026-12-22 02:08 UTC: SIGNOFF PASS; 14 input files.
+- `signoff run signoff/ulltia_crossings.toml` (as make test runs it), finished 2026-12-22 02:08 UTC: SIGNOFF PASS; 16 input files.
+- `signoff run signoff/ulltia_core.toml` (as make test runs it), finished 2026-12-22 02:08 UTC: SIGNOFF PASS; 12 input files.
+- `signoff run signoff/ulltia_buffer.toml` (as make test runs it), finished 2026-12-22 02:07 UTC: SIGNOFF PASS; 12 input files.
+- `signoff run signoff/ulltia_bias.toml` (as make test runs it), finished 2026-12-22 02:07 UTC: SIGNOFF PASS; 5 input files.
+- `signoff run signoff/ulltia_range.toml` (as make test runs it), finished 2026-12-22 02:08 UTC: SIGNOFF PASS; 4 input files.
+- `signoff run signoff/ulltia_top.toml` (as make test runs it), finished 2026-12-22 02:08 UTC: SIGNOFF PASS; 16 input files.
+- `make info` (signoff/info/run.tcl: `signoff sim` of signoff/info/ulltia_info.toml), finished 2026-12-22 02:07 UTC, on commit 53c0c4a.
 
-Every input that signoff lists in these runs' report.json (the cells, decks, layout and fault patches, by SHA-256; not the scripts that the benches call, in meas/ and model/) is as it is at commit 1ae908a. This sheet was generated 2026-12-22 01:41 UTC. The PNGs are `make plots`'s (plots/plots.tcl), which names its own runs in build/plots/runs.txt; the crossings' and the model eyes' documents record their own runs.
+Every input that signoff lists in these runs' report.json (the cells, decks, layout and fault patches, by SHA-256; not the scripts that the benches call, in meas/ and model/) is as it is at commit 53c0c4a. This sheet was generated 2026-12-22 02:11 UTC. The PNGs are `make plots`'s (plots/plots.tcl), which names its own runs in build/plots/runs.txt; the crossings' and the model eyes' documents record their own runs.

@@ -91,4 +91,5 @@ layout" is the layout build with its ring check (layout/lib.tcl, finish).
 | D8 resistor rows without end dummies | layout/ulltia_core.tcl (six dummies: both ends of the 2 um row and of both 1 um rows), layout/ulltia_buffer.tcl, layout/ulltia_bias.tcl, layout/ulltia_range.tcl; layout/lib.tcl, rdummy: heads without vias, shorted to their own ring | signoff run ulltia_core, ulltia_buffer, ulltia_range (LVS drops each as shorted) | - | done |
 | P3 wires between the blocks | signoff/ulltia.toml lists the drawn top with its layout beside the leaves; decks that instantiate ulltia simulate the whole extraction; stab and core keep the leaves' | signoff run ulltia, signoff run ulltia_top | every row met with the whole IP extracted; WR -3 dB 2.725 GHz at ss_hot (2.721 with the core alone extracted) | done |
 | P4 the floorplan | layout/ulltia.tcl: IN at the south edge straight below the core's centre, the buffer west of the core with INN level with OUTN, bias and range above the buffer, PMOS rows folded in three | make layout; signoff extract of the top | 264.7 x 112.4 um = 0.0297 mm^2; OUTN's wire between the cells 3.8 um, but ~10 fF from the core's OUTN column to the follower's gate against the 5 fF estimate (doc/top.md), with no loss of WR bandwidth | done; OUTN's 5 fF missed |
+| F1's check as it stands | bench/ocm.sp no longer prints i_cs_ua: its device probes cannot name a device of the extracted top; bench/core_op.sp prints I_CS on the schematic (signoff/ulltia_dc.toml) | signoff run ulltia_dc of make test, commit 53c0c4a | I_CS 1094-1125 uA (HG) over the five corners, tt 1111 uA (-1.5% / +1.3%) | met |
 | P5 VBF undecoupled | cells/ulltia_bias.spice: IBF leaves undecoupled; the decoupling MIMs sit on the buffer's inputs (cells/ulltia_buffer.spice) | signoff run ulltia_bias (IBF 52.5-53.5 uA over the five corners) | - | done |

@@ -65,7 +65,8 @@ the WR -3 dB point at ss_hot is 2.725 GHz with every cell extracted against 2.72
 core alone extracted (`signoff sim signoff/ulltia.toml ac --corner ss_hot`, both on this work's
 cells). IBF's capacitance sits mostly on PB, which holds the PMOS mirror's ~4 pF of gate: an AC
 ground. Mf's replica would sink P's signal above gm/(2 pi C), ~1 GHz for 83 fF; HG Zt at 100 MHz
-moved by 0.03 dB at tt (68.30 against 68.33 dBohm with the leaves schematic).
+moved by 0.03 dB at tt (68.30 dBohm in `make test`, against 68.33 with every cell schematic:
+`signoff sim signoff/ulltia.toml ac --corner tt --schematic` on this work's cells).
 
 ## Sign-off
 

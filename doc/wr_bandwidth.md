@@ -127,8 +127,9 @@ doc/crossings.md.
 
 With every cell drawn and the top extracted whole (wires between the blocks included; `signoff run
 signoff/ulltia.toml`, every cell extracted), the WR budget by block at ss_hot: the core 3.04 GHz
-(row 2.7 GHz; 3.10 GHz with the buffer schematic), the buffer 4.085 GHz (row 4.0 GHz; 4.011 GHz
-with its estimated wire loads), and the whole TIA 2.725 GHz (2.721 GHz with the core alone
+(row 2.7 GHz; 3.10 GHz with the buffer schematic in the run of commit ccbc14b's sources, before
+the resistor dummies and edge ports), the buffer 4.085 GHz (row 4.0 GHz; 4.011 GHz with its
+estimated wire loads in that run), and the whole TIA 2.725 GHz (2.721 GHz with the core alone
 extracted). The buffer's drawn S and G carry more than their estimates (25.2 and 20.8 fF against
 12 and 4 fF; doc/buffer.md), and OUTN's wire to the follower ~10 fF against 5 fF (doc/top.md), yet
 the buffer's block is faster drawn than as a schematic. What makes the difference was not run

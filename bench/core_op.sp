@@ -131,6 +131,31 @@ foreach r h w
   end
   let least_{$r} = least
 end
+* every dc path's current (uA), for the layout's wire and via sizes
+foreach r h w
+  foreach d xmn xmf xmfr xmbn xswp
+    let i = abs(@n.xcore_{$r}.{$d}.nsg13_hv_nmos[ids]) * 1e6
+    echo "i_{$r}_core_{$d}_ua = $&i"
+  end
+  foreach d xmp xmbp xswn
+    let i = abs(@n.xcore_{$r}.{$d}.nsg13_hv_pmos[ids]) * 1e6
+    echo "i_{$r}_core_{$d}_ua = $&i"
+  end
+  foreach d xmsf xmsk xmnb xmcsr xmcs1 xmcc
+    let i = abs(@n.xbuf_{$r}.{$d}.nsg13_hv_nmos[ids]) * 1e6
+    echo "i_{$r}_buf_{$d}_ua = $&i"
+  end
+  let i = abs(@n.xbuf_{$r}.xmsw.nsg13_hv_pmos[ids]) * 1e6
+  echo "i_{$r}_buf_xmsw_ua = $&i"
+  foreach d xmn0 xmn1
+    let i = abs(@n.xbias_{$r}.{$d}.nsg13_hv_nmos[ids]) * 1e6
+    echo "i_{$r}_bias_{$d}_ua = $&i"
+  end
+  foreach d xmp0 xmp1 xmp2 xmp4
+    let i = abs(@n.xbias_{$r}.{$d}.nsg13_hv_pmos[ids]) * 1e6
+    echo "i_{$r}_bias_{$d}_ua = $&i"
+  end
+end
 let hg_bias_sat_mv = least_h
 let wr_bias_sat_mv = least_w
 print hg_bias_sat_mv wr_bias_sat_mv

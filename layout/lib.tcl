@@ -14,14 +14,86 @@ proc well {d} { expr {[half $d] + 1.28} }
 proc rring {r} { expr {[dict get $r w] / 2.0 + 0.71} }
 proc rpad {r} { expr {[dict get $r l] / 2.0 + 0.24} }
 
+# dc paths: the kit's current limits (SG13G2 Process Specification, section 2.15, 11 years at
+# 105 C) held at half, sheet and cut resistance from sections 2.13-2.14. A wire carries its width
+# times the layer's mA/um, or the narrow allowance up to w0.
+set margin 2.0
+set jmax {metal1 {0.36 1.0} metal2 {0.3 2.0} metal3 {0.3 2.0} metal4 {0.3 2.0} metal5 {0.3 2.0}}
+set icut 0.4
+set rsq  {metal1 0.11 metal2 0.088 metal3 0.088 metal4 0.088 metal5 0.088}
+set rcut 9.0
+proc imax {layer w} {
+    lassign [dict get $::jmax $layer] w0 j
+    expr {$j * max($w, $w0) / $::margin}
+}
+# cuts that Magic puts in a via box (cifout: 0.19 um squares, 0.22 apart, 0.29 once both sides
+# reach 1.42 um)
+proc cuts {w h} {
+    set sp [expr {min($w, $h) >= 1.42 ? 0.29 : 0.22}]
+    set n 1
+    foreach d [list $w $h] { set n [expr {$n * max(1, int(($d - 0.01 + $sp) / (0.19 + $sp) + 1e-6))}] }
+    return $n
+}
+# path NAME MA: what hw, vw and via draw from here on carries MA (0: a signal node, its resistance
+# logged only); a wire under the limit or a layer change with fewer than two cuts is an error
+set path ""
+set pathI 0
+set plog {}
+set bad 0
+proc path {name {mA 0}} { set ::path $name; set ::pathI $mA }
+proc endpath {} { set ::path ""; set ::pathI 0 }
+# a share of the path's current, for the wires of one branch
+proc share {mA body} {
+    set i $::pathI
+    set ::pathI $mA
+    uplevel 1 $body
+    set ::pathI $i
+}
+proc logel {kind layer n r lim} {
+    if {$::path eq ""} return
+    lappend ::plog [list $::path $kind $layer $n $r $::pathI $lim]
+    if {$::pathI > $lim + 1e-9} {
+        puts "error: $::cell path $::path: $kind on $layer ($n) carries $::pathI mA, limit [format %.3f $lim] mA"
+        incr ::bad
+    }
+}
+
 # wires
 proc rect {layer x1 y1 x2 y2} {
     box [g [expr {min($x1,$x2)}]]um [g [expr {min($y1,$y2)}]]um [g [expr {max($x1,$x2)}]]um [g [expr {max($y1,$y2)}]]um
     paint $layer
 }
-proc hw {layer y x1 x2 {w 0.3}} { rect $layer [expr {min($x1,$x2) - $w/2}] [expr {$y - $w/2}] [expr {max($x1,$x2) + $w/2}] [expr {$y + $w/2}] }
-proc vw {layer x y1 y2 {w 0.3}} { rect $layer [expr {$x - $w/2}] [expr {min($y1,$y2) - $w/2}] [expr {$x + $w/2}] [expr {max($y1,$y2) + $w/2}] }
-proc via {layers x y {s 0.4}} { foreach v $layers { rect $v [expr {$x - $s/2}] [expr {$y - $s/2}] [expr {$x + $s/2}] [expr {$y + $s/2}] } }
+proc wire {layer len w} {
+    if {$::path eq "" || ![dict exists $::rsq $layer]} return
+    set sq [expr {$len / $w}]
+    logel wire $layer [format "%.2f x %.2f um" $len $w] [expr {$sq * [dict get $::rsq $layer]}] [imax $layer $w]
+}
+proc hw {layer y x1 x2 {w 0.3}} {
+    rect $layer [expr {min($x1,$x2) - $w/2}] [expr {$y - $w/2}] [expr {max($x1,$x2) + $w/2}] [expr {$y + $w/2}]
+    wire $layer [expr {abs($x2 - $x1)}] $w
+}
+proc vw {layer x y1 y2 {w 0.3}} {
+    rect $layer [expr {$x - $w/2}] [expr {min($y1,$y2) - $w/2}] [expr {$x + $w/2}] [expr {max($y1,$y2) + $w/2}]
+    wire $layer [expr {abs($y2 - $y1)}] $w
+}
+# a via box s wide and h high (h defaults to s) for each layer change
+proc via {layers x y {s 0.4} {h ""}} {
+    if {$h eq ""} { set h $s }
+    foreach v $layers {
+        rect $v [expr {$x - $s/2}] [expr {$y - $h/2}] [expr {$x + $s/2}] [expr {$y + $h/2}]
+        if {$::path ne "" && [string match via\[1-4\] $v]} {
+            set n [cuts $s $h]
+            set lim [expr {$n * $::icut / $::margin}]
+            if {$::pathI > 0 && $n < 2} {
+                puts "error: $::cell path $::path: $v at ([g $x], [g $y]) is a single cut"
+                incr ::bad
+            }
+            logel via $v "$n cuts" [expr {$::rcut / $n}] $lim
+        }
+    }
+}
+# the least via box side that holds n cuts in a row
+proc vlen {n} { expr {$n >= 3 ? 0.48 * $n - 0.28 : 0.41 * $n - 0.21} }
 set up2 {via1}
 set up3 {via1 via2}
 
@@ -50,12 +122,27 @@ proc device {name gen x y params} {
     load $::top -silent
     getcell $name child 0 0 parent [g $x]um [g $y]um
 }
+# in a path: a contact row across w um holds (w + 0.04) / 0.34 contacts (the generators' 0.16 um
+# cuts 0.18 apart); a column carries two fingers' share, a resistor's head and body the whole
+set icont 0.3
+set jbody {rppd 1.2 rhigh 0.6}
+proc contacts {what w mA} {
+    if {$::path eq "" || $mA <= 0} return
+    set n [expr {int(($w + 0.04) / 0.34 + 1e-6)}]
+    logel contact cont "$n, $what" [expr {17.0 / $n}] [expr {$n * $::icont / $::margin}]
+}
 proc mos {name gen d x y {more {}}} {
     device $name $gen $x $y [dict merge $::mosopt [list w [wf $d] l [dict get $d l] nf [dict get $d nf]] $more]
+    set nf [dict get $d nf]
+    share [expr {$nf > 1 ? 2.0 * $::pathI / $nf : $::pathI}] { contacts "a column of $name" [wf $d] $::pathI }
 }
 proc res {name gen r x y {more {}}} {
     device $name $gen $x $y [dict merge $::resopt [list w [dict get $r w] l [dict get $r l]] $more]
     lappend ::resistors [list $gen [g $x] [g $y] [dict get $r w] [dict get $r l]]
+    if {$::path ne "" && $::pathI > 0} {
+        contacts "a head of $name" [dict get $r w] $::pathI
+        logel body $gen "$name, [dict get $r w] um" 0.0 [expr {[dict get $::jbody $gen] * [dict get $r w] / $::margin}]
+    }
 }
 # a dummy resistor: heads without vias, both on its own ring's left side in metal1
 proc rdummy {name gen r x y} {
@@ -67,13 +154,16 @@ proc rdummy {name gen r x y} {
 proc mim {name x y c} { device $name cap_cmim $x $y [dict merge {doports 0} $c] }
 
 # source (even) or drain (odd) columns of a mos at x, y run to a metal2 strap at ys
+# (in a path, a column carries two fingers' share, the strap the whole)
 proc tostrap {d x y ys parity} {
     set e [expr {[wf $d] / 2.0 - 0.03}]
     set yc [expr {$ys > $y ? $y + $e : $y - $e}]
-    for {set k $parity} {$k <= [dict get $d nf]} {incr k 2} {
-        vw metal2 [col $d $x $k] $yc $ys 0.2
-    }
     set nf [dict get $d nf]
+    share [expr {$nf > 1 ? 2.0 * $::pathI / $nf : $::pathI}] {
+        for {set k $parity} {$k <= $nf} {incr k 2} {
+            vw metal2 [col $d $x $k] $yc $ys 0.2
+        }
+    }
     hw metal2 $ys [col $d $x $parity] [col $d $x [expr {$nf - ($nf - $parity) % 2}]]
 }
 # a metal1 stub from a gate strip at ys out to y2
@@ -135,6 +225,23 @@ proc finish {} {
             puts "$cell ring $name: $net"
         }
     }
-    if {$bad == 0 && [llength $ties] > 0} { puts "$cell layout: drawn" }
+    set f [open $out/${cell}_paths.txt w]
+    foreach p [lsort -unique [lmap e $::plog {lindex $e 0}]] {
+        set r 0.0
+        set m ""
+        foreach e [lsearch -all -inline -index 0 $::plog $p] {
+            lassign $e - kind layer n re i lim
+            set r [expr {$r + $re}]
+            puts $f [format "%-12s %-5s %-7s %-18s %8.3f ohm %7.3f mA  limit %7.3f mA" $p $kind $layer $n $re $i $lim]
+            if {$i > 0} { set q [expr {$lim * $::margin / $i}]; if {$m eq "" || $q < $m} { set m $q } }
+        }
+        set line [format "%s path %s: %.2f ohm in series" $cell $p $r]
+        if {$m ne ""} { append line [format ", at least %.2f times under the kit's limit" $m] }
+        puts $line
+        puts $f $line
+    }
+    close $f
+    if {$::bad > 0} { puts "error: $cell: $::bad wire(s) or via(s) under the density rule" }
+    if {$bad == 0 && $::bad == 0 && [llength $ties] > 0} { puts "$cell layout: drawn" }
     quit -noprompt
 }

@@ -17,7 +17,7 @@ leaves the cell at that edge.
 | IBIAS | current in, 50 uA; ~1.05 V | Metal2 | 33.73, 0.15 | south | x 33.58-33.88 | chip pin (bench: ulltia_iref) |
 | IBN | current out, 105 uA | Metal2 | 75.35, 27.76 | north | x 75.15-75.55 | buffer, sink diode |
 | ICS | current out, 210 uA | Metal2 | 76.15, 27.76 | north | x 75.95-76.35 | buffer, cascode and CS replicas |
-| IBF | current out, 50 uA, undecoupled | Metal2 | 77.00, 19.75 | east | y 13.55-25.95, x 76.75-77.15 | core, Mf's replica (VBF) |
+| IBF | current out, 50 uA, undecoupled | Metal2 | 77.00, 19.75 | east | y 13.34-25.95, x 76.75-77.15 | core, Mf's replica (VBF) |
 | VDD | supply | Metal4 | 0.40, 22.75 | west and east | three straps, see below | top's VDD |
 | VSS | supply | Metal3 | 0.40, 0.40 | west and east | rail y 0-0.8 | top's VSS |
 
@@ -91,16 +91,67 @@ lies towards VSS, where the reference carries 1 pF. Neither node carries signal.
 
 Every ring is contacted on all four sides, so that no part of a 68 um ring lies more than 6 um
 from a contact (the kit's latch-up rule, as on the core's M_P), and is tied to its rail in Metal2,
-either to the rail's column beside it or up to the rail's track. The ring check of `make
-build/layout/ulltia_bias.gds` follows all 14 rings to VDD or VSS in metal.
+either to the rail's column beside it or up to the rail's track, through two-cut vias. The ring
+check of `make build/layout/ulltia_bias.gds` follows all 14 rings to VDD or VSS in metal.
+
+## DC paths as drawn
+
+Every DC path is drawn inside `path`/`endpath` (layout/ulltia_bias.tcl) with its worst current
+over the five corners and both ranges (bench/core_op.sp, schematic operating point, `signoff sim
+signoff/ulltia_dc.toml core_op` at each corner, commit 41d7581): ICS 0.225 mA, IBN 0.113, IBF
+0.054, IBIAS 0.053, the pmos diode 0.027, VDD 0.45 and VSS 0.08 in all; a pmos finger of any leg
+or of the diode 5.4 uA, so a column of two fingers 0.011 mA. A ring's tie carries the well's or the
+substrate's leakage, far under a microamp; it is drawn at 1 uA, so that it too needs two cuts.
+Every layer change on these paths is a via box of at least two cuts: Via2 and Via3 boxes of 0.61 x
+0.40 um, Via1 boxes of 0.30 x 0.70 um (see the note below the table).
+
+The table is build/layout/ulltia_bias_paths.txt of `make build/layout/ulltia_bias.gds` on commit
+bb7d7fc. Limits are the kit's (SG13G2 Process Specification, section 2.15) at half; the margin is
+the least over a path's elements, against the kit's own limit. A path named after an output runs
+from the farthest column of that output's leg (the westmost, in row C) to the port, so its sum is
+the output's series resistance; the others are branches, and their sums end where they join it.
+
+| Path | From, to | Worst (mA) | Layer, width; cuts, contacts | Binding element, limit at half (mA) | Margin (x the kit's limit) | Series (ohm) |
+|---|---|---|---|---|---|---|
+| ICS | row C's westmost ICS column: its Via2, row C's ICS track, the channel's Via2, the channel vertical to the port | 0.225 (a column 0.011, the track 0.075) | Via2 2 cuts; Metal3 0.40 um (75.1 um); Metal2 0.40 um (15.0 um) | Metal2 0.40 um: 0.40 | 3.56 | 28.8 |
+| ICS.a, ICS.b | rows A and B: the westmost ICS column's Via2, the track, the channel's Via2 | 0.075 | Via2 2 cuts; Metal3 0.40 um (75.1 um) | Metal3 0.40 um: 0.40 | 10.7 | 25.5 each |
+| IBN | as ICS, on IBN's columns and track | 0.113 (the track 0.043) | Via2 2 cuts; Metal3 0.40 um (74.3 um); Metal2 0.40 um (16.0 um) | Metal2 0.40 um: 0.40 | 7.08 | 28.9 |
+| IBN.a / IBN.b | rows A and B, as ICS.a | 0.043 / 0.027 | Via2 2 cuts; Metal3 0.40 um (74.3 um) | Metal3 0.40 um: 0.40 | 18.6 / 29.7 | 25.3 each |
+| IBF | row C's westmost IBF column to the port on the east edge, level with row B's track | 0.054 (the track 0.022) | Via2 2 cuts; Metal3 0.40 um (75.9 um); Metal2 0.40 um (6.0 um) | Metal2 0.40 um: 0.40 | 14.8 | 27.0 |
+| IBF.a | row A's, as ICS.a, and the channel from row A down to the port | 0.022 | Via2 2 cuts; Metal3 0.40 um; Metal2 0.40 um (6.0 um) | Metal3 0.40 um: 0.40 | 37.0 | 27.0 |
+| IBF.b | row B's, as ICS.a; its channel Via2 is the port's | 0.011 | Via2 2 cuts; Metal3 0.40 um | Via2 2 cuts: 0.40 | 74.1 | 25.7 |
+| PB | the diode's westmost drain column (row B): its stub and Via2, row B's PB track, the channel down to the nmos row, the nmos PB track, the Via2 of xmn1's drain column | 0.027 | Metal2 0.20 um stub; Via2 2 cuts (4); Metal3 0.40 um (73.5, 38.6 um); Metal2 0.40 um (14.3 um) | Via2 2 cuts: 0.40 | 29.6 | 45.9 |
+| IBIAS | the port, Metal2 up to a Via2 under the nmos ring, Metal3 up to the track and east to xmn0's east drain column, its Via2 and stub | 0.053 (0.027 along the track) | Metal2 0.30 um (1.5 um); Via2 2 cuts (2); Metal3 0.40 um (0.6, 11.0 um); Metal2 0.20 um stub | Metal2 0.30 um: 0.30 | 11.3 | 12.1 |
+| IBIAS.w | the track west to xmn0's west drain column | 0.027 | Metal3 0.40 um (6.6 um); Via2 2 cuts; Metal2 0.20 um stub | Metal2 0.20 um stub: 0.30 | 22.5 | 6.0 |
+| VDD | the top's joint (the west end of strap C) up the west Metal4 vertical and along strap A to its east end | 0.45 | Metal4 0.80 um (6.0, 6.0, 76.4 um) | Metal4 0.80 um: 0.80 | 3.56 | 9.7 |
+| VDD.b, VDD.c | straps B and C | 0.45 | Metal4 0.80 um (76.4 um) | 0.80 | 3.56 | 8.4 each |
+| VDD.e | the east Metal4 vertical | 0.45 | Metal4 0.80 um (12.0 um) | 0.80 | 3.56 | 1.3 |
+| VDD.m3 | the Metal3 track under each strap, joined to it at every VDD column | 0.162 (row B's 30 fingers) | Metal3 0.40 um (71.9 um, three) | Metal3 0.40 um: 0.40 | 4.94 | 15.8 each |
+| VSS | the top's joint on the rail (x 8.0), the rail east to the west Metal3 vertical, up, the nmos row's VSS track to the row's middle, the Via2 of column 2 | 0.08 | Metal3 0.80 um (8.2 um); Metal3 0.40 um (3.4, 19.7 um); Via2 2 cuts | Metal3 0.40 um: 0.40 | 10.0 | 10.5 |
+| VSS.e | the rail on to the east vertical, up, the track's east half | 0.08 | Metal3 0.80 um (39.4 um); Metal3 0.40 um (3.4, 19.7 um) | Metal3 0.40 um: 0.40 | 10.0 | 9.4 |
+| taps.a, taps.b, taps.c | every other pmos column to its track: 11 contacts, a Via2 (VDD's: Via2 and Via3); PB's diode columns a Metal2 stub | 0.011 | Via2, Via3 2 cuts; Metal2 0.20 um stubs | Via2: 0.40; row B the stub: 0.30 | 74.1; row B 55.6 | 4.5 a column (parallel: the sum is no series figure) |
+| taps.n | the mirror's other columns: 14 contacts, a Via2 | 0.027 | Via2 2 cuts | Via2: 0.40 | 30.0 | 4.5 a column (parallel) |
+| ring.* (18) | each ring's contacted side to its rail: a Via1 and a Metal2 strap 0.70 um high to the VDD or VSS column beside it (8 ties), or a Via1 and a Via2 up to the rail's track (10) | 0.001 | Via1, Via2 2 cuts; Metal2 0.70 um | Via1 2 cuts: 0.40 | 800 | 4.5 / 9.0 |
+
+The outputs feed diodes of ~1-3 kohm and the gates of PB and IBIAS, so 12-46 ohm of series wiring
+is under 5% of any node's impedance; the cell holds no low-impedance signal node. The least margin,
+3.56 times the kit's limit, is ICS's channel vertical and the VDD straps.
+
+Two-cut vias. Magic sets a via box's cuts 5 nm inside it; lib.tcl's `vlen 2` (0.61 um) holds two
+cuts, which satisfies the kit's Via2 and Via3 enclosure but not Metal1's of Via1 (10 nm, V1.c, and
+50 nm on one pair of sides, V1.c1), so the ring ties' Via1 boxes are 0.30 x 0.70 um. The IBF
+channel Via2 stands upright and 0.105 um low, so that it keeps inside the east edge and clear of
+PB's track.
 
 ## Sign-off figures (extracted)
 
-`signoff run signoff/ulltia_bias.toml`, 2026-12-22, on commit 0091065 with this cell's layout,
+`signoff run signoff/ulltia_bias.toml`, 2026-12-22, on commit bb7d7fc with this cell's layout,
 bench and configuration: DRC, LVS ("6 devices and 6 ports match") and the row on the bias cell
-extracted by Magic (capacitance only; wiring 419.7 fF, figure ulltia_bias.wiring_fF). The bench's
-loads (the kit's hv nmos diodes and P's 0.9 V source) and the reference (bench/lib/sources.spice,
-50 uA with 1 Mohm || 1 pF from its own VDD) are schematic. SIGNOFF PASS.
+extracted by Magic (capacitance only; wiring 423.4 fF, figure ulltia_bias.wiring_fF, against 419.7
+fF before the paths were drawn at their currents, commit 41d7581). The bench's loads (the kit's hv
+nmos diodes and P's 0.9 V source) and the reference (bench/lib/sources.spice, 50 uA with 1 Mohm ||
+1 pF from its own VDD) are schematic. SIGNOFF PASS. The currents are those of commit 41d7581 to
+the printed digits.
 
 | Corner | ICS (uA), row 178.5-241.5 | IBN (uA) | IBF (uA) |
 |---|---|---|---|

@@ -71,17 +71,58 @@ at tt (`signoff sim signoff/ulltia_range.toml range`, with and without --schemat
 
 Every ring (six resistor rings and the inverter's two) is tied in metal: the resistor rings and
 the nmos ring on one Metal1 line across the row, down to the VSS rail at the west end and onto the
-nmos source; the pmos ring onto its source. The ring check of `make build/layout/ulltia_range.gds`
-follows all eight.
+nmos source; the pmos ring onto its source, each through two-cut vias. The ring check of `make
+build/layout/ulltia_range.gds` follows all eight.
+
+## DC paths as drawn
+
+Every DC path is drawn inside `path`/`endpath` (layout/ulltia_range.tcl) with its worst current:
+
+- the pull-down, 0.015 mA: 14.71 uA with RANGE driven to VDD at ff_hot (`signoff run
+  signoff/ulltia_range.toml`, range bench, extracted);
+- the inverter, 0.33 mA: its crowbar current with RANGE held at its threshold, which its supply
+  ties and the RANGEB line between its drains carry (330.6 uA at ff_cold, 281.8 uA at ff_hot; a
+  scratch deck of the range cell with RANGE swept from 0 to VDD, `signoff sim --schematic` at those
+  two corners). In either logic state the inverter draws no DC current, and a pin parked at its
+  threshold is outside the datasheet's use; sized for it, the cell stands the case at no cost in
+  area;
+- a ring's tie, 0.001 mA: the well's or the substrate's leakage, far under a microamp, drawn at
+  1 uA so that it too needs two cuts.
+
+The rhigh generator's head holds a single Via1 cut, so the four segments of the pull-down are drawn
+without the generator's vias (vias 0), and each head carries a Via1 box of its own, 0.70 x 0.30 um
+with two cuts; a head's poly contact stays single, the most that a 0.5 um head holds. Magic sets a
+via box's cuts 5 nm inside it, and lib.tcl's `vlen 2` box (0.61 um) leaves Metal1 under the kit's
+10 nm enclosure of Via1 (V1.c), so every Via1 box here is 0.70 um long; Via2 and Via3 boxes are
+0.61 x 0.40 um.
+
+The table is build/layout/ulltia_range_paths.txt of `make build/layout/ulltia_range.gds` on commit
+bb7d7fc. Limits are the kit's (SG13G2 Process Specification, section 2.15) at half; the margin is
+the least over a path's elements, against the kit's own limit.
+
+| Path | From, to | Worst (mA) | Layer, width; cuts, contacts | Binding element, limit at half (mA) | Margin (x the kit's limit) | Series (ohm) |
+|---|---|---|---|---|---|---|
+| RANGE | the port up to R1's lower head; R1 to R4, their heads joined in Metal2; R4's lower head down to the VSS rail | 0.015 | Metal2 0.30 um (1.75, 3 x 2.22, 1.50 um); a head: 1 poly contact and Via1 2 cuts; rhigh body 0.5 um; Via2 2 cuts onto the rail | a head's contact: 0.15 | 20.0 | 111.4 of wiring and contacts |
+| RANGEB | the pmos's drain column down to the nmos's | 0.33 | Metal2 0.40 um (4.75 um) | Metal2 0.40 um: 0.40 | 2.42 | 1.05 |
+| VDD | the pmos's source column (11 contacts) up to the rail, Via2 and Via3, the rail west to the edge, where the top joins | 0.33 | Metal2 0.40 um (24.1 um); Via2, Via3 2 cuts; Metal4 0.80 um (14.6 um) | Metal2 0.40 um: 0.40 | 2.42 | 17.5 |
+| VSS | the nmos's source column (6 contacts) down to the rail, Via2, the rail west to the top's joint (x 3.0) | 0.345 (the pull-down's 0.015 joins west of R4) | Metal2 0.40 um (4.5 um); Via2 2 cuts; Metal3 0.80 um (11.5, 0.5 um) | Metal2 0.40 um: 0.40 | 2.42 | 9.6 |
+| ring.row | the resistor rings' and the nmos ring's Metal1 line, down at the west end, Via1 and Via2 onto the rail, the rail to the top's joint | 0.001 | Metal1 0.30 um (14.0, 3.5 um); Via1, Via2 2 cuts; Metal3 0.80 um | Metal1 0.30 um: 0.18 | 360 | 15.7 |
+| ring.min, ring.mip | the nmos ring onto the nmos's source, the pmos ring onto the pmos's: a Via1 and a Metal2 strap 0.70 um high | 0.001 | Via1 2 cuts; Metal2 0.70 um | Via1 2 cuts: 0.40 | 800 | 4.5 each |
+
+RANGE's sum holds one of each segment's two head contacts (the layout procs log one a resistor);
+with the other four it is ~180 ohm, against the bar's ~355 kohm. The least margin, 2.42 times the
+kit's limit, is the inverter's crowbar on Metal2 0.40 um.
 
 ## Sign-off figures (extracted)
 
-`signoff run signoff/ulltia_range.toml`, 2026-12-22, on commit 0091065 with this cell's layout,
+`signoff run signoff/ulltia_range.toml`, 2026-12-22, on commit bb7d7fc with this cell's layout,
 schematic, bench and configuration: DRC, LVS and the row on the range cell extracted by Magic
-(capacitance only; wiring 38.4 fF, figure ulltia_range.wiring_fF). The bench drives RANGE through
-the bench's 1 kohm from a DC level swept from 0 to VDD in VDD/1000 steps; the threshold is RANGE's
-level where RANGEB crosses VDD/2. The switch gates it drives (the core's 10 um and the buffer's 24 um
-pmos on RANGEB, the core's 4 um nmos on RANGE) are schematic kit devices. SIGNOFF PASS.
+(capacitance only; wiring 39.2 fF, figure ulltia_range.wiring_fF, against 38.4 fF on commit
+41d7581, before the paths were drawn at their currents). The bench drives RANGE through the bench's
+1 kohm from a DC level swept from 0 to VDD in VDD/1000 steps; the threshold is RANGE's level where
+RANGEB crosses VDD/2. The switch gates it drives (the core's 10 um and the buffer's 24 um pmos on
+RANGEB, the core's 4 um nmos on RANGE) are schematic kit devices. SIGNOFF PASS. Every figure below
+is commit 41d7581's to the printed digits.
 
 | Corner | threshold th_v (V), row 0.8-2.4 | pull-down current at RANGE = VDD, ipd_ua (uA) |
 |---|---|---|

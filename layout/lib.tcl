@@ -92,7 +92,7 @@ proc via {layers x y {s 0.4} {h ""}} {
         }
     }
 }
-# the least via box side that holds n cuts in a row
+# the least via box side that holds n cuts in a row (Via1 wants 0.1 um more: V1.c1)
 proc vlen {n} { expr {$n >= 3 ? 0.48 * $n - 0.28 : 0.41 * $n - 0.21} }
 set up2 {via1}
 set up3 {via1 via2}

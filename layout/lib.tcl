@@ -194,6 +194,27 @@ proc netbox {flat layer x y} {
     return $b
 }
 
+# the paths' log: build/layout/CELL_paths.txt, every element, and one line a path
+proc paths {} {
+    global out cell
+    set f [open $out/${cell}_paths.txt w]
+    foreach p [lsort -unique [lmap e $::plog {lindex $e 0}]] {
+        set r 0.0
+        set m ""
+        foreach e [lsearch -all -inline -index 0 $::plog $p] {
+            lassign $e - kind layer n re i lim
+            set r [expr {$r + $re}]
+            puts $f [format "%-12s %-5s %-7s %-18s %8.3f ohm %7.3f mA  limit %7.3f mA" $p $kind $layer $n $re $i $lim]
+            if {$i > 0} { set q [expr {$lim * $::margin / $i}]; if {$m eq "" || $q < $m} { set m $q } }
+        }
+        set line [format "%s path %s: %.2f ohm in series" $cell $p $r]
+        if {$m ne ""} { append line [format ", at least %.2f times under the kit's limit" $m] }
+        puts $line
+        puts $f $line
+    }
+    close $f
+}
+
 # out: the drawn gds, the resistor bodies for extblock.tcl, the ports for assemble.tcl, and the
 # ring check; the done line is printed only when every ring reaches its net
 proc finish {} {
@@ -225,22 +246,7 @@ proc finish {} {
             puts "$cell ring $name: $net"
         }
     }
-    set f [open $out/${cell}_paths.txt w]
-    foreach p [lsort -unique [lmap e $::plog {lindex $e 0}]] {
-        set r 0.0
-        set m ""
-        foreach e [lsearch -all -inline -index 0 $::plog $p] {
-            lassign $e - kind layer n re i lim
-            set r [expr {$r + $re}]
-            puts $f [format "%-12s %-5s %-7s %-18s %8.3f ohm %7.3f mA  limit %7.3f mA" $p $kind $layer $n $re $i $lim]
-            if {$i > 0} { set q [expr {$lim * $::margin / $i}]; if {$m eq "" || $q < $m} { set m $q } }
-        }
-        set line [format "%s path %s: %.2f ohm in series" $cell $p $r]
-        if {$m ne ""} { append line [format ", at least %.2f times under the kit's limit" $m] }
-        puts $line
-        puts $f $line
-    }
-    close $f
+    paths
     if {$::bad > 0} { puts "error: $cell: $::bad wire(s) or via(s) under the density rule" }
     if {$bad == 0 && $::bad == 0 && [llength $ties] > 0} { puts "$cell layout: drawn" }
     quit -noprompt

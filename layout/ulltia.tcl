@@ -1,7 +1,7 @@
 set cell ulltia
 source layout/lib.tcl
 gds readonly true
-foreach c {ulltia_core ulltia_buffer ulltia_bias ulltia_range} {
+foreach c {ulltia_core ulltia_buffer ulltia_bias ulltia_range ulltia_decap} {
     gds read $out/$c.gds
 }
 load ulltia -silent
@@ -11,8 +11,25 @@ drc off
 set gap   2.0       ;# leaf to leaf, leaf to ring
 set vch   3.8       ;# vertical channel, core to the left column
 set hch   4.0       ;# horizontal channel, buffer to the bias row
-set ringw 2.5       ;# 0.035 ohm/um at the kit's 88 mohm/sq
+set ringn 3.0       ;# ring, north and east sides
+set rings 6.0       ;# ring, south and west sides: every supply current meets the pins there
 set tk    1.0       ;# track pitch in a channel
+set inw   3.0       ;# IN, each of its metals
+set dcp   0.6       ;# decoupling cell to cell
+
+# worst dc currents (mA), five corners, both ranges
+set i_buf_vss 2.85
+set i_buf_vdd 2.52
+set i_core    1.95
+set i_bias    0.45
+set i_range   0.35
+set i_all     [expr {$i_buf_vss + $i_core + $i_bias + $i_range}]
+set i_ics     0.225
+set i_ibn     0.113
+set i_ibf     0.054
+set i_ibias   0.053
+set i_rng     0.015
+set i_in      0.03
 
 # leaves: size from the gds, ports from the drawing run; a flipped leaf mirrors about its top edge
 proc size {c} {
@@ -22,23 +39,20 @@ proc size {c} {
     load ulltia -silent
     return $b
 }
-proc leaf {c x y {flip 0}} {
+proc leaf {c x y {flip 0} {id ""}} {
     global out pins
     lassign [size $c] x0 y0 x1 y1
     set h [expr {$y1 - $y0}]
     source $out/${c}_ports.tcl
+    set n [expr {$id eq "" ? $c : $id}]
     if {$flip} {
         getcell $c v child 0 0 parent [g $x]um [g [expr {$y + $h}]]um
-        foreach p $ports {
-            lassign $p n l px py
-            dict set pins $c $n [list $l [expr {$x + $px}] [expr {$y + $h - $py}]]
-        }
     } else {
         getcell $c child 0 0 parent [g $x]um [g $y]um
-        foreach p $ports {
-            lassign $p n l px py
-            dict set pins $c $n [list $l [expr {$x + $px}] [expr {$y + $py}]]
-        }
+    }
+    foreach p $ports {
+        lassign $p pn l px py
+        dict set pins $n $pn [list $l [expr {$x + $px}] [expr {$flip ? $y + $h - $py : $y + $py}]]
     }
 }
 proc px {c n} { lindex [dict get $::pins $c $n] 1 }
@@ -50,6 +64,7 @@ lassign [size ulltia_core] cx0 cy0 cx1 cy1
 lassign [size ulltia_buffer] - - bw bh
 lassign [size ulltia_bias] - - sw sh
 lassign [size ulltia_range] - - rw rh
+lassign [size ulltia_decap] - - dw dh
 leaf ulltia_core 0 0
 source $out/ulltia_buffer_ports.tcl
 set inny [lindex [lsearch -index 0 -inline $ports INN] 3]
@@ -61,58 +76,101 @@ leaf ulltia_buffer $xL0 $yB0 1
 leaf ulltia_bias [expr {$xL1 - $sw}] $yR0 1
 leaf ulltia_range $xL0 $yR0 1
 
-# ring: VSS on metal3, VDD on metal4, one over the other
+# ring: VSS on metal3, VDD on metal4, one over the other; its inner edge
 set rx0 [expr {$xL0 - $gap}]
 set rx1 [expr {$cx1 + $gap}]
-set ry0 [expr {$yB0 - $gap}]
-set ry1 [expr {$cy1 + $gap}]
+set yDc [expr {min($yB0, $cy0) - $gap - $dh}]
+set ry0 $yDc
+set ry1 [expr {max($cy1, $yR0 + $rh, $yR0 + $sh) + $gap}]
+path ring $i_all
 foreach m {metal3 metal4} {
-    rect $m [expr {$rx0 - $ringw}] [expr {$ry0 - $ringw}] [expr {$rx1 + $ringw}] $ry0
-    rect $m [expr {$rx0 - $ringw}] $ry1 [expr {$rx1 + $ringw}] [expr {$ry1 + $ringw}]
-    rect $m [expr {$rx0 - $ringw}] $ry0 $rx0 $ry1
-    rect $m $rx1 $ry0 [expr {$rx1 + $ringw}] $ry1
+    hw $m [expr {$ry0 - $rings / 2.0}] [expr {$rx0 - $rings / 2.0}] [expr {$rx1 + $ringn / 2.0}] $rings
+    vw $m [expr {$rx0 - $rings / 2.0}] [expr {$ry0 - $rings / 2.0}] [expr {$ry1 + $ringn / 2.0}] $rings
 }
+share $i_core {
+    foreach m {metal3 metal4} {
+        hw $m [expr {$ry1 + $ringn / 2.0}] [expr {$rx0 - $rings / 2.0}] [expr {$rx1 + $ringn / 2.0}] $ringn
+        vw $m [expr {$rx1 + $ringn / 2.0}] [expr {$ry0 - $rings / 2.0}] [expr {$ry1 + $ringn / 2.0}] $ringn
+    }
+}
+endpath
+
+# decoupling row along the south side, on the ring; IN passes between its cells
+set xIN [px ulltia_core IN]
+set xdc {}
+set x [expr {$xL0 + 2.6}]
+while {$x + $dw <= $xIN - $inw / 2.0 - $gap} { lappend xdc $x; set x [expr {$x + $dw + $dcp}] }
+set x [expr {$xIN + $inw / 2.0 + $gap}]
+while {$x + $dw <= $rx1} { lappend xdc $x; set x [expr {$x + $dw + $dcp}] }
+set k 0
+foreach x $xdc {
+    incr k
+    leaf ulltia_decap $x $yDc 0 dc$k
+    # vdd down to the ring beside each end
+    foreach xv [list [expr {$x + 0.4}] [expr {$x + $dw - 0.4}]] {
+        vw metal4 $xv [expr {$yDc + $dh - 0.4}] $ry0 0.8
+    }
+}
+
+# in: core to the south edge in four metals, joined every 4 um below the core; bg joined to it.
+# Metal3 and Metal4 stop short of the ring, which they are; Metal2 and Metal5 cross it.
+path IN $i_in
+set yin0 [expr {$ry0 - $rings + 0.15}]
+set yin1 [expr {$cy0 - 1.0 - $inw / 2.0}]
+set yin2 [expr {$ry0 + 0.7 + $inw / 2.0}]
+vw metal2 $xIN [py ulltia_core IN] $yin0 $inw
+vw metal5 $xIN $yin1 $yin0 $inw
+foreach m {metal3 metal4} { vw $m $xIN $yin1 $yin2 $inw }
+for {set y $yin1} {$y >= $yin2} {set y [expr {$y - 4.0}]} {
+    via {via2 via3 via4} $xIN $y $inw 0.81
+}
+endpath
+via {via2} $xIN [py ulltia_core BG] 0.81 0.4
 
 # vertical channel tracks, from the core outward
 set xRB [expr {$cx0 - 0.8}]
 set xRA [expr {$xRB - $tk}]
 set xBF [expr {$xRA - $tk}]
 
-# in: straight down to the south edge, bg joined to it
-set xIN [px ulltia_core IN]
-vw metal2 $xIN [py ulltia_core IN] [expr {$ry0 - $ringw + 0.15}]
-via {via2} $xIN [py ulltia_core BG]
-
 # outn: core to buffer across the vertical channel
+path OUTN 0
 hw metal2 [py ulltia_core OUTN] [px ulltia_buffer INN] [px ulltia_core OUTN]
+endpath
 
 # ibf: bias's east edge, down the vertical channel, under the core to vbf
 set yBF [expr {$cy0 - $tk}]
+path IBF $i_ibf
 hw metal2 [py ulltia_bias IBF] [px ulltia_bias IBF] $xBF
-via {via2} $xBF [py ulltia_bias IBF]
+via {via2} $xBF [py ulltia_bias IBF] 0.4 [vlen 2]
 vw metal3 $xBF [py ulltia_bias IBF] $yBF
-via {via2} $xBF $yBF
+via {via2} $xBF $yBF 0.4 [vlen 2]
 hw metal2 $yBF $xBF [px ulltia_core VBF]
-via {via2 via3} [px ulltia_core VBF] $yBF
+via {via2 via3} [px ulltia_core VBF] $yBF [vlen 2] 0.4
 vw metal4 [px ulltia_core VBF] $yBF [py ulltia_core VBF]
+endpath
 
 # horizontal channel: ibn, ics (metal2) and rangeb (metal4) from the buffer up
 set yIBN [expr {$yB0 + $bh + 0.9}]
 set yICS [expr {$yIBN + $tk}]
 set yRBh [expr {$yICS + $tk}]
 set xn [px ulltia_bias IBN]
+path IBN $i_ibn
 vw metal2 $xn $yR0 [expr {$yR0 - 0.5}]
-via {via2} $xn [expr {$yR0 - 0.5}]
+via {via2} $xn [expr {$yR0 - 0.5}] 0.4 [vlen 2]
 vw metal3 $xn [expr {$yR0 - 0.5}] $yIBN
-via {via2} $xn $yIBN
+via {via2} $xn $yIBN 0.4 [vlen 2]
 hw metal2 $yIBN $xn [px ulltia_buffer IBN]
 vw metal2 [px ulltia_buffer IBN] $yIBN [py ulltia_buffer IBN]
+endpath
 set xs [px ulltia_bias ICS]
+path ICS $i_ics
 vw metal2 $xs $yR0 $yICS
 hw metal2 $yICS $xs [px ulltia_buffer ICS]
 vw metal2 [px ulltia_buffer ICS] $yICS [py ulltia_buffer ICS]
+endpath
 
 # rangeb: core's west edge, up the vertical channel, along the horizontal one to buffer and range
+path RANGEB 0
 hw metal1 [py ulltia_core RANGEB] $xRB [px ulltia_core RANGEB]
 via $up3 $xRB [py ulltia_core RANGEB]
 vw metal3 $xRB [py ulltia_core RANGEB] $yRBh
@@ -123,49 +181,72 @@ foreach c {ulltia_buffer ulltia_range} {
     via {via2 via3} $x $yRBh
     vw metal2 $x $yRBh [py $c RANGEB]
 }
+endpath
 
 # range: core's west edge, up the vertical channel, over the bias row in metal5 to the range cell
-set yRAh [expr {$yR0 + $rh + 1.7}]    ;# clear of the range cell's VSS rail
+set yRAh [expr {$yR0 + $rh + 1.7}]
+set xr [px ulltia_range RANGE]
+path RANGE $i_rng
+vw metal2 $xr [py ulltia_range RANGE] [expr {$ry1 + $ringn - 0.15}]
+endpath
 hw metal1 [py ulltia_core RANGE] $xRA [px ulltia_core RANGE]
 via $up3 $xRA [py ulltia_core RANGE]
 vw metal3 $xRA [py ulltia_core RANGE] $yRAh
 via {via3 via4} $xRA $yRAh
-set xr [px ulltia_range RANGE]
 hw metal5 $yRAh $xr $xRA 0.4
 via {via2 via3 via4} $xr $yRAh
-vw metal2 $xr [py ulltia_range RANGE] [expr {$ry1 + $ringw - 0.15}]
 
 # ibias: bias's north edge to the north edge
 set xib [px ulltia_bias IBIAS]
-vw metal2 $xib [py ulltia_bias IBIAS] [expr {$ry1 + $ringw - 0.15}]
+path IBIAS $i_ibias
+vw metal2 $xib [py ulltia_bias IBIAS] [expr {$ry1 + $ringn - 0.15}]
+endpath
 
 # out: buffer's west edge to the west edge
-hw metal2 [py ulltia_buffer OUT] [expr {$rx0 - $ringw + 0.15}] [px ulltia_buffer OUT]
+path OUT 0
+hw metal2 [py ulltia_buffer OUT] [expr {$rx0 - $rings + 0.15}] [px ulltia_buffer OUT]
+endpath
 
 # supplies to the ring
 set yBt [expr {$yB0 + $bh}]
 set yRt [expr {$yR0 + $sh}]
 # buffer: its west rails down to the south side
-vw metal3 [expr {$xL0 + 0.4}] $yB0 $ry0 0.8
-vw metal4 [expr {$xL0 + 1.6}] $yB0 $ry0 0.8
+path VSS.buf $i_buf_vss
+vw metal3 [px ulltia_buffer VSS] $yBt $ry0 0.8
+endpath
+path VDD.buf $i_buf_vdd
+vw metal4 [px ulltia_buffer VDD] $yBt $ry0 0.8
+endpath
 # core: its rails east to the east side
+path VSS.core $i_core
 hw metal3 [py ulltia_core VSS] $cx1 $rx1 0.8
+endpath
+path VDD.core $i_core
 hw metal4 [py ulltia_core VDD] $cx1 $rx1 0.8
+endpath
 # bias: vss rail and the west vdd strap up to the north side
+path VSS.bias $i_bias
 vw metal3 [expr {$xL1 - $sw + 8.0}] $yRt $ry1 0.8
+endpath
+path VDD.bias $i_bias
 vw metal4 [expr {$xL1 - $sw + 0.4}] [expr {$yRt - 10.75}] $ry1 0.8
+endpath
 # range: vss rail up to the north side, vdd rail west to the west side
+path VSS.range $i_range
 vw metal3 [expr {$xL0 + 3.0}] [expr {$yR0 + $rh}] $ry1 0.8
+endpath
+path VDD.range $i_range
 hw metal4 [expr {$yR0 + 0.4}] $rx0 $xL0 0.8
+endpath
 
-# pins, each on its own metal at the edge
+# pins, each on its own metal at the edge; the supplies at the south-west corner
 set ports {}
-port IN metal2 $xIN [expr {$ry0 - $ringw + 0.3}]
-port OUT metal2 [expr {$rx0 - $ringw + 0.3}] [py ulltia_buffer OUT]
-port RANGE metal2 $xr [expr {$ry1 + $ringw - 0.3}]
-port IBIAS metal2 $xib [expr {$ry1 + $ringw - 0.3}]
-port VSS metal3 [expr {$rx0 - $ringw / 2.0}] [expr {$ry1 + $ringw / 2.0}]
-port VDD metal4 [expr {$rx0 - $ringw / 2.0}] [expr {$ry1 + $ringw / 2.0}]
+port IN metal2 $xIN [expr {$ry0 - $rings + 0.3}]
+port OUT metal2 [expr {$rx0 - $rings + 0.3}] [py ulltia_buffer OUT]
+port RANGE metal2 $xr [expr {$ry1 + $ringn - 0.3}]
+port IBIAS metal2 $xib [expr {$ry1 + $ringn - 0.3}]
+port VSS metal3 [expr {$rx0 - $rings / 2.0}] [expr {$ry0 - $rings / 2.0}]
+port VDD metal4 [expr {$rx0 - $rings / 2.0}] [expr {$ry0 - $rings / 2.0}]
 foreach p $ports {
     lassign $p name layer x y
     box [expr {$x - 0.15}]um [expr {$y - 0.15}]um [expr {$x + 0.15}]um [expr {$y + 0.15}]um
@@ -173,8 +254,9 @@ foreach p $ports {
     label $name c $layer
 }
 
+paths
 select top cell
 puts "ulltia: bounding box [box values] um"
 gds write $out/ulltia.gds
-puts "ulltia layout: assembled"
+if {$::bad == 0} { puts "ulltia layout: assembled" } else { puts "error: ulltia: $::bad wire(s) or via(s) under the density rule" }
 quit -noprompt

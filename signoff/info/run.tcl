@@ -52,6 +52,7 @@ namespace eval inforun {
     # move it; so the benches that need tt and their worst corner run at all five (about 2.5
     # minutes for `make info` with -j 2). in_cap: ss_hot, the corner of the least WR bandwidth
     # (design-review.md, L8). rppd_noise: all five, which hold tt, 0 C and 85 C. range_th: all five.
+    # package: all five, the bond wires' cost at each.
     variable all {tt ss_hot ss_cold ff_cold ff_hot}
     variable plan {}
     set psrr {psrr_db_100m ripple_ua_100m bw_ghz ripple_ua_peak ripple_peak_mhz psrr_db_peak psrr_peak_mhz}
@@ -68,6 +69,8 @@ namespace eval inforun {
         [inforun::each wr_peaking_db_c {0 25 50 75 100}]]
     lappend plan rppd_noise $all {} {rppd_ohm rppd_nv_rthz ideal_nv_rthz rppd_noise_ratio}
     lappend plan range_th $all {} {th_v ipd_ua}
+    lappend plan package $all {} [concat [inforun::both {bw_ideal_ghz bw_bonded_ghz bw_loss_pct \
+        peaking_ideal_db peaking_bonded_db peaking_rise_db zt_shift_db}] {supply_res_ghz supply_res_ohm}]
 }
 source [file join $inforun::root meas conf.tcl]
 

@@ -63,10 +63,11 @@ proc pring {name x y hw hh taps} {
     load $::top -silent
     getcell $name child 0 0 parent [g $x]um [g $y]um
 }
-# Via1 at the end of the even or odd columns that go to a strap: up, down or none (the generator
-# calls the even columns drains, the odd ones sources, and + their south end)
+# full via coverage on the columns that go to a strap (up, down: the generator calls the even
+# columns drains, the odd ones sources), Via1 at their north or south end only (n, s: a column
+# whose current Metal1 carries), none on the others (-)
 proc ends {even odd} {
-    set v {up -20 down +20 - 0}
+    set v {up 100 down 100 n -20 s +20 - 0}
     list guard 0 viadrn [dict get $v $even] viasrc [dict get $v $odd]
 }
 # an nmos with its gate contacts at one end only, n or s (the other end's strip would be idle metal
@@ -93,26 +94,86 @@ proc rdummy {r x y} {
         rect metal2 [expr {$x - 0.25}] [expr {$y1 - 0.2}] [expr {$x + 0.25}] [expr {$y1 + 0.2}]
     }
 }
+# wires that end where they are drawn (hw and vw overhang by half their width)
+proc hbox {layer x1 x2 y1 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    wire $layer [expr {abs($x2 - $x1)}] [expr {abs($y2 - $y1)}]
+}
+proc vbox {layer x1 x2 y1 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    wire $layer [expr {abs($y2 - $y1)}] [expr {abs($x2 - $x1)}]
+}
+# the columns of one parity in metal2 w wide along the whole finger out to ys (full via coverage:
+# the column's current leaves the finger through its via1 row, not along metal1), each with two
+# fingers' share; the via1 row is logged once a column
+proc cols {d x y ys parity {w 0.3} {we ""}} {
+    if {$we eq ""} { set we $w }
+    set e [expr {[wf $d] / 2.0 - 0.1}]
+    set yf [expr {$ys > $y ? $y - $e : $y + $e}]
+    set nf [dict get $d nf]
+    set n [expr {int(([wf $d] - 0.25 + 0.22) / 0.41 + 1e-6)}]
+    set i $::pathI
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        set edge [expr {$k == 0 || $k == $nf}]
+        set ww [expr {$edge ? $we : $w}]
+        share [expr {$nf > 1 && !$edge ? 2.0 * $i / $nf : $i / $nf}] {
+            vbox metal2 [expr {[col $d $x $k] - $ww / 2.0}] [expr {[col $d $x $k] + $ww / 2.0}] $yf $ys
+            logel via via1 "$n cuts, a column" [expr {$::rcut / $n}] [expr {$n * $::icut / $::margin}]
+        }
+    }
+}
+# edge columns with Via1 at one end: Metal1 carries one finger's current along the finger, a
+# Metal2 stub from the via out to ys
+proc ecols {d x y ys parity} {
+    set e [expr {[wf $d] / 2.0 - 0.03}]
+    set yc [expr {$ys > $y ? $y + $e : $y - $e}]
+    set nf [dict get $d nf]
+    share [expr {$::pathI / $nf}] {
+        for {set k $parity} {$k <= $nf} {incr k 2} {
+            vw metal2 [col $d $x $k] $yc $ys 0.2
+        }
+        wire metal1 [wf $d] 0.3
+        logel via via1 "2 cuts, a column's end" [expr {$::rcut / 2}] [expr {2 * $::icut / $::margin}]
+    }
+}
+# a strap across the columns of one parity, w wide
+proc strap {d x ys parity {w 0.3}} {
+    set nf [dict get $d nf]
+    hw metal2 $ys [col $d $x $parity] [col $d $x [expr {$nf - ($nf - $parity) % 2}]] $w
+}
 set up4 {via1 via2 via3}
 set ropt {full_metal 1}
+set v2 0.81    ;# a via box two cuts wide, its cuts enclosed
 
-# rails: VSS (Metal3) and VDD (Metal4) along the south edge and up the west edge
+# rails: VSS (Metal3) and VDD (Metal4) along the south edge and up the west edge; the supply
+# currents reach the north edge in planes under the decoupling MIMs (VSS Metal3, VDD Metal4)
 set xVSS 0.4
 set xVDD 1.6
 set yVSS 0.4
 set yVDD 1.6
+set yA   24.6     ;# south edge of the planes, under the MIMs' bottom plates
+set xA   94.1     ;# east edge of the planes, C_IBN's plate edge
+set xL0  76.0     ;# link from the east block's planes up to them, west edge
+set xL1  91.4     ;# and east edge, clear of C_IBN's tab
+set xN0  81.5     ;# neck where G crosses the link, 4 um wide
+set xN1  85.5
+set yB0  2.6      ;# east block's planes, a wide line's space from the south rails
+set yB1  15.0     ;# their top under G
+set yB2  16.95    ;# and east of G's tab
 
-# ============================================================================================
-# Resistor row: dummy | R_L | R_s | dummy, OUT at the south ends
-# ============================================================================================
+# resistor row: dummy | R_L | R_s | dummy, OUT at the south ends
 set yR 9.8
 set xDL [expr {$xVDD + $railw / 2.0 + 0.6 + [rring $rl]}]
 set xRL [expr {$xDL + 2 * [rring $rl] + $rgap}]
 set xRS [expr {$xRL + [rring $rl] + $rgap + [rring $rs]}]
 set xDR [expr {$xRS + 2 * [rring $rs] + $rgap}]
 res rdl rppd $rl $xDL $yR $ropt
+path VDD.rl 1.13
 res rl  rppd $rl $xRL $yR $ropt
+endpath
+path SH.rs 0.41
 res rs  rppd $rs $xRS $yR $ropt
+endpath
 res rdr rppd $rs $xDR $yR $ropt
 rdummy $rl $xDL $yR
 rdummy $rs $xDR $yR
@@ -123,11 +184,9 @@ foreach {xa ra xb rb} [list $xDL $rl $xRL $rl $xRL $rl $xRS $rs $xRS $rs $xDR $r
 hw metal1 $yR $xVSS [expr {$xDL - [rring $rl] + 0.15}]
 via {via1 via2} $xVSS $yR
 
-# ============================================================================================
 # CS block, one ring: the CS row (dummy u1 u2 r u3 r u4 u5 dummy) over the cascode row (Mcc Mcb).
 # The replica's two fingers stand either side of the middle unit, so that the CS and its replica
 # share the row's centre.
-# ============================================================================================
 set yICS 2.7
 set yOUT 3.9
 set yCC  [expr {$yOUT + $strap + [wf $mcb] / 2.0}]
@@ -149,50 +208,93 @@ set yBt [expr {$yCS + [wf $mcs] / 2.0 + 0.64}]
 set yBb [expr {$yCC - [wf $mcb] / 2.0 - 0.64}]
 set yBm [expr {($yBt + $yBb) / 2.0}]
 pring cs_ring $xB $yBm $hwB [expr {($yBt - $yBb) / 2.0}] {0}
+path VSS.cs.cols 0.225
 foreach n {u1 u2 u3 u4 u5} x [list $xU1 $xU2 $xU3 $xU4 $xU5] {
-    nmos mcs_$n $mcs $x $yCS n [ends up down]
+    nmos mcs_$n $mcs $x $yCS n [ends n down]
+    ecols $mcs $x $yCS $ySS 0
 }
 nmos mcr_a $mcr $xRa $yCS s [ends up down]
 nmos mcr_b $mcr $xRb $yCS s [ends down up]
+cols $mcr $xRa $yCS $ySS 0 0.2
+cols $mcr $xRb $yCS $ySS 1 0.2
+endpath
 nmos dummy_c1 $dum $xD1 $yCS s [ends down -]
 nmos dummy_c2 $dum $xD2 $yCS s [ends - down]
+path X.cols 1.13
 nmos mcc $mcc $xCC $yCC s [ends up down]
-nmos mcb $mcb $xCB $yCC s [ends up -]
-# VSS: sources up to one strap, west to the channel
-foreach x [list $xU1 $xU2 $xU3 $xU4 $xU5] { tostrap $mcs $x $yCS $ySS 0 }
-tostrap $mcr $xRa $yCS $ySS 0
-tostrap $mcr $xRb $yCS $ySS 1
-hw metal2 $ySS $xCH [col $mcs $xU5 2]
-# X: CS drains down, cascode sources up
-foreach x [list $xU1 $xU2 $xU3 $xU4 $xU5] { tostrap $mcs $x $yCS $yX 1 }
-tostrap $mcc $xCC $yCC $yX 0
-hw metal2 $yX [col $mcc $xCC 0] [col $mcs $xU5 1]
+cols $mcc $xCC $yCC $yX 0 0.38 0.2
+endpath
+nmos mcb $mcb $xCB $yCC s [ends up down]
+# VSS: sources up to one strap, two cuts a column's width along it into a Metal3 plate that runs
+# north over G's line into the VSS plane
+path VSS.cs 1.36
+share 0.225 {
+    hbox metal2 $xCH [expr {[col $mcs $xU5 2] + 0.15}] [expr {$ySS - 0.45}] [expr {$ySS + 0.45}]
+}
+via {via2} [expr {([col $mcs $xU1 0] + [col $mcs $xU5 2]) / 2.0}] $ySS [expr {[col $mcs $xU5 2] - [col $mcs $xU1 0]}] 0.81
+vbox metal3 [expr {$xCH - 0.3}] 38.6 [expr {$ySS - 0.5}] $yA
+endpath
+# X: CS drains down, cascode sources up, one strap as wide as its current
+path X.cols 0.225
+foreach x [list $xU1 $xU2 $xU3 $xU4 $xU5] { cols $mcs $x $yCS $yX 1 0.2 }
+endpath
+# the strap's greatest current: u2 to u5 less the cascode's east column
+path X 0.75
+hbox metal2 [expr {[col $mcc $xCC 0] - 0.19}] [expr {[col $mcs $xU5 1] + 0.15}] [expr {$yX - 0.375}] [expr {$yX + 0.375}]
+endpath
 # VCS: the replica (a diode) and the dummies (off, gate, source and drain on VCS, which
 # C_VCS holds) to a Metal3 line under the CS row; the cascode replica's source up to it
 bar $dum $xD1 $yCS
 bar $dum $xD2 $yCS
 diode $mcr $xRa $yCS 1
 diode $mcr $xRb $yCS 0
-foreach {d x k} [list $dum $xD1 0 $mcr $xRa 1 $mcr $xRb 0 $dum $xD2 1] {
+foreach {d x k} [list $dum $xD1 0 $dum $xD2 1] {
     vw metal2 [col $d $x $k] [expr {$yCS - [wf $d] / 2.0 + 0.03}] $yVCS 0.2
     via {via2} [col $d $x $k] $yVCS
 }
 set xVV [expr {$xB + $hwB + 1.3}]
+path VCS 0.225
+share 0.1125 {
+    foreach {d x k} [list $mcr $xRa 1 $mcr $xRb 0] {
+        vw metal2 [col $d $x $k] [expr {$yCS - [wf $d] / 2.0 + 0.03}] $yVCS 0.2
+        via {via2} [col $d $x $k] $yVCS $v2 0.4
+    }
+}
 hw metal3 $yVCS [col $dum $xD1 0] $xVV
 set xS0 [col $mcb $xCB 0]
-vw metal2 $xS0 [expr {$yCC + [wf $mcb] / 2.0 - 0.03}] [expr {$yX - 0.65}] 0.2
-via {via2} $xS0 [expr {$yX - 0.65}]
-vw metal3 $xS0 [expr {$yX - 0.65}] $yVCS
-# ICS: the cascode's gates and its replica (a diode) down to a line under OUT
+cols $mcb $xCB $yCC [expr {$yCC + [wf $mcb] / 2.0 - 0.1}] 0 0.2
+via {via2} $xS0 [expr {$yCC + 1.8}] 0.4 $v2
+vw metal3 $xS0 [expr {$yCC + 1.8}] $yVCS
+endpath
+# ICS: the cascode's gates and its replica (a diode) on a Metal1 line under OUT, which takes the
+# replica's current up its drain column
 diode $mcb $xCB $yCC 1
 gate $mcc $xCC $yCC -1 0 $yICS
-stub $xCB [strip $mcb $yCC -1] $yICS
-hw metal1 $yICS $xCHI $xCB
-# OUT: cascode drains down, west past R_L and R_s to the edge
-tostrap $mcc $xCC $yCC $yOUT 1
-hw metal2 $yOUT 0.15 [col $mcc $xCC 5]
-vw metal2 $xRL [expr {$yR - [rpad $rl]}] $yOUT
-vw metal2 $xRS [expr {$yR - [rpad $rs]}] $yOUT
+path ICS 0.225
+vw metal2 $xCHI 0.15 $yICS
+via {via1} $xCHI $yICS 0.4 $v2
+hw metal1 $yICS $xCHI [col $mcb $xCB 1] 0.5
+vw metal1 [col $mcb $xCB 1] $yICS [expr {$yCC - [wf $mcb] / 2.0 + 0.2}] 0.46
+cols $mcb $xCB $yCC [expr {$yCC - [wf $mcb] / 2.0 + 0.1}] 1 0.2
+endpath
+# OUT: cascode drains down to a strap as wide as R_L's current from R_L's south end, narrow west of
+# it to the edge
+path OUT.cols 1.13
+cols $mcc $xCC $yCC $yOUT 1 0.38
+endpath
+path OUT 1.13
+set yt [expr {$yR - [rpad $rl]}]
+vbox metal2 [expr {$xRL - 1.3}] [expr {$xRL + 1.3}] $yOUT $yt
+hbox metal2 [expr {$xRL - 1.3}] [col $mcc $xCC 1] [expr {$yOUT - 0.575}] [expr {$yOUT + 0.575}]
+endpath
+# east of the first drain column, two thirds of it
+path OUT 0.76
+hbox metal2 [col $mcc $xCC 1] [expr {[col $mcc $xCC 5] + 0.19}] [expr {$yOUT - 0.4}] [expr {$yOUT + 0.4}]
+endpath
+path OUT.rs 0.41
+vbox metal2 [expr {$xRS - 0.25}] [expr {$xRS + 0.25}] $yOUT [expr {$yR - [rpad $rs]}]
+endpath
+hw metal2 $yOUT 0.15 [expr {$xRL - 1.3}]
 port OUT metal2 0.15 $yOUT
 # G: a stub from each unit's top strip (u3's clear of the ring's tap), up to Metal4 at the east end
 set xG1 [gate $mcs $xU1 $yCS 1 0 $yG]
@@ -201,33 +303,43 @@ stub [expr {$xU3 - 0.7}] [strip $mcs $yCS 1] $yG
 gate $mcs $xU4 $yCS 1 1 $yG
 gate $mcs $xU5 $yCS 1 1 $yG
 set xGv [expr {$xB + $hwB - 0.45}]
+path G 0
 hw metal1 $yG $xG1 $xGv
 via $up4 $xGv $yG
-# channel: VSS from the south rail to the source strap, the ring on it
-vw metal3 $xCH $yVSS $ySS 0.6
-via {via2} $xCH $ySS
+endpath
+# channel: the ring on the VSS strap
+vw metal3 $xCH $yBm $ySS 0.6
 hw metal1 $yBm $xCH [expr {$xB - $hwB}]
 via {via1 via2} $xCH $yBm
 
-# ============================================================================================
-# Wide-range switch over R_s: drains (SH) down to R_s, sources (VDD) up
-# ============================================================================================
+# wide-range switch over R_s: drains (SH) down to R_s, sources (VDD) up into the VDD plane
 set ySW [expr {$yR + [dict get $rs l] / 2.0 + 1.14 + 0.31 + 1.36 + [wf $msw] / 2.0}]
-mos msw sg13_hv_pmos $msw $xRS $ySW [dict merge [ends up down] {guard 1}]
 set ySH  [expr {$ySW - [wf $msw] / 2.0 - $strap}]
 set ySWs [expr {$ySW + [wf $msw] / 2.0 + $strap}]
-tostrap $msw $xRS $ySW $ySH 1
-vw metal2 $xRS [expr {$yR + [rpad $rs]}] $ySH
-tostrap $msw $xRS $ySW $ySWs 0
+path SH.cols 0.41
+mos msw sg13_hv_pmos $msw $xRS $ySW [dict merge [ends up down] {guard 1}]
+cols $msw $xRS $ySW $ySH 1
+endpath
+path SH 0.41
+strap $msw $xRS $ySH 1 0.45
+vw metal2 $xRS [expr {$yR + [rpad $rs]}] $ySH 0.45
+endpath
+path VDD.sw.cols 0.41
+cols $msw $xRS $ySW $ySWs 0
+endpath
+path VDD.sw 0.41
+strap $msw $xRS $ySWs 0 0.45
+via {via2 via3} $xRS $ySWs [expr {[col $msw $xRS 6] - [col $msw $xRS 0]}] $v2
+endpath
 set xSWt [ringx $msw $xRS -1]
 vw metal1 $xSWt $ySW $ySWs 0.16
 via $up2 $xSWt $ySWs 0.3
-hw metal2 $ySWs $xVDD [col $msw $xRS 0]
-via {via2 via3} $xVDD $ySWs
-# R_L's north end to VDD
+hw metal2 $ySWs $xSWt [col $msw $xRS 0]
+# R_L's north end up into the VDD plane
+path VDD.rl 1.13
 set yt [expr {$yR + [rpad $rl]}]
-via {via2 via3} $xRL $yt
-hw metal4 $yt $xVDD $xRL
+via {via2 via3} $xRL $yt 2.7 0.4
+endpath
 # RANGEB: from the top strip, over the west dummy to the south edge
 set yRB [expr {$ySWs + 0.9}]
 set xg [gate $msw $xRS $ySW 1 0 $yRB]
@@ -238,10 +350,8 @@ via {via2} $xDL 2.7
 vw metal2 $xDL 2.7 0.15
 port RANGEB metal2 $xDL 0.15
 
-# ============================================================================================
 # rhigh row: dummy | five in series, VCS at the first one's south end, G at the last one's north
 # end | dummy
-# ============================================================================================
 set yRG [expr {$yG - 1.0 - [rpad $rg]}]
 set yRGt [expr {$yRG + [rpad $rg]}]
 set yRGb [expr {$yRG - [rpad $rg]}]
@@ -272,10 +382,8 @@ via {via2} [lindex $xRG 1] $yRGb
 vw metal2 [lindex $xRG 5] $yRGt $yG
 via {via2 via3} [lindex $xRG 5] $yG
 
-# ============================================================================================
-# East block under C_C, one ring: dummy | Msk/2 | Mnb | Msk/2 | dummy | Msf. The dummies are off,
+# east block under C_C, one ring: dummy | Msk/2 | Mnb | Msk/2 | dummy | Msf. The dummies are off,
 # gate, source and drain on IBN, which C_IBN holds.
-# ============================================================================================
 set W [expr {2 * ([dict get $cbig w] + 1.2) + 2 * ([dict get $csmall w] + 1.2) + 2 * $mimgap + $ccgap}]
 set erow [list $dum $msk $mnb $msk $dum $msf]
 set wE  [span $erow]
@@ -289,37 +397,65 @@ set yIBN [expr {$yEs - 0.7}]
 lassign [side [expr {$xE - $wE / 2.0}] $erow] xE1 xKa xNB xKb xE2 xF
 pring e_ring $xE $yE $hwE [expr {[wf $msf] / 2.0 + 0.64}] [list [expr {$xE2 - $xE}] [expr {$xF - $xE}]]
 nmos dummy_e1 $dum $xE1 $yE s [ends - -]
-nmos msk_a $msk $xKa $yE s [ends down up]
 nmos mnb $mnb $xNB $yE s [ends down -]
-nmos msk_b $msk $xKb $yE s [ends up down]
 nmos dummy_e2 $dum $xE2 $yE s [ends - -]
+# S: sink drains and follower sources up to one strap, through via arrays into C_C's bottom plate
+path S.cols 0.695
+nmos msk_a $msk $xKa $yE s [ends down up]
+nmos msk_b $msk $xKb $yE s [ends up down]
+cols $msk $xKa $yE $yS 1 0.47 0.3
+cols $msk $xKb $yE $yS 0 0.47 0.3
+endpath
+path S.cols 1.39
 nmos msf $msf $xF $yE n [ends down up]
-# S: sink drains and follower sources (its inner columns) up, into C_C's bottom plate
-tostrap $msk $xKa $yE $yS 1
-tostrap $msk $xKb $yE $yS 0
-tostrap $msf $xF $yE $yS 1
-hw metal2 $yS [col $msk $xKa 1] [col $msf $xF 9]
-set xt [col $msk $xKa 1]
-via {via2 via3 via4} $xt $yS
-vw metal5 $xt $yS [expr {$yMb + 0.5}] 0.6
-# VSS: sink and diode sources down, the ring on the strap, down to the rail
-tostrap $msk $xKa $yE $yEs 0
-tostrap $mnb $xNB $yE $yEs 0
-tostrap $msk $xKb $yE $yEs 1
+cols $msf $xF $yE $yS 1 0.2
+endpath
+path S 1.39
+share 0.278 { hw metal2 $yS [col $msk $xKa 1] [col $msf $xF 9] }
+set xs0 [expr {[col $msk $xKa 1] - 0.235}]
+set xs1 [expr {[col $msf $xF 7] + 0.15}]
+hbox metal2 $xs0 $xs1 [expr {$yS - 0.6}] [expr {$yS + 0.8}]
+endpath
+set xsc [expr {($xs0 + $xs1) / 2.0}]
+path S.cc 0
+via {via2 via3 via4} $xsc [expr {$yS + 0.1}] 4.0 1.2
+vbox metal5 [expr {$xsc - 2.0}] [expr {$xsc + 2.0}] [expr {$yS - 0.5}] [expr {$yMb + 0.1}]
+endpath
+# VSS: sink and diode sources down to a strap, a via array on each column into the Metal3 plane
+path VSS.sk.cols 0.695
+cols $msk $xKa $yE $yEs 0 0.47 0.3
+cols $msk $xKb $yE $yEs 1 0.47 0.3
+share 0.463 {
+    foreach k {0 2} { via {via2} [col $msk $xKa $k] $yEs $v2 $v2 }
+    foreach k {1 3} { via {via2} [col $msk $xKb $k] $yEs $v2 $v2 }
+}
+endpath
+path VSS.sk.cols 0.113
+cols $mnb $xNB $yE $yEs 0
+endpath
+path VSS.sk 0.113
+hw metal2 $yEs [col $msk $xKa 0] [col $msk $xKb 3]
+endpath
 set xEt [expr {$xE - $hwE}]
-hw metal2 $yEs $xEt [col $msk $xKb 3]
+hw metal2 $yEs $xEt [col $msk $xKa 0]
 via $up2 $xEt $yEs 0.3
 vw metal1 $xEt $yEs $yE 0.16
-set xt [col $msk $xKa 2]
-via {via2} $xt $yEs
-vw metal3 $xt $yEs $yVSS 0.6
-# VDD: follower drains down to the rail
-tostrap $msf $xF $yE $yEs 0
-set xt [col $msf $xF 4]
-via {via2} $xt $yEs
-vw metal3 $xt $yEs $yVDD 0.6
-via {via3} $xt $yVDD
-# IBN: the sink's gate strips (the dummies bridged onto them) and the diode down to a line
+# VDD: follower drains down, a via array on each column into a Metal3 strip, Metal4 under it
+path VDD.sf.cols 1.39
+cols $msf $xF $yE $yEs 0 0.2
+share 0.278 { foreach k {0 2 4 6 8 10} { via {via2} [col $msf $xF $k] $yEs $v2 $v2 } }
+endpath
+path VDD.sf 1.39
+set xv0 [expr {[col $msf $xF 0] - 0.35}]
+set xv1 [expr {[col $msf $xF 10] + 0.31}]
+share 0.278 {
+    strap $msf $xF $yEs 0
+    hbox metal3 $xv0 $xv1 [expr {$yEs - 0.35}] [expr {$yEs + 0.35}]
+}
+via {via3} [expr {($xv0 + $xv1) / 2.0}] $yEs [expr {$xv1 - $xv0 - 0.1}] $v2
+endpath
+# IBN: the sink's gate strips (the dummies bridged onto them) and the diode on a Metal1 line; the
+# diode's current from the south edge up its drain column
 bar $dum $xE1 $yE
 bar $dum $xE2 $yE
 diode $mnb $xNB $yE 1
@@ -328,26 +464,27 @@ hw metal1 $yt [col $dum $xE1 1] [col $msk $xKa 0] 0.16
 hw metal1 $yt [col $msk $xKb 3] [col $dum $xE2 0] 0.16
 gate $msk $xKa $yE -1 1 $yIBN
 set xg [gate $msk $xKb $yE -1 1 $yIBN]
-stub $xNB [strip $mnb $yE -1] $yIBN
 hw metal1 $yIBN [expr {$xEt - 0.6}] $xg
-via $up2 $xNB $yIBN
-vw metal2 $xNB $yIBN 0.15
-port IBN metal2 $xNB 0.15
+set xIB [col $mnb $xNB 1]
+path IBN 0.113
+vw metal2 $xIB 0.15 [expr {$yIBN - 0.45}]
+via {via1} $xIB [expr {$yIBN - 0.45}] 0.4 $v2
+vw metal1 $xIB [expr {$yIBN - 0.45}] [expr {$yE - [wf $mnb] / 2.0 + 0.1}] 0.46
+endpath
+port IBN metal2 $xIB 0.15
 # INN: the follower's last gate up across S, east to the edge
 set xg [gate $msf $xF $yE 1 9 $yINN]
 via $up2 $xg $yINN
 hw metal2 $yINN $xg [expr {$W - 0.15}]
 port INN metal2 [expr {$W - 0.15}] $yINN
 
-# ============================================================================================
 # MIMs along the north edge. A top plate leaves by a TopMetal1 tab and TopVia1 to Metal5 south of
 # its plate, then down.
-# ============================================================================================
 set yTV [expr {$yMb - 1.6}]
-proc topplate {xt} {
+proc topplate {xt {s 0.4}} {
     rect metal6 [expr {$xt - 1.0}] [expr {$::yMb - 2.5}] [expr {$xt + 1.0}] [expr {$::yMb + 1.6}]
     via {via5} $xt $::yTV 0.9
-    via {via4} $xt $::yTV
+    via {via4} $xt $::yTV $s
 }
 set cw1 [expr {[dict get $cbig w] + 1.2}]
 set cw2 [expr {[dict get $csmall w] + 1.2}]
@@ -369,7 +506,6 @@ foreach ym [list [expr {$yMb + 4}] [expr {$yMb + 18}] [expr {$H - 4}]] { via {vi
 topplate $xCHI
 vw metal4 $xCHI $yTV $yICS
 via $up4 $xCHI $yICS
-vw metal2 $xCHI $yICS 0.15
 port ICS metal2 $xCHI 0.15
 # VCS: down beside the CS block, under G in Metal3
 set yj [expr {$yG + 1.2}]
@@ -377,27 +513,78 @@ topplate $xVV
 vw metal4 $xVV $yTV $yj
 via {via3} $xVV $yj
 vw metal3 $xVV $yj $yVCS
-# IBN: down under G, east to the IBN line
+# IBN: down beside C_IBN, east under the link in Metal2 to the IBN line
 set xt [expr {$xC3 + $cw2 / 2.0 - 2.0}]
 topplate $xt
 vw metal4 $xt $yTV $yj
-via {via3} $xt $yj
-vw metal3 $xt $yj $yIBN
-hw metal3 $yIBN $xt [expr {$xEt - 0.6}]
-via {via1 via2} [expr {$xEt - 0.6}] $yIBN
+via {via3 via2} $xt $yj
+vw metal2 $xt $yj $yIBN
+hw metal2 $yIBN $xt [expr {$xEt - 0.6}]
+via {via1} [expr {$xEt - 0.6}] $yIBN
 # G: C_C's tab down to the Metal4 line from the CS block
 set xt [expr {$W - $cw1 + 1.6}]
+path G 0
 topplate $xt
 vw metal4 $xt $yTV $yG
 hw metal4 $yG $xGv $xt
+endpath
 
-# ============================================================================================
-# Rails and ports
-# ============================================================================================
+# supply planes. VSS: Metal3 under the decoupling MIMs, the CS plate into it, and the east block's
+# plate up a link. VDD: Metal4 under the same MIMs, R_L's and the switch's plate into it, and the
+# east block's Metal4 and Metal5 up a Metal5 link. The link narrows to 4 um where G crosses it.
+# each plane in strips under 30 um wide (the slit rule) running north to the edge, joined along it
+set strips {0 23.0 24.0 47.0 48.0 71.0 72.0}
+path VSS.A 1.36
+vbox metal3 0 23.0 $yA $H
+vbox metal3 24.0 47.0 $yA $H
+endpath
+path VSS.A 1.5
+vbox metal3 72.0 $xA $yA $H
+endpath
+path VSS.A 0
+vbox metal3 48.0 71.0 $yA $H
+hbox metal3 0 $xA [expr {$H - 1.0}] $H
+endpath
+path VDD.A 1.54
+vbox metal4 [expr {$xVDD - $railw / 2.0}] 23.0 $yA $H
+endpath
+path VDD.A 1.39
+vbox metal4 72.0 $xA $yA $H
+endpath
+path VDD.A 0
+vbox metal4 24.0 47.0 $yA $H
+vbox metal4 48.0 71.0 $yA $H
+hbox metal4 [expr {$xVDD - $railw / 2.0}] $xA [expr {$H - 1.0}] $H
+endpath
+path VDD.C 1.54
+vbox metal4 [expr {$xVDD - $railw / 2.0}] 20.7 13.9 $yA
+endpath
+path VSS.sk 1.5
+hbox metal3 $xL0 127.8 1.4 $yB1
+vbox metal3 104.0 127.8 $yB1 $yB2
+vbox metal3 $xL0 $xL1 [expr {$yG + 2.0}] $yA
+vbox metal3 $xN0 $xN1 $yB1 [expr {$yG + 2.0}]
+endpath
+path VDD.sf 1.39
+hbox metal4 $xL0 [expr {$xv1 + 0.1}] $yB0 $yB1
+vbox metal4 104.0 [expr {$xv1 + 0.1}] $yB1 $yB2
+hbox metal5 $xL0 [expr {$xv1 + 0.1}] $yB0 $yB1
+via {via4} [expr {($xv0 + $xv1) / 2.0}] [expr {($yB0 + $yB1) / 2.0}] [expr {$xv1 - $xv0}] [expr {$yB1 - $yB0 - 0.4}]
+via {via4} [expr {($xL0 + $xL1) / 2.0}] [expr {($yB0 + $yB1) / 2.0}] [expr {$xL1 - $xL0 - 0.4}] [expr {$yB1 - $yB0 - 0.4}]
+vbox metal5 $xN0 $xN1 $yB1 [expr {$yG + 2.0}]
+vbox metal5 $xL0 $xL1 [expr {$yG + 2.0}] [expr {$yMb - 0.6}]
+vbox metal4 $xL0 $xL1 [expr {$yA - 2.0}] $yA
+via {via4} [expr {($xL0 + $xL1) / 2.0}] [expr {$yMb - 1.3}] [expr {$xL1 - $xL0 - 0.4}] 1.2
+endpath
+
+# rails and ports
 hw metal3 $yVSS $xVSS [expr {$W - $railw / 2.0}] $railw
 vw metal3 $xVSS $yVSS [expr {$H - $railw / 2.0}] $railw
 hw metal4 $yVDD $xVDD [expr {$W - $railw / 2.0}] $railw
 vw metal4 $xVDD $yVDD [expr {$H - $railw / 2.0}] $railw
+# the ring check's points for the rails, clear of the MIMs (a point under a MIM selects its plates)
+netpoint VSS metal3 $xVSS 10.0
+netpoint VDD metal4 $xVDD 10.0
 port VSS metal3 $xVSS [expr {$H - 0.15}]
 port VDD metal4 $xVDD [expr {$H - 0.15}]
 

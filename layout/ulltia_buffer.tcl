@@ -338,7 +338,7 @@ hw metal2 $ySWs $xSWt [col $msw $xRS 0]
 # R_L's north end up into the VDD plane
 path VDD.rl 1.13
 set yt [expr {$yR + [rpad $rl]}]
-via {via2 via3} $xRL $yt 2.7 0.4
+via {via2 via3} $xRL $yt 2.7 1.22
 endpath
 # RANGEB: from the top strip, over the west dummy to the south edge
 set yRB [expr {$ySWs + 0.9}]
@@ -557,7 +557,7 @@ vbox metal4 48.0 71.0 $yA $H
 hbox metal4 [expr {$xVDD - $railw / 2.0}] $xA [expr {$H - 1.0}] $H
 endpath
 path VDD.C 1.54
-vbox metal4 [expr {$xVDD - $railw / 2.0}] 20.7 13.9 $yA
+vbox metal4 [expr {$xVDD - $railw / 2.0}] 20.7 13.6 $yA
 endpath
 path VSS.sk 1.5
 hbox metal3 $xL0 127.8 1.4 $yB1

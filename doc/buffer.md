@@ -19,7 +19,7 @@ is labelled on a 0.3 um pad of its layer at the cell's edge.
 | INN | in | Metal2 | (138.15, 23.1), east edge | the core's OUTN; the follower's gate |
 | OUT | out | Metal2 | (0.15, 3.9), west edge | the limiting amplifier's input; cascode drain, R_L, R_s |
 | RANGEB | in | Metal2 | (4.81, 0.15), south edge | ulltia_range; the wide-range switch's gate (low = WR) |
-| IBN | in | Metal2 | (123.105, 0.15), south edge | ~105 uA into the sink's diode, from ulltia_bias |
+| IBN | in | Metal2 | (123.52, 0.15), south edge (was 123.105: it now rises under the diode's drain column) | ~105 uA into the sink's diode, from ulltia_bias |
 | ICS | in | Metal2 | (21.13, 0.15), south edge | ~210 uA into the replica stack, from ulltia_bias |
 | VDD | supply | Metal4 | (1.6, 62.05), north edge | rail x 1.2-2.0 from y 1.2 to 62.2, and y 1.2-2.0 from x 1.2 to 138.3 |
 | VSS | supply | Metal3 | (0.4, 62.05), north edge | rail x 0-0.8 from y 0 to 62.2, and y 0-0.8 from x 0 to 138.3 |
@@ -200,7 +200,7 @@ whose four extra pairs of heads add 1.28 kohm: 215.31 against 214.03 kohm at tt,
 
 Rings. Every ring is tied to its rail in metal and registered, so that `make
 build/layout/ulltia_buffer.gds` checks it: the two MOS blocks' rings to VSS (one through the
-Metal3 line beside the CS block, one through the sink's source strap), the resistor rings drawn in
+Metal3 line beside the CS block into the CS's source plate, one through the sink's source strap), the resistor rings drawn in
 full Metal1 and joined to each other and to VSS, the switch's n-well ring to VDD through its source
 strap.
 
@@ -214,41 +214,119 @@ substrate, 3.63 fF from top to bottom plate and 14.29 fF from the bottom plate t
 (Magic's extraction of the kit's generator cell alone, cthresh 0). On C_C the first puts ~5 fF on
 G; the design carries it as extracted.
 
+## Wiring
+
+Every dc path is drawn between `path` and `endpath` with its worst current over the five corners
+(bench/core_op.sp, schematic), so `make build/layout/ulltia_buffer.gds` fails on a wire or via under
+half the kit's limit. The supplies leave by planes under the three decoupling MIMs (VSS on Metal3,
+VDD on Metal4, x 0-94 um, y 24.6 um to the north edge), in four strips under 30 um wide (the slit
+rule) joined by a 1 um bar along the north edge; the CS's sources rise into them through a Metal3
+plate over G's Metal1 line, R_L's north head and the switch's sources through a Metal4 plate over
+the resistor row, and the east block's sink and follower through planes under it (VSS Metal3, VDD
+Metal4 and Metal5, y 1.4/2.6-15 um, x 76-137 um) and a link at x 76-91 um that narrows to 4 um
+where G's Metal4 line crosses it. The south and west rails (0.8 um) carry no supply current: they tie
+the rings, and no loop closes through them. The planes reach the north edge along 94 um, where the
+top should take them: the top's 0.8 um stubs at x 0.4 and 1.6 reach only the west strip.
+
+DC paths (build/layout/ulltia_buffer_paths.txt of the final `make build/layout/ulltia_buffer.gds`;
+limit at half the kit's; margin = the kit's limit over the current; a column's share is two fingers'
+current, an edge column's one finger's):
+
+| Path | Worst current | Layer and width | Cuts or contacts | Limit | Margin | Series resistance |
+|---|---|---|---|---|---|---|
+| CS sources, each edge column (VSS.cs.cols) | 0.11 mA | Metal1 0.3 um along the finger, Metal2 0.2 um stub | Via1 2 at the north end; 11 contacts | 0.18 mA (Metal1) | 3.2x | 5.5 ohm a column |
+| CS replica's source columns | 0.225 mA | Metal2 0.2 um, full Via1 | Via1 11 | 0.3 mA | 2.7x | 2.8 ohm a column |
+| CS source strap into the VSS plate (VSS.cs) | 1.36 mA | Metal2 0.9 um, Via2 array along it, Metal3 plate 18.8 x 8.1 um | Via2 66 | 13.2 mA (Via2) | 19x | 0.18 ohm |
+| Sink and diode sources (VSS.sk.cols) | 0.46 mA a column | Metal2 0.47 um (edge 0.3), full Via1 | Via1 9, Via2 4 a column | 0.47 mA | 2.0x | 3.7-3.9 ohm a column |
+| Sink to the link (VSS.sk) | 1.5 mA | Metal3 51.8 x 13.6 um, neck 4 um x 4.7 um, link 15.4 um | - | 4.0 mA (neck) | 5.3x | 0.47 ohm |
+| Follower drains (VDD.sf.cols) | 0.28 mA a column | Metal2 0.2 um, full Via1 | Via1 9, Via2 4 a column | 0.3 mA | 2.2x | 4.2 ohm a column |
+| Follower to the link (VDD.sf) | 1.39 mA | Metal3 0.7 um strip, Metal4 and Metal5 61 x 12.4 um, Metal5 neck 4 um | Via3 44, Via4 475 / 775 / 111 | 4.0 mA (neck) | 2.2x (strap, a column's share) | 0.8 ohm |
+| Follower sources and sink drains to the S strap (S.cols, S) | 1.39 mA | Metal2 1.4 um strap, columns as above | Via1 9 a column | 1.4 mA | 2.0x | 0.9 ohm (strap end to end) |
+| CS drains (X.cols) | 0.225 mA a column | Metal2 0.2 um, full Via1 | Via1 9 | 0.3 mA | 2.7x | 2.0 ohm a column |
+| X strap (X) | 0.75 mA (u2-u5 less the cascode's east column) | Metal2 0.75 um | - | 0.75 mA | 2.0x | 1.7 ohm end to end |
+| Cascode columns (X.cols, OUT.cols) | 0.38 mA (edge 0.19) | Metal2 0.38 um (edge 0.2), full Via1 | Via1 9 | 0.38 mA | 2.0x | 1.8 ohm a column |
+| OUT strap, R_L's south head to the drains (OUT) | 1.13 mA | Metal2 2.6 um, 1.15 um, 0.8 um east of the first drain | - | 1.15 mA | 2.0x | 1.6 ohm |
+| R_L, north head to the VDD plate (VDD.rl) | 1.13 mA | rppd 3 um, Metal4 plate 19.5 x 10.9 um | 8 contacts, Via2 21, Via3 21 | 1.2 mA (contacts) | 2.1x | 0.9 ohm past the head |
+| R_s and SH (SH.rs, SH, OUT.rs) | 0.41 mA | rppd 2 um, Metal2 0.45 / 0.5 um | 6 contacts | 0.45 mA | 2.2x | 0.9 ohm (SH), 0.2 (OUT) |
+| Switch sources (VDD.sw) | 0.41 mA | Metal2 0.45 um strap | Via2 22, Via3 22 | 0.45 mA | 2.2x | 1.7 ohm |
+| Replica stack (ICS, VCS) | 0.225 mA | Metal1 0.5 / 0.46 um, Metal2 0.2 um columns, Metal3 0.3 um | Via1 2 + 11, Via2 2 | 0.23 mA | 2.0x | 10.4 / 22.8 ohm |
+| Sink's diode (IBN) | 0.113 mA | Metal2 0.3 um, Metal1 0.46 um | Via1 2 | 0.23 mA | 4.1x | 9.7 ohm |
+| VSS plane strips (VSS.A) | 2.85 mA total | Metal3 37.6 x 22-23 um | - | 22 mA | 29x | 0.15 ohm a strip |
+| VDD plane strips (VDD.A, VDD.C) | 2.52 mA total | Metal4 37.6 x 22-23 um | - | 22 mA | 28x | 0.15 ohm a strip |
+
+Node resistance estimates against their aims (the drawn geometry at 0.11 ohm/sq Metal1, 0.088
+Metal2-5, 9 ohm a via cut; a column's current spreads along its finger, so half its length counts
+a third; columns of one node in parallel; the device's own contacts listed apart):
+
+| Node, from - to | Estimate | Aim | Met |
+|---|---|---|---|
+| CS sources to the north edge (VSS) | 0.75 ohm (columns 0.5, strap and Via2 0.14, plate 0.04, two strips 0.07); contacts +0.16 | 0.7 | no, by 0.05 |
+| Sink and diode sources to the north edge (VSS) | 1.5 ohm (columns 0.95, plane 0.25, neck and link 0.13, strip 0.15) | 0.7 | no |
+| Follower drains to the north edge (VDD) | 1.6 ohm (columns 0.84, strip and Via3 0.25, planes 0.17, neck, link and Via4 0.21, strip 0.15) | 0.7 | no |
+| R_L's north head to the north edge (VDD) | 1.06 ohm (Via2 and Via3 0.86, plate 0.05, strip 0.15); head contacts +2.1 | 0.7 | no |
+| S, follower sources to C_C's bottom plate | 1.7 ohm (columns 0.4, strap 0.3, Via2-4 0.9, Metal5 0.06) | 3 | yes |
+| S, follower sources to sink drains | 1.5 ohm (columns 0.6, strap 0.9) | 3 | yes |
+| X, CS drains to cascode sources | 1.3 ohm (CS columns 0.4, strap 0.6, cascode columns 0.3) | 3 | yes |
+| G, C_C's top plate to the CS gates | ~58 ohm (Metal4 line 63 x 0.3 um 18.5, tab 1.5, Via4-Via1 single cuts 36, Metal1 line 1.8 seen from the gates) plus TopVia1 and the poly below | 3 | no: not redrawn |
+
+Gates (poly 7 ohm/sq, not extracted; a finger of width wf and length l contacted at one end has
+wf/l squares, a third effective; 15 ohm a poly contact): the CS, 10 fingers of 4 / 0.45 um contacted
+at the north end, 8.9 squares, (20.7 + 15) / 10 = 3.6 ohm; at both ends it would be (5.2 + 7.5) / 10
+= 1.3 ohm, but the south strip beside the drain columns cost 0.04 GHz of the row before (attempts
+below), so the CS keeps one end and its gate alone is over G's 3 ohm. The follower, 10 fingers at
+the north end: 3.6 ohm, against ~1 kohm at OUTN. The sink, 6 fingers at the south end: 6 ohm on the
+mirrored IBN, which C_IBN holds.
+
 ## Extracted figures
 
-Area 8602.3 um^2, bounding box 138.3 x 62.2 um (`signoff run signoff/ulltia_buffer.toml`,
-ulltia_buffer.area_um2). Capacitance on each node, the sum of the capacitors that Magic extracts on
-it (build/extracted/ulltia_buffer.spice of `signoff extract signoff/ulltia_buffer.toml
-ulltia_buffer`; capacitance only). The extracted devices carry the kit's pre_layout = 0, so these
-replace both the removed wire loads and the layout estimate that the kit's MOS model adds in the
-schematic: they do not compare one for one with the estimates above.
+Area 8602.3 um^2, bounding box 138.3 x 62.2 um, unchanged by the wiring (`signoff run
+signoff/ulltia_buffer.toml`, ulltia_buffer.area_um2). Capacitance on each node, the sum of the
+capacitors that Magic extracts on it (build/signoff/ulltia_buffer/netlists/ulltia_buffer.spice of
+`signoff run signoff/ulltia_buffer.toml`; capacitance only). Before: the layout of commit 41d7581
+(0.3 um straps, single cuts); after: this layout, every dc path drawn to the density rule. The
+extracted devices carry the kit's pre_layout = 0, so these replace both the removed wire loads and
+the layout estimate that the kit's MOS model adds in the schematic.
 
-| Node | Total | To VSS | Largest couplings |
-|---|---|---|---|
-| INN | 5.88 fF | 3.19 fF | S 1.44 (the follower's own source), VDD 1.20 |
-| S | 25.18 fF | 17.18 fF (C_C's bottom plate ~14) | G 2.83 (across C_C), VDD 2.59, INN 1.44, IBN 1.14 |
-| G | 20.78 fF | 16.01 fF (C_C's top plate ~5, the Metal4 run ~4) | S 2.83, X 1.13, VCS 0.36 |
-| X | 9.11 fF | 4.21 fF | OUT 1.52, VCS 1.46, G 1.13, ICS 0.76 |
-| OUT | 6.72 fF | 3.63 fF | X 1.52, ICS 0.94 |
+| Node | Before | After | To VSS, after | Largest couplings, after |
+|---|---|---|---|---|
+| INN | 5.88 fF | 6.56 fF | 3.18 fF | S 1.74, VDD 1.58 |
+| S | 25.18 fF | 33.03 fF | 20.94 fF | VDD 5.88, G 2.97, INN 1.74, IBN 1.50 |
+| G | 20.78 fF | 22.52 fF | 15.93 fF | S 2.97, VDD 1.50, X 1.38 |
+| X | 9.11 fF | 14.04 fF | 5.70 fF | OUT 3.74, VCS 2.28, G 1.38, ICS 0.90 |
+| OUT | 6.72 fF | 9.87 fF | 4.03 fF | X 3.74, ICS 1.34 |
+
+Most of what was added is Metal2 beside Metal2 along the fingers: full via coverage puts the
+generator's 0.2 um Metal2 (and a wider one where a column's current needs it) over every column
+that carries current, so each column of one net runs 4 um beside a column of the other (OUT beside
+X in the cascode, S beside VDD in the follower, S beside VSS in the sink, X beside VSS in the CS).
+The supply planes themselves add little to the signal nodes; their VDD-VSS capacitance is ~0.52 pF.
 
 The row, the buffer's WR -3 dB point from OUTN to OUT with the LA stage as load
-(core.wr_buf_bw_ghz, limit >= 4.0 GHz), from `signoff run signoff/ulltia_buffer.toml`: the buffer
-extracted from this layout, every other cell of the core bench's chains schematic. Beside it, the
-same bench with every cell schematic and the buffer's estimated wire loads (a scratch configuration,
-the cell as it stood before this work), and, for information, the HG buffer's point and the core's
-WR point with this buffer as its load (core.buf_bw_ghz, core.wr_core_bw_ghz; the top's wire from
-OUTN to INN is not in either).
+(core.wr_buf_bw_ghz, limit >= 4.0 GHz), from `signoff run signoff/ulltia_buffer.toml` (the buffer
+extracted, every other cell of the core bench's chains schematic). Before: the same run on commit
+41d7581's layout.
 
-| Corner | WR buffer, extracted | WR buffer, schematic with estimates | HG buffer, extracted | core WR, buffer extracted |
-|---|---|---|---|---|
-| tt | 4.715 GHz | 4.711 GHz | 3.391 GHz | 4.022 GHz |
-| ss_hot | 4.087 GHz | 4.016 GHz | 2.955 GHz | 3.096 GHz |
-| ss_cold | 4.527 GHz | 4.409 GHz | 3.189 GHz | 3.523 GHz |
-| ff_cold | 5.200 GHz | 5.307 GHz | 3.757 GHz | 4.854 GHz |
-| ff_hot | 4.644 GHz | 4.780 GHz | 3.476 GHz | 4.262 GHz |
+| Corner | WR buffer, before | WR buffer, after |
+|---|---|---|
+| tt | 4.715 GHz | 4.486 GHz |
+| ss_hot | 4.087 GHz | 3.883 GHz (row missed by 0.117 GHz, 2.9%) |
+| ss_cold | 4.527 GHz | 4.313 GHz |
+| ff_cold | 5.200 GHz | 4.949 GHz |
+| ff_hot | 4.644 GHz | 4.408 GHz |
 
-Attempts at ss_hot (signoff run of this configuration): the first full layout, with both gate
-strips on every NMOS, gave 4.045 GHz; with the gate contacts at one end only, 4.087 GHz.
+The HG buffer's point and the core's WR point with this buffer as load were not rerun.
+
+Attempts at ss_hot with the density rule held (`signoff run signoff/ulltia_buffer.toml`, buffer
+extracted): (1) every current-carrying column with full Via1 coverage and a Metal2 overlay as wide
+as its two fingers' share (0.3-0.47 um), wide X and OUT straps, a 14 um via stack from S into C_C:
+3.802 GHz (tt 4.394), S 35.6, X 16.7, OUT 10.3, G 23.3 fF; (2) the CS's source columns back to
+Via1 at their north end (Metal1 carries one finger's 0.11 mA), overlays only where the generator's
+0.2 um Metal2 is under the rule, the ICS replica current on Metal1 away from OUT, X's strap sized to
+its greatest current (0.75 mA, not 1.13), OUT's strap narrowed east of the first drain column, S's
+via stack 4 um wide, the supply link's neck 4 um where G crosses it: 3.873 GHz; (3) edge columns at
+one finger's share (0.2-0.3 um) and the supply planes in strips: 3.883 GHz. The earlier layout's
+attempts: with both gate strips on every NMOS 4.045 GHz, with the gate contacts at one end only
+4.087 GHz.
 
 Start-up with the drawn buffer: bench/startup.sp ran at the five corners on a scratch configuration
 that lists build/layout/ulltia_buffer.gds and the other cells' schematics (`signoff sim ...

@@ -17,5 +17,4 @@ xdc1   VDD VSS ulltia_decap
 xdc2   VDD VSS ulltia_decap
 xdc3   VDD VSS ulltia_decap
 xdc4   VDD VSS ulltia_decap
-xdc5   VDD VSS ulltia_decap
 .ends ulltia

@@ -76,6 +76,15 @@ proc vw {layer x y1 y2 {w 0.3}} {
     rect $layer [expr {$x - $w/2}] [expr {min($y1,$y2) - $w/2}] [expr {$x + $w/2}] [expr {max($y1,$y2) + $w/2}]
     wire $layer [expr {abs($y2 - $y1)}] $w
 }
+# a plate from x1 to x2 and y1 to y2 whose current runs along x (hbox) or y (vbox)
+proc hbox {layer x1 x2 y1 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    wire $layer [expr {abs($x2 - $x1)}] [expr {abs($y2 - $y1)}]
+}
+proc vbox {layer x1 x2 y1 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    wire $layer [expr {abs($y2 - $y1)}] [expr {abs($x2 - $x1)}]
+}
 # a via box s wide and h high (h defaults to s) for each layer change
 proc via {layers x y {s 0.4} {h ""}} {
     if {$h eq ""} { set h $s }

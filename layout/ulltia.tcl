@@ -14,7 +14,10 @@ set hch   4.0       ;# horizontal channel, buffer to the bias row
 set ringn 3.0       ;# ring, north and east sides
 set rings 6.0       ;# ring, south and west sides: every supply current meets the pins there
 set tk    1.0       ;# track pitch in a channel
-set inw   3.0       ;# IN, each of its metals
+set inw   1.9       ;# IN, clear of VBF beside it
+set bsx0  22.0      ;# buffer's supply strips in its own x: the west one's east edge,
+set bsx2  72.0      ;# the east one's west edge,
+set bsx1  94.1      ;# and its east edge
 set dcp   0.6       ;# decoupling cell to cell
 
 # worst dc currents (mA), five corners, both ranges
@@ -76,54 +79,59 @@ leaf ulltia_buffer $xL0 $yB0 1
 leaf ulltia_bias [expr {$xL1 - $sw}] $yR0 1
 leaf ulltia_range $xL0 $yR0 1
 
-# ring: VSS on metal3, VDD on metal4, one over the other; its inner edge
-set rx0 [expr {$xL0 - $gap}]
-set rx1 [expr {$cx1 + $gap}]
-set yDc [expr {min($yB0, $cy0) - $gap - $dh}]
-set ry0 $yDc
-set ry1 [expr {max($cy1, $yR0 + $rh, $yR0 + $sh) + $gap}]
-path ring $i_all
-foreach m {metal3 metal4} {
-    hw $m [expr {$ry0 - $rings / 2.0}] [expr {$rx0 - $rings / 2.0}] [expr {$rx1 + $ringn / 2.0}] $rings
-    vw $m [expr {$rx0 - $rings / 2.0}] [expr {$ry0 - $rings / 2.0}] [expr {$ry1 + $ringn / 2.0}] $rings
-}
-share $i_core {
-    foreach m {metal3 metal4} {
-        hw $m [expr {$ry1 + $ringn / 2.0}] [expr {$rx0 - $rings / 2.0}] [expr {$rx1 + $ringn / 2.0}] $ringn
-        vw $m [expr {$rx1 + $ringn / 2.0}] [expr {$ry0 - $rings / 2.0}] [expr {$ry1 + $ringn / 2.0}] $ringn
-    }
-}
-endpath
-
-# decoupling row along the south side, on the ring; IN passes between its cells
+# decoupling along the south side: one cell between the buffer's two supply strips, two east of
+# them, one east of IN
 set xIN [px ulltia_core IN]
-set xdc {}
-set x [expr {$xL0 + 2.6}]
-while {$x + $dw <= $xIN - $inw / 2.0 - $gap} { lappend xdc $x; set x [expr {$x + $dw + $dcp}] }
-set x [expr {$xIN + $inw / 2.0 + $gap}]
-while {$x + $dw <= $rx1} { lappend xdc $x; set x [expr {$x + $dw + $dcp}] }
+set xnw [expr {$xIN - $inw / 2.0 - 1.0 - $ringn}]
+set xne [expr {$xIN + $inw / 2.0 + 1.0 + $ringn}]
+set xdc [list [expr {$xL0 + $bsx0 + 0.5}] [expr {$xL0 + $bsx1 + 0.6}]]
+lappend xdc [expr {[lindex $xdc 1] + $dw + $dcp}] [expr {$xne + $gap}]
+set yDc [expr {$yB0 - $gap - $dh}]
 set k 0
 foreach x $xdc {
     incr k
     leaf ulltia_decap $x $yDc 0 dc$k
-    # vdd down to the ring beside each end
-    foreach xv [list [expr {$x + 0.4}] [expr {$x + $dw - 0.4}]] {
-        vw metal4 $xv [expr {$yDc + $dh - 0.4}] $ry0 0.8
-    }
+}
+if {[lindex $xdc 2] + $dw > $xnw - $gap || [lindex $xdc 3] + $dw > $cx1} {
+    puts "error: ulltia: the decoupling cells do not fit beside IN"
+    incr ::bad
 }
 
-# in: core to the south edge in four metals, joined every 4 um below the core; bg joined to it.
-# Metal3 and Metal4 stop short of the ring, which they are; Metal2 and Metal5 cross it.
-path IN $i_in
-set yin0 [expr {$ry0 - $rings + 0.15}]
-set yin1 [expr {$cy0 - 1.0 - $inw / 2.0}]
-set yin2 [expr {$ry0 + 0.7 + $inw / 2.0}]
-vw metal2 $xIN [py ulltia_core IN] $yin0 $inw
-vw metal5 $xIN $yin1 $yin0 $inw
-foreach m {metal3 metal4} { vw $m $xIN $yin1 $yin2 $inw }
-for {set y $yin1} {$y >= $yin2} {set y [expr {$y - 4.0}]} {
-    via {via2 via3 via4} $xIN $y $inw 0.81
+# ring: VSS on metal3, VDD on metal4, one over the other; round the decoupling row, and up round
+# a slot where IN leaves (its south side climbs to just under the core there)
+set rx0 [expr {$xL0 - $gap}]
+set rx1 [expr {$cx1 + $gap}]
+set ry0 $yDc
+set ryc [expr {$cy0 - $gap}]
+set ry1 [expr {max($cy1, $yR0 + $rh, $yR0 + $sh) + $gap}]
+path ring $i_all
+foreach m {metal3 metal4} {
+    hbox $m [expr {$rx0 - $rings}] $xnw [expr {$ry0 - $rings}] $ry0
+    vbox $m [expr {$rx0 - $rings}] $rx0 [expr {$ry0 - $rings}] [expr {$ry1 + $ringn}]
 }
+share $i_core {
+    foreach m {metal3 metal4} {
+        vbox $m $xnw [expr {$xnw + $ringn}] [expr {$ry0 - $rings}] [expr {$ryc + 0.0}]
+        hbox $m $xnw $xne [expr {$ryc - $ringn}] $ryc
+        vbox $m [expr {$xne - $ringn}] $xne [expr {$ry0 - $rings}] $ryc
+        hbox $m [expr {$xne - $ringn}] [expr {$rx1 + $ringn}] [expr {$ry0 - $rings}] $ry0
+        hbox $m [expr {$rx0 - $rings}] [expr {$rx1 + $ringn}] $ry1 [expr {$ry1 + $ringn}]
+        vbox $m $rx1 [expr {$rx1 + $ringn}] [expr {$ry0 - $rings}] [expr {$ry1 + $ringn}]
+    }
+}
+endpath
+
+# each cell's vdd rail down to the ring at both ends (the first two's west ends joined to the
+# buffer's strips beside them); its vss rail lies on the ring
+foreach x $xdc xw [list [expr {$xL0 + $bsx0 - 0.1}] [expr {$xL0 + $bsx1 - 0.1}] "" ""] {
+    if {$xw eq ""} { set xw $x }
+    vbox metal4 $xw [expr {$x + 0.8}] [expr {$ry0 - 1.0}] [expr {$yDc + $dh}]
+    vbox metal4 [expr {$x + $dw - 0.8}] [expr {$x + $dw}] [expr {$ry0 - 1.0}] [expr {$yDc + $dh}]
+}
+
+# in: core across the ring to the slot's head, 3 um of Metal2; bg joined to it
+path IN $i_in
+vbox metal2 [expr {$xIN - $inw / 2.0}] [expr {$xIN + $inw / 2.0}] [expr {$ryc - $ringn + 0.15}] [py ulltia_core IN]
 endpath
 via {via2} $xIN [py ulltia_core BG] 0.81 0.4
 
@@ -155,7 +163,7 @@ set yICS [expr {$yIBN + $tk}]
 set yRBh [expr {$yICS + $tk}]
 set xn [px ulltia_bias IBN]
 path IBN $i_ibn
-vw metal2 $xn $yR0 [expr {$yR0 - 0.5}]
+vw metal2 $xn $yR0 [expr {$yR0 - 0.5}] 0.4
 via {via2} $xn [expr {$yR0 - 0.5}] 0.4 [vlen 2]
 vw metal3 $xn [expr {$yR0 - 0.5}] $yIBN
 via {via2} $xn $yIBN 0.4 [vlen 2]
@@ -164,7 +172,7 @@ vw metal2 [px ulltia_buffer IBN] $yIBN [py ulltia_buffer IBN]
 endpath
 set xs [px ulltia_bias ICS]
 path ICS $i_ics
-vw metal2 $xs $yR0 $yICS
+vw metal2 $xs $yR0 $yICS 0.4
 hw metal2 $yICS $xs [px ulltia_buffer ICS]
 vw metal2 [px ulltia_buffer ICS] $yICS [py ulltia_buffer ICS]
 endpath
@@ -210,19 +218,25 @@ endpath
 # supplies to the ring
 set yBt [expr {$yB0 + $bh}]
 set yRt [expr {$yR0 + $sh}]
-# buffer: its west rails down to the south side
-path VSS.buf $i_buf_vss
-vw metal3 [px ulltia_buffer VSS] $yBt $ry0 0.8
-endpath
-path VDD.buf $i_buf_vdd
-vw metal4 [px ulltia_buffer VDD] $yBt $ry0 0.8
+# buffer: its planes (VSS Metal3, VDD Metal4) leave its south edge as it stands here in two strips,
+# each straight down to the ring either side of a decoupling cell, and its west edge onto the ring
+foreach {net m x0} [list VSS metal3 0 VDD metal4 1.2] {
+    path $net.buf [expr {$net eq "VSS" ? $i_buf_vss : $i_buf_vdd}]
+    foreach {a b} [list $x0 $bsx0 $bsx2 $bsx1] {
+        vbox $m [expr {$xL0 + $a}] [expr {$xL0 + $b}] [expr {$ry0 - 1.0}] [expr {$yB0 + 1.0}]
+    }
+    endpath
+}
+# and the VSS plane's west edge onto the ring (VDD not: the buffer's VSS vias stand at its west edge)
+path VSS.buf.w 0
+hbox metal3 [expr {$rx0 - 1.0}] [expr {$xL0 + 0.5}] [expr {$yB0 + 10.0}] [expr {$yB0 + 22.0}]
 endpath
 # core: its rails east to the east side
 path VSS.core $i_core
-hw metal3 [py ulltia_core VSS] $cx1 $rx1 0.8
+hw metal3 [py ulltia_core VSS] $cx1 $rx1 2.0
 endpath
 path VDD.core $i_core
-hw metal4 [py ulltia_core VDD] $cx1 $rx1 0.8
+hw metal4 [py ulltia_core VDD] $cx1 $rx1 2.0
 endpath
 # bias: vss rail and the west vdd strap up to the north side
 path VSS.bias $i_bias
@@ -241,7 +255,7 @@ endpath
 
 # pins, each on its own metal at the edge; the supplies at the south-west corner
 set ports {}
-port IN metal2 $xIN [expr {$ry0 - $rings + 0.3}]
+port IN metal2 $xIN [expr {$ryc - $ringn + 0.3}]
 port OUT metal2 [expr {$rx0 - $rings + 0.3}] [py ulltia_buffer OUT]
 port RANGE metal2 $xr [expr {$ry1 + $ringn - 0.3}]
 port IBIAS metal2 $xib [expr {$ry1 + $ringn - 0.3}]

@@ -95,14 +95,6 @@ proc rdummy {r x y} {
     }
 }
 # wires that end where they are drawn (hw and vw overhang by half their width)
-proc hbox {layer x1 x2 y1 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    wire $layer [expr {abs($x2 - $x1)}] [expr {abs($y2 - $y1)}]
-}
-proc vbox {layer x1 x2 y1 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    wire $layer [expr {abs($y2 - $y1)}] [expr {abs($x2 - $x1)}]
-}
 # the columns of one parity in metal2 w wide along the whole finger out to ys (full via coverage:
 # the column's current leaves the finger through its via1 row, not along metal1), each with two
 # fingers' share; the via1 row is logged once a column

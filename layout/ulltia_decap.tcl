@@ -2,7 +2,7 @@ set cell ulltia_decap
 source layout/lib.tcl
 
 # sizes, as in cells/ulltia_decap.spice
-set mc {w 24 l 4 nf 2}      ;# one of four gate-oxide capacitors
+set mc {w 26.6 l 3.6 nf 2} ;# one of four gate-oxide capacitors
 set rd {w 5 l 0.5}          ;# damping
 
 # pitches

@@ -27,18 +27,26 @@ proc package::figures {dir} {
     set out {}
     foreach range {hg wr} tag {h w} {
         foreach c {i p} {
-            lassign [ac::read_zt [file join $dir pkg_$tag$c.raw]] f z
-            set bw($c) [ac::bandwidth $f $z]
-            set pk($c) [ac::peaking $f $z]
-            set zt($c) [ac::db [ac::zt_at $f $z]]
+            if {[catch {
+                lassign [ac::read_zt [file join $dir pkg_$tag$c.raw]] f z
+                set bw($c) [ac::bandwidth $f $z]
+                set pk($c) [ac::peaking $f $z]
+                set zt($c) [ac::db [ac::zt_at $f $z]]
+            } message]} {
+                error "pkg_$tag$c.raw: $message"
+            }
         }
         lappend out ${range}_bw_ideal_ghz [expr {$bw(i) / 1e9}] ${range}_bw_bonded_ghz [expr {$bw(p) / 1e9}] \
             ${range}_bw_loss_pct [expr {100.0 * (1.0 - $bw(p) / $bw(i))}] \
             ${range}_peaking_ideal_db $pk(i) ${range}_peaking_bonded_db $pk(p) \
             ${range}_peaking_rise_db [expr {$pk(p) - $pk(i)}] ${range}_zt_shift_db [expr {$zt(p) - $zt(i)}]
     }
-    lassign [ac::read_zt [file join $dir pkg_z.raw]] f z
-    lassign [package::peak $f $z] fr zr
+    if {[catch {
+        lassign [ac::read_zt [file join $dir pkg_z.raw]] f z
+        lassign [package::peak $f $z] fr zr
+    } message]} {
+        error "pkg_z.raw: $message"
+    }
     lappend out supply_res_ghz [expr {$fr / 1e9}] supply_res_ohm $zr
     return $out
 }

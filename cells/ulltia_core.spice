@@ -23,11 +23,11 @@
 .subckt ulltia_core IN BG OUTN RANGE RANGEB VBF VDD VSS
 
 * --- Input stage: series NMOS / PMOS common gate on rppd loads.
-* R_N: 1.09 kohm (2 um x 8.2 um). Drop ~0.79 V at 0.72 mA (M_N and Mf) leaves M_N >= 0.6 V of
+* R_N: 1.09 kohm (2.5 um x 10.31 um, seven head contacts for ~0.93 mA). Drop ~0.79 V at 0.72 mA (M_N and Mf) leaves M_N >= 0.6 V of
 * saturation margin at every corner; sets the HG gain, (x_N + x_P s_f) R_N ~ 0.85 R_N. 1.01 kohm
 * left HG 63.98 dBohm at the crossing ss / bcs passives / 85 C / 3.135 V (limit 64); 1.09 kohm
 * gives 64.48 there (doc/wr_bandwidth.md, attempt 5), at the cost of HG bandwidth, which has margin.
-xrn  VDD OUTN VSS rppd w=2u l=8.2u
+xrn  VDD OUTN VSS rppd w=2.5u l=10.31u
 * M_N: CG nmos, body at VSS (V_SB ~1.55 V, V_th ~0.95 V). 30 um: ~0.48 mA at ~0.3 V overdrive,
 * g_m ~3.0 mS; 20 or 40 um lost WR bandwidth (C_gs on GN against g_m at IN).
 xmn  OUTN GN IN VSS sg13_hv_nmos w=30u l=0.45u ng=8 as=6.825p ad=5.7p ps=41.14u pd=33.04u
@@ -55,23 +55,23 @@ xmfr VBF VBF P VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=1
 * buffer's 214 kohm coupling bias).
 xrfg VBF VBFG VSS rhigh w=0.5u l=15u b=0
 xcfg VBFG VSS cap_cmim w=36u l=36u
-* R_P: 1.11 kohm (2 um x 8.3 um). Carries the stack, Mf and the replica, ~0.75 mA: P ~0.9 V at tt.
+* R_P: 1.11 kohm (2.5 um x 10.44 um, seven head contacts for ~1.01 mA). Carries the stack, Mf and the replica, ~0.75 mA: P ~0.9 V at tt.
 * With 1.19 kohm M_P kept only 112 mV of saturation margin at the crossing ff / wcs passives /
 * 85 C / 3.465 V (design-review L3); 1.11 kohm gives ~195 mV there and costs 0.05 dB of s_f.
 * With g_mf it sets s_f (g_mf R_P ~1.9).
-xrp  P VSS VSS rppd w=2u l=8.3u
+xrp  P VSS VSS rppd w=2.5u l=10.44u
 
 * --- N booster MBN (common source, gate on BG, output GN = M_N's gate), F4.
-* R_BN: 1.2 kohm (1 x 4.5 um): ~0.57 V at ~0.47 mA, so A_N = g_m R_BN ~3.9 at tt. Its pole with C_GN
+* R_BN: 1.2 kohm (2 x 9.24 um, six head contacts for ~0.61 mA): ~0.57 V at ~0.47 mA, so A_N = g_m R_BN ~3.9 at tt. Its pole with C_GN
 * (~60 fF: M_N's C_gs, MBN's drain, wire) sits near 2.2 GHz; the N booster's current is the best
 * buy for the core's WR bandwidth (doc/wr_bandwidth.md).
-xrbn VDD GN VSS rppd w=1u l=4.5u
+xrbn VDD GN VSS rppd w=2u l=9.24u
 * MBN: 39 um at ~0.47 mA, ~0.28 V overdrive (g_m/I ~6.9/V): a low overdrive is what buys the gain;
 * wider loads IN with its gate, narrower lost bandwidth.
 xmbn GN BG SN VSS sg13_hv_nmos w=39u l=0.45u ng=6 as=9.36p ad=7.41p ps=54.88u pd=41.28u
-* R_SN: 1.2 kohm source degeneration: sets MBN's current from IN (~0.6 V across it) and keeps the
+* R_SN: 1.2 kohm (2 x 9.24 um) source degeneration: sets MBN's current from IN (~0.6 V across it) and keeps the
 * DC loop gain low (R_BN/R_SN ~1), so the stack current stays defined over corners.
-xrsn SN VSS VSS rppd w=1u l=4.5u
+xrsn SN VSS VSS rppd w=2u l=9.24u
 * C_SN: cap_cmim 36 x 36 um (~1.9 pF) bypasses R_SN above ~70 MHz, where the full A_N applies.
 xcsn SN VSS cap_cmim w=36u l=36u
 

@@ -40,12 +40,12 @@ set mf   {w 20 l 0.45 nf 4}     ;# Mf, gain adder (two halves of nf/2)
 set mfr  {w 5  l 0.45 nf 1}     ;# Mf's replica, one finger of Mf's
 set swn  {w 10 l 0.4  nf 2}     ;# R_sN's switch, pmos
 set swp  {w 4  l 0.45 nf 1}     ;# R_sP's switch, nmos
-set rn   {w 2 l 8.2}            ;# R_N
+set rn   {w 2.5 l 10.31}        ;# R_N, 7 head contacts for 0.93 mA
 set rsn2 {w 2 l 5.5}            ;# R_sN
-set rp   {w 2 l 8.3}            ;# R_P
+set rp   {w 2.5 l 10.44}        ;# R_P, 7 head contacts for 1.01 mA
 set rsp2 {w 2 l 11}             ;# R_sP
-set rbn  {w 1 l 4.5}            ;# R_BN
-set rsn  {w 1 l 4.5}            ;# R_SN
+set rbn  {w 2 l 9.24}           ;# R_BN, 6 head contacts for 0.61 mA
+set rsn  {w 2 l 9.24}           ;# R_SN, as R_BN
 set rbp  {w 1 l 10}             ;# R_BP
 set rsp  {w 1 l 13.5}           ;# R_SP
 set rfg  {w 0.5 l 15}           ;# R_FG, rhigh
@@ -56,13 +56,90 @@ set strap  0.9     ;# diffusion edge to the centre of its source or drain strap
 set cgap   0.7     ;# IN (x = 0) to the nearest ring or n-well edge of M_N, M_P, MBN, MBP
 set yBG   -1.0     ;# BG line (Metal3), between the IN strap (y = 0) and the booster drain straps
 set yBD   -2.8     ;# booster drain straps (GN, GP): n-wells on IN and SP kept 1.8 apart (NW.b1)
-set railw  0.8     ;# supply rail width
+
 set mimgap 1.0     ;# between the MIMs' Metal5 plates
 set rgap   0.3     ;# between resistor rings, each contacted on both sides (LU.d1)
 set tgap   0.7     ;# from an nmos ring (thick gate oxide) to a resistor's ring (TGO.b)
+set railw  2.0     ;# supply rails: 1.95 mA at the east end
+set inw    2.9     ;# IN's way down between the boosters, Metal3 and Metal4
+set in2    0.6     ;# and Metal2, where the top joins BG to it
+set yINb  -0.55    ;# IN strap's lower edge, clear of the BG line's vias
+set yINt   0.6     ;# its upper edge, just under the CG gate strips
 
 load $top -silent
 drc off
+
+# via1 along the fingers: the generator's drain keys set the even columns (sources here, at the
+# bottom: "+" counts from there), its source keys the odd ones (drains, from the top). IN's sources
+# 80% of the finger, the other sources 75%, the drains 20%: drains covered whole run beside the
+# sources' Metal2 along every finger, which cost 0.09 GHz of the core's WR bandwidth at ss_hot for
+# nothing that a node of ~1 kohm needs (doc/core.md)
+set vfull {viadrn 100 viasrc 100}
+set vmain {viadrn +80 viasrc -20}
+set vbst  {viadrn +75 viasrc -20}
+set vmf   $vbst
+
+# a mos's source (0) or drain (1) columns to a Metal2 strap at ys, w wide (0: none), their via1
+# covering the fraction cov of each finger from the strap's end: the last column logged, with its
+# via1 stack and the Metal1 that carries the rest of the finger's current to it, the others the
+# same wire at the same current; the strap carries the whole
+proc tocols {d x y ys parity {w 0.3} {cw 0.3} {cov 1.0}} {
+    set e [expr {[wf $d] / 2.0 - 0.03}]
+    set yc [expr {$ys > $y ? $y + $e : $y - $e}]
+    set nf [dict get $d nf]
+    set n [expr {max(1, int(($cov * ([wf $d] - 0.16) + 0.21) / 0.41))}]
+    set last [expr {$nf - ($nf - $parity) % 2}]
+    set p $::path
+    share [expr {$nf > 1 ? 2.0 * $::pathI / $nf : $::pathI}] {
+        if {$cov < 1.0} {
+            share [expr {$::pathI * (1.0 - $cov)}] { wire metal1 [expr {(1.0 - $cov) * [wf $d]}] 0.26 }
+        }
+        logel via via1 "$n cuts, a finger" [expr {$::rcut / $n}] [expr {$n * $::icut / $::margin}]
+        vw metal2 [col $d $x $last] $yc $ys $cw
+        set ::path ""
+        for {set k $parity} {$k < $last} {incr k 2} { vw metal2 [col $d $x $k] $yc $ys $cw }
+        set ::path $p
+    }
+    if {$w > 0} { hw metal2 $ys [col $d $x $parity] [col $d $x $last] $w }
+}
+# the generator's via1 row on a resistor head, logged
+proc headvia {r} {
+    set n [cuts [expr {[dict get $r w] - 0.14}] 0.37]
+    logel via via1 "$n cuts, a head" [expr {$::rcut / $n}] [expr {$n * $::icut / $::margin}]
+}
+# stacked layers in parallel, drawn from a to b exactly: each checked in a path of its own at an
+# equal share of the current, the parallel resistance logged once in the current path
+proc stackw {dir layers at a b w} {
+    set p $::path
+    set i $::pathI
+    set g 0.0
+    set lim 0.0
+    foreach ly $layers {
+        set ::path "$p/$ly"
+        set ::pathI [expr {$i / [llength $layers]}]
+        if {$dir eq "h"} {
+            rect $ly $a [expr {$at - $w / 2.0}] $b [expr {$at + $w / 2.0}]
+        } else {
+            rect $ly [expr {$at - $w / 2.0}] $a [expr {$at + $w / 2.0}] $b
+        }
+        wire $ly [expr {abs($b - $a)}] $w
+        set g [expr {$g + $w / ([dict get $::rsq $ly] * max(abs($b - $a), 0.01))}]
+        set lim [expr {$lim + [imax $ly $w]}]
+    }
+    set ::path $p
+    set ::pathI $i
+    logel wire [join $layers +] [format "%.2f x %.2f um" [expr {abs($b - $a)}] $w] [expr {1.0 / $g}] $lim
+}
+# a shared stretch of wire logged again in a branch's path, so that each branch's sum runs from the
+# port
+proc relog {from to} {
+    foreach e [lsearch -all -inline -index 0 $::plog $from] { lappend ::plog [lreplace $e 0 0 $to] }
+}
+# a via box of n x m cuts, 0.05 um over the least size on each side for the end-cap enclosures
+proc vbox {layers x y nx {ny ""}} {
+    if {$ny eq ""} { set ny $nx }
+    via $layers $x $y [expr {[vlen $nx] + 0.1}] [expr {[vlen $ny] + 0.1}]
+}
 
 # ============================================================================================
 # Main pair: M_N (left) and M_P (right) of IN. Sources down to the IN strap at y = 0.
@@ -71,22 +148,44 @@ set yMN [expr {[wf $mn] / 2.0 + $strap}]
 set yMP [expr {[wf $mp] / 2.0 + $strap}]
 set xMN [expr {-$cgap - [ring $mn]}]
 set xMP [expr {$cgap + [well $mp]}]
-mos mn sg13_hv_nmos $mn $xMN $yMN $viaends
+path dev.mn 0.72
+mos mn sg13_hv_nmos $mn $xMN $yMN $vmain
+endpath
 # M_P: 15 um wide ring; a short contact row in the middle of its top and bottom sides keeps every
 # part of the tie within 6 um of a contact (LU.d), clear of the gate's way out.
-mos mp sg13_hv_pmos $mp $xMP $yMP [dict merge $viaends {gtc 1 gbc 1 tbcov 20}]
-# IN: both sources and M_P's well tie (its ring's left side, nearest IN) on one Metal2 strap.
-tostrap $mn $xMN $yMN 0 0
-tostrap $mp $xMP $yMP 0 0
+path dev.mp 0.74
+mos mp sg13_hv_pmos $mp $xMP $yMP [dict merge $vmain {gtc 1 gbc 1 tbcov 20}]
+endpath
+# IN: M_P's sources to M_N's on a strap of Metal2, Metal3 and Metal4 joined by via arrays along it,
+# with M_P's well tie (its ring's left side, nearest IN). Each side is a path from x = 0, where the
+# way down to the port leaves.
+set yIN [expr {($yINb + $yINt) / 2.0}]
+set hIN [expr {$yINt - $yINb}]
+set xINl [col $mn $xMN 0]
+set xINr [col $mp $xMP [dict get $mp nf]]
+path IN.mp 0.74
+tocols $mp $xMP $yMP $yINt 0 0 0.3 0.8
+stackw h {metal2 metal3 metal4} $yIN 0 [expr {$xINr + 0.15}] $hIN
+endpath
+path IN.mn 0.74
+tocols $mn $xMN $yMN $yINt 0 0 0.3 0.8
+stackw h {metal2 metal3 metal4} $yIN 0 [expr {$xINl - 0.15}] $hIN
+endpath
+foreach v {via2 via3} {
+    rect $v [expr {$xINl - 0.1}] [expr {$yINb + 0.05}] [expr {$xINr + 0.1}] [expr {$yINt - 0.05}]
+}
 set xMPtie [expr {$xMP - [half $mp] - 0.51}]
 vw metal1 $xMPtie 0 [expr {$yMP - [wf $mp] / 2.0}] 0.16
 via $up2 $xMPtie 0 0.3
-hw metal2 0 [col $mn $xMN 0] [col $mp $xMP 0]
 # Drains: OUTN above M_N, P above M_P.
 set yOUTN1 [expr {$yMN + [wf $mn] / 2.0 + $strap}]
 set yP [expr {$yMP + [wf $mp] / 2.0 + $strap}]
-tostrap $mn $xMN $yMN $yOUTN1 1
-tostrap $mp $xMP $yMP $yP 1
+path OUTN.mn 0.72
+tocols $mn $xMN $yMN $yOUTN1 1 0.8 0.3 0.2
+endpath
+path P.mp 0.74
+tocols $mp $xMP $yMP $yP 1 1.0 0.3 0.2
+endpath
 
 # ============================================================================================
 # Boosters: MBN (left) and MBP (right), mirror images about IN, drains up to GN / GP at yBD.
@@ -95,14 +194,30 @@ set yMBN [expr {$yBD - $strap - [wf $mbn] / 2.0}]
 set yMBP [expr {$yBD - $strap - [wf $mbp] / 2.0}]
 set xMBP [expr {$cgap + [well $mbp]}]
 set xMBN [expr {-$xMBP}]
-mos mbn sg13_hv_nmos $mbn $xMBN $yMBN $viaends
-mos mbp sg13_hv_pmos $mbp $xMBP $yMBP $viaends
-tostrap $mbn $xMBN $yMBN $yBD 1
-tostrap $mbp $xMBP $yMBP $yBD 1
+path dev.mbn 0.61
+mos mbn sg13_hv_nmos $mbn $xMBN $yMBN $vbst
+endpath
+path dev.mbp 0.28
+mos mbp sg13_hv_pmos $mbp $xMBP $yMBP $vbst
+endpath
 set ySN [expr {$yMBN - [wf $mbn] / 2.0 - $strap}]
 set ySP [expr {$yMBP - [wf $mbp] / 2.0 - $strap}]
-tostrap $mbn $xMBN $yMBN $ySN 0
-tostrap $mbp $xMBP $yMBP $ySP 0
+path GN 0.61
+tocols $mbn $xMBN $yMBN $yBD 1 0.7 0.2 0.2
+endpath
+path GP 0.28
+tocols $mbp $xMBP $yMBP $yBD 1 0.5 0.2 0.2
+endpath
+# SN: the strap narrows at MBN's inner end, where it meets IN's way down; MBN's source columns
+# stay 0.2 um wide for the same reason
+path SN 0.61
+tocols $mbn $xMBN $yMBN $ySN 0 0 0.2 0.75
+share [expr {0.61 / 6}] { hw metal2 $ySN [col $mbn $xMBN 4] [col $mbn $xMBN 6] 0.3 }
+hw metal2 $ySN [col $mbn $xMBN 0] [col $mbn $xMBN 4] 0.8
+endpath
+path SP 0.28
+tocols $mbp $xMBP $yMBP $ySP 0 0.3 0.2 0.75
+endpath
 # BG: each booster's gate from its innermost finger up to the BG line; the two stubs sit at
 # -x and +x, so that the line is equally long to either gate from its centre.
 set xBG [expr {[col $mbp $xMBP 0] + [pitch $mbp] / 2.0}]
@@ -119,11 +234,30 @@ via $up2 $xGN $yBD 0.3
 via $up2 $xGP $yBD 0.3
 stub $xGN [strip $mn $yMN -1] $yBD
 stub $xGP [strip $mp $yMP -1] $yBD
-# MBP's well (its ring, left side) on its source strap SP.
 set xMBPtie [expr {$xMBP - [half $mbp] - 0.51}]
+# MBP's well (its ring, left side) on its source strap SP, the via clear of IN's way down
 vw metal1 $xMBPtie $ySP [expr {$yMBP - [wf $mbp] / 2.0}] 0.16
-via $up2 $xMBPtie $ySP 0.3
-hw metal2 $ySP $xMBPtie [col $mbp $xMBP 0]
+hw metal1 $ySP $xMBPtie [col $mbp $xMBP 0]
+via $up2 [col $mbp $xMBP 0] $ySP 0.3
+
+# IN's way down to its port at the south edge, between the boosters: Metal2 and Metal4 from the
+# strap, Metal3 below the BG line, joined by via arrays along their length.
+set yS [expr {$yBD - [dict get $rsn l] - 2.0}]   ;# below R_SN's ring
+set yM3t [expr {$yBG - 0.15 - 0.3}]
+set g 0.0
+foreach {ly w y2} [list metal2 $in2 $yINb metal3 $inw $yM3t metal4 $inw $yINb] {
+    path IN.pin/$ly 0
+    rect $ly [expr {-$w / 2.0}] $yS [expr {$w / 2.0}] $y2
+    wire $ly [expr {$y2 - $yS}] $w
+    set g [expr {$g + $w / ([dict get $rsq $ly] * ($y2 - $yS))}]
+}
+path IN.pin 0
+logel wire metal2+metal3+metal4 [format "%.2f um, %.1f/%.1f/%.1f wide" [expr {$yINb - $yS}] $in2 $inw $inw] [expr {1.0 / $g}] 0
+endpath
+relog IN.pin IN.mp
+relog IN.pin IN.mn
+rect via2 [expr {-$in2 / 2.0}] [expr {$yS + 0.05}] [expr {$in2 / 2.0}] [expr {$yM3t - 0.05}]
+rect via3 [expr {-$inw / 2.0 + 0.05}] [expr {$yS + 0.05}] [expr {$inw / 2.0 - 0.05}] [expr {$yM3t - 0.05}]
 
 # ============================================================================================
 # Mf row over IN: dummy | Mf/2 | replica | Mf/2 | dummy, rings abutting, P below, OUTN above.
@@ -140,21 +274,31 @@ set xFb [expr {-$xFa}]
 set xDL [expr {$xFa - [ring $mfh] - [ring $dum]}]
 set xDR [expr {-$xDL}]
 mos dummy_l sg13_hv_nmos $dum $xDL $yF $rowopt
-mos mf_a    sg13_hv_nmos $mfh $xFa $yF [dict merge $rowopt $viaends]
-mos mf_rep  sg13_hv_nmos $mfr 0 $yF [dict merge $rowopt $viaends]
-mos mf_b    sg13_hv_nmos $mfh $xFb $yF [dict merge $rowopt $viaends]
+path dev.mf 0.14
+mos mf_a    sg13_hv_nmos $mfh $xFa $yF [dict merge $rowopt $vmf]
+endpath
+path dev.mfr 0.054
+mos mf_rep  sg13_hv_nmos $mfr 0 $yF [dict merge $rowopt $vmf]
+endpath
+path dev.mf 0.14
+mos mf_b    sg13_hv_nmos $mfh $xFb $yF [dict merge $rowopt $vmf]
+endpath
 mos dummy_r sg13_hv_nmos $dum $xDR $yF $rowopt
 # P: the sources of both halves and of the replica down to M_P's drain strap.
-tostrap $mfh $xFa $yF $yP 0
-tostrap $mfr 0 $yF $yP 0
-tostrap $mfh $xFb $yF $yP 0
-hw metal2 $yP [col $mfh $xFa 0] [col $mp $xMP 1]
+path P.mf 0.33
+share 0.14 { tocols $mfh $xFa $yF $yP 0 0.5 0.3 0.75 }
+share 0.054 { tocols $mfr 0 $yF $yP 0 0.5 0.3 0.75 }
+share 0.14 { tocols $mfh $xFb $yF $yP 0 0.5 0.3 0.75 }
+hw metal2 $yP [col $mfh $xFa 0] [col $mp $xMP 1] 1.0
+endpath
 # OUTN: Mf's drains up to a strap, which runs left to the OUTN column.
 set yOUTN2 [expr {$yF + [wf $mf] / 2.0 + $strap}]
 set xOUTN [expr {$xDL - [ring $dum] - 0.8}]
-tostrap $mfh $xFa $yF $yOUTN2 1
-tostrap $mfh $xFb $yF $yOUTN2 1
+path OUTN.mf 0.28
+share 0.14 { tocols $mfh $xFa $yF $yOUTN2 1 0.3 0.3 0.2 }
+share 0.14 { tocols $mfh $xFb $yF $yOUTN2 1 0.3 0.3 0.2 }
 hw metal2 $yOUTN2 $xOUTN [col $mfh $xFb 1]
+endpath
 # The replica, diode-connected in Metal1 at its top: drain column up into its gate strip.
 set xRd [col $mfr 0 1]
 set yFt [expr {$yF + [wf $mfr] / 2.0}]
@@ -188,8 +332,8 @@ set yDR [dummy_to $xDR 0]
 
 # ============================================================================================
 # Resistors, rppd, all vertical; rings abutting, each contacted on its left side.
-# 2 um wide: R_sN R_N over the N side, R_P R_sP over the P side, mirror images; their lower
-# ends are OUTN and P, straight above the OUTN and P columns.
+# R_sN R_N over the N side, R_P R_sP over the P side, mirror images; their lower ends are OUTN
+# and P, straight above the OUTN and P columns.
 # ============================================================================================
 set yR0 [expr {$yF + [wf $mf] / 2.0 + 0.74 + 0.56}]
 proc ryc {r y0} { expr {$y0 + [dict get $r l] / 2.0 + 1.14} }
@@ -197,27 +341,54 @@ set xRN $xOUTN
 set xRsN [expr {$xRN - [rring $rn] - $rgap - [rring $rsn2]}]
 set xRP [expr {-$xOUTN}]
 set xRsP [expr {$xRP + [rring $rp] + $rgap + [rring $rsp2]}]
+path dev.rn 0.93
 res rn   rppd $rn   $xRN  [ryc $rn $yR0]
+endpath
+path dev.rsn2 0.49
 res rsn2 rppd $rsn2 $xRsN [ryc $rsn2 $yR0]
+endpath
+path dev.rp 1.01
 res rp   rppd $rp   $xRP  [ryc $rp $yR0]
+endpath
+path dev.rsp2 0.41
 res rsp2 rppd $rsp2 $xRsP [ryc $rsp2 $yR0]
+endpath
 set xDAl [expr {$xRsN - [rring $rsn2] - $rgap - [rring $rsn2]}]
 set xDAr [expr {-$xDAl}]
 rdummy rdum_al rppd $rsn2 $xDAl [ryc $rsn2 $yR0]
 rdummy rdum_ar rppd $rsp2 $xDAr [ryc $rsp2 $yR0]
+# lower heads (OUTN, P) at yRb, upper heads at yR0 + 0.9 + l + 0.48
 set yRb [expr {$yR0 + 1.14 - 0.24}]
-vw metal2 $xOUTN $yOUTN1 $yRb
-hw metal2 $yRb $xRsN $xOUTN
-vw metal2 $xRP $yP $yRb
-hw metal2 $yRb $xRP $xRsP
+proc yRt {r} { expr {$::yRb + [dict get $r l] + 0.48} }
+path OUTN 1.01
+share 0.72 { vw metal2 $xOUTN $yOUTN1 $yOUTN2 1.1 }
+vw metal2 $xOUTN $yOUTN2 $yRb 1.1
+headvia $rn
+endpath
+path OUTN.rsn2 0.49
+hw metal2 $yRb $xRsN $xOUTN 0.5
+headvia $rsn2
+endpath
+path P 1.01
+vw metal2 $xRP $yP $yRb 1.1
+headvia $rp
+endpath
+path P.rsp2 0.41
+hw metal2 $yRb $xRP $xRsP 0.5
+headvia $rsp2
+endpath
 # R_FG (rhigh) between them over the replica: VBF below, VBFG above.
 set xFGt [expr {$xGa}]
 set yFG [ryc $rfg [expr {$yVBFG + 0.4}]]
 res rfg rhigh $rfg 0 $yFG
 set yFGb [expr {$yFG - [rpad $rfg]}]
 set yFGt [expr {$yFG + [rpad $rfg]}]
-via {via2} $xRd [expr {$yFt - 0.6}]
-vw metal3 $xRd [expr {$yFt - 0.6}] $yFGb
+set yVF 15.0                                ;# on VBF's Metal3, below R_FG
+path VBF 0.054
+via {via2} $xRd [expr {$yFt - 0.6}] 0.4 [expr {[vlen 2] + 0.1}]
+vw metal3 $xRd [expr {$yFt - 0.6}] $yVF
+endpath
+vw metal3 $xRd $yVF $yFGb
 hw metal3 $yFGb 0 $xRd 0.4
 via {via2} 0 $yFGb
 via $up3 $xFGt $yVBFG
@@ -225,21 +396,32 @@ vw metal3 $xFGt $yVBFG $yFGt
 hw metal3 $yFGt $xFGt 0 0.4
 via {via2} 0 $yFGt
 
-# 1 um wide: R_SN R_BN left of MBN, R_BP R_SP right of M_P, each booster's load ending on its
-# drain strap (GN, GP) at yBD.
+# 2 um wide: R_SN R_BN left of MBN, each booster's load ending on its drain strap (GN) at yBD;
+# 1 um wide: R_BP R_SP right of M_P, likewise on GP.
 set xDBi [expr {$xMBN - [ring $mbn] - $tgap - [rring $rbn]}]
 set xRBN [expr {$xDBi - [rring $rbn] - $rgap - [rring $rbn]}]
 set xRSN [expr {$xRBN - [rring $rbn] - $rgap - [rring $rsn]}]
 set xDBo [expr {$xRSN - [rring $rsn] - $rgap - [rring $rsn]}]
 set yRBN [expr {$yBD - [rpad $rbn]}]
+set yRSN [expr {$yBD - [rpad $rsn]}]
 rdummy rdum_bi rppd $rbn $xDBi $yRBN
+path dev.rbn 0.61
 res rbn rppd $rbn $xRBN $yRBN
-res rsn rppd $rsn $xRSN [expr {$yBD - [rpad $rsn]}]
-rdummy rdum_bo rppd $rsn $xDBo [expr {$yBD - [rpad $rsn]}]
-hw metal2 $yBD [col $mbn $xMBN 1] $xRBN
+endpath
+path dev.rsn 0.61
+res rsn rppd $rsn $xRSN $yRSN
+endpath
+rdummy rdum_bo rppd $rsn $xDBo $yRSN
+path GN 0.61
+hw metal2 $yBD [col $mbn $xMBN 1] $xRBN 0.7
+headvia $rbn
+endpath
 set ySNr [expr {$yBD - 2 * [rpad $rsn]}]
-vw metal2 $xRSN $ySNr $ySN
-hw metal2 $ySN $xRSN [col $mbn $xMBN 0]
+path SN 0.61
+headvia $rsn
+vw metal2 $xRSN $ySNr $ySN 0.8
+hw metal2 $ySN $xRSN [col $mbn $xMBN 0] 0.8
+endpath
 set xDCi [expr {$xMP + [well $mp] + 0.3 + [rring $rbp]}]
 set xRBP [expr {$xDCi + [rring $rbp] + $rgap + [rring $rbp]}]
 set xRSP [expr {$xRBP + [rring $rbp] + $rgap + [rring $rsp]}]
@@ -247,12 +429,22 @@ set xDCo [expr {$xRSP + [rring $rsp] + $rgap + [rring $rsp]}]
 set yRBP [expr {$yBD + [rpad $rbp]}]
 set yRSP [expr {$yBD + [rpad $rsp]}]
 rdummy rdum_ci rppd $rbp $xDCi $yRBP
+path dev.rbp 0.28
 res rbp rppd $rbp $xRBP $yRBP
+endpath
+path dev.rsp 0.28
 res rsp rppd $rsp $xRSP $yRSP
+endpath
 rdummy rdum_co rppd $rsp $xDCo $yRSP
-hw metal2 $yBD [col $mbp $xMBP 1] $xRBP
-vw metal2 $xRSP $yBD $ySP
-hw metal2 $ySP $xRSP [col $mbp $xMBP 0]
+path GP 0.28
+hw metal2 $yBD [col $mbp $xMBP 1] $xRBP 0.5
+headvia $rbp
+endpath
+path SP 0.28
+headvia $rsp
+vw metal2 $xRSP $yBD $ySP 0.5
+hw metal2 $ySP $xRSP [col $mbp $xMBP 0] 0.5
+endpath
 
 # ============================================================================================
 # Range switches at the rail ends of R_sN and R_sP.
@@ -260,27 +452,34 @@ hw metal2 $ySP $xRSP [col $mbp $xMBP 0]
 # SWN's n-well (VDD) clear of R_N's ring (NW.f), its drain column over R_sN's upper end.
 set xSWN [expr {min($xRsN, $xRN - [rring $rn] - 0.4 - [well $swn])}]
 set ySWN [expr {[ryc $rsn2 $yR0] + [dict get $rsn2 l] / 2.0 + 1.14 + 0.31 + [wf $swn] / 2.0 + 1.36}]
-mos swn sg13_hv_pmos $swn $xSWN $ySWN
-vw metal2 [col $swn $xSWN 1] [expr {$ySWN - [wf $swn] / 2.0 + 0.03}] [expr {$yRb + [dict get $rsn2 l] + 0.48}]
 set ySWNs [expr {$ySWN + [wf $swn] / 2.0 + $strap}]
-tostrap $swn $xSWN $ySWN $ySWNs 0
+path dev.swn 0.49
+mos swn sg13_hv_pmos $swn $xSWN $ySWN $vfull
+endpath
+path SWN 0.49
+vw metal2 [col $swn $xSWN 1] [expr {$ySWN - [wf $swn] / 2.0 + 0.03}] [yRt $rsn2] 0.5
+headvia $rsn2
+endpath
 set xt [expr {$xSWN - [half $swn] - 0.51}]
 vw metal1 $xt $ySWN $ySWNs 0.16
 via $up2 $xt $ySWNs 0.3
-hw metal2 $ySWNs $xt $xSWN
+hw metal2 $ySWNs $xt [col $swn $xSWN 0]
 set yRB [expr {$ySWNs + 1.3}]
 set xRB [gate $swn $xSWN $ySWN 1 0 $yRB]
 
 # SWP's thick gate oxide clear of R_sP's ring (TGO.b)
 set ySWP [expr {[ryc $rsp2 $yR0] + [dict get $rsp2 l] / 2.0 + 1.14 + 0.6 + [wf $swp] / 2.0 + 0.74}]
-mos swp sg13_hv_nmos $swp $xRsP $ySWP
-vw metal2 [col $swp $xRsP 1] [expr {$ySWP - [wf $swp] / 2.0 + 0.03}] [expr {$yRb + [dict get $rsp2 l] + 0.48}]
 set ySWPs [expr {$ySWP + [wf $swp] / 2.0 + $strap}]
-tostrap $swp $xRsP $ySWP $ySWPs 0
+path dev.swp 0.41
+mos swp sg13_hv_nmos $swp $xRsP $ySWP $vfull
+endpath
+path SWP 0.41
+vw metal2 [col $swp $xRsP 1] [expr {$ySWP - [wf $swp] / 2.0 + 0.03}] [yRt $rsp2] 0.5
+headvia $rsp2
+endpath
 set xt [expr {$xRsP - [half $swp] - 0.51}]
 vw metal1 $xt $ySWP $ySWPs 0.16
 via $up2 $xt $ySWPs 0.3
-hw metal2 $ySWPs $xt [col $swp $xRsP 0]
 set yRA [expr {$ySWPs + 0.53}]
 set xRA [gate $swp $xRsP $ySWP 1 0 $yRA]
 
@@ -292,56 +491,83 @@ set xVDDL [expr {min($xSWN - [well $swn], $xDBo - [rring $rsn], $xDAl - [rring $
 set xVSSL [expr {$xVDDL - 1.4}]
 set xVDDR [expr {max($xDCo + [rring $rsp], $xDAr + [rring $rsp2]) + 1.0}]
 set xVSSR [expr {$xVDDR + 1.4}]
-set yVDDT [expr {max($ySWNs, $ySWPs, $yFGt + 0.9) + 1.0}]
-set yVSST [expr {$yVDDT + 1.6}]
-# left: R_BN's lower end (VDD), R_SN's upper end (VSS)
+set yVDDT [expr {max($ySWNs, $ySWPs, $yFGt + 1.5) + 1.6}]
+set yVSST [expr {$yVDDT + 2.3}]
+# left: R_BN's lower end (VDD), R_SN's upper end (VSS), both up to the rails
 set yRBNb [expr {$yRBN - [rpad $rbn]}]
-via {via2} $xRBN $yRBNb 0.3
-hw metal3 $yRBNb $xRBN $xVDDL
-via {via3} $xVDDL $yRBNb
-vw metal4 $xVDDL $yRBNb $yVDDT $railw
-hw metal2 $yBD [expr {$xRBN - 1.06}] $xVSSL
-via {via1} [expr {$xRSN - 1.06}] $yBD 0.3
-via {via1} [expr {$xDBo - 1.06}] $yBD 0.3
-via {via1} [expr {$xRBN - 1.06}] $yBD 0.3
-hw metal1 $yMBN [expr {$xRBN + 1.06}] [ringx $mbn $xMBN -1] 0.16
-via {via2} $xVSSL $yBD
-vw metal3 $xVSSL $yBD $yVSST $railw
+path VDD.rbn 0.61
+headvia $rbn
+vbox {via2} $xRBN $yRBNb 4 2
+hw metal3 $yRBNb $xRBN $xVDDL 0.8
+vbox via3 $xVDDL $yRBNb 2
+vw metal4 $xVDDL $yRBNb $yVDDT 0.8
+endpath
+path VSS.rsn 0.61
+headvia $rsn
+hw metal2 $yBD $xRSN $xVSSL 0.8
+vbox via2 $xVSSL $yBD 2
+vw metal3 $xVSSL $yBD $yVSST 1.2
+endpath
+# ring ties along the same line: R_SN's and the outer dummy's rings, and R_BN's
+hw metal2 $yBD [rringx $rsn $xRSN 1] [rringx $rbn $xRBN -1]
+foreach x [list [rringx $rsn $xRSN -1] [rringx $rsn $xDBo -1] [rringx $rbn $xRBN -1]] {
+    via {via1} $x $yBD 0.3
+}
+hw metal1 $yMBN [rringx $rbn $xRBN 1] [ringx $mbn $xMBN -1] 0.16
 # right: R_BP's upper end and ring (VSS), R_SP's upper end (VDD)
 set yRBPt [expr {$yRBP + [rpad $rbp]}]
 set yRSPt [expr {$yRSP + [rpad $rsp]}]
-hw metal2 $yRBPt [expr {$xDCi - 1.06}] $xVSSR
-via {via1} [expr {$xDCi - 1.06}] $yRBPt 0.3
-via {via1} [expr {$xDCo - 1.06}] $yRBPt 0.3
-via {via1} [expr {$xRBP - 1.06}] $yRBPt 0.3
-via {via1} [expr {$xRSP - 1.06}] $yRBPt 0.3
-via {via2} $xVSSR $yRBPt
-vw metal3 $xVSSR $yRBPt $yVSST $railw
-hw metal2 $yRSPt $xRSP $xVDDR
-via {via2 via3} $xVDDR $yRSPt
-vw metal4 $xVDDR $yRSPt $yVDDT $railw
+path VSS.rbp 0.28
+headvia $rbp
+hw metal2 $yRBPt $xRBP $xVSSR 0.5
+vbox via2 $xVSSR $yRBPt 2
+vw metal3 $xVSSR $yRBPt $yVSST 0.8
+endpath
+hw metal2 $yRBPt [rringx $rbp $xDCi -1] $xRBP
+foreach x [list [rringx $rbp $xDCi -1] [rringx $rsp $xDCo -1] [rringx $rbp $xRBP -1] [rringx $rsp $xRSP -1]] {
+    via {via1} $x $yRBPt 0.3
+}
+path VDD.rsp 0.28
+headvia $rsp
+hw metal2 $yRSPt $xRSP $xVDDR 0.5
+vbox {via2 via3} $xVDDR $yRSPt 2
+vw metal4 $xVDDR $yRSPt $yVDDT 0.8
+endpath
 # top: R_N and SWN to VDD, R_P and SWP to VSS
-vw metal2 $xRN [expr {[ryc $rn $yR0] + [rpad $rn]}] $yVDDT
-via {via2 via3} $xRN $yVDDT
-vw metal2 $xSWN $ySWNs $yVDDT
-via {via2 via3} $xSWN $yVDDT
-vw metal2 $xRP [expr {[ryc $rp $yR0] + [rpad $rp]}] $yVSST
-via {via2} $xRP $yVSST
-vw metal2 [col $swp $xRsP 0] $ySWPs $yVSST
-via {via2} [col $swp $xRsP 0] $yVSST
+path VDD.rn 0.93
+headvia $rn
+vw metal2 $xRN [yRt $rn] $yVDDT 1.0
+vbox {via2 via3} $xRN $yVDDT 3
+endpath
+path VDD.swn 0.49
+tocols $swn $xSWN $ySWN $ySWNs 0 0.5 0.5
+vw metal2 $xSWN $ySWNs $yVDDT 0.5
+vbox {via2 via3} $xSWN $yVDDT 2
+endpath
+path VSS.rp 1.01
+headvia $rp
+vw metal2 $xRP [yRt $rp] $yVSST 1.1
+vbox via2 $xRP $yVSST 3
+endpath
+path VSS.swp 0.41
+tocols $swp $xRsP $ySWP $ySWPs 0 0.5 0.5
+vw metal2 [col $swp $xRsP 0] $ySWPs $yVSST 0.5
+vbox via2 [col $swp $xRsP 0] $yVSST 2
+endpath
+hw metal2 $ySWPs [expr {$xRsP - [half $swp] - 0.51}] [col $swp $xRsP 0]
 # ring ties to the VSS verticals, in Metal1
 hw metal1 $yMN [expr {$xMN - [half $mn] - 0.51}] $xVSSL
 via $up3 $xVSSL $yMN
 hw metal1 $yF [expr {$xDL - [half $dum] - 0.51}] $xVSSL
 via $up3 $xVSSL $yF
 set yt [ryc $rsn2 $yR0]
-hw metal1 $yt [expr {$xRN - [dict get $rn w] / 2.0 - 0.56}] $xVSSL
+hw metal1 $yt [rringx $rn $xRN -1] $xVSSL
 via $up3 $xVSSL $yt
 set yt [expr {[ryc $rsp2 $yR0] - 2.0}]
-hw metal1 $yt [expr {$xRP - [dict get $rp w] / 2.0 - 0.56}] $xVSSR
+hw metal1 $yt [rringx $rp $xRP -1] $xVSSR
 via $up3 $xVSSR $yt
 # R_FG's ring to R_N's
-hw metal1 [expr {$yFG - 1.5}] [expr {-[dict get $rfg w] / 2.0 - 0.56}] [expr {$xRN - [dict get $rn w] / 2.0 - 0.56}]
+hw metal1 [expr {$yFG - 1.5}] [expr {-[dict get $rfg w] / 2.0 - 0.56}] [rringx $rn $xRN 1]
 
 # ============================================================================================
 # MIMs along the top edge: C_SN over the N side, C_FG over IN, C_SP over the P side.
@@ -368,7 +594,7 @@ mim c_fg 0
 mim c_sp $xCP
 # C_FG: top plate VBFG, bottom VSS
 topplate $xFGt
-set yV [expr {$yVDDT - 1.0}]
+set yV [expr {$yVDDT - $railw / 2.0 - 0.7}]
 vw metal3 $xFGt $yFGt $yV
 via {via3 via4} $xFGt $yV
 vw metal5 $xFGt $yV $yTV 0.6
@@ -389,16 +615,28 @@ hw metal5 $ySP $xRSP $xSP 0.6
 vw metal5 $xSP $ySP $yTV 0.6
 hw metal5 $yDR $xSP $xDR 0.6
 tovss $xCP
-# the rails, joining the verticals and reaching the MIMs' taps
-hw metal4 $yVDDT $xVDDL $xVDDR $railw
-hw metal3 $yVSST [expr {-$xCP}] $xCP $railw
+# the rails, joining the verticals and reaching the MIMs' taps; each carries what its loads
+# draw, the whole at the east end
+set xW [expr {-$xCP - $cw / 2.0 - 0.6}]   ;# the MIMs' outer edge
+set xE [expr {-$xW}]
+set xRe [expr {$xE - $railw / 2.0}]
+path VDD.rail 1.90
+hw metal4 $yVDDT $xVDDR $xRe $railw
+share 1.62 { hw metal4 $yVDDT $xRN $xVDDR $railw }
+share 1.10 { hw metal4 $yVDDT $xSWN $xRN $railw }
+share 0.61 { hw metal4 $yVDDT $xVDDL $xSWN $railw }
+endpath
+path VSS.rail 1.95
+hw metal3 $yVSST $xVSSR $xRe $railw
+share 1.67 { hw metal3 $yVSST [col $swp $xRsP 0] $xVSSR $railw }
+share 1.26 { hw metal3 $yVSST $xRP [col $swp $xRsP 0] $railw }
+share 0.61 { hw metal3 $yVSST $xVSSL $xRP $railw }
+endpath
+hw metal3 $yVSST [expr {-$xCP}] $xVSSL $railw
 port VDD metal4 [expr {($xVDDL + $xRN) / 2.0}] $yVDDT
 port VSS metal3 [expr {($xVSSL - $xCP) / 2.0}] $yVSST
 
 # edge ports: OUTN, RANGEB and RANGE west; VBF and IN south; the rails east
-set xW [expr {-$xCP - $cw / 2.0 - 0.6}]   ;# the MIMs' outer edge
-set xE [expr {-$xW}]
-set yS -11.4                                ;# below the SN strap
 set yON 13.0                                ;# between the VSS ties at yF and R_N's row
 hw metal2 $yON [expr {$xW + 0.15}] $xOUTN
 port OUTN metal2 [expr {$xW + 0.3}] $yON
@@ -406,16 +644,17 @@ hw metal1 $yRB [expr {$xW + 0.15}] $xRB
 port RANGEB metal1 [expr {$xW + 0.3}] $yRB
 hw metal1 $yRA [expr {$xW + 0.15}] $xRA
 port RANGE metal1 [expr {$xW + 0.3}] $yRA
-set yVF 15.0                                ;# on VBF's Metal3, below R_FG
-set xVF -1.5                                ;# clear of IN's way down at x = 0
-via {via3} $xRd $yVF
-hw metal4 $yVF $xVF $xRd
-vw metal4 $xVF $yVF [expr {$yS + 0.15}]
+# VBF: down in Metal5 west of IN's way down, to Metal4 at its port
+set xVF [expr {-$inw / 2.0 - 1.6}]
+path VBF 0.054
+via {via3 via4} $xRd $yVF 0.4 [expr {[vlen 2] + 0.1}]
+hw metal5 $yVF $xVF $xRd
+vw metal5 $xVF $yVF [expr {$yS + 0.8}]
+via {via4} $xVF [expr {$yS + 0.8}] 0.4 [expr {[vlen 2] + 0.1}]
+endpath
+rect metal4 [expr {$xVF - 0.15}] $yS [expr {$xVF + 0.15}] [expr {$yS + 1.0}]
 port VBF metal4 $xVF [expr {$yS + 0.3}]
 port IN metal2 0 [expr {$yS + 0.3}]
-vw metal2 0 0 [expr {$yS + 0.15}]
-hw metal3 $yVSST $xCP [expr {$xE - 0.4}] $railw
-hw metal4 $yVDDT $xVDDR [expr {$xE - 0.4}] $railw
 
 # ring ties
 tie mn metal1 [ringx $mn $xMN -1] $yMN VSS

@@ -230,8 +230,12 @@ port BG metal3 0 $yBG
 # GN, GP: from the booster's drain strap straight up to the CG device's bottom gate strip.
 set xGN [expr {$xMN}]
 set xGP [expr {-$xMN}]
-via $up2 $xGN $yBD 0.3
-via $up2 $xGP $yBD 0.3
+path GN.gate 0
+vbox $up2 $xGN $yBD 2 1
+endpath
+path GP.gate 0
+vbox $up2 $xGP $yBD 2 1
+endpath
 stub $xGN [strip $mn $yMN -1] $yBD
 stub $xGP [strip $mp $yMP -1] $yBD
 set xMBPtie [expr {$xMBP - [half $mbp] - 0.51}]
@@ -285,17 +289,25 @@ mos mf_b    sg13_hv_nmos $mfh $xFb $yF [dict merge $rowopt $vmf]
 endpath
 mos dummy_r sg13_hv_nmos $dum $xDR $yF $rowopt
 # P: the sources of both halves and of the replica down to M_P's drain strap.
+# (the replica and the right half, nearer P's column, in paths of their own)
+path P.mfr 0.054
+tocols $mfr 0 $yF $yP 0 0.5 0.3 0.75
+endpath
+path P.mf_b 0.14
+tocols $mfh $xFb $yF $yP 0 0.5 0.3 0.75
+endpath
 path P.mf 0.33
 share 0.14 { tocols $mfh $xFa $yF $yP 0 0.5 0.3 0.75 }
-share 0.054 { tocols $mfr 0 $yF $yP 0 0.5 0.3 0.75 }
-share 0.14 { tocols $mfh $xFb $yF $yP 0 0.5 0.3 0.75 }
 hw metal2 $yP [col $mfh $xFa 0] [col $mp $xMP 1] 1.0
 endpath
 # OUTN: Mf's drains up to a strap, which runs left to the OUTN column.
 set yOUTN2 [expr {$yF + [wf $mf] / 2.0 + $strap}]
 set xOUTN [expr {$xDL - [ring $dum] - 0.8}]
+# (the left half, nearer the OUTN column, in a path of its own)
+path OUTN.mf_a 0.14
+tocols $mfh $xFa $yF $yOUTN2 1 0.3 0.3 0.2
+endpath
 path OUTN.mf 0.28
-share 0.14 { tocols $mfh $xFa $yF $yOUTN2 1 0.3 0.3 0.2 }
 share 0.14 { tocols $mfh $xFb $yF $yOUTN2 1 0.3 0.3 0.2 }
 hw metal2 $yOUTN2 $xOUTN [col $mfh $xFb 1]
 endpath

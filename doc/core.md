@@ -169,3 +169,13 @@ The whole IP, every cell extracted (`signoff sim signoff/ulltia_top.toml ac --co
 -3 dB 2.725 GHz before, 2.673 now (row 2.5); HG 1.916 and 1.887 GHz. The capacitance-only
 extraction sees the wider straps' capacitance, not the resistance they remove; no resistive run
 was made here. Area: 113.6 x 92.6 um, 10,520 um^2 (10,073 before).
+
+## Open: the booster-load fault
+
+tests/faults/booster_load_halved.patch (R_BN at half, schematic and layout) on this core: `signoff
+sim signoff/ulltia.toml ac` on a patched copy gave WR 3.47 (tt), 2.76 (ss_hot), 3.13 (ss_cold),
+4.01 (ff_cold) and 3.55 GHz (ff_hot): wr_bw does not fail. The old patch on commit 41d7581 gave
+0.43 GHz at tt. The faulted schematic operating points of both copies agree within 2 mV (core_op
+at tt: P 1.2607 and 1.2590 V, IN 1.6449 and 1.6446 V), with M_P at the edge of saturation, so the
+collapse of the older run rests on that edge; which of the two extracted operating points ngspice
+finds was not traced.

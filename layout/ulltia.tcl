@@ -14,7 +14,7 @@ set hch   4.0       ;# horizontal channel, buffer to the bias row
 set ringn 3.0       ;# ring, north and east sides
 set rings 6.0       ;# ring, south and west sides: every supply current meets the pins there
 set tk    1.0       ;# track pitch in a channel
-set inw   1.9       ;# IN, clear of VBF beside it
+set inw   2.9       ;# IN, as wide as the core's way down
 set bsx0  22.0      ;# buffer's supply strips in its own x: the west one's east edge,
 set bsx2  72.0      ;# the east one's west edge,
 set bsx1  94.1      ;# and its east edge

@@ -296,6 +296,10 @@ proc ds::infotable {} {
         {RANGE threshold} range_th th_v V min %.2f
         {RANGE pull-down current with RANGE at VDD} range_th ipd_ua uA max %.1f
         {rppd noise over an ideal resistor's of its resistance} rppd_noise rppd_noise_ratio {} max %.5f
+        {Bond wires (1 nH, 0.3 ohm on each supply pin): WR -3 dB point lost against an ideal supply} package wr_bw_loss_pct % max %.1f
+        {Bond wires: HG -3 dB point lost} package hg_bw_loss_pct % max %.1f
+        {Bond wires: rise of WR peaking} package wr_peaking_rise_db dB max %.2f
+        {Bond wires: supply resonance at the pins, its impedance} package supply_res_ohm ohm max %.0f
     }
     set lines {}
     foreach {label bench name unit how f} $spec {

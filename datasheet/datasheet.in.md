@@ -203,6 +203,29 @@ not follow the supply. The in-band figure with a quiet bias is a project row at 
 wr_ripple). The TIA is single-ended, with R_N and R_L to VDD: a pseudo-differential reference for
 the limiting amplifier is work beyond this IP.
 
+## Supply pins and bond wires
+
+VDD and VSS are the ring round the IP, labelled at its south-west corner, where the buffer's supply
+strips join it; four decoupling cells (~7 pF of gate oxide in series with a damping rppd,
+doc/decap.md) stand on the ring under the buffer and the core. With 1 nH and 0.3 ohm of bond wire
+on each of VDD and VSS, and the photodiode's cathode, IBIAS's source and the limiting amplifier on
+the board's quiet supplies (bench/package.sp, `make info`, extracted), against the same IP on an
+ideal supply:
+
+| Corner | WR -3 dB, ideal / bonded | Lost | WR peaking rise | HG -3 dB lost | Supply resonance |
+|---|---|---|---|---|---|
+| tt | {{info package wr_bw_ideal_ghz tt %.3f}} / {{info package wr_bw_bonded_ghz tt %.3f}} GHz | {{info package wr_bw_loss_pct tt %.1f}} % | {{info package wr_peaking_rise_db tt %.2f}} dB | {{info package hg_bw_loss_pct tt %.1f}} % | {{info package supply_res_ghz tt %.2f}} GHz, {{info package supply_res_ohm tt %.0f}} ohm |
+| ss_hot | {{info package wr_bw_ideal_ghz ss_hot %.3f}} / {{info package wr_bw_bonded_ghz ss_hot %.3f}} GHz | {{info package wr_bw_loss_pct ss_hot %.1f}} % | {{info package wr_peaking_rise_db ss_hot %.2f}} dB | {{info package hg_bw_loss_pct ss_hot %.1f}} % | {{info package supply_res_ghz ss_hot %.2f}} GHz, {{info package supply_res_ohm ss_hot %.0f}} ohm |
+| ss_cold | {{info package wr_bw_ideal_ghz ss_cold %.3f}} / {{info package wr_bw_bonded_ghz ss_cold %.3f}} GHz | {{info package wr_bw_loss_pct ss_cold %.1f}} % | {{info package wr_peaking_rise_db ss_cold %.2f}} dB | {{info package hg_bw_loss_pct ss_cold %.1f}} % | {{info package supply_res_ghz ss_cold %.2f}} GHz, {{info package supply_res_ohm ss_cold %.0f}} ohm |
+| ff_cold | {{info package wr_bw_ideal_ghz ff_cold %.3f}} / {{info package wr_bw_bonded_ghz ff_cold %.3f}} GHz | {{info package wr_bw_loss_pct ff_cold %.1f}} % | {{info package wr_peaking_rise_db ff_cold %.2f}} dB | {{info package hg_bw_loss_pct ff_cold %.1f}} % | {{info package supply_res_ghz ff_cold %.2f}} GHz, {{info package supply_res_ohm ff_cold %.0f}} ohm |
+| ff_hot | {{info package wr_bw_ideal_ghz ff_hot %.3f}} / {{info package wr_bw_bonded_ghz ff_hot %.3f}} GHz | {{info package wr_bw_loss_pct ff_hot %.1f}} % | {{info package wr_peaking_rise_db ff_hot %.2f}} dB | {{info package hg_bw_loss_pct ff_hot %.1f}} % | {{info package supply_res_ghz ff_hot %.2f}} GHz, {{info package supply_res_ohm ff_hot %.0f}} ohm |
+
+A negative loss is a gain: the decoupling holds the chip's VDD and VSS together, and the bond
+wires then isolate them from the board above the resonance. The resonance is the bond wires'
+2 nH against the decoupling and the blocks' own capacitance, damped to a broad maximum of about
+twice sqrt(L/C). Without the decoupling cells the IP lost 4.2% of its WR -3 dB point at tt (the
+design note's scratch run).
+
 ## Runs
 
 {{runs}}

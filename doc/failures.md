@@ -245,3 +245,50 @@ simulations (ngspice 45, IHP SG13G2 models) unless stated.
 - Cause: signoff/crossings/run.tcl took a row as met only when its status read "met ..." with a
   suffix, as "met on the schematic" does; with every cell extracted signoff writes "met" alone.
 - Fix: "met" alone counts too; tests/meas.test crossings-1.5 holds it.
+
+## Wiring to the density rule lost the buffer's budget row
+- Seen: signoff run of signoff/ulltia_buffer.toml after every dc path was sized to half the kit's
+  limit: the buffer's WR -3 dB point 3.883 GHz at ss_hot (row 4.0; 4.087 before), extracted S
+  25.2 -> 33.0 fF, X 9.1 -> 14.0, OUT 6.7 -> 9.9.
+- Cause: full via coverage put Metal2 along every finger that carries current, so columns of one
+  net ran beside columns of another (OUT beside X, S beside VDD and VSS).
+- Fix: see the buffer's second round in doc/buffer.md.
+
+## Via boxes drawn at their least size failed enclosure
+- Seen: KLayout's DRC of the bias cell, the buffer and the core (V1.c, V1.c1, V2.c1, V3.c1):
+  a via box exactly two cuts long (0.61 um) leaves 5 nm of metal round the cuts.
+- Fix: boxes 0.1 um longer (0.7-0.81 um for two cuts); layout/lib.tcl notes it at vlen.
+
+## A decoupling capacitor damped by the model alone
+- Seen: a scratch .ac of one sg13_hv_nmos gate-oxide capacitor from 0.45 to 45 pF: a real part
+  of 17.5-31.8 ohm at 100 MHz, whatever the size; the package bench then showed the supply's
+  resonance damped with no resistor drawn.
+- Cause: the kit's PSP card gives every instance a fixed gate resistance (rgo 35 ohm, ngcon 2),
+  which the many gate contacts of a large drawn device do not have.
+- Fix: the damping is a drawn rppd, and each cell's capacitance is four instances, so the model's
+  share is a tenth of the damping (doc/decap.md).
+
+## Too little decoupling rang at the high-gain band's edge
+- Seen: scratch package benches with 5 pF and 3 ohm between the chip's VDD and VSS: HG lost 21%
+  of its -3 dB point at ss_hot and 30% at ss_cold; four of the first 1.1 pF cells lost 6-9%.
+- Cause: the bond wires' 2 nH resonated with 5 pF at 1.5 GHz, at the HG band's edge.
+- Fix: ~7 pF with ~10 ohm in four cells of 1.7 pF (doc/decap.md).
+
+## The top's VDD bridge met the buffer's VSS vias
+- Seen: signoff run of signoff/ulltia_top.toml, LVS: "the ports VDD and VSS are shorted".
+- Cause: a Metal4 bridge from the ring to the buffer's VDD rail crossed its west edge, where Via3
+  stacks take VSS up to the decoupling MIMs' bottom plates.
+- Fix: only the VSS plane is bridged to the west side of the ring; VDD leaves by the strips.
+
+## The top's IN met VBF's via
+- Seen: the same run, LVS: IBF's net merged with IN.
+- Cause: IN widened to 3 um reached the Via2 pad where IBF joins VBF, 1.5 um west of IN.
+- Fix: the core moved VBF to 3.05 um west of IN; IN is 2.9 um wide.
+
+## The booster-load fault stopped failing the ac rows
+- Seen: a patched copy of the redrawn core (R_BN at half its resistance), the whole IP extracted:
+  WR 3.47 GHz at tt and at least 2.76 GHz at the five corners, where the first core gave 0.46 GHz.
+- Cause: the fault leaves M_P at the edge of saturation in high gain (10 mV at tt); whether the ac
+  response collapsed hung on a few mV.
+- Fix: the fault is judged where it shows at every run, M_P's headroom on the schematic operating
+  point (signoff/ulltia_dc.toml, hg_mp_sat: 10 mV at tt, -115 mV at ff_cold).

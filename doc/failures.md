@@ -292,3 +292,27 @@ simulations (ngspice 45, IHP SG13G2 models) unless stated.
   response collapsed hung on a few mV.
 - Fix: the fault is judged where it shows at every run, M_P's headroom on the schematic operating
   point (signoff/ulltia_dc.toml, hg_mp_sat: 10 mV at tt, -115 mV at ff_cold).
+
+## Wide wires ran past their ends
+- Seen: the core's 2.9 um IN wires reached into M_N's and M_P's rings, and a 22 um supply strip of
+  the top stood 11 um out of the ring (make layout, the pictures).
+- Cause: hw and vw overhang each end by half the width, which is right for a 0.3 um wire only.
+- Fix: wide wires and plates drawn with hbox and vbox (layout/lib.tcl), which end where drawn.
+
+## The generator's via coverage keys read the wrong way round
+- Seen: the core's first sweep of via coverage put the full coverage on the drains, not the
+  sources (signoff extract of the core, capacitance per net).
+- Cause: the generator's viadrn key sets the even columns, which this layout makes sources.
+- Fix: the sweep redone with the keys swapped (doc/core.md).
+
+## Shorts while widening straps
+- Seen: LVS of the core (SP on IN), of the buffer (X on VCS) and of the bias cell (IBIAS on VSS),
+  each in its first run after the straps were widened.
+- Cause: MBP's well-tie via on IN's widened way down; the replica's VCS column crossing the wider
+  X strap in Metal2; a tie strap started 0.2 um past a shared ring side.
+- Fix: the tie via on MBP's source column; VCS up in Metal3; the sign of the offset.
+
+## Wide planes need slits
+- Seen: KLayout's DRC of the buffer and of the top (Slt.c.M3, Slt.c.M4, M4.f): metal wider than
+  30 um both ways, and wide metal closer than 0.6 um to its neighbour.
+- Fix: planes in strips under 30 um joined along one edge, bridges under 30 um, 0.6 um gaps.

@@ -2,8 +2,8 @@ set cell ulltia_buffer
 source layout/lib.tcl
 
 # --- Device sizes, as in cells/ulltia_buffer.spice (total width w, fingers nf)
-set msf  {w 40 l 0.45 nf 10}    ;# follower
-set msk  {w 12 l 0.45 nf 3}     ;# sink, two halves
+set msf  {w 40 l 0.45 nf 16}    ;# follower
+set msk  {w 11.55 l 0.45 nf 6}  ;# sink, two halves
 set mnb  {w 2 l 0.45 nf 1}      ;# sink's diode
 set mcs  {w 8 l 0.45 nf 2}      ;# CS unit
 set mcr  {w 4 l 0.45 nf 1}      ;# CS replica, a finger each side of the middle unit
@@ -11,6 +11,7 @@ set mcc  {w 24 l 0.45 nf 6}     ;# cascode
 set mcb  {w 4.8 l 0.45 nf 1}    ;# cascode replica
 set msw  {w 24 l 0.4 nf 6}      ;# wide-range switch, pmos
 set dum  {w 4 l 0.45 nf 1}      ;# dummy finger
+set sdum {w 1.925 l 0.45 nf 1}  ;# a sink finger, dummy
 set rl   {w 3 l 8.7}            ;# R_L
 set rs   {w 2 l 8.9}            ;# R_s
 set rg   {w 0.5 l 13.2}         ;# a fifth of the CS gate's rhigh
@@ -65,9 +66,9 @@ proc pring {name x y hw hh taps} {
 }
 # full via coverage on the columns that go to a strap (up, down: the generator calls the even
 # columns drains, the odd ones sources), Via1 at their north or south end only (n, s: a column
-# whose current Metal1 carries), none on the others (-)
-proc ends {even odd} {
-    set v {up 100 down 100 n -20 s +20 - 0}
+# whose current Metal1 carries; p percent of the finger, two cuts), none on the others (-)
+proc ends {even odd {p 20}} {
+    set v [list up 100 down 100 n -$p s +$p - 0]
     list guard 0 viadrn [dict get $v $even] viasrc [dict get $v $odd]
 }
 # an nmos with its gate contacts at one end only, n or s (the other end's strip would be idle metal
@@ -128,6 +129,35 @@ proc ecols {d x y ys parity} {
         logel via via1 "2 cuts, a column's end" [expr {$::rcut / 2}] [expr {2 * $::icut / $::margin}]
     }
 }
+# the columns of one parity in Metal1 along the finger, w wide (the generator's own where w is 0
+# and on the edge columns), two Via1 cuts at the end towards ys and a Metal2 stub out to it; a
+# column carries two fingers' share
+proc m1cols {d x y ys parity {w 0}} {
+    set e [expr {[wf $d] / 2.0}]
+    set yc [expr {$ys > $y ? $y + $e - 0.03 : $y - $e + 0.03}]
+    set nf [dict get $d nf]
+    set i $::pathI
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        set edge [expr {$k == 0 || $k == $nf}]
+        share [expr {$nf > 1 && !$edge ? 2.0 * $i / $nf : $i / $nf}] {
+            set xc [col $d $x $k]
+            if {$w > 0 && !$edge} {
+                vbox metal1 [expr {$xc - $w / 2.0}] [expr {$xc + $w / 2.0}] [expr {$y - $e + 0.07}] [expr {$y + $e - 0.07}]
+            } else {
+                wire metal1 [wf $d] 0.26
+            }
+            logel via via1 "2 cuts, a column's end" [expr {$::rcut / 2}] [expr {2 * $::icut / $::margin}]
+            vw metal2 $xc $yc $ys 0.2
+        }
+    }
+}
+# a Metal2 strap from y0 northwards whose width follows its current: xs the breakpoints, is the
+# current between each pair
+proc taper {y0 xs is} {
+    foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] i $is {
+        share $i { hbox metal2 $x1 $x2 $y0 [expr {$y0 + max(0.3, ceil($i * 100) / 100.0)}] }
+    }
+}
 # a strap across the columns of one parity, w wide
 proc strap {d x ys parity {w 0.3}} {
     set nf [dict get $d nf]
@@ -179,7 +209,7 @@ via {via1 via2} $xVSS $yR
 # CS block, one ring: the CS row (dummy u1 u2 r u3 r u4 u5 dummy) over the cascode row (Mcc Mcb).
 # The replica's two fingers stand either side of the middle unit, so that the CS and its replica
 # share the row's centre.
-set yICS 2.7
+set yICS 2.45
 set yOUT 3.9
 set yCC  [expr {$yOUT + $strap + [wf $mcb] / 2.0}]
 set yX   [expr {$yCC + [wf $mcb] / 2.0 + 1.2}]
@@ -375,97 +405,111 @@ vw metal2 [lindex $xRG 5] $yRGt $yG
 via {via2 via3} [lindex $xRG 5] $yG
 
 # east block under C_C, one ring: dummy | Msk/2 | Mnb | Msk/2 | dummy | Msf. The dummies are off,
-# gate, source and drain on IBN, which C_IBN holds.
+# gate, source and drain on IBN, which C_IBN holds. Every column's current leaves along its own
+# Metal1 by two cuts at its strap's end.
 set W [expr {2 * ([dict get $cbig w] + 1.2) + 2 * ([dict get $csmall w] + 1.2) + 2 * $mimgap + $ccgap}]
-set erow [list $dum $msk $mnb $msk $dum $msf]
+set erow [list $sdum $msk $mnb $msk $sdum $msf]
 set wE  [span $erow]
 set hwE [expr {$wE / 2.0 + 0.41}]
+set hhE [expr {[wf $msf] / 2.0 + 0.64}]
 set xE  [expr {$W - 0.8 - $hwE}]
-set yE  19.5
-set yS   [expr {$yE + [wf $msf] / 2.0 + $strap}]
-set yINN [expr {$yS + 0.7}]
+set yE  18.75
+set ySs  [expr {$yE + $hhE + 0.3}]
+set yINN 23.1
 set yEs  [expr {$yE - [wf $msf] / 2.0 - $strap}]
 set yIBN [expr {$yEs - 0.7}]
+set xIB  123.52    ;# IBN's port, where the top's line arrives
 lassign [side [expr {$xE - $wE / 2.0}] $erow] xE1 xKa xNB xKb xE2 xF
-pring e_ring $xE $yE $hwE [expr {[wf $msf] / 2.0 + 0.64}] [list [expr {$xE2 - $xE}] [expr {$xF - $xE}]]
-nmos dummy_e1 $dum $xE1 $yE s [ends - -]
-nmos mnb $mnb $xNB $yE s [ends down -]
-nmos dummy_e2 $dum $xE2 $yE s [ends - -]
-# S: sink drains and follower sources up to one strap, through via arrays into C_C's bottom plate
+pring e_ring $xE $yE $hwE $hhE [lmap x [list [expr {$xNB - [iw $mnb] / 2.0 - $ig / 2.0}] $xE2 $xF] {expr {$x - $xE}}]
+nmos dummy_e1 $sdum $xE1 $yE s [ends - -]
+nmos mnb $mnb $xNB $yE s [ends s - 40]
+nmos dummy_e2 $sdum $xE2 $yE s [ends - -]
+# S: sink drains and follower sources up to one strap as wide as its current, a via array into
+# C_C's bottom plate where it is widest
 path S.cols 0.695
-nmos msk_a $msk $xKa $yE s [ends down up]
-nmos msk_b $msk $xKb $yE s [ends up down]
-cols $msk $xKa $yE $yS 1 0.47 0.3
-cols $msk $xKb $yE $yS 0 0.47 0.3
+nmos msk_a $msk $xKa $yE s [ends s n 40]
+nmos msk_b $msk $xKb $yE s [ends s n 40]
+m1cols $msk $xKa $yE $ySs 1 0.47
+m1cols $msk $xKb $yE $ySs 1 0.47
 endpath
 path S.cols 1.39
-nmos msf $msf $xF $yE n [ends down up]
-cols $msf $xF $yE $yS 1 0.2
+nmos msf $msf $xF $yE n [ends s n 40]
+m1cols $msf $xF $yE $ySs 1
 endpath
+set cs [concat [lmap k {1 3 5} {col $msk $xKa $k}] [lmap k {1 3 5} {col $msk $xKb $k}]]
+set cf [lmap k {1 3 5 7 9 11 13 15} {col $msf $xF $k}]
+set xs {}
+set is {}
+set i 0.0
+foreach x [concat $cs $cf] d [concat [lrepeat 6 [expr {1.39 / 6}]] [lrepeat 8 [expr {-1.39 / 8}]]] {
+    lappend xs $x
+    set i [expr {$i + $d}]
+    lappend is $i
+}
+lset xs 0 [expr {[lindex $xs 0] - 0.1}]
+lset xs end [expr {[lindex $xs end] + 0.1}]
 path S 1.39
-share 0.278 { hw metal2 $yS [col $msk $xKa 1] [col $msf $xF 9] }
-set xs0 [expr {[col $msk $xKa 1] - 0.235}]
-set xs1 [expr {[col $msf $xF 7] + 0.15}]
-hbox metal2 $xs0 $xs1 [expr {$yS - 0.6}] [expr {$yS + 0.8}]
+taper $ySs $xs [lrange $is 0 end-1]
 endpath
-set xsc [expr {($xs0 + $xs1) / 2.0}]
+set xsc [expr {([lindex $cs end] + [lindex $cf 0]) / 2.0}]
 path S.cc 0
-via {via2 via3 via4} $xsc [expr {$yS + 0.1}] 4.0 1.2
-vbox metal5 [expr {$xsc - 2.0}] [expr {$xsc + 2.0}] [expr {$yS - 0.5}] [expr {$yMb + 0.1}]
+via {via2 via3 via4} $xsc [expr {$ySs + 0.7}] 4.0 1.2
+vbox metal5 [expr {$xsc - 2.0}] [expr {$xsc + 2.0}] [expr {$ySs + 0.1}] [expr {$yMb + 0.1}]
 endpath
-# VSS: sink and diode sources down to a strap, a via array on each column into the Metal3 plane
+# VSS: sink and diode sources down, each column through Via2 into the Metal3 plane
 path VSS.sk.cols 0.695
-cols $msk $xKa $yE $yEs 0 0.47 0.3
-cols $msk $xKb $yE $yEs 1 0.47 0.3
-share 0.463 {
-    foreach k {0 2} { via {via2} [col $msk $xKa $k] $yEs $v2 $v2 }
-    foreach k {1 3} { via {via2} [col $msk $xKb $k] $yEs $v2 $v2 }
+m1cols $msk $xKa $yE $yEs 0 0.47
+m1cols $msk $xKb $yE $yEs 0 0.47
+share [expr {1.39 / 6}] {
+    foreach k {0 2 4 6} { foreach x [list $xKa $xKb] { via {via2} [col $msk $x $k] $yEs 0.4 $v2 } }
 }
 endpath
 path VSS.sk.cols 0.113
-cols $mnb $xNB $yE $yEs 0
+m1cols $mnb $xNB $yE $yEs 0
 endpath
 path VSS.sk 0.113
-hw metal2 $yEs [col $msk $xKa 0] [col $msk $xKb 3]
+hw metal2 $yEs [col $msk $xKa 0] [col $msk $xKb 6]
 endpath
 set xEt [expr {$xE - $hwE}]
 hw metal2 $yEs $xEt [col $msk $xKa 0]
 via $up2 $xEt $yEs 0.3
 vw metal1 $xEt $yEs $yE 0.16
-# VDD: follower drains down, a via array on each column into a Metal3 strip, Metal4 under it
+# VDD: follower drains down, each column through Via2 into a Metal3 strip, Metal4 under it
 path VDD.sf.cols 1.39
-cols $msf $xF $yE $yEs 0 0.2
-share 0.278 { foreach k {0 2 4 6 8 10} { via {via2} [col $msf $xF $k] $yEs $v2 $v2 } }
+m1cols $msf $xF $yE $yEs 0
+share [expr {1.39 / 8}] { foreach k {0 2 4 6 8 10 12 14 16} { via {via2} [col $msf $xF $k] $yEs 0.4 $v2 } }
 endpath
 path VDD.sf 1.39
 set xv0 [expr {[col $msf $xF 0] - 0.35}]
-set xv1 [expr {[col $msf $xF 10] + 0.31}]
-share 0.278 {
+set xv1 [expr {[col $msf $xF 16] + 0.31}]
+share [expr {1.39 / 8}] {
     strap $msf $xF $yEs 0
     hbox metal3 $xv0 $xv1 [expr {$yEs - 0.35}] [expr {$yEs + 0.35}]
 }
 via {via3} [expr {($xv0 + $xv1) / 2.0}] $yEs [expr {$xv1 - $xv0 - 0.1}] $v2
 endpath
 # IBN: the sink's gate strips (the dummies bridged onto them) and the diode on a Metal1 line; the
-# diode's current from the south edge up its drain column
-bar $dum $xE1 $yE
-bar $dum $xE2 $yE
+# diode's current from the south edge along it and up its drain column
+bar $sdum $xE1 $yE
+bar $sdum $xE2 $yE
 diode $mnb $xNB $yE 1
 set yt [expr {$yE - [wf $msk] / 2.0 - 0.22}]
-hw metal1 $yt [col $dum $xE1 1] [col $msk $xKa 0] 0.16
-hw metal1 $yt [col $msk $xKb 3] [col $dum $xE2 0] 0.16
+hw metal1 $yt [col $sdum $xE1 1] [col $msk $xKa 0] 0.16
+hw metal1 $yt [col $msk $xKb 6] [col $sdum $xE2 0] 0.16
 gate $msk $xKa $yE -1 1 $yIBN
-set xg [gate $msk $xKb $yE -1 1 $yIBN]
-hw metal1 $yIBN [expr {$xEt - 0.6}] $xg
-set xIB [col $mnb $xNB 1]
+gate $msk $xKb $yE -1 1 $yIBN
+hw metal1 $yIBN [expr {$xEt - 0.6}] [col $mnb $xNB 1]
+set xD [col $mnb $xNB 1]
 path IBN 0.113
 vw metal2 $xIB 0.15 [expr {$yIBN - 0.45}]
 via {via1} $xIB [expr {$yIBN - 0.45}] 0.4 $v2
-vw metal1 $xIB [expr {$yIBN - 0.45}] [expr {$yE - [wf $mnb] / 2.0 + 0.1}] 0.46
+vw metal1 $xIB [expr {$yIBN - 0.45}] $yIBN 0.46
+hw metal1 $yIBN $xD $xIB
+vw metal1 $xD $yIBN [expr {$yE - [wf $mnb] / 2.0 + 0.1}] 0.46
 endpath
 port IBN metal2 $xIB 0.15
 # INN: the follower's last gate up across S, east to the edge
-set xg [gate $msf $xF $yE 1 9 $yINN]
+set xg [gate $msf $xF $yE 1 15 $yINN]
 via $up2 $xg $yINN
 hw metal2 $yINN $xg [expr {$W - 0.15}]
 port INN metal2 [expr {$W - 0.15}] $yINN
@@ -553,7 +597,7 @@ vbox metal4 [expr {$xVDD - $railw / 2.0}] 20.7 13.6 $yA
 endpath
 path VSS.sk 1.5
 hbox metal3 $xL0 127.8 1.4 $yB1
-vbox metal3 104.0 127.8 $yB1 $yB2
+vbox metal3 104.0 [expr {$xv0 - 0.6}] $yB1 $yB2
 vbox metal3 $xL0 $xL1 [expr {$yG + 2.0}] $yA
 vbox metal3 $xN0 $xN1 $yB1 [expr {$yG + 2.0}]
 endpath

@@ -4,8 +4,8 @@
 
 * source follower
 * 40 um, ~1.3 mA: ~23 fF at INN, R_out ~165 ohm into the CS gate
-xmsf VDD INN S VSS sg13_hv_nmos w=40u l=0.45u ng=16
-+ as=8.35p ad=7.6p ps=51.68u pd=46.08u
+xmsf VDD INN S VSS sg13_hv_nmos w=40u l=0.45u ng=10
++ as=8.8p ad=7.6p ps=52.4u pd=43.8u
 * sink: twelve 1.925 um fingers at ~56 uA/um, x11.55 its diode
 xmsk S IBN VSS VSS sg13_hv_nmos w=23.1u l=0.45u ng=12
 + as=4.966p ad=4.389p ps=32.11u pd=27.66u

@@ -2,7 +2,7 @@ set cell ulltia_buffer
 source layout/lib.tcl
 
 # --- Device sizes, as in cells/ulltia_buffer.spice (total width w, fingers nf)
-set msf  {w 40 l 0.45 nf 16}    ;# follower
+set msf  {w 40 l 0.45 nf 10}    ;# follower
 set msk  {w 11.55 l 0.45 nf 6}  ;# sink, two halves
 set mnb  {w 2 l 0.45 nf 1}      ;# sink's diode
 set mcs  {w 8 l 0.45 nf 2}      ;# CS unit
@@ -405,16 +405,17 @@ vw metal2 [lindex $xRG 5] $yRGt $yG
 via {via2 via3} [lindex $xRG 5] $yG
 
 # east block under C_C, one ring: dummy | Msk/2 | Mnb | Msk/2 | dummy | Msf. The dummies are off,
-# gate, source and drain on IBN, which C_IBN holds. Every column's current leaves along its own
-# Metal1 by two cuts at its strap's end.
+# gate, source and drain on IBN, which C_IBN holds. S's columns carry their current along their own
+# Metal1 to two cuts at the strap's end, and so do the sink's sources; the follower's drains, whose
+# Metal1 could not, leave by Metal2 over the whole finger.
 set W [expr {2 * ([dict get $cbig w] + 1.2) + 2 * ([dict get $csmall w] + 1.2) + 2 * $mimgap + $ccgap}]
 set erow [list $sdum $msk $mnb $msk $sdum $msf]
 set wE  [span $erow]
 set hwE [expr {$wE / 2.0 + 0.41}]
 set hhE [expr {[wf $msf] / 2.0 + 0.64}]
 set xE  [expr {$W - 0.8 - $hwE}]
-set yE  18.75
-set ySs  [expr {$yE + $hhE + 0.3}]
+set yE  19.5
+set ySs  22.25
 set yINN 23.1
 set yEs  [expr {$yE - [wf $msf] / 2.0 - $strap}]
 set yIBN [expr {$yEs - 0.7}]
@@ -433,15 +434,15 @@ m1cols $msk $xKa $yE $ySs 1 0.47
 m1cols $msk $xKb $yE $ySs 1 0.47
 endpath
 path S.cols 1.39
-nmos msf $msf $xF $yE n [ends s n 40]
-m1cols $msf $xF $yE $ySs 1
+nmos msf $msf $xF $yE n [ends down n]
+m1cols $msf $xF $yE $ySs 1 0.56
 endpath
 set cs [concat [lmap k {1 3 5} {col $msk $xKa $k}] [lmap k {1 3 5} {col $msk $xKb $k}]]
-set cf [lmap k {1 3 5 7 9 11 13 15} {col $msf $xF $k}]
+set cf [lmap k {1 3 5 7 9} {col $msf $xF $k}]
 set xs {}
 set is {}
 set i 0.0
-foreach x [concat $cs $cf] d [concat [lrepeat 6 [expr {1.39 / 6}]] [lrepeat 8 [expr {-1.39 / 8}]]] {
+foreach x [concat $cs $cf] d [concat [lrepeat 6 [expr {1.39 / 6}]] [lrepeat 5 [expr {-1.39 / 5}]]] {
     lappend xs $x
     set i [expr {$i + $d}]
     lappend is $i
@@ -476,13 +477,13 @@ via $up2 $xEt $yEs 0.3
 vw metal1 $xEt $yEs $yE 0.16
 # VDD: follower drains down, each column through Via2 into a Metal3 strip, Metal4 under it
 path VDD.sf.cols 1.39
-m1cols $msf $xF $yE $yEs 0
-share [expr {1.39 / 8}] { foreach k {0 2 4 6 8 10 12 14 16} { via {via2} [col $msf $xF $k] $yEs 0.4 $v2 } }
+cols $msf $xF $yE $yEs 0 0.2
+share [expr {1.39 / 5}] { foreach k {0 2 4 6 8 10} { via {via2} [col $msf $xF $k] $yEs 0.4 $v2 } }
 endpath
 path VDD.sf 1.39
 set xv0 [expr {[col $msf $xF 0] - 0.35}]
-set xv1 [expr {[col $msf $xF 16] + 0.31}]
-share [expr {1.39 / 8}] {
+set xv1 [expr {[col $msf $xF 10] + 0.31}]
+share [expr {1.39 / 5}] {
     strap $msf $xF $yEs 0
     hbox metal3 $xv0 $xv1 [expr {$yEs - 0.35}] [expr {$yEs + 0.35}]
 }
@@ -509,7 +510,7 @@ vw metal1 $xD $yIBN [expr {$yE - [wf $mnb] / 2.0 + 0.1}] 0.46
 endpath
 port IBN metal2 $xIB 0.15
 # INN: the follower's last gate up across S, east to the edge
-set xg [gate $msf $xF $yE 1 15 $yINN]
+set xg [gate $msf $xF $yE 1 9 $yINN]
 via $up2 $xg $yINN
 hw metal2 $yINN $xg [expr {$W - 0.15}]
 port INN metal2 [expr {$W - 0.15}] $yINN

@@ -66,10 +66,13 @@ proc pring {name x y hw hh taps} {
 }
 # full via coverage on the columns that go to a strap (up, down: the generator calls the even
 # columns drains, the odd ones sources), Via1 at their north or south end only (n, s: a column
-# whose current Metal1 carries; p percent of the finger, two cuts), none on the others (-)
-proc ends {even odd {p 20}} {
+# whose current Metal1 carries: p percent of the finger on the even ones, q on the odd), none on the
+# others (-)
+proc ends {even odd {p 20} {q ""}} {
+    if {$q eq ""} { set q $p }
     set v [list up 100 down 100 n -$p s +$p - 0]
-    list guard 0 viadrn [dict get $v $even] viasrc [dict get $v $odd]
+    set w [list up 100 down 100 n -$q s +$q - 0]
+    list guard 0 viadrn [dict get $v $even] viasrc [dict get $w $odd]
 }
 # an nmos with its gate contacts at one end only, n or s (the other end's strip would be idle metal
 # on the gate); y is the diffusion's centre, which the generator then draws 0.095 um off its origin
@@ -130,23 +133,27 @@ proc ecols {d x y ys parity} {
     }
 }
 # the columns of one parity in Metal1 along the finger, w wide (the generator's own where w is 0
-# and on the edge columns), two Via1 cuts at the end towards ys and a Metal2 stub out to it; a
-# column carries two fingers' share
-proc m1cols {d x y ys parity {w 0}} {
+# and on the edge columns), n Via1 cuts at the end towards ys (the generator's partial coverage)
+# and a Metal2 stub out to it; a column carries two fingers' share, its Metal1 beyond the cuts the
+# part of it that enters there
+proc m1cols {d x y ys parity n {w 0}} {
     set e [expr {[wf $d] / 2.0}]
     set yc [expr {$ys > $y ? $y + $e - 0.03 : $y - $e + 0.03}]
+    set u [expr {max(0.0, [wf $d] - (0.41 * $n - 0.22)) / [wf $d]}]
     set nf [dict get $d nf]
     set i $::pathI
     for {set k $parity} {$k <= $nf} {incr k 2} {
         set edge [expr {$k == 0 || $k == $nf}]
         share [expr {$nf > 1 && !$edge ? 2.0 * $i / $nf : $i / $nf}] {
             set xc [col $d $x $k]
-            if {$w > 0 && !$edge} {
-                vbox metal1 [expr {$xc - $w / 2.0}] [expr {$xc + $w / 2.0}] [expr {$y - $e + 0.07}] [expr {$y + $e - 0.07}]
-            } else {
-                wire metal1 [wf $d] 0.26
+            share [expr {$u * $::pathI}] {
+                if {$w > 0 && !$edge} {
+                    vbox metal1 [expr {$xc - $w / 2.0}] [expr {$xc + $w / 2.0}] [expr {$y - $e + 0.07}] [expr {$y + $e - 0.07}]
+                } else {
+                    wire metal1 [expr {$u * [wf $d]}] 0.26
+                }
             }
-            logel via via1 "2 cuts, a column's end" [expr {$::rcut / 2}] [expr {2 * $::icut / $::margin}]
+            logel via via1 "$n cuts, a column's end" [expr {$::rcut / $n}] [expr {$n * $::icut / $::margin}]
             vw metal2 $xc $yc $ys 0.2
         }
     }
@@ -430,12 +437,12 @@ nmos dummy_e2 $sdum $xE2 $yE s [ends - -]
 path S.cols 0.695
 nmos msk_a $msk $xKa $yE s [ends s n 40]
 nmos msk_b $msk $xKb $yE s [ends s n 40]
-m1cols $msk $xKa $yE $ySs 1 0.47
-m1cols $msk $xKb $yE $ySs 1 0.47
+m1cols $msk $xKa $yE $ySs 1 2
+m1cols $msk $xKb $yE $ySs 1 2
 endpath
 path S.cols 1.39
-nmos msf $msf $xF $yE n [ends down n]
-m1cols $msf $xF $yE $ySs 1 0.56
+nmos msf $msf $xF $yE n [ends s n 45]
+m1cols $msf $xF $yE $ySs 1 4
 endpath
 set cs [concat [lmap k {1 3 5} {col $msk $xKa $k}] [lmap k {1 3 5} {col $msk $xKb $k}]]
 set cf [lmap k {1 3 5 7 9} {col $msf $xF $k}]
@@ -459,14 +466,14 @@ vbox metal5 [expr {$xsc - 2.0}] [expr {$xsc + 2.0}] [expr {$ySs + 0.1}] [expr {$
 endpath
 # VSS: sink and diode sources down, each column through Via2 into the Metal3 plane
 path VSS.sk.cols 0.695
-m1cols $msk $xKa $yE $yEs 0 0.47
-m1cols $msk $xKb $yE $yEs 0 0.47
+m1cols $msk $xKa $yE $yEs 0 2
+m1cols $msk $xKb $yE $yEs 0 2
 share [expr {1.39 / 6}] {
     foreach k {0 2 4 6} { foreach x [list $xKa $xKb] { via {via2} [col $msk $x $k] $yEs 0.4 $v2 } }
 }
 endpath
 path VSS.sk.cols 0.113
-m1cols $mnb $xNB $yE $yEs 0
+m1cols $mnb $xNB $yE $yEs 0 2
 endpath
 path VSS.sk 0.113
 hw metal2 $yEs [col $msk $xKa 0] [col $msk $xKb 6]
@@ -477,7 +484,7 @@ via $up2 $xEt $yEs 0.3
 vw metal1 $xEt $yEs $yE 0.16
 # VDD: follower drains down, each column through Via2 into a Metal3 strip, Metal4 under it
 path VDD.sf.cols 1.39
-cols $msf $xF $yE $yEs 0 0.2
+m1cols $msf $xF $yE $yEs 0 4
 share [expr {1.39 / 5}] { foreach k {0 2 4 6 8 10} { via {via2} [col $msf $xF $k] $yEs 0.4 $v2 } }
 endpath
 path VDD.sf 1.39

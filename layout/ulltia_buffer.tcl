@@ -239,7 +239,7 @@ set yBm [expr {($yBt + $yBb) / 2.0}]
 pring cs_ring $xB $yBm $hwB [expr {($yBt - $yBb) / 2.0}] {0}
 path VSS.cs.cols 0.225
 foreach n {u1 u2 u3 u4 u5} x [list $xU1 $xU2 $xU3 $xU4 $xU5] {
-    nmos mcs_$n $mcs $x $yCS n [ends n down]
+    nmos mcs_$n $mcs $x $yCS n [ends n s 20 30]
     ecols $mcs $x $yCS $ySS 0
 }
 nmos mcr_a $mcr $xRa $yCS s [ends up down]
@@ -265,7 +265,7 @@ vbox metal3 [expr {$xCH - 0.3}] 38.6 [expr {$ySS - 0.5}] $yA
 endpath
 # X: CS drains down, cascode sources up, one strap as wide as its current
 path X.cols 0.225
-foreach x [list $xU1 $xU2 $xU3 $xU4 $xU5] { cols $mcs $x $yCS $yX 1 0.2 }
+foreach x [list $xU1 $xU2 $xU3 $xU4 $xU5] { m1cols $mcs $x $yCS $yX 1 3 }
 endpath
 # the strap's greatest current: u2 to u5 less the cascode's east column
 path X 0.75

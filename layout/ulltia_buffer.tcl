@@ -233,6 +233,7 @@ set xB   [expr {$xCH + 1.88 + $hwB}]
 set xB0  [expr {$xB - $wB / 2.0}]
 lassign [side $xB0 $csrow] xD1 xU1 xU2 xRa xU3 xRb xU4 xU5 xD2
 lassign [side $xB0 [list $mcc $mcb]] xCC xCB
+set xCB [expr {$xCB + 1.2}]
 set yBt [expr {$yCS + [wf $mcs] / 2.0 + 0.64}]
 set yBb [expr {$yCC - [wf $mcb] / 2.0 - 0.64}]
 set yBm [expr {($yBt + $yBb) / 2.0}]

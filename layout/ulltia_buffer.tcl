@@ -237,7 +237,7 @@ set xCB [expr {$xCB + 1.2}]
 set yBt [expr {$yCS + [wf $mcs] / 2.0 + 0.64}]
 set yBb [expr {$yCC - [wf $mcb] / 2.0 - 0.64}]
 set yBm [expr {($yBt + $yBb) / 2.0}]
-pring cs_ring $xB $yBm $hwB [expr {($yBt - $yBb) / 2.0}] {0}
+pring cs_ring $xB $yBm $hwB [expr {($yBt - $yBb) / 2.0}] {2.0}
 path VSS.cs.cols 0.225
 foreach n {u1 u2 u3 u4 u5} x [list $xU1 $xU2 $xU3 $xU4 $xU5] {
     nmos mcs_$n $mcs $x $yCS n [ends n s 20 30]

@@ -25,6 +25,7 @@ set railw  0.8     ;# supply rails
 set rgap   0.3     ;# between resistor rings
 set mimgap 1.0     ;# between decoupling MIMs
 set ccgap  6.5     ;# C_IBN to C_C
+set wG     0.3     ;# G's Metal4 line: a wider one costs the row ~0.008 GHz per 0.5 um
 set yMb    24.5    ;# south edge of the MIM plates
 
 load $top -silent
@@ -233,7 +234,8 @@ set xB   [expr {$xCH + 1.88 + $hwB}]
 set xB0  [expr {$xB - $wB / 2.0}]
 lassign [side $xB0 $csrow] xD1 xU1 xU2 xRa xU3 xRb xU4 xU5 xD2
 lassign [side $xB0 [list $mcc $mcb]] xCC xCB
-set xCB [expr {$xCB + 1.2}]
+set xCC [expr {$xCC + 1.0}]
+set xCB [expr {$xCB + 2.2}]
 set yBt [expr {$yCS + [wf $mcs] / 2.0 + 0.64}]
 set yBb [expr {$yCC - [wf $mcb] / 2.0 - 0.64}]
 set yBm [expr {($yBt + $yBb) / 2.0}]
@@ -268,9 +270,24 @@ endpath
 path X.cols 0.225
 foreach x [list $xU1 $xU2 $xU3 $xU4 $xU5] { m1cols $mcs $x $yCS $yX 1 3 }
 endpath
-# the strap's greatest current: u2 to u5 less the cascode's east column
+# the strap as wide as its current between the columns: the CS drains give, the cascode's sources take
+set xi {}
+foreach x [list $xU1 $xU2 $xU3 $xU4 $xU5] { lappend xi [list $x [expr {1.13 / 5}]] }
+foreach k {0 2 4 6} { lappend xi [list [col $mcc $xCC $k] [expr {-1.13 / 6 * ($k == 0 || $k == 6 ? 1 : 2)}]] }
+set xi [lsort -real -decreasing -index 0 $xi]
+set i 0.0
+set x1 [expr {[lindex $xi 0 0] + 0.15}]
 path X 0.75
-hbox metal2 [expr {[col $mcc $xCC 0] - 0.19}] [expr {[col $mcs $xU5 1] + 0.15}] [expr {$yX - 0.375}] [expr {$yX + 0.375}]
+foreach p $xi {
+    lassign $p x d
+    if {$x < $x1 - 0.01} {
+        set w [expr {max(0.3, ceil($i * 100) / 100.0)}]
+        share $i { hbox metal2 $x $x1 [expr {$yX - $w / 2.0}] [expr {$yX + $w / 2.0}] }
+        set x1 $x
+    }
+    set i [expr {$i + $d}]
+}
+share 0.19 { hbox metal2 [expr {$x1 - 0.19}] $x1 [expr {$yX - 0.15}] [expr {$yX + 0.15}] }
 endpath
 # VCS: the replica (a diode) and the dummies (off, gate, source and drain on VCS, which
 # C_VCS holds) to a Metal3 line under the CS row; the cascode replica's source up to it
@@ -317,9 +334,12 @@ set yt [expr {$yR - [rpad $rl]}]
 vbox metal2 [expr {$xRL - 1.3}] [expr {$xRL + 1.3}] $yOUT $yt
 hbox metal2 [expr {$xRL - 1.3}] [col $mcc $xCC 1] [expr {$yOUT - 0.575}] [expr {$yOUT + 0.575}]
 endpath
-# east of the first drain column, two thirds of it
+# east of the first drain column, two thirds of it, and east of the second one third
 path OUT 0.76
-hbox metal2 [col $mcc $xCC 1] [expr {[col $mcc $xCC 5] + 0.19}] [expr {$yOUT - 0.4}] [expr {$yOUT + 0.4}]
+hbox metal2 [col $mcc $xCC 1] [col $mcc $xCC 3] [expr {$yOUT - 0.4}] [expr {$yOUT + 0.4}]
+endpath
+path OUT 0.38
+hbox metal2 [col $mcc $xCC 3] [expr {[col $mcc $xCC 5] + 0.19}] [expr {$yOUT + 0.4 - 0.38}] [expr {$yOUT + 0.4}]
 endpath
 path OUT.rs 0.41
 vbox metal2 [expr {$xRS - 0.25}] [expr {$xRS + 0.25}] $yOUT [expr {$yR - [rpad $rs]}]
@@ -332,10 +352,11 @@ gate $mcs $xU2 $yCS 1 0 $yG
 stub [expr {$xU3 - 0.7}] [strip $mcs $yCS 1] $yG
 gate $mcs $xU4 $yCS 1 1 $yG
 gate $mcs $xU5 $yCS 1 1 $yG
-set xGv [expr {$xB + $hwB - 0.45}]
+set xGv [expr {$xB + $hwB + 0.3}]
+set yGv [expr {$yG + 0.25}]
 path G 0
 hw metal1 $yG $xG1 $xGv
-via $up4 $xGv $yG
+via $up4 $xGv $yGv $v2
 endpath
 # channel: the ring on the VSS strap
 vw metal3 $xCH $yBm $ySS 0.6
@@ -566,12 +587,15 @@ via {via3 via2} $xt $yj
 vw metal2 $xt $yj $yIBN
 hw metal2 $yIBN $xt [expr {$xEt - 0.6}]
 via {via1} [expr {$xEt - 0.6}] $yIBN
-# G: C_C's tab down to the Metal4 line from the CS block
+# G: C_C's tab by TopVia1 and Via4 arrays down to a Metal4 line from the CS block
 set xt [expr {$W - $cw1 + 1.6}]
+set yTG [expr {$yMb - 1.9}]
 path G 0
-topplate $xt
-vw metal4 $xt $yTV $yG
-hw metal4 $yG $xGv $xt
+rect metal6 [expr {$xt - 1.2}] [expr {$yMb - 3.0}] [expr {$xt + 1.2}] [expr {$yMb + 1.6}]
+via {via5} $xt $yTG 1.5
+via {via4} $xt $yTG 1.2
+vw metal4 $xt $yG $yTG $wG
+hw metal4 $yG $xGv $xt $wG
 endpath
 
 # supply planes. VSS: Metal3 under the decoupling MIMs, the CS plate into it, and the east block's

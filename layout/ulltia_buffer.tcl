@@ -491,7 +491,9 @@ path VSS.sk.cols 0.695
 m1cols $msk $xKa $yE $yEs 0 2
 m1cols $msk $xKb $yE $yEs 0 2
 share [expr {1.39 / 6}] {
-    foreach k {0 2 4 6} { foreach x [list $xKa $xKb] { via {via2} [col $msk $x $k] $yEs 0.4 $v2 } }
+    foreach k {0 2 4 6} {
+        foreach x [list $xKa $xKb] { via {via2} [col $msk $x $k] $yEs [expr {$k % 6 ? $v2 : 0.4}] $v2 }
+    }
 }
 endpath
 path VSS.sk.cols 0.113
@@ -507,7 +509,7 @@ vw metal1 $xEt $yEs $yE 0.16
 # VDD: follower drains down, each column through Via2 into a Metal3 strip, Metal4 under it
 path VDD.sf.cols 1.39
 m1cols $msf $xF $yE $yEs 0 4
-share [expr {1.39 / 5}] { foreach k {0 2 4 6 8 10} { via {via2} [col $msf $xF $k] $yEs 0.4 $v2 } }
+share [expr {1.39 / 5}] { foreach k {0 2 4 6 8 10} { via {via2} [col $msf $xF $k] $yEs $v2 $v2 } }
 endpath
 path VDD.sf 1.39
 set xv0 [expr {[col $msf $xF 0] - 0.35}]

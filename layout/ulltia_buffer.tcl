@@ -25,7 +25,7 @@ set railw  0.8     ;# supply rails
 set rgap   0.3     ;# between resistor rings
 set mimgap 1.0     ;# between decoupling MIMs
 set ccgap  6.5     ;# C_IBN to C_C
-set wG     0.3     ;# G's Metal4 line: a wider one costs the row ~0.008 GHz per 0.5 um
+set wG     0.3     ;# G's Metal4 line
 set yMb    24.5    ;# south edge of the MIM plates
 
 load $top -silent
@@ -133,11 +133,10 @@ proc ecols {d x y ys parity} {
         logel via via1 "2 cuts, a column's end" [expr {$::rcut / 2}] [expr {2 * $::icut / $::margin}]
     }
 }
-# the columns of one parity in Metal1 along the finger, w wide (the generator's own where w is 0
-# and on the edge columns), n Via1 cuts at the end towards ys (the generator's partial coverage)
-# and a Metal2 stub out to it; a column carries two fingers' share, its Metal1 beyond the cuts the
-# part of it that enters there
-proc m1cols {d x y ys parity n {w 0}} {
+# the columns of one parity on the generator's Metal1, n Via1 cuts at the end towards ys (its
+# partial coverage) and a Metal2 stub out to it; a column carries two fingers' share, its Metal1
+# beyond the cuts the part of it that enters there
+proc m1cols {d x y ys parity n} {
     set e [expr {[wf $d] / 2.0}]
     set yc [expr {$ys > $y ? $y + $e - 0.03 : $y - $e + 0.03}]
     set u [expr {max(0.0, [wf $d] - (0.41 * $n - 0.22)) / [wf $d]}]
@@ -147,13 +146,7 @@ proc m1cols {d x y ys parity n {w 0}} {
         set edge [expr {$k == 0 || $k == $nf}]
         share [expr {$nf > 1 && !$edge ? 2.0 * $i / $nf : $i / $nf}] {
             set xc [col $d $x $k]
-            share [expr {$u * $::pathI}] {
-                if {$w > 0 && !$edge} {
-                    vbox metal1 [expr {$xc - $w / 2.0}] [expr {$xc + $w / 2.0}] [expr {$y - $e + 0.07}] [expr {$y + $e - 0.07}]
-                } else {
-                    wire metal1 [expr {$u * [wf $d]}] 0.26
-                }
-            }
+            share [expr {$u * $::pathI}] { wire metal1 [expr {$u * [wf $d]}] 0.26 }
             logel via via1 "$n cuts, a column's end" [expr {$::rcut / $n}] [expr {$n * $::icut / $::margin}]
             vw metal2 $xc $yc $ys 0.2
         }
@@ -234,8 +227,8 @@ set xB   [expr {$xCH + 1.88 + $hwB}]
 set xB0  [expr {$xB - $wB / 2.0}]
 lassign [side $xB0 $csrow] xD1 xU1 xU2 xRa xU3 xRb xU4 xU5 xD2
 lassign [side $xB0 [list $mcc $mcb]] xCC xCB
-set xCC [expr {$xCC + 1.0}]
-set xCB [expr {$xCB + 2.2}]
+set xCC [expr {$xCC + 1.0}]    ;# X's first column off the ring
+set xCB [expr {$xCB + 2.2}]    ;# and its last off the replica's VCS column
 set yBt [expr {$yCS + [wf $mcs] / 2.0 + 0.64}]
 set yBb [expr {$yCC - [wf $mcb] / 2.0 - 0.64}]
 set yBm [expr {($yBt + $yBb) / 2.0}]
@@ -434,9 +427,9 @@ vw metal2 [lindex $xRG 5] $yRGt $yG
 via {via2 via3} [lindex $xRG 5] $yG
 
 # east block under C_C, one ring: dummy | Msk/2 | Mnb | Msk/2 | dummy | Msf. The dummies are off,
-# gate, source and drain on IBN, which C_IBN holds. S's columns carry their current along their own
-# Metal1 to two cuts at the strap's end, and so do the sink's sources; the follower's drains, whose
-# Metal1 could not, leave by Metal2 over the whole finger.
+# gate, source and drain on IBN, which C_IBN holds. The sink is twelve fingers of about its diode's
+# width. Each column leaves by Via1 over the part of its finger nearest its strap, no Metal2 along
+# the rest, so that S's columns do not run beside Metal2 of VDD or VSS.
 set W [expr {2 * ([dict get $cbig w] + 1.2) + 2 * ([dict get $csmall w] + 1.2) + 2 * $mimgap + $ccgap}]
 set erow [list $sdum $msk $mnb $msk $sdum $msf]
 set wE  [span $erow]

@@ -19,7 +19,7 @@ is labelled on a 0.3 um pad of its layer at the cell's edge.
 | INN | in | Metal2 | (138.15, 23.1), east edge | the core's OUTN; the follower's gate |
 | OUT | out | Metal2 | (0.15, 3.9), west edge | the limiting amplifier's input; cascode drain, R_L, R_s |
 | RANGEB | in | Metal2 | (4.81, 0.15), south edge | ulltia_range; the wide-range switch's gate (low = WR) |
-| IBN | in | Metal2 | (123.52, 0.15), south edge (was 123.105: it now rises under the diode's drain column) | ~105 uA into the sink's diode, from ulltia_bias |
+| IBN | in | Metal2 | (123.52, 0.15), south edge; its line rises to the IBN line and runs west along it to the diode's drain column | ~105 uA into the sink's diode, from ulltia_bias |
 | ICS | in | Metal2 | (21.13, 0.15), south edge | ~210 uA into the replica stack, from ulltia_bias |
 | VDD | supply | Metal4 | (1.6, 62.05), north edge | rail x 1.2-2.0 from y 1.2 to 62.2, and y 1.2-2.0 from x 1.2 to 138.3 |
 | VSS | supply | Metal3 | (0.4, 62.05), north edge | rail x 0-0.8 from y 0 to 62.2, and y 0-0.8 from x 0 to 138.3 |
@@ -66,7 +66,7 @@ time; scratch runs). C_C stands 6.5 um from C_IBN: Magic couples TopMetal1 edges
 | Device | Size | What sets it |
 |---|---|---|
 | xmsf, follower | 40 um / 0.45, 10 x 4 um | the load on OUTN (~23 fF at INN) against its output resistance (~165 ohm) into the CS gate |
-| xmsk, sink | 24 um / 0.45, 6 x 4 um | ~1.3 mA at ~54 uA/um, x12 its diode |
+| xmsk, sink | 23.1 um / 0.45, 12 x 1.925 um | ~1.3 mA at ~56 uA/um, x11.55 its diode by width; fingers of about the diode's width |
 | xmnb, sink's diode | 2 um / 0.45 | the sink's current density at IBN's 105 uA |
 | xcc, coupling | cap_cmim 36.5 um, 2 pF | 96% of the follower's swing at the CS gate against ~70 fF there |
 | xrg, CS gate bias | rhigh 0.5 x 66 um, 214 kohm (drawn as five of 13.2 um in series) | the low corner with C_C (~0.36 MHz at tt, ~0.85 MHz at ff_hot) |
@@ -80,8 +80,8 @@ time; scratch runs). C_C stands 6.5 um from C_IBN: Magic couples TopMetal1 edges
 | xcbn, xcbs | cap_cmim 26 um, 1 pF | IBN's corner ~50 MHz; a second pole from VCS to the CS gate |
 | xcbc | cap_cmim 36.5 um, 2 pF | the cascode's gate an AC ground for its ~30 fF of C_gs |
 
-Every NMOS uses 4 um fingers (the sink's diode excepted), so that the replicas are whole fingers of
-the devices they bias. Narrower fingers (1-2 um) simulate faster follower and CS stages, but only
+Every NMOS uses 4 um fingers (the sink and its diode excepted: 1.925 and 2 um), so that the replicas
+are whole fingers of the devices they bias. Narrower fingers (1-2 um) simulate faster follower and CS stages, but only
 through the model's bulk resistance (rbulko = 0.002*ng/w in sg13g2_moshv_parm.lib), whose real value
 depends on the substrate taps of the drawn layout; the sizes do not count on it. Junction areas in
 the schematic are the kit's own formulas (sg13g2_moshv_mod.lib, z1 = 0.34 um, z2 = 0.38 um, wf =
@@ -127,6 +127,16 @@ the core bench at ss_hot, core extracted). C_IBN, 1 pF: IBN's corner is ~50 MHz 
 0.32 mS (~12 MHz with the 0.5 um diode), but the diode's noise now reaches the sink x12 rather than
 x50: the TIA's input-referred noise fell (HG 0.352 -> 0.350 uA rms, WR 0.527 -> 0.521; signoff sim
 of the noise bench at tt, core extracted).
+
+The sink is drawn as twelve fingers of 1.925 um (23.1 um) rather than six of 4 um, so that each
+column carries half the current and leaves its finger on Metal1 (Layout, Columns). Width and finger
+count were set to hold the sink's current at tt: 1292.3 / 1326.6 uA (HG / WR) against 1293.6 /
+1326.8 uA with the 4 um fingers; 24 um in 2 um fingers gave 1344 uA (x12.05) and 23.0 um 1286.6 uA
+(`signoff sim signoff/ulltia_dc.toml core_op --corner tt`, schematic). Over the five corners the
+ratio to the diode is 11.26 (ss_hot) to 11.87 (ff_cold), against 11.27 (ss_cold) to 12.02 (ff_hot)
+with the 4 um fingers: at ss_hot the sink carries 1245 uA against 1280 (-2.8%), at ff_cold 1335
+against 1308 (core_op at the five corners, schematic). I_CS (1111.1 / 1112.3 uA), OUT (2.4396 /
+2.7485 V) and the CS gate are unchanged, S rises 0.2 mV.
 
 Coupling. 2.0 pF (36.5 um square at 1.5 fF/um^2) into ~0.07 pF at G (the CS gate with its C_gd term,
 rhigh, wire): ~96% of the follower's swing reaches the CS gate. The bottom plate is on the
@@ -208,6 +218,18 @@ Gate contacts. Each NMOS has its gate contacts at the one end that its gate leav
 generator's topc or botc 0, which shifts the diffusion 0.095 um off the origin; the script places it
 back): the strip at the other end was idle metal on the node, beside the drain or source columns.
 
+Columns. A column's current enters along its finger, so the generator's Metal1 (0.26 um, 0.18 mA
+under the density rule) carries only what enters beyond the Via1 cuts; the cuts stand over the part
+of the finger nearest the column's strap (the generator's partial coverage, viasrc or viadrn of p
+percent), and a 0.2 um Metal2 stub leads from them to the strap. m1cols in the script logs each
+column's Metal1 with that part of its current, (wf - (0.41 n - 0.22)) / wf of it for n cuts. The
+follower's sources and drains take four cuts (45% of the 4 um finger, Metal1 0.179 mA), the sink's
+two (40% of 1.925 um, 0.159 mA), the CS drains three (30%, 0.168 mA). S's columns then run 4 um
+beside Metal1 of VDD or VSS, not beside Metal2: S-VDD fell from 5.88 to 3.09 fF. The cascode keeps
+Metal2 over its whole fingers (0.377 mA a column): its OUT-X coupling helps the row (Extracted
+figures). Cut counts were read from the drawn GDS: 2 at 20% of a 4 um finger, 3 at 30%, 4 at 40-45%,
+6 at 60%; 2 at 35-50% of a 1.925 or 2 um finger.
+
 Extraction. Magic's rules for the kit give a MIM's top plate a capacitance to the substrate although
 the bottom plate lies under it: a lone 36.5 um cap_cmim extracts 5.17 fF from the top plate to the
 substrate, 3.63 fF from top to bottom plate and 14.29 fF from the bottom plate to the substrate
@@ -228,110 +250,150 @@ where G's Metal4 line crosses it. The south and west rails (0.8 um) carry no sup
 the rings, and no loop closes through them. The planes reach the north edge along 94 um, where the
 top should take them: the top's 0.8 um stubs at x 0.4 and 1.6 reach only the west strip.
 
-DC paths (build/layout/ulltia_buffer_paths.txt of the final `make build/layout/ulltia_buffer.gds`;
-limit at half the kit's; margin = the kit's limit over the current; a column's share is two fingers'
-current, an edge column's one finger's):
+DC paths (build/layout/ulltia_buffer_paths.txt of `make build/layout/ulltia_buffer.gds` on this
+layout; limit at half the kit's; margin = the kit's limit over the current; a column's share is two
+fingers' current, an edge column's one finger's; "beyond the cuts" is the Metal1 current that the
+Columns paragraph defines):
 
 | Path | Worst current | Layer and width | Cuts or contacts | Limit | Margin | Series resistance |
 |---|---|---|---|---|---|---|
 | CS sources, each edge column (VSS.cs.cols) | 0.11 mA | Metal1 0.3 um along the finger, Metal2 0.2 um stub | Via1 2 at the north end; 11 contacts | 0.18 mA (Metal1) | 3.2x | 5.5 ohm a column |
-| CS replica's source columns | 0.225 mA | Metal2 0.2 um, full Via1 | Via1 11 | 0.3 mA | 2.7x | 2.8 ohm a column |
-| CS source strap into the VSS plate (VSS.cs) | 1.36 mA | Metal2 0.9 um, Via2 array along it, Metal3 plate 18.8 x 8.1 um | Via2 66 | 13.2 mA (Via2) | 19x | 0.18 ohm |
-| Sink and diode sources (VSS.sk.cols) | 0.46 mA a column | Metal2 0.47 um (edge 0.3), full Via1 | Via1 9, Via2 4 a column | 0.47 mA | 2.0x | 3.7-3.9 ohm a column |
+| CS replica's source columns | 0.225 mA | Metal2 0.2 um, full Via1 | Via1 9 | 0.3 mA | 2.7x | 3.1 ohm a column |
+| CS source strap into the VSS plane (VSS.cs) | 1.36 mA | Metal2 0.9 um, Via2 array along it, Metal3 plate 18.8 x 8.1 um | Via2 66 | 13.2 mA (Via2) | 19x | 0.18 ohm |
+| Sink and diode sources (VSS.sk.cols) | 0.232 mA a column (edge 0.116) | generator Metal1 (0.159 mA beyond the cuts), Metal2 0.2 um stub | Via1 2 at the south end, Via2 4 (edge 2) | 0.18 mA (Metal1) | 2.3x | 7.8 ohm a column |
 | Sink to the link (VSS.sk) | 1.5 mA | Metal3 51.8 x 13.6 um, neck 4 um x 4.7 um, link 15.4 um | - | 4.0 mA (neck) | 5.3x | 0.47 ohm |
-| Follower drains (VDD.sf.cols) | 0.28 mA a column | Metal2 0.2 um, full Via1 | Via1 9, Via2 4 a column | 0.3 mA | 2.2x | 4.2 ohm a column |
-| Follower to the link (VDD.sf) | 1.39 mA | Metal3 0.7 um strip, Metal4 and Metal5 61 x 12.4 um, Metal5 neck 4 um | Via3 44, Via4 475 / 775 / 111 | 4.0 mA (neck) | 2.2x (strap, a column's share) | 0.8 ohm |
-| Follower sources and sink drains to the S strap (S.cols, S) | 1.39 mA | Metal2 1.4 um strap, columns as above | Via1 9 a column | 1.4 mA | 2.0x | 0.9 ohm (strap end to end) |
-| CS drains (X.cols) | 0.225 mA a column | Metal2 0.2 um, full Via1 | Via1 9 | 0.3 mA | 2.7x | 2.0 ohm a column |
-| X strap (X) | 0.75 mA (u2-u5 less the cascode's east column) | Metal2 0.75 um | - | 0.75 mA | 2.0x | 1.7 ohm end to end |
+| Follower drains (VDD.sf.cols) | 0.278 mA a column (edge 0.139) | generator Metal1 (0.179 mA beyond the cuts), Metal2 0.2 um stub | Via1 4 at the south end, Via2 4 | 0.18 mA (Metal1) | 2.01x | 5.3 ohm a column |
+| Follower to the link (VDD.sf) | 1.39 mA | Metal3 0.7 um strip, Metal4 and Metal5 61 x 12.4 um, Metal5 neck 4 um | Via3 44, Via4 475 / 775 / 111 | 4.0 mA (neck) | 2.2x (strip, a column's share) | 0.8 ohm |
+| Follower sources and sink drains (S.cols) | 0.278 / 0.232 mA a column | generator Metal1 (0.179 / 0.159 mA beyond the cuts), Metal2 0.2 um stubs | Via1 4 / 2 at the north end | 0.18 mA (Metal1) | 2.01x | 3.0 / 5.5 ohm a column |
+| S strap (S) | 1.39 mA | Metal2 0.3-1.39 um, each piece between two columns as wide as its current | - | 1.39 mA | 2.0x | 2.9 ohm end to end |
+| CS drains (X.cols) | 0.225 mA a column | generator Metal1 (0.168 mA beyond the cuts), Metal2 0.2 um stub | Via1 3 at the south end | 0.18 mA (Metal1) | 2.14x | 4.0 ohm a column |
+| X strap (X) | 0.72 mA (greatest piece) | Metal2 0.3-0.72 um, each piece as wide as its current | - | 0.72 mA | 2.0x | 3.0 ohm end to end |
 | Cascode columns (X.cols, OUT.cols) | 0.38 mA (edge 0.19) | Metal2 0.38 um (edge 0.2), full Via1 | Via1 9 | 0.38 mA | 2.0x | 1.8 ohm a column |
-| OUT strap, R_L's south head to the drains (OUT) | 1.13 mA | Metal2 2.6 um, 1.15 um, 0.8 um east of the first drain | - | 1.15 mA | 2.0x | 1.6 ohm |
+| OUT strap, R_L's south head to the drains (OUT) | 1.13 mA | Metal2 2.6 um, 1.15 um; 0.8 um east of the first drain column, 0.38 um east of the second | - | 1.15 mA | 2.0x | 1.9 ohm |
 | R_L, north head to the VDD plate (VDD.rl) | 1.13 mA | rppd 3 um, Metal4 plate 19.5 x 10.9 um | 8 contacts, Via2 21, Via3 21 | 1.2 mA (contacts) | 2.1x | 0.9 ohm past the head |
 | R_s and SH (SH.rs, SH, OUT.rs) | 0.41 mA | rppd 2 um, Metal2 0.45 / 0.5 um | 6 contacts | 0.45 mA | 2.2x | 0.9 ohm (SH), 0.2 (OUT) |
 | Switch sources (VDD.sw) | 0.41 mA | Metal2 0.45 um strap | Via2 22, Via3 22 | 0.45 mA | 2.2x | 1.7 ohm |
-| Replica stack (ICS, VCS) | 0.225 mA | Metal1 0.5 / 0.46 um, Metal2 0.2 um columns, Metal3 0.3 um | Via1 2 + 11, Via2 2 | 0.23 mA | 2.0x | 10.4 / 22.8 ohm |
-| Sink's diode (IBN) | 0.113 mA | Metal2 0.3 um, Metal1 0.46 um | Via1 2 | 0.23 mA | 4.1x | 9.7 ohm |
+| Replica stack (ICS, VCS) | 0.225 mA | Metal1 0.5 / 0.46 um, Metal2 0.2 um columns, Metal3 0.3 um | Via1 2 + 11, Via2 2 | 0.23 mA | 2.0x | 10.8 / 22.8 ohm |
+| Sink's diode (IBN) | 0.113 mA | Metal2 0.3 um, Metal1 0.3 / 0.46 um | Via1 2 | 0.18 mA (Metal1 0.3 um) | 3.2x | 10.7 ohm |
 | VSS plane strips (VSS.A) | 2.85 mA total | Metal3 37.6 x 22-23 um | - | 22 mA | 29x | 0.15 ohm a strip |
 | VDD plane strips (VDD.A, VDD.C) | 2.52 mA total | Metal4 37.6 x 22-23 um | - | 22 mA | 28x | 0.15 ohm a strip |
 
 Node resistance estimates against their aims (the drawn geometry at 0.11 ohm/sq Metal1, 0.088
-Metal2-5, 9 ohm a via cut; a column's current spreads along its finger, so half its length counts
-a third; columns of one node in parallel; the device's own contacts listed apart):
+Metal2-5, 9 ohm a Via1-Via4 cut, 2.2 ohm a TopVia1 cut (the kit's Magic extraction file); a
+column's Metal1 beyond its cuts counts a third, since its current enters along it; columns of one
+node in parallel; the device's own contacts listed apart):
 
 | Node, from - to | Estimate | Aim | Met |
 |---|---|---|---|
 | CS sources to the north edge (VSS) | 0.75 ohm (columns 0.5, strap and Via2 0.14, plate 0.04, two strips 0.07); contacts +0.16 | 0.7 | no, by 0.05 |
-| Sink and diode sources to the north edge (VSS) | 1.5 ohm (columns 0.95, plane 0.25, neck and link 0.13, strip 0.15) | 0.7 | no |
-| Follower drains to the north edge (VDD) | 1.6 ohm (columns 0.84, strip and Via3 0.25, planes 0.17, neck, link and Via4 0.21, strip 0.15) | 0.7 | no |
+| Sink and diode sources to the north edge (VSS) | 1.6 ohm (columns 1.1, plane 0.25, neck and link 0.13, strip 0.15) | 0.7 | no |
+| Follower drains to the north edge (VDD) | 1.7 ohm (columns 0.88, strip and Via3 0.25, planes 0.17, neck, link and Via4 0.21, strip 0.15) | 0.7 | no |
 | R_L's north head to the north edge (VDD) | 1.06 ohm (Via2 and Via3 0.86, plate 0.05, strip 0.15); head contacts +2.1 | 0.7 | no |
-| S, follower sources to C_C's bottom plate | 1.7 ohm (columns 0.4, strap 0.3, Via2-4 0.9, Metal5 0.06) | 3 | yes |
-| S, follower sources to sink drains | 1.5 ohm (columns 0.6, strap 0.9) | 3 | yes |
-| X, CS drains to cascode sources | 1.3 ohm (CS columns 0.4, strap 0.6, cascode columns 0.3) | 3 | yes |
-| G, C_C's top plate to the CS gates | ~58 ohm (Metal4 line 63 x 0.3 um 18.5, tab 1.5, Via4-Via1 single cuts 36, Metal1 line 1.8 seen from the gates) plus TopVia1 and the poly below | 3 | no: not redrawn |
+| S, follower sources to C_C's bottom plate | 2.0 ohm (columns 0.59, strap 0.5, Via2-4 0.9, Metal5 0.05) | 3 | yes |
+| S, follower sources to sink drains | 2.6 ohm (columns 0.59 and 0.92, strap 1.1) | 3 | yes |
+| X, CS drains to cascode sources | 2.2 ohm (CS columns 0.8, strap 1.0, cascode columns 0.4) | 3 | yes |
+| G, C_C's top plate to the CS gates | ~30 ohm (TopVia1 4 cuts 0.55, Via4 9 cuts 1.0, Metal4 tab 4.9 x 0.3 um 1.4, Metal4 line 62.4 x 0.3 um 18.3, Via3-Via1 4 cuts each 6.75, Metal1 line 1.9 seen from the gates) plus the CS's gate poly 3.6 | 3 | no |
+
+Against the first wiring round the columns' cuts raised the supply paths by ~0.1 ohm (the sink's
+and the follower's columns 1.1 and 0.88 ohm against 0.95 and 0.84), and S and X by 0.5-1.1 ohm,
+within their 3 ohm. G fell from ~58 ohm: its stack has via arrays, but its line stays 0.3 um wide.
+A wider line costs the row more than its area suggests, ~1.3-1.8 fF a micron of width over 63 um,
+since its edges move towards the supply link and the east planes; each 0.5 um takes ~0.01 GHz
+(attempts below), and the row has 0.012 GHz. At 1.5 um G would be ~14 ohm, and the CS's gate poly
+alone (3.6 ohm) is over the 3 ohm aim.
 
 Gates (poly 7 ohm/sq, not extracted; a finger of width wf and length l contacted at one end has
 wf/l squares, a third effective; 15 ohm a poly contact): the CS, 10 fingers of 4 / 0.45 um contacted
 at the north end, 8.9 squares, (20.7 + 15) / 10 = 3.6 ohm; at both ends it would be (5.2 + 7.5) / 10
 = 1.3 ohm, but the south strip beside the drain columns cost 0.04 GHz of the row before (attempts
 below), so the CS keeps one end and its gate alone is over G's 3 ohm. The follower, 10 fingers at
-the north end: 3.6 ohm, against ~1 kohm at OUTN. The sink, 6 fingers at the south end: 6 ohm on the
-mirrored IBN, which C_IBN holds.
+the north end: 3.6 ohm, against ~1 kohm at OUTN. The sink, 12 fingers of 1.925 um at the south end:
+(10.0 + 15) / 12 = 2.1 ohm on the mirrored IBN, which C_IBN holds.
 
 ## Extracted figures
 
 Area 8602.3 um^2, bounding box 138.3 x 62.2 um, unchanged by the wiring (`signoff run
 signoff/ulltia_buffer.toml`, ulltia_buffer.area_um2). Capacitance on each node, the sum of the
 capacitors that Magic extracts on it (build/signoff/ulltia_buffer/netlists/ulltia_buffer.spice of
-`signoff run signoff/ulltia_buffer.toml`; capacitance only). Before: the layout of commit 41d7581
-(0.3 um straps, single cuts); after: this layout, every dc path drawn to the density rule. The
-extracted devices carry the kit's pre_layout = 0, so these replace both the removed wire loads and
-the layout estimate that the kit's MOS model adds in the schematic.
+`signoff run signoff/ulltia_buffer.toml`; capacitance only). 41d7581: the layout of that commit
+(0.3 um straps, single cuts, over the density rule); first round: commit 2efa4cf (every dc path to
+the rule, Metal2 over the columns); now: this layout. The extracted devices carry the kit's
+pre_layout = 0, so these replace both the removed wire loads and the layout estimate that the kit's
+MOS model adds in the schematic.
 
-| Node | Before | After | To VSS, after | Largest couplings, after |
-|---|---|---|---|---|
-| INN | 5.88 fF | 6.56 fF | 3.18 fF | S 1.74, VDD 1.58 |
-| S | 25.18 fF | 33.03 fF | 20.94 fF | VDD 5.88, G 2.97, INN 1.74, IBN 1.50 |
-| G | 20.78 fF | 22.52 fF | 15.93 fF | S 2.97, VDD 1.50, X 1.38 |
-| X | 9.11 fF | 14.04 fF | 5.70 fF | OUT 3.74, VCS 2.28, G 1.38, ICS 0.90 |
-| OUT | 6.72 fF | 9.87 fF | 4.03 fF | X 3.74, ICS 1.34 |
+| Node | 41d7581 | First round | Now | To VSS, now | Largest couplings, now |
+|---|---|---|---|---|---|
+| INN | 5.88 fF | 6.56 fF | 6.33 fF | 3.19 fF | S 1.58, VDD 1.51 |
+| S | 25.18 fF | 33.03 fF | 26.83 fF | 18.09 fF | VDD 3.09, G 3.01, INN 1.58, IBN 1.05 |
+| G | 20.78 fF | 22.52 fF | 22.75 fF | 16.17 fF | S 3.01, VDD 1.50, X 1.16, VCS 0.47 |
+| X | 9.11 fF | 14.04 fF | 11.26 fF | 4.34 fF | OUT 3.74, G 1.16, VCS 1.11, ICS 0.87 |
+| OUT | 6.72 fF | 9.87 fF | 9.84 fF | 4.12 fF | X 3.74, ICS 1.24 |
 
-Most of what was added is Metal2 beside Metal2 along the fingers: full via coverage puts the
-generator's 0.2 um Metal2 (and a wider one where a column's current needs it) over every column
-that carries current, so each column of one net runs 4 um beside a column of the other (OUT beside
-X in the cascode, S beside VDD in the follower, S beside VSS in the sink, X beside VSS in the CS).
-The supply planes themselves add little to the signal nodes; their VDD-VSS capacitance is ~0.52 pF.
+Of S's 26.8 fF, C_C itself brings 17.0 (its bottom plate to the substrate and its top plate's
+fringe), the S strap 2.1 and the via stack into C_C 0.7; the rest is the columns beside the gates
+and beside VDD and VSS. Of OUT's, the cascode side (its drains, X 3.74, ICS 1.10) holds 5.4 fF, the
+strap from R_s to the cascode 1.2, R_s's head and the strap to R_L 1.0, R_L's head 1.3 and the line
+to the port at the west edge 0.9 (Magic's extraction of copies of the drawn GDS with one piece of OUT
+cut away at a time, scratch runs before the last strap changes). OUT-X is mostly the cascode's Metal2 columns side by side; it
+helps the row (below). OUT-ICS, X-ICS, X-G and S-IBN are mostly Metal1 columns beside the gate poly
+of their own device.
 
 The row, the buffer's WR -3 dB point from OUTN to OUT with the LA stage as load
 (core.wr_buf_bw_ghz, limit >= 4.0 GHz), from `signoff run signoff/ulltia_buffer.toml` (the buffer
-extracted, every other cell of the core bench's chains schematic). Before: the same run on commit
-41d7581's layout.
+extracted, every other cell of the core bench's chains schematic), at each commit's layout:
 
-| Corner | WR buffer, before | WR buffer, after |
+| Corner | 41d7581 | First round | Now |
+|---|---|---|---|
+| tt | 4.715 GHz | 4.486 GHz | 4.660 GHz |
+| ss_hot | 4.087 GHz | 3.883 GHz | 4.012 GHz (row met by 0.012 GHz, 0.3%) |
+| ss_cold | 4.527 GHz | 4.313 GHz | 4.486 GHz |
+| ff_cold | 5.200 GHz | 4.949 GHz | 5.167 GHz |
+| ff_hot | 4.644 GHz | 4.408 GHz | 4.562 GHz |
+
+The whole IP's WR -3 dB point at ss_hot (`signoff sim signoff/ulltia.toml ac --corner ss_hot`,
+every cell extracted, after `make layout`): 2.660 GHz, against 2.644 with the first round's buffer
+and 2.671 with 41d7581's buffer in the present top (its GDS put in place of this one, scratch run);
+the least of 30 mismatch samples 2.645 GHz. The whole IP's WR point is ~5 times as sensitive to
+INN (-0.0097 GHz a fF at OUTN) as to S, G or X (-0.0017 to -0.0019) and ~2.4 times as to OUT
+(-0.0041; 2 fF added at one node at a time to the extracted top, scratch runs at ss_hot), so the
+buffer alone cannot bring it to 2.7 GHz. The buffer's signoff run also prints, at ss_hot, the HG
+buffer's point (2.77 GHz) and the core's WR point with this buffer as load (3.07 GHz).
+
+Sensitivities of the row at ss_hot (each coupling of the first round's extracted netlist set to
+zero in a copy of the bench's deck, scratch runs): OUT to ground 0.035 GHz a fF, X 0.0145, S 0.014,
+G 0.013, X-G 0.043 (its Miller term); OUT-X speeds it, 0.004 GHz a fF (set to zero, the row slows:
+the cascode returns to OUT the current that it injects into X).
+
+Attempts of this round, each the row at ss_hot (`signoff sim signoff/ulltia_buffer.toml core
+--corner ss_hot`, buffer extracted), one change at a time from 3.883 GHz:
+
+| Change | Row | Kept |
 |---|---|---|
-| tt | 4.715 GHz | 4.486 GHz |
-| ss_hot | 4.087 GHz | 3.883 GHz (row missed by 0.117 GHz, 2.9%) |
-| ss_cold | 4.527 GHz | 4.313 GHz |
-| ff_cold | 5.200 GHz | 4.949 GHz |
-| ff_hot | 4.644 GHz | 4.408 GHz |
+| ICS's Metal1 line 0.25 um further from OUT's strap | 3.887 GHz (OUT-ICS -0.1 fF) | yes |
+| Follower in 16 fingers of 2.5 um and sink in 12 of 1.925 um, each column on its own Metal1 (the sink's 0.47 um) to two cuts at its strap's end, S's strap as wide as its current | 3.939 GHz; INN 6.56 -> 7.76 fF, the whole IP 2.644 -> 2.635 GHz | sink only |
+| Follower back to 10 fingers of 4 um, its S columns in 0.56 um Metal1 to two cuts | 3.929 GHz; INN 6.62 fF | no |
+| Partial via coverage on the generator's Metal1: follower 45%, sink 40% | 3.970 GHz; S 26.79, INN 6.33 fF | yes |
+| CS drains on Metal1 to three cuts (30%) | 3.997 GHz; X 12.60 fF | yes |
+| Cascode columns at 60% from each end, Metal2 0.38 um over the cuts | 3.994 GHz; OUT-X 3.74 -> 2.21 fF, whole IP 2.6574 against 2.6587 | no |
+| Cascode's replica 0.7 / 1.2 um further from the cascode, the ring's taps moved clear | 4.007 / 4.010 GHz; X-VCS 2.10 -> 1.41 fF at 0.7 um | 1.2 um |
+| East planes' top 3 um lower and the link's foot 2 um higher, away from G | 4.012 GHz (+0.003) | no: the neck 5 um longer, +0.11 ohm on the east block's supplies |
+| G's stack: Via1-Via3 3x3 / 2x2 at the CS end | -0.0075 / -0.004 GHz | 2x2 |
+| G's tab: TopMetal1 2.4 um, TopVia1 2x2, Via4 3x3 | -0.0014 GHz | yes |
+| G's Metal4 line 0.3 / 0.6 / 1.0 / 1.5 um (narrow across the link's neck) | 4.005 / 3.998 / 3.990 / 3.978 GHz | 0.3 um |
+| G's line 0.45 um further north, clear of the rhigh rings | no better (1.0 um: 3.987 against 3.990 GHz) | no |
+| Cascode 1 um off the ring's west side | +0.003 GHz | yes |
+| X's strap and OUT's east end as wide as their current | +0.002 / +0.002 GHz | yes |
+| Sink back to 6 fingers of 4 um, 70% coverage and Metal2 0.47 um over the cuts (its current as before at every corner) | 3.992 GHz; S 28.23 fF | no |
 
-The HG buffer's point and the core's WR point with this buffer as load were not rerun.
-
-Attempts at ss_hot with the density rule held (`signoff run signoff/ulltia_buffer.toml`, buffer
-extracted): (1) every current-carrying column with full Via1 coverage and a Metal2 overlay as wide
-as its two fingers' share (0.3-0.47 um), wide X and OUT straps, a 14 um via stack from S into C_C:
-3.802 GHz (tt 4.394), S 35.6, X 16.7, OUT 10.3, G 23.3 fF; (2) the CS's source columns back to
-Via1 at their north end (Metal1 carries one finger's 0.11 mA), overlays only where the generator's
-0.2 um Metal2 is under the rule, the ICS replica current on Metal1 away from OUT, X's strap sized to
-its greatest current (0.75 mA, not 1.13), OUT's strap narrowed east of the first drain column, S's
-via stack 4 um wide, the supply link's neck 4 um where G crosses it: 3.873 GHz; (3) edge columns at
-one finger's share (0.2-0.3 um) and the supply planes in strips: 3.883 GHz. The earlier layout's
-attempts: with both gate strips on every NMOS 4.045 GHz, with the gate contacts at one end only
-4.087 GHz.
+Narrower fingers through the model alone (the first round's extracted netlist, each finger split
+into equal parts with the same junctions, scratch runs at ss_hot): follower in 16 / 14 / 20 fingers
+-0.011 / -0.004 / -0.022 GHz, cascode in 12 -0.019, sink in 12 +0.015 (its current). The follower
+stayed at 10 fingers, since INN, which the whole IP feels most, grows with its gate strip.
 
 Start-up with the drawn buffer: bench/startup.sp ran at the five corners on a scratch configuration
 that lists build/layout/ulltia_buffer.gds and the other cells' schematics (`signoff sim ...
 startup --corner C`): settle_us 2.39 (tt), 2.49 (ss_hot), 3.50 (ss_cold), 1.81 (ff_cold), 1.44
-(ff_hot); state_err_mv <= 0.12 mV.
+(ff_hot); state_err_mv <= 0.12 mV. Not rerun on this layout.
 
 Planted fault: tests/faults/buffer_cs_drain_on_vcs.patch takes the last CS unit's drain down to the
 VCS line in place of the dummy beside it; LVS fails with X and VCS one net

@@ -252,7 +252,16 @@ simulations (ngspice 45, IHP SG13G2 models) unless stated.
   25.2 -> 33.0 fF, X 9.1 -> 14.0, OUT 6.7 -> 9.9.
 - Cause: full via coverage put Metal2 along every finger that carries current, so columns of one
   net ran beside columns of another (OUT beside X, S beside VDD and VSS).
-- Fix: see the buffer's second round in doc/buffer.md.
+- Fix: the follower's, the sink's and the CS's columns leave through their own Metal1 to cuts at
+  the strap's end, each column's share within the Metal1 rule; the sink in 12 fingers of 1.925 um;
+  straps as wide as their current only: 4.012 GHz (doc/buffer.md, second round).
+
+## A follower of narrower fingers slowed the whole IP
+- Seen: the follower as 16 fingers of 2.5 um: the buffer's row 3.939 GHz at ss_hot, INN 6.3 ->
+  7.8 fF, the whole IP's WR point 2.635 GHz (signoff sim of the core and ac benches, ss_hot).
+- Cause: the gate strip grows with the finger count, and the whole IP feels INN about five times
+  as much as S, G or X.
+- Fix: the follower keeps 10 fingers; its columns leave by Metal1 to end cuts.
 
 ## Via boxes drawn at their least size failed enclosure
 - Seen: KLayout's DRC of the bias cell, the buffer and the core (V1.c, V1.c1, V2.c1, V3.c1):

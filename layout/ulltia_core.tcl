@@ -65,6 +65,8 @@ set inw    2.9     ;# IN's way down between the boosters, Metal3 and Metal4
 set in2    0.6     ;# and Metal2, where the top joins BG to it
 set yINb  -0.55    ;# IN strap's lower edge, clear of the BG line's vias
 set yINt   0.6     ;# its upper edge, just under the CG gate strips
+set dtc    0.095   ;# without its top gate row the generator draws the diffusion this much higher
+set ytg    0.41    ;# and its ring this far out, as far from the diffusion's top edge as with it
 
 load $top -silent
 drc off
@@ -144,17 +146,19 @@ proc vbox {layers x y nx {ny ""}} {
 # ============================================================================================
 # Main pair: M_N (left) and M_P (right) of IN. Sources down to the IN strap at y = 0.
 # ============================================================================================
-set yMN [expr {[wf $mn] / 2.0 + $strap}]
-set yMP [expr {[wf $mp] / 2.0 + $strap}]
+set yMN [expr {[wf $mn] / 2.0 + $strap + 2 * $dtc}]
+set yMP [expr {[wf $mp] / 2.0 + $strap + 2 * $dtc}]
 set xMN [expr {-$cgap - [ring $mn]}]
 set xMP [expr {$cgap + [well $mp]}]
+# M_N and M_P: gates contacted at the bottom only, so that no gate strip lies under the drains'
+# columns (OUTN, P): a strip there couples the drain to the gate, which the booster's gain multiplies
 path dev.mn 0.72
-mos mn sg13_hv_nmos $mn $xMN $yMN $vmain
+mos mn sg13_hv_nmos $mn $xMN [expr {$yMN - $dtc}] [dict merge $vmain [list topc 0 set_y_to_guard $ytg]]
 endpath
 # M_P: 15 um wide ring; a short contact row in the middle of its top and bottom sides keeps every
 # part of the tie within 6 um of a contact (LU.d), clear of the gate's way out.
 path dev.mp 0.74
-mos mp sg13_hv_pmos $mp $xMP $yMP [dict merge $vmain {gtc 1 gbc 1 tbcov 20}]
+mos mp sg13_hv_pmos $mp $xMP [expr {$yMP - $dtc}] [dict merge $vmain [list topc 0 set_y_to_guard $ytg gtc 1 gbc 1 tbcov 20]]
 endpath
 # IN: M_P's sources to M_N's on a strap of Metal2, Metal3 and Metal4 joined by via arrays along it,
 # with M_P's well tie (its ring's left side, nearest IN). Each side is a path from x = 0, where the
@@ -231,13 +235,15 @@ port BG metal3 0 $yBG
 set xGN [expr {$xMN}]
 set xGP [expr {-$xMN}]
 path GN.gate 0
-vbox $up2 $xGN $yBD 2 1
+vbox $up2 $xGN $yBD 2
 endpath
 path GP.gate 0
-vbox $up2 $xGP $yBD 2 1
+vbox $up2 $xGP $yBD 2
 endpath
-stub $xGN [strip $mn $yMN -1] $yBD
-stub $xGP [strip $mp $yMP -1] $yBD
+foreach dx {-0.15 0.15} {
+    stub [expr {$xGN + $dx}] [strip $mn $yMN -1] $yBD
+    stub [expr {$xGP + $dx}] [strip $mp $yMP -1] $yBD
+}
 set xMBPtie [expr {$xMBP - [half $mbp] - 0.51}]
 # MBP's well (its ring, left side) on its source strap SP, the via clear of IN's way down
 vw metal1 $xMBPtie $ySP [expr {$yMBP - [wf $mbp] / 2.0}] 0.16

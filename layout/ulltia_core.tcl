@@ -655,9 +655,20 @@ port VDD metal4 [expr {($xVDDL + $xRN) / 2.0}] $yVDDT
 port VSS metal3 [expr {($xVSSL - $xCP) / 2.0}] $yVSST
 
 # edge ports: OUTN, RANGEB and RANGE west; VBF and IN south; the rails east
+# OUTN west in Metal5, the least fringe to the substrate, under C_SN's Metal5 in Metal4; down to
+# Metal2 at its port
 set yON 13.0                                ;# between the VSS ties at yF and R_N's row
-hw metal2 $yON [expr {$xW + 0.15}] $xOUTN
-port OUTN metal2 [expr {$xW + 0.3}] $yON
+set xOh [expr {$xSN + 0.8}]                 ;# Metal4 under SN's Metal5 between xOh and xOw
+set xOw [expr {$xSN - 0.8}]
+set xOp [expr {$xW + 0.3}]
+via {via2 via3 via4} $xOUTN $yON
+hw metal5 $yON $xOh $xOUTN 0.2
+via via4 $xOh $yON
+hw metal4 $yON $xOw $xOh 0.2
+via via4 $xOw $yON
+hw metal5 $yON $xOp $xOw 0.2
+via {via2 via3 via4} $xOp $yON
+port OUTN metal2 $xOp $yON
 hw metal1 $yRB [expr {$xW + 0.15}] $xRB
 port RANGEB metal1 [expr {$xW + 0.3}] $yRB
 hw metal1 $yRA [expr {$xW + 0.15}] $xRA

@@ -222,9 +222,9 @@ endpath
 path SP 0.28
 tocols $mbp $xMBP $yMBP $ySP 0 0.3 0.2 0.75
 endpath
-# BG: each booster's gate from its innermost finger up to the BG line; the two stubs sit at
-# -x and +x, so that the line is equally long to either gate from its centre.
-set xBG [expr {[col $mbp $xMBP 0] + [pitch $mbp] / 2.0}]
+# BG: each booster's gate from its inner end up to the BG line, clear of the drain strap's end;
+# the two stubs sit at -x and +x, so that the line is equally long to either gate from its centre.
+set xBG 2.0
 stub $xBG [strip $mbp $yMBP 1] $yBG
 stub [expr {-$xBG}] [strip $mbn $yMBN 1] $yBG
 via $up3 $xBG $yBG

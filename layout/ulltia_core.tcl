@@ -276,24 +276,26 @@ rect via3 [expr {-$inw / 2.0 + 0.05}] [expr {$yS + 0.05}] [expr {$inw / 2.0 - 0.
 # ============================================================================================
 set mfh [dict replace $mf w [expr {[dict get $mf w] / 2.0}] nf [expr {[dict get $mf nf] / 2}]]
 set dum [dict replace $mfr w [wf $mf] nf 1]
-set rowopt {glc 1 grc 0}
+# gates contacted at the bottom, as M_N's and M_P's, so that no gate strip lies under the OUTN columns
+set rowopt [list glc 1 grc 0 topc 0 set_y_to_guard $ytg]
 # above M_P's n-well by the thick-oxide tie spacing (NW.f1), and above the P strap
-set yF [expr {max($yP + $strap, $yMP + [wf $mp] / 2.0 + 1.36 + 0.65 + 0.74) + [wf $mf] / 2.0}]
+set yF [expr {max($yP + $strap, $yMP + [wf $mp] / 2.0 + 1.36 + 0.65 + 0.74) + [wf $mf] / 2.0 + 2 * $dtc}]
+set yFo [expr {$yF - $dtc}]
 set xFa [expr {-[ring $mfr] - [ring $mfh]}]
 set xFb [expr {-$xFa}]
 set xDL [expr {$xFa - [ring $mfh] - [ring $dum]}]
 set xDR [expr {-$xDL}]
-mos dummy_l sg13_hv_nmos $dum $xDL $yF $rowopt
+mos dummy_l sg13_hv_nmos $dum $xDL $yFo $rowopt
 path dev.mf 0.14
-mos mf_a    sg13_hv_nmos $mfh $xFa $yF [dict merge $rowopt $vmf]
+mos mf_a    sg13_hv_nmos $mfh $xFa $yFo [dict merge $rowopt $vmf]
 endpath
 path dev.mfr 0.054
-mos mf_rep  sg13_hv_nmos $mfr 0 $yF [dict merge $rowopt $vmf]
+mos mf_rep  sg13_hv_nmos $mfr 0 $yFo [dict merge $rowopt $vmf]
 endpath
 path dev.mf 0.14
-mos mf_b    sg13_hv_nmos $mfh $xFb $yF [dict merge $rowopt $vmf]
+mos mf_b    sg13_hv_nmos $mfh $xFb $yFo [dict merge $rowopt $vmf]
 endpath
-mos dummy_r sg13_hv_nmos $dum $xDR $yF $rowopt
+mos dummy_r sg13_hv_nmos $dum $xDR $yFo $rowopt
 # P: the sources of both halves and of the replica down to M_P's drain strap.
 # (the replica and the right half, nearer P's column, in paths of their own)
 path P.mfr 0.054
@@ -317,17 +319,23 @@ path OUTN.mf 0.28
 share 0.14 { tocols $mfh $xFb $yF $yOUTN2 1 0.3 0.3 0.2 }
 hw metal2 $yOUTN2 $xOUTN [col $mfh $xFb 1]
 endpath
-# The replica, diode-connected in Metal1 at its top: drain column up into its gate strip.
+# The replica, diode-connected in Metal1 at its foot: drain column down into its gate strip.
 set xRd [col $mfr 0 1]
 set yFt [expr {$yF + [wf $mfr] / 2.0}]
-rect metal1 [expr {$xRd - 0.15}] [expr {$yFt - 0.3}] [expr {$xRd + 0.15}] [expr {$yFt + 0.3}]
-rect metal1 0 [expr {$yFt + 0.14}] [expr {$xRd + 0.15}] [expr {$yFt + 0.3}]
-# Mf's gates (VBFG): one stub from each half's inner finger, joined above the OUTN strap.
+set yFb [expr {$yF - [wf $mfr] / 2.0}]
+rect metal1 [expr {$xRd - 0.15}] [expr {$yFb - 0.3}] [expr {$xRd + 0.15}] [expr {$yFb + 0.3}]
+rect metal1 0 [expr {$yFb - 0.3}] [expr {$xRd + 0.15}] [expr {$yFb - 0.14}]
+# Mf's gates (VBFG): a stub down from each half's strip under its drain, joined in Metal3 below
+# the row, and up over the replica's ring to R_FG and C_FG.
 set yVBFG [expr {$yOUTN2 + 0.6}]
-set xGa [gate $mfh $xFa $yF 1 1 $yVBFG]
-set xGb [gate $mfh $xFb $yF 1 0 $yVBFG]
-hw metal1 $yVBFG $xGa $xGb
-# Dummies: gate, source and drain joined (the gate's top strip to the source column in Metal1, both
+set yVG [expr {$yFb - 0.9}]
+set xFGt [expr {-[ring $mfr] - 0.125}]
+foreach x [list $xFa $xFb] {
+    stub $x [strip $mfh $yF -1] $yVG
+    via $up3 $x $yVG
+}
+hw metal3 $yVG $xFa $xFb
+# Dummies: gate, source and drain joined (the gate's strip to the source column in Metal1, both
 # columns to a Metal2 strap under the finger), and taken up in Metal5 to a quiet node, the left one
 # to SN and the right one to SP (each a booster's source, bypassed by its 1.9 pF MIM); body on
 # the ring (VSS). Off (V_GS = 0), and dropped by LVS as shorted. Not on VSS: a device with all four
@@ -337,7 +345,7 @@ hw metal1 $yVBFG $xGa $xGb
 proc dummy_to {xD yM5} {
     global dum yF
     set xS [col $dum $xD 0]
-    rect metal1 [expr {$xS - 0.15}] [expr {$yF + [wf $dum] / 2.0 - 0.1}] [expr {$xS + 0.15}] [expr {[strip $dum $yF 1] + 0.08}]
+    rect metal1 [expr {$xS - 0.15}] [expr {[strip $dum $yF -1] - 0.08}] [expr {$xS + 0.15}] [expr {$yF - [wf $dum] / 2.0 + 0.1}]
     set yd [expr {$yF - [wf $dum] / 2.0 - 0.35}]
     tostrap $dum $xD $yF $yd 0
     tostrap $dum $xD $yF $yd 1
@@ -396,7 +404,6 @@ hw metal2 $yRb $xRP $xRsP 0.5
 headvia $rsp2
 endpath
 # R_FG (rhigh) between them over the replica: VBF below, VBFG above.
-set xFGt [expr {$xGa}]
 set yFG [ryc $rfg [expr {$yVBFG + 0.4}]]
 res rfg rhigh $rfg 0 $yFG
 set yFGb [expr {$yFG - [rpad $rfg]}]
@@ -409,8 +416,7 @@ endpath
 vw metal3 $xRd $yVF $yFGb
 hw metal3 $yFGb 0 $xRd 0.4
 via {via2} 0 $yFGb
-via $up3 $xFGt $yVBFG
-vw metal3 $xFGt $yVBFG $yFGt
+vw metal3 $xFGt $yVG $yFGt
 hw metal3 $yFGt $xFGt 0 0.4
 via {via2} 0 $yFGt
 

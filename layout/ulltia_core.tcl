@@ -601,6 +601,7 @@ set cw [dict get $cmim w]
 set yMb [expr {$yVSST + 3.0}]
 set yMc [expr {$yMb + $cw / 2.0 + 0.6}]
 set xCP [expr {$cw + 1.2 + $mimgap}]
+set xM  4.2        ;# the row's centre east of IN: the west edge, where OUTN leaves, as near as the top allows
 set yTV [expr {$yMb - 1.6}]
 proc mim {name x} {
     device $name cap_cmim $x $::yMc [dict merge {doports 0} $::cmim]
@@ -613,36 +614,36 @@ proc tovss {x} {
     vw metal5 $x $::yVSST [expr {$::yMb + 0.5}] 0.6
     via {via3 via4} $x $::yVSST
 }
-mim c_sn [expr {-$xCP}]
-mim c_fg 0
-mim c_sp $xCP
+mim c_sn [expr {$xM - $xCP}]
+mim c_fg $xM
+mim c_sp [expr {$xM + $xCP}]
 # C_FG: top plate VBFG, bottom VSS
 topplate $xFGt
 set yV [expr {$yVDDT - $railw / 2.0 - 0.7}]
 vw metal3 $xFGt $yFGt $yV
 via {via3 via4} $xFGt $yV
 vw metal5 $xFGt $yV $yTV 0.6
-tovss [expr {$cw / 4.0}]
+tovss [expr {$xM + $cw / 4.0}]
 # C_SN: top plate SN, from R_SN's lower end up the left side in Metal5; bottom VSS
-set xSN [expr {-$xCP + $cw / 2.0 - 2.0}]
+set xSN [expr {$xM - $xCP + $cw / 2.0 - 2.0}]
 topplate $xSN
 via {via2 via3 via4} $xRSN $ySN
 hw metal5 $ySN $xRSN $xSN 0.6
 vw metal5 $xSN $ySN $yTV 0.6
 hw metal5 $yDL $xSN $xDL 0.6
-tovss [expr {-$xCP}]
+tovss [expr {$xM - $xCP}]
 # C_SP: top plate SP, from R_SP's lower end up the right side in Metal5; bottom VSS
-set xSP [expr {$xCP - $cw / 2.0 + 2.0}]
+set xSP [expr {$xM + $xCP - $cw / 2.0 + 2.0}]
 topplate $xSP
 via {via2 via3 via4} $xRSP $ySP
 hw metal5 $ySP $xRSP $xSP 0.6
 vw metal5 $xSP $ySP $yTV 0.6
 hw metal5 $yDR $xSP $xDR 0.6
-tovss $xCP
+tovss [expr {$xM + $xCP}]
 # the rails, joining the verticals and reaching the MIMs' taps; each carries what its loads
 # draw, the whole at the east end
-set xW [expr {-$xCP - $cw / 2.0 - 0.6}]   ;# the MIMs' outer edge
-set xE [expr {-$xW}]
+set xW [expr {$xM - $xCP - $cw / 2.0 - 0.6}]   ;# the MIMs' outer edges
+set xE [expr {$xM + $xCP + $cw / 2.0 + 0.6}]
 set xRe [expr {$xE - $railw / 2.0}]
 path VDD.rail 1.90
 hw metal4 $yVDDT $xVDDR $xRe $railw
@@ -656,9 +657,9 @@ share 1.67 { hw metal3 $yVSST [col $swp $xRsP 0] $xVSSR $railw }
 share 1.26 { hw metal3 $yVSST $xRP [col $swp $xRsP 0] $railw }
 share 0.61 { hw metal3 $yVSST $xVSSL $xRP $railw }
 endpath
-hw metal3 $yVSST [expr {-$xCP}] $xVSSL $railw
+hw metal3 $yVSST [expr {$xM - $xCP}] $xVSSL $railw
 port VDD metal4 [expr {($xVDDL + $xRN) / 2.0}] $yVDDT
-port VSS metal3 [expr {($xVSSL - $xCP) / 2.0}] $yVSST
+port VSS metal3 [expr {($xVSSL + $xM - $xCP) / 2.0}] $yVSST
 
 # edge ports: OUTN, RANGEB and RANGE west; VBF and IN south; the rails east
 # OUTN west in Metal5, the least fringe to the substrate, under C_SN's Metal5 in Metal4; down to

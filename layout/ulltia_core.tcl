@@ -41,11 +41,11 @@ set mfr  {w 5  l 0.45 nf 1}     ;# Mf's replica, one finger of Mf's
 set swn  {w 10 l 0.4  nf 2}     ;# R_sN's switch, pmos
 set swp  {w 4  l 0.45 nf 1}     ;# R_sP's switch, nmos
 set rn   {w 2.5 l 10.31}        ;# R_N, 7 head contacts for 0.93 mA
-set rsn2 {w 2 l 5.5}            ;# R_sN
+set rsn2 {w 1.4 l 3.78}         ;# R_sN, 4 head contacts for 0.49 mA
 set rp   {w 2.5 l 10.44}        ;# R_P, 7 head contacts for 1.01 mA
 set rsp2 {w 2 l 11}             ;# R_sP
-set rbn  {w 2 l 9.24}           ;# R_BN, 6 head contacts for 0.61 mA
-set rsn  {w 2 l 9.24}           ;# R_SN, as R_BN
+set rbn  {w 1.7 l 7.82}         ;# R_BN, 5 head contacts for 0.61 mA
+set rsn  {w 1.7 l 7.82}         ;# R_SN, as R_BN
 set rbp  {w 1 l 10}             ;# R_BP
 set rsp  {w 1 l 13.5}           ;# R_SP
 set rfg  {w 0.5 l 15}           ;# R_FG, rhigh
@@ -252,7 +252,7 @@ via $up2 [col $mbp $xMBP 0] $ySP 0.3
 
 # IN's way down to its port at the south edge, between the boosters: Metal2 and Metal4 from the
 # strap, Metal3 below the BG line, joined by via arrays along their length.
-set yS [expr {$yBD - [dict get $rsn l] - 2.0}]   ;# below R_SN's ring
+set yS   -14.04    ;# the south edge, where IN and VBF leave, below R_SN's ring
 set yM3t [expr {$yBG - 0.15 - 0.3}]
 set g 0.0
 foreach {ly w y2} [list metal2 $in2 $yINb metal3 $inw $yM3t metal4 $inw $yINb] {
@@ -380,7 +380,7 @@ path dev.rsp2 0.41
 res rsp2 rppd $rsp2 $xRsP [ryc $rsp2 $yR0]
 endpath
 set xDAl [expr {$xRsN - [rring $rsn2] - $rgap - [rring $rsn2]}]
-set xDAr [expr {-$xDAl}]
+set xDAr [expr {$xRsP + [rring $rsp2] + $rgap + [rring $rsp2]}]
 rdummy rdum_al rppd $rsn2 $xDAl [ryc $rsn2 $yR0]
 rdummy rdum_ar rppd $rsp2 $xDAr [ryc $rsp2 $yR0]
 # lower heads (OUTN, P) at yRb, upper heads at yR0 + 0.9 + l + 0.48
@@ -441,10 +441,14 @@ hw metal2 $yBD [col $mbn $xMBN 1] $xRBN 0.7
 headvia $rbn
 endpath
 set ySNr [expr {$yBD - 2 * [rpad $rsn]}]
+# SN over R_BN's lower head (VDD, level with it) in Metal4, between the rings east of it down to Metal2
+set xSNh [expr {$xRBN + [rring $rbn] + $rgap / 2.0}]
 path SN 0.61
 headvia $rsn
-vw metal2 $xRSN $ySNr $ySN 0.8
-hw metal2 $ySN $xRSN [col $mbn $xMBN 0] 0.8
+vbox {via2 via3} $xRSN $ySN 2
+hw metal4 $ySN $xSNh $xRSN 0.8
+vbox {via2 via3} $xSNh $ySN 2
+hw metal2 $ySN $xSNh [col $mbn $xMBN 0] 0.8
 endpath
 set xDCi [expr {$xMP + [well $mp] + 0.3 + [rring $rbp]}]
 set xRBP [expr {$xDCi + [rring $rbp] + $rgap + [rring $rbp]}]
@@ -522,9 +526,11 @@ set yRBNb [expr {$yRBN - [rpad $rbn]}]
 path VDD.rbn 0.61
 headvia $rbn
 vbox {via2} $xRBN $yRBNb 4 2
-hw metal3 $yRBNb $xRBN $xVDDL 0.8
-vbox via3 $xVDDL $yRBNb 2
-vw metal4 $xVDDL $yRBNb $yVDDT 0.8
+set yVb [expr {$yRBNb - 1.4}]               ;# under SN's strap and its way up to C_SN
+vw metal3 $xRBN $yRBNb $yVb 0.8
+hw metal3 $yVb $xRBN $xVDDL 0.8
+vbox via3 $xVDDL $yVb 2
+vw metal4 $xVDDL $yVb $yVDDT 0.8
 endpath
 path VSS.rsn 0.61
 headvia $rsn
@@ -625,7 +631,7 @@ via {via3 via4} $xFGt $yV
 vw metal5 $xFGt $yV $yTV 0.6
 tovss [expr {$xM + $cw / 4.0}]
 # C_SN: top plate SN, from R_SN's lower end up the left side in Metal5; bottom VSS
-set xSN [expr {$xM - $xCP + $cw / 2.0 - 2.0}]
+set xSN [expr {$xM - $xCP + $cw / 2.0 - 2.6}]   ;# clear of R_SN's ring tie below
 topplate $xSN
 via {via2 via3 via4} $xRSN $ySN
 hw metal5 $ySN $xRSN $xSN 0.6

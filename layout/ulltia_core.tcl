@@ -635,7 +635,11 @@ set xSN [expr {$xM - $xCP + $cw / 2.0 - 2.6}]   ;# clear of R_SN's ring tie belo
 topplate $xSN
 via {via2 via3 via4} $xRSN $ySN
 hw metal5 $ySN $xRSN $xSN 0.6
-vw metal5 $xSN $ySN $yTV 0.6
+# (under OUTN's way west, in Metal5 at yON, in Metal4)
+set yON 13.0                                ;# between the VSS ties at yF and R_N's row
+foreach {a b} [list $ySN [expr {$yON - 0.9}] [expr {$yON + 0.9}] $yTV] { vw metal5 $xSN $a $b 0.6 }
+foreach y [list [expr {$yON - 0.9}] [expr {$yON + 0.9}]] { via via4 $xSN $y 0.6 }
+vw metal4 $xSN [expr {$yON - 0.9}] [expr {$yON + 0.9}] 0.6
 hw metal5 $yDL $xSN $xDL 0.6
 tovss [expr {$xM - $xCP}]
 # C_SP: top plate SP, from R_SP's lower end up the right side in Metal5; bottom VSS
@@ -668,18 +672,10 @@ port VDD metal4 [expr {($xVDDL + $xRN) / 2.0}] $yVDDT
 port VSS metal3 [expr {($xVSSL + $xM - $xCP) / 2.0}] $yVSST
 
 # edge ports: OUTN, RANGEB and RANGE west; VBF and IN south; the rails east
-# OUTN west in Metal5, the least fringe to the substrate, under C_SN's Metal5 in Metal4; down to
-# Metal2 at its port
-set yON 13.0                                ;# between the VSS ties at yF and R_N's row
-set xOh [expr {$xSN + 0.8}]                 ;# Metal4 under SN's Metal5 between xOh and xOw
-set xOw [expr {$xSN - 0.8}]
+# OUTN west in Metal5, the least fringe to the substrate, down to Metal2 at its port
 set xOp [expr {$xW + 0.3}]
 via {via2 via3 via4} $xOUTN $yON
-hw metal5 $yON $xOh $xOUTN 0.2
-via via4 $xOh $yON
-hw metal4 $yON $xOw $xOh 0.2
-via via4 $xOw $yON
-hw metal5 $yON $xOp $xOw 0.2
+hw metal5 $yON $xOp $xOUTN 0.2
 via {via2 via3 via4} $xOp $yON
 port OUTN metal2 $xOp $yON
 hw metal1 $yRB [expr {$xW + 0.15}] $xRB

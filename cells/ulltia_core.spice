@@ -62,15 +62,17 @@ xcfg VBFG VSS cap_cmim w=36u l=36u
 xrp  P VSS VSS rppd w=2.5u l=10.44u
 
 * --- N booster MBN (common source, gate on BG, output GN = M_N's gate), F4.
-* R_BN: 1.2 kohm (2 x 9.24 um, six head contacts for ~0.61 mA): ~0.57 V at ~0.47 mA, so A_N = g_m R_BN ~3.9 at tt. Its pole with C_GN
+* R_BN: 1.2 kohm (1.7 x 7.82 um, five head contacts for ~0.61 mA, the narrowest that holds them: its
+* head is on GN): ~0.57 V at ~0.47 mA, so A_N = g_m R_BN ~3.9 at tt. Its pole with C_GN
 * (~60 fF: M_N's C_gs, MBN's drain, wire) sits near 2.2 GHz; the N booster's current is the best
 * buy for the core's WR bandwidth (doc/wr_bandwidth.md).
 xrbn VDD GN VSS rppd w=1.7u l=7.82u
 * MBN: 39 um at ~0.47 mA, ~0.28 V overdrive (g_m/I ~6.9/V): a low overdrive is what buys the gain;
 * wider loads IN with its gate, narrower lost bandwidth.
 xmbn GN BG SN VSS sg13_hv_nmos w=39u l=0.45u ng=6 as=9.36p ad=7.41p ps=54.88u pd=41.28u
-* R_SN: 1.2 kohm (2 x 9.24 um) source degeneration: sets MBN's current from IN (~0.6 V across it) and keeps the
-* DC loop gain low (R_BN/R_SN ~1), so the stack current stays defined over corners.
+* R_SN: 1.2 kohm (1.7 x 7.82 um, as R_BN) source degeneration: sets MBN's current from IN (~0.6 V
+* across it) and keeps the DC loop gain low (R_BN/R_SN ~1), so the stack current stays defined over
+* corners.
 xrsn SN VSS VSS rppd w=1.7u l=7.82u
 * C_SN: cap_cmim 36 x 36 um (~1.9 pF) bypasses R_SN above ~70 MHz, where the full A_N applies.
 xcsn SN VSS cap_cmim w=36u l=36u
@@ -87,8 +89,9 @@ xrsp VDD SP VSS rppd w=1u l=13.5u
 xcsp SP VSS cap_cmim w=36u l=36u
 
 * --- Wide-range shunts at the rail ends (F11): off in HG, on in WR.
-* R_sN: 0.75 kohm (2 x 5.5 um) plus the switch's ~0.2 kohm: R_N || 0.95 k ~ 0.51 kohm in WR, the
-* same WR gain as before R_N rose to 1.09 kohm.
+* R_sN: 0.75 kohm (1.4 x 3.78 um, four head contacts for ~0.49 mA; its head is on OUTN) plus the
+* switch's ~0.2 kohm: R_N || 0.95 k ~ 0.51 kohm in WR, the same WR gain as before R_N rose to
+* 1.09 kohm.
 xrsn2 OUTN SWN VSS rppd w=1.4u l=3.78u
 * Switch pmos 10 um at the VDD end (gate RANGEB): small, so its drain adds little to C_N via R_sN.
 xswn SWN RANGEB VDD VDD sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u

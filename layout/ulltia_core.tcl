@@ -64,9 +64,9 @@ set railw  2.0     ;# supply rails: 1.95 mA at the east end
 set inw    2.9     ;# IN's way down between the boosters, Metal3 and Metal4
 set in2    0.6     ;# and Metal2, where the top joins BG to it
 set yINb  -0.55    ;# IN strap's lower edge, clear of the BG line's vias
-set yINt   0.6     ;# its upper edge, just under the CG gate strips
 set dtc    0.095   ;# without its top gate row the generator draws the diffusion this much higher
 set ytg    0.41    ;# and its ring this far out, as far from the diffusion's top edge as with it
+set yINt [expr {0.6 + 2 * $dtc}]   ;# its upper edge, just under the CG gate strips
 
 load $top -silent
 drc off
@@ -436,10 +436,17 @@ path dev.rsn 0.61
 res rsn rppd $rsn $xRSN $yRSN
 endpath
 rdummy rdum_bo rppd $rsn $xDBo $yRSN
+# R_BN's head holds one row of four Via1 cuts; a second row just outside it, on Metal1 over the
+# ring's tap, halves GN's cut resistance there
+set yH2 [expr {$yBD + 0.48}]
 path GN 0.61
 hw metal2 $yBD [col $mbn $xMBN 1] $xRBN 0.7
-headvia $rbn
+logel via via1 "8 cuts, a head and a row outside it" [expr {$rcut / 8.0}] [expr {8 * $icut / $margin}]
 endpath
+foreach ly {metal1 metal2} {
+    rect $ly [expr {$xRBN - 0.78}] [expr {$yBD + 0.1}] [expr {$xRBN + 0.78}] [expr {$yH2 + 0.1}]
+}
+via via1 $xRBN $yH2 1.56 0.3
 set ySNr [expr {$yBD - 2 * [rpad $rsn]}]
 # SN over R_BN's lower head (VDD, level with it) in Metal4, between the rings east of it down to Metal2
 set xSNh [expr {$xRBN + [rring $rbn] + $rgap / 2.0}]

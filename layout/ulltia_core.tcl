@@ -299,13 +299,13 @@ mos dummy_r sg13_hv_nmos $dum $xDR $yFo $rowopt
 # P: the sources of both halves and of the replica down to M_P's drain strap.
 # (the replica and the right half, nearer P's column, in paths of their own)
 path P.mfr 0.054
-tocols $mfr 0 $yF $yP 0 0.5 0.3 0.75
+tocols $mfr 0 $yF $yP 0 0.5 0.34 0.75
 endpath
 path P.mf_b 0.14
-tocols $mfh $xFb $yF $yP 0 0.5 0.3 0.75
+tocols $mfh $xFb $yF $yP 0 0.5 0.34 0.75
 endpath
 path P.mf 0.33
-share 0.14 { tocols $mfh $xFa $yF $yP 0 0.5 0.3 0.75 }
+share 0.14 { tocols $mfh $xFa $yF $yP 0 0.5 0.34 0.75 }
 hw metal2 $yP [col $mfh $xFa 0] [col $mp $xMP 1] 1.0
 endpath
 # OUTN: Mf's drains up to a strap, which runs left to the OUTN column.
@@ -387,7 +387,7 @@ rdummy rdum_ar rppd $rsp2 $xDAr [ryc $rsp2 $yR0]
 set yRb [expr {$yR0 + 1.14 - 0.24}]
 proc yRt {r} { expr {$::yRb + [dict get $r l] + 0.48} }
 path OUTN 1.01
-share 0.72 { vw metal2 $xOUTN $yOUTN1 $yOUTN2 1.1 }
+share 0.72 { vw metal2 $xOUTN $yOUTN1 $yOUTN2 1.13 }
 vw metal2 $xOUTN $yOUTN2 $yRb 1.1
 headvia $rn
 endpath
@@ -396,7 +396,7 @@ hw metal2 $yRb $xRsN $xOUTN 0.5
 headvia $rsn2
 endpath
 path P 1.01
-vw metal2 $xRP $yP $yRb 1.1
+vw metal2 $xRP $yP $yRb 1.13
 headvia $rp
 endpath
 path P.rsp2 0.41
@@ -452,9 +452,9 @@ set ySNr [expr {$yBD - 2 * [rpad $rsn]}]
 set xSNh [expr {$xRBN + [rring $rbn] + $rgap / 2.0}]
 path SN 0.61
 headvia $rsn
-vbox {via2 via3} $xRSN $ySN 2
+vbox {via2 via3} $xRSN $ySN 3
 hw metal4 $ySN $xSNh $xRSN 0.8
-vbox {via2 via3} $xSNh $ySN 2
+vbox {via2 via3} $xSNh $ySN 3
 hw metal2 $ySN $xSNh [col $mbn $xMBN 0] 0.8
 endpath
 set xDCi [expr {$xMP + [well $mp] + 0.3 + [rring $rbp]}]

@@ -447,7 +447,6 @@ foreach ly {metal1 metal2} {
     rect $ly [expr {$xRBN - 0.78}] [expr {$yBD + 0.1}] [expr {$xRBN + 0.78}] [expr {$yH2 + 0.1}]
 }
 via via1 $xRBN $yH2 1.56 0.3
-set ySNr [expr {$yBD - 2 * [rpad $rsn]}]
 # SN over R_BN's lower head (VDD, level with it) in Metal4, between the rings east of it down to Metal2
 set xSNh [expr {$xRBN + [rring $rbn] + $rgap / 2.0}]
 path SN 0.61

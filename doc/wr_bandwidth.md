@@ -136,3 +136,47 @@ the buffer's block is faster drawn than as a schematic. What makes the differenc
 apart; for the core it was the smaller overlap capacitance of the extracted devices, which take
 the kit's pre_layout = 0 (README of commit 9e26383). The stretch row (3.0 GHz at ss_hot) stays
 missed at 2.725 GHz.
+
+## After the wiring work: attempts 8-12 (the core's layout, the whole IP's WR point at ss_hot)
+
+The wiring work (every dc path within the density rule, IN on three metals, the buffer redrawn)
+left the whole IP's WR -3 dB point at 2.660 GHz at ss_hot (commit f3f9593), against 2.725 before
+it. Target: >= 2.70 GHz, with no gain margin spent (WR Zt >= 55.7 dBohm and HG >= 65.5 at
+ff_hot), no current added and every node's resistance as it stood (doc/core.md). Every figure is
+`signoff sim signoff/ulltia.toml ac --corner ss_hot --samples 0` on that step's `make layout`,
+every cell extracted (capacitance only). What the figure is sensitive to, first (scratch: the
+extracted top's deck with one capacitor added, WR at ss_hot, per fF): OUTN to ground 0.010 GHz,
+OUTN-GN 0.034 (M_N's drain-gate coupling, which the N booster's gain multiplies), IN-GN 0.010,
+GN to ground 0.006, IN-P 0.003, IN-GP 0.0025, IN to ground 0.0018, P to ground 0.0007. IN's own
+capacitance is cheap; OUTN's and the couplings into the boosters' outputs are not.
+
+8. Gate strips off the output columns (kept). M_N's and M_P's gates contacted at their bottom end
+   only, so that no strip lies under their drains' columns: OUTN-GN 1.30 to 0.90 fF, GP-P 2.89 to
+   2.08, IN-GP 10.1 to 8.7; 2.660 to 2.685 GHz. Mf's row likewise, its gates joined in Metal3
+   under the row: OUTN-VBFG 0.92 to 0.67 fF, 2.6883 to 2.6897. (The generator without its top
+   row puts its ring too near the gate for pSD.j and pSD.i; doc/core.md, Gates.)
+9. OUTN's run to the west edge (kept). In Metal5 rather than 0.3 um Metal2: 2.685 to 2.688;
+   straight, with SN's way up to C_SN crossing it in Metal4: 2.7012 to 2.7027; the MIM row 4.2 um
+   east of IN, the west edge and the run nearer by as much (the top keeps that edge >= 52.2 um
+   west of IN): 2.6897 to 2.6926. Dropped: P, which swings in phase with OUTN (0.0023 GHz/fF of
+   OUTN-P against 0.010 to ground on the scratch deck), as a Metal2 shield under the run: 2.686
+   with it 1 um wide and 2.686 at 2.2 um. Magic's rules add OUTN-P (3.35 fF at 1 um) without
+   taking the run's fringe off the substrate (OUTN-VSS only 5.63 to 5.06).
+10. Resistor heads (kept). A rppd head is ~0.5 fF to its ring and the substrate at 2 um wide, a
+   third of it the head's Via1 row and Metal2: R_BN and R_SN 2 to 1.7 um, 2.6926 to 2.6952 (GN's
+   strap 0.45 um shorter with them); R_sN 2 to 1.4 um, its head on OUTN, to 2.7012. The lengths
+   keep each value in ngspice within 0.3%; WR Zt at ff_hot 55.751 to 55.753 dBohm.
+11. Small ones: the boosters' BG stubs off the GN and GP straps' ends, 2.6881 to 2.6883 (kept);
+   VBF's Metal5 line off the OUTN strap, +0.0001 (dropped); IN's strap with its top edge lower and
+   Metal4 widened under it to keep its resistance, 2.7013 to 2.7010 (dropped).
+12. Resistances restored (kept, 2.7027 to 2.7011). Attempt 8's rings grow 0.19 um at the bottom,
+   so the rows above the main pair rose: IN's source columns, OUTN's and P's columns and Mf's
+   source columns grew longer. IN's strap rose with the pair (IN.mp 2.07 to 2.02 ohm), OUTN's and
+   P's columns went 1.13 um wide, Mf's source columns 0.34 um; R_BN's 1.7 um head holds 4 Via1
+   cuts against 5, so a second row of 4 sits just outside it (GN 8.78 to 8.05 ohm). GN's strap at
+   1.3 um instead would have cost 0.0019 GHz (GN +0.29 fF).
+
+Result (commit of this note): 2.701 GHz at ss_hot (row 2.5, target 2.70), HG 1.884 GHz; WR Zt at
+ff_hot 55.753 dBohm, HG 65.51; the core's own row 3.026 GHz at ss_hot (row 2.7). Not done,
+scratch on the same deck: M_P and M_N 25% wider, +0.03 GHz, but 1.6% more supply current and HG
+Zt 0.08 dB lower at ff_hot; R_sP 2 x 10 um, +0.006 GHz for 0.04 dB of WR gain at ff_hot.

@@ -173,7 +173,8 @@ one third, at both ends one twelfth; the strips are Metal1 0.3 um; the fingers i
 | Mf (VBFG), one end | 5 / 0.45 um | 25.9 + 15 = 40.9 ohm | 10.2 | 0.5 + 0.3 + single Via1, Via2 of each half 9 | ~20 ohm, behind R_FG's 48 kohm |
 
 GN's node from MBN's drains to M_N's gate is GN's strap plus the M_N row above: ~8 ohm to
-R_BN's head and ~7.4 ohm to the gate. The boosters' BG stubs leave their top strips at x = +-2.0,
+R_BN's head and ~7.4 ohm to the gate. Mf's ~20 ohm counts the cuts to Metal3, which the first
+round's ~4 ohm left out (a single Via1 and Via2 there, 18 ohm). The boosters' BG stubs leave their top strips at x = +-2.0,
 clear of the GN and GP straps' ends. BG is IN's node at the top; its ~22 ohm to the boosters'
 gates (~50 fF) is a time constant of ~1 ps.
 

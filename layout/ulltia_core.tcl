@@ -41,11 +41,11 @@ set mfr  {w 5  l 0.45 nf 1}     ;# Mf's replica, one finger of Mf's
 set swn  {w 10 l 0.4  nf 2}     ;# R_sN's switch, pmos
 set swp  {w 4  l 0.45 nf 1}     ;# R_sP's switch, nmos
 set rn   {w 2.5 l 10.31}        ;# R_N, 7 head contacts for 0.93 mA
-set rsn2 {w 2 l 5.5}            ;# R_sN
+set rsn2 {w 1.4 l 3.78}         ;# R_sN, 4 head contacts for 0.49 mA
 set rp   {w 2.5 l 10.44}        ;# R_P, 7 head contacts for 1.01 mA
 set rsp2 {w 2 l 11}             ;# R_sP
-set rbn  {w 2 l 9.24}           ;# R_BN, 6 head contacts for 0.61 mA
-set rsn  {w 2 l 9.24}           ;# R_SN, as R_BN
+set rbn  {w 1.7 l 7.82}         ;# R_BN, 5 head contacts for 0.61 mA
+set rsn  {w 1.7 l 7.82}         ;# R_SN, as R_BN
 set rbp  {w 1 l 10}             ;# R_BP
 set rsp  {w 1 l 13.5}           ;# R_SP
 set rfg  {w 0.5 l 15}           ;# R_FG, rhigh
@@ -64,7 +64,9 @@ set railw  2.0     ;# supply rails: 1.95 mA at the east end
 set inw    2.9     ;# IN's way down between the boosters, Metal3 and Metal4
 set in2    0.6     ;# and Metal2, where the top joins BG to it
 set yINb  -0.55    ;# IN strap's lower edge, clear of the BG line's vias
-set yINt   0.6     ;# its upper edge, just under the CG gate strips
+set dtc    0.095   ;# without its top gate row the generator draws the diffusion this much higher
+set ytg    0.41    ;# and its ring this far out, as far from the diffusion's top edge as with it
+set yINt [expr {0.6 + 2 * $dtc}]   ;# its upper edge, just under the CG gate strips
 
 load $top -silent
 drc off
@@ -144,17 +146,19 @@ proc vbox {layers x y nx {ny ""}} {
 # ============================================================================================
 # Main pair: M_N (left) and M_P (right) of IN. Sources down to the IN strap at y = 0.
 # ============================================================================================
-set yMN [expr {[wf $mn] / 2.0 + $strap}]
-set yMP [expr {[wf $mp] / 2.0 + $strap}]
+set yMN [expr {[wf $mn] / 2.0 + $strap + 2 * $dtc}]
+set yMP [expr {[wf $mp] / 2.0 + $strap + 2 * $dtc}]
 set xMN [expr {-$cgap - [ring $mn]}]
 set xMP [expr {$cgap + [well $mp]}]
+# M_N and M_P: gates contacted at the bottom only, so that no gate strip lies under the drains'
+# columns (OUTN, P): a strip there couples the drain to the gate, which the booster's gain multiplies
 path dev.mn 0.72
-mos mn sg13_hv_nmos $mn $xMN $yMN $vmain
+mos mn sg13_hv_nmos $mn $xMN [expr {$yMN - $dtc}] [dict merge $vmain [list topc 0 set_y_to_guard $ytg]]
 endpath
 # M_P: 15 um wide ring; a short contact row in the middle of its top and bottom sides keeps every
 # part of the tie within 6 um of a contact (LU.d), clear of the gate's way out.
 path dev.mp 0.74
-mos mp sg13_hv_pmos $mp $xMP $yMP [dict merge $vmain {gtc 1 gbc 1 tbcov 20}]
+mos mp sg13_hv_pmos $mp $xMP [expr {$yMP - $dtc}] [dict merge $vmain [list topc 0 set_y_to_guard $ytg gtc 1 gbc 1 tbcov 20]]
 endpath
 # IN: M_P's sources to M_N's on a strap of Metal2, Metal3 and Metal4 joined by via arrays along it,
 # with M_P's well tie (its ring's left side, nearest IN). Each side is a path from x = 0, where the
@@ -218,9 +222,9 @@ endpath
 path SP 0.28
 tocols $mbp $xMBP $yMBP $ySP 0 0.3 0.2 0.75
 endpath
-# BG: each booster's gate from its innermost finger up to the BG line; the two stubs sit at
-# -x and +x, so that the line is equally long to either gate from its centre.
-set xBG [expr {[col $mbp $xMBP 0] + [pitch $mbp] / 2.0}]
+# BG: each booster's gate from its inner end up to the BG line, clear of the drain strap's end;
+# the two stubs sit at -x and +x, so that the line is equally long to either gate from its centre.
+set xBG 2.0
 stub $xBG [strip $mbp $yMBP 1] $yBG
 stub [expr {-$xBG}] [strip $mbn $yMBN 1] $yBG
 via $up3 $xBG $yBG
@@ -231,13 +235,15 @@ port BG metal3 0 $yBG
 set xGN [expr {$xMN}]
 set xGP [expr {-$xMN}]
 path GN.gate 0
-vbox $up2 $xGN $yBD 2 1
+vbox $up2 $xGN $yBD 2
 endpath
 path GP.gate 0
-vbox $up2 $xGP $yBD 2 1
+vbox $up2 $xGP $yBD 2
 endpath
-stub $xGN [strip $mn $yMN -1] $yBD
-stub $xGP [strip $mp $yMP -1] $yBD
+foreach dx {-0.15 0.15} {
+    stub [expr {$xGN + $dx}] [strip $mn $yMN -1] $yBD
+    stub [expr {$xGP + $dx}] [strip $mp $yMP -1] $yBD
+}
 set xMBPtie [expr {$xMBP - [half $mbp] - 0.51}]
 # MBP's well (its ring, left side) on its source strap SP, the via clear of IN's way down
 vw metal1 $xMBPtie $ySP [expr {$yMBP - [wf $mbp] / 2.0}] 0.16
@@ -246,7 +252,7 @@ via $up2 [col $mbp $xMBP 0] $ySP 0.3
 
 # IN's way down to its port at the south edge, between the boosters: Metal2 and Metal4 from the
 # strap, Metal3 below the BG line, joined by via arrays along their length.
-set yS [expr {$yBD - [dict get $rsn l] - 2.0}]   ;# below R_SN's ring
+set yS   -14.04    ;# the south edge, where IN and VBF leave, below R_SN's ring
 set yM3t [expr {$yBG - 0.15 - 0.3}]
 set g 0.0
 foreach {ly w y2} [list metal2 $in2 $yINb metal3 $inw $yM3t metal4 $inw $yINb] {
@@ -270,34 +276,36 @@ rect via3 [expr {-$inw / 2.0 + 0.05}] [expr {$yS + 0.05}] [expr {$inw / 2.0 - 0.
 # ============================================================================================
 set mfh [dict replace $mf w [expr {[dict get $mf w] / 2.0}] nf [expr {[dict get $mf nf] / 2}]]
 set dum [dict replace $mfr w [wf $mf] nf 1]
-set rowopt {glc 1 grc 0}
+# gates contacted at the bottom, as M_N's and M_P's, so that no gate strip lies under the OUTN columns
+set rowopt [list glc 1 grc 0 topc 0 set_y_to_guard $ytg]
 # above M_P's n-well by the thick-oxide tie spacing (NW.f1), and above the P strap
-set yF [expr {max($yP + $strap, $yMP + [wf $mp] / 2.0 + 1.36 + 0.65 + 0.74) + [wf $mf] / 2.0}]
+set yF [expr {max($yP + $strap, $yMP + [wf $mp] / 2.0 + 1.36 + 0.65 + 0.74) + [wf $mf] / 2.0 + 2 * $dtc}]
+set yFo [expr {$yF - $dtc}]
 set xFa [expr {-[ring $mfr] - [ring $mfh]}]
 set xFb [expr {-$xFa}]
 set xDL [expr {$xFa - [ring $mfh] - [ring $dum]}]
 set xDR [expr {-$xDL}]
-mos dummy_l sg13_hv_nmos $dum $xDL $yF $rowopt
+mos dummy_l sg13_hv_nmos $dum $xDL $yFo $rowopt
 path dev.mf 0.14
-mos mf_a    sg13_hv_nmos $mfh $xFa $yF [dict merge $rowopt $vmf]
+mos mf_a    sg13_hv_nmos $mfh $xFa $yFo [dict merge $rowopt $vmf]
 endpath
 path dev.mfr 0.054
-mos mf_rep  sg13_hv_nmos $mfr 0 $yF [dict merge $rowopt $vmf]
+mos mf_rep  sg13_hv_nmos $mfr 0 $yFo [dict merge $rowopt $vmf]
 endpath
 path dev.mf 0.14
-mos mf_b    sg13_hv_nmos $mfh $xFb $yF [dict merge $rowopt $vmf]
+mos mf_b    sg13_hv_nmos $mfh $xFb $yFo [dict merge $rowopt $vmf]
 endpath
-mos dummy_r sg13_hv_nmos $dum $xDR $yF $rowopt
+mos dummy_r sg13_hv_nmos $dum $xDR $yFo $rowopt
 # P: the sources of both halves and of the replica down to M_P's drain strap.
 # (the replica and the right half, nearer P's column, in paths of their own)
 path P.mfr 0.054
-tocols $mfr 0 $yF $yP 0 0.5 0.3 0.75
+tocols $mfr 0 $yF $yP 0 0.5 0.34 0.75
 endpath
 path P.mf_b 0.14
-tocols $mfh $xFb $yF $yP 0 0.5 0.3 0.75
+tocols $mfh $xFb $yF $yP 0 0.5 0.34 0.75
 endpath
 path P.mf 0.33
-share 0.14 { tocols $mfh $xFa $yF $yP 0 0.5 0.3 0.75 }
+share 0.14 { tocols $mfh $xFa $yF $yP 0 0.5 0.34 0.75 }
 hw metal2 $yP [col $mfh $xFa 0] [col $mp $xMP 1] 1.0
 endpath
 # OUTN: Mf's drains up to a strap, which runs left to the OUTN column.
@@ -311,17 +319,23 @@ path OUTN.mf 0.28
 share 0.14 { tocols $mfh $xFb $yF $yOUTN2 1 0.3 0.3 0.2 }
 hw metal2 $yOUTN2 $xOUTN [col $mfh $xFb 1]
 endpath
-# The replica, diode-connected in Metal1 at its top: drain column up into its gate strip.
+# The replica, diode-connected in Metal1 at its foot: drain column down into its gate strip.
 set xRd [col $mfr 0 1]
 set yFt [expr {$yF + [wf $mfr] / 2.0}]
-rect metal1 [expr {$xRd - 0.15}] [expr {$yFt - 0.3}] [expr {$xRd + 0.15}] [expr {$yFt + 0.3}]
-rect metal1 0 [expr {$yFt + 0.14}] [expr {$xRd + 0.15}] [expr {$yFt + 0.3}]
-# Mf's gates (VBFG): one stub from each half's inner finger, joined above the OUTN strap.
+set yFb [expr {$yF - [wf $mfr] / 2.0}]
+rect metal1 [expr {$xRd - 0.15}] [expr {$yFb - 0.3}] [expr {$xRd + 0.15}] [expr {$yFb + 0.3}]
+rect metal1 0 [expr {$yFb - 0.3}] [expr {$xRd + 0.15}] [expr {$yFb - 0.14}]
+# Mf's gates (VBFG): a stub down from each half's strip under its drain, joined in Metal3 below
+# the row, and up over the replica's ring to R_FG and C_FG.
 set yVBFG [expr {$yOUTN2 + 0.6}]
-set xGa [gate $mfh $xFa $yF 1 1 $yVBFG]
-set xGb [gate $mfh $xFb $yF 1 0 $yVBFG]
-hw metal1 $yVBFG $xGa $xGb
-# Dummies: gate, source and drain joined (the gate's top strip to the source column in Metal1, both
+set yVG [expr {$yFb - 0.9}]
+set xFGt [expr {-[ring $mfr] - 0.125}]
+foreach x [list $xFa $xFb] {
+    stub $x [strip $mfh $yF -1] $yVG
+    via $up3 $x $yVG
+}
+hw metal3 $yVG $xFa $xFb
+# Dummies: gate, source and drain joined (the gate's strip to the source column in Metal1, both
 # columns to a Metal2 strap under the finger), and taken up in Metal5 to a quiet node, the left one
 # to SN and the right one to SP (each a booster's source, bypassed by its 1.9 pF MIM); body on
 # the ring (VSS). Off (V_GS = 0), and dropped by LVS as shorted. Not on VSS: a device with all four
@@ -331,7 +345,7 @@ hw metal1 $yVBFG $xGa $xGb
 proc dummy_to {xD yM5} {
     global dum yF
     set xS [col $dum $xD 0]
-    rect metal1 [expr {$xS - 0.15}] [expr {$yF + [wf $dum] / 2.0 - 0.1}] [expr {$xS + 0.15}] [expr {[strip $dum $yF 1] + 0.08}]
+    rect metal1 [expr {$xS - 0.15}] [expr {[strip $dum $yF -1] - 0.08}] [expr {$xS + 0.15}] [expr {$yF - [wf $dum] / 2.0 + 0.1}]
     set yd [expr {$yF - [wf $dum] / 2.0 - 0.35}]
     tostrap $dum $xD $yF $yd 0
     tostrap $dum $xD $yF $yd 1
@@ -366,14 +380,14 @@ path dev.rsp2 0.41
 res rsp2 rppd $rsp2 $xRsP [ryc $rsp2 $yR0]
 endpath
 set xDAl [expr {$xRsN - [rring $rsn2] - $rgap - [rring $rsn2]}]
-set xDAr [expr {-$xDAl}]
+set xDAr [expr {$xRsP + [rring $rsp2] + $rgap + [rring $rsp2]}]
 rdummy rdum_al rppd $rsn2 $xDAl [ryc $rsn2 $yR0]
 rdummy rdum_ar rppd $rsp2 $xDAr [ryc $rsp2 $yR0]
 # lower heads (OUTN, P) at yRb, upper heads at yR0 + 0.9 + l + 0.48
 set yRb [expr {$yR0 + 1.14 - 0.24}]
 proc yRt {r} { expr {$::yRb + [dict get $r l] + 0.48} }
 path OUTN 1.01
-share 0.72 { vw metal2 $xOUTN $yOUTN1 $yOUTN2 1.1 }
+share 0.72 { vw metal2 $xOUTN $yOUTN1 $yOUTN2 1.13 }
 vw metal2 $xOUTN $yOUTN2 $yRb 1.1
 headvia $rn
 endpath
@@ -382,7 +396,7 @@ hw metal2 $yRb $xRsN $xOUTN 0.5
 headvia $rsn2
 endpath
 path P 1.01
-vw metal2 $xRP $yP $yRb 1.1
+vw metal2 $xRP $yP $yRb 1.13
 headvia $rp
 endpath
 path P.rsp2 0.41
@@ -390,7 +404,6 @@ hw metal2 $yRb $xRP $xRsP 0.5
 headvia $rsp2
 endpath
 # R_FG (rhigh) between them over the replica: VBF below, VBFG above.
-set xFGt [expr {$xGa}]
 set yFG [ryc $rfg [expr {$yVBFG + 0.4}]]
 res rfg rhigh $rfg 0 $yFG
 set yFGb [expr {$yFG - [rpad $rfg]}]
@@ -403,8 +416,7 @@ endpath
 vw metal3 $xRd $yVF $yFGb
 hw metal3 $yFGb 0 $xRd 0.4
 via {via2} 0 $yFGb
-via $up3 $xFGt $yVBFG
-vw metal3 $xFGt $yVBFG $yFGt
+vw metal3 $xFGt $yVG $yFGt
 hw metal3 $yFGt $xFGt 0 0.4
 via {via2} 0 $yFGt
 
@@ -424,15 +436,25 @@ path dev.rsn 0.61
 res rsn rppd $rsn $xRSN $yRSN
 endpath
 rdummy rdum_bo rppd $rsn $xDBo $yRSN
+# R_BN's head holds one row of four Via1 cuts; a second row just outside it, on Metal1 over the
+# ring's tap, halves GN's cut resistance there
+set yH2 [expr {$yBD + 0.48}]
 path GN 0.61
 hw metal2 $yBD [col $mbn $xMBN 1] $xRBN 0.7
-headvia $rbn
+logel via via1 "8 cuts, a head and a row outside it" [expr {$rcut / 8.0}] [expr {8 * $icut / $margin}]
 endpath
-set ySNr [expr {$yBD - 2 * [rpad $rsn]}]
+foreach ly {metal1 metal2} {
+    rect $ly [expr {$xRBN - 0.78}] [expr {$yBD + 0.1}] [expr {$xRBN + 0.78}] [expr {$yH2 + 0.1}]
+}
+via via1 $xRBN $yH2 1.56 0.3
+# SN over R_BN's lower head (VDD, level with it) in Metal4, between the rings east of it down to Metal2
+set xSNh [expr {$xRBN + [rring $rbn] + $rgap / 2.0}]
 path SN 0.61
 headvia $rsn
-vw metal2 $xRSN $ySNr $ySN 0.8
-hw metal2 $ySN $xRSN [col $mbn $xMBN 0] 0.8
+vbox {via2 via3} $xRSN $ySN 3
+hw metal4 $ySN $xSNh $xRSN 0.8
+vbox {via2 via3} $xSNh $ySN 3
+hw metal2 $ySN $xSNh [col $mbn $xMBN 0] 0.8
 endpath
 set xDCi [expr {$xMP + [well $mp] + 0.3 + [rring $rbp]}]
 set xRBP [expr {$xDCi + [rring $rbp] + $rgap + [rring $rbp]}]
@@ -510,9 +532,11 @@ set yRBNb [expr {$yRBN - [rpad $rbn]}]
 path VDD.rbn 0.61
 headvia $rbn
 vbox {via2} $xRBN $yRBNb 4 2
-hw metal3 $yRBNb $xRBN $xVDDL 0.8
-vbox via3 $xVDDL $yRBNb 2
-vw metal4 $xVDDL $yRBNb $yVDDT 0.8
+set yVb [expr {$yRBNb - 1.4}]               ;# under SN's strap and its way up to C_SN
+vw metal3 $xRBN $yRBNb $yVb 0.8
+hw metal3 $yVb $xRBN $xVDDL 0.8
+vbox via3 $xVDDL $yVb 2
+vw metal4 $xVDDL $yVb $yVDDT 0.8
 endpath
 path VSS.rsn 0.61
 headvia $rsn
@@ -589,6 +613,7 @@ set cw [dict get $cmim w]
 set yMb [expr {$yVSST + 3.0}]
 set yMc [expr {$yMb + $cw / 2.0 + 0.6}]
 set xCP [expr {$cw + 1.2 + $mimgap}]
+set xM  4.2        ;# the row's centre east of IN: the west edge, where OUTN leaves, as near as the top allows
 set yTV [expr {$yMb - 1.6}]
 proc mim {name x} {
     device $name cap_cmim $x $::yMc [dict merge {doports 0} $::cmim]
@@ -601,36 +626,40 @@ proc tovss {x} {
     vw metal5 $x $::yVSST [expr {$::yMb + 0.5}] 0.6
     via {via3 via4} $x $::yVSST
 }
-mim c_sn [expr {-$xCP}]
-mim c_fg 0
-mim c_sp $xCP
+mim c_sn [expr {$xM - $xCP}]
+mim c_fg $xM
+mim c_sp [expr {$xM + $xCP}]
 # C_FG: top plate VBFG, bottom VSS
 topplate $xFGt
 set yV [expr {$yVDDT - $railw / 2.0 - 0.7}]
 vw metal3 $xFGt $yFGt $yV
 via {via3 via4} $xFGt $yV
 vw metal5 $xFGt $yV $yTV 0.6
-tovss [expr {$cw / 4.0}]
+tovss [expr {$xM + $cw / 4.0}]
 # C_SN: top plate SN, from R_SN's lower end up the left side in Metal5; bottom VSS
-set xSN [expr {-$xCP + $cw / 2.0 - 2.0}]
+set xSN [expr {$xM - $xCP + $cw / 2.0 - 2.6}]   ;# clear of R_SN's ring tie below
 topplate $xSN
 via {via2 via3 via4} $xRSN $ySN
 hw metal5 $ySN $xRSN $xSN 0.6
-vw metal5 $xSN $ySN $yTV 0.6
+# (under OUTN's way west, in Metal5 at yON, in Metal4)
+set yON 13.0                                ;# between the VSS ties at yF and R_N's row
+foreach {a b} [list $ySN [expr {$yON - 0.9}] [expr {$yON + 0.9}] $yTV] { vw metal5 $xSN $a $b 0.6 }
+foreach y [list [expr {$yON - 0.9}] [expr {$yON + 0.9}]] { via via4 $xSN $y 0.6 }
+vw metal4 $xSN [expr {$yON - 0.9}] [expr {$yON + 0.9}] 0.6
 hw metal5 $yDL $xSN $xDL 0.6
-tovss [expr {-$xCP}]
+tovss [expr {$xM - $xCP}]
 # C_SP: top plate SP, from R_SP's lower end up the right side in Metal5; bottom VSS
-set xSP [expr {$xCP - $cw / 2.0 + 2.0}]
+set xSP [expr {$xM + $xCP - $cw / 2.0 + 2.0}]
 topplate $xSP
 via {via2 via3 via4} $xRSP $ySP
 hw metal5 $ySP $xRSP $xSP 0.6
 vw metal5 $xSP $ySP $yTV 0.6
 hw metal5 $yDR $xSP $xDR 0.6
-tovss $xCP
+tovss [expr {$xM + $xCP}]
 # the rails, joining the verticals and reaching the MIMs' taps; each carries what its loads
 # draw, the whole at the east end
-set xW [expr {-$xCP - $cw / 2.0 - 0.6}]   ;# the MIMs' outer edge
-set xE [expr {-$xW}]
+set xW [expr {$xM - $xCP - $cw / 2.0 - 0.6}]   ;# the MIMs' outer edges
+set xE [expr {$xM + $xCP + $cw / 2.0 + 0.6}]
 set xRe [expr {$xE - $railw / 2.0}]
 path VDD.rail 1.90
 hw metal4 $yVDDT $xVDDR $xRe $railw
@@ -644,14 +673,17 @@ share 1.67 { hw metal3 $yVSST [col $swp $xRsP 0] $xVSSR $railw }
 share 1.26 { hw metal3 $yVSST $xRP [col $swp $xRsP 0] $railw }
 share 0.61 { hw metal3 $yVSST $xVSSL $xRP $railw }
 endpath
-hw metal3 $yVSST [expr {-$xCP}] $xVSSL $railw
+hw metal3 $yVSST [expr {$xM - $xCP}] $xVSSL $railw
 port VDD metal4 [expr {($xVDDL + $xRN) / 2.0}] $yVDDT
-port VSS metal3 [expr {($xVSSL - $xCP) / 2.0}] $yVSST
+port VSS metal3 [expr {($xVSSL + $xM - $xCP) / 2.0}] $yVSST
 
 # edge ports: OUTN, RANGEB and RANGE west; VBF and IN south; the rails east
-set yON 13.0                                ;# between the VSS ties at yF and R_N's row
-hw metal2 $yON [expr {$xW + 0.15}] $xOUTN
-port OUTN metal2 [expr {$xW + 0.3}] $yON
+# OUTN west in Metal5, the least fringe to the substrate, down to Metal2 at its port
+set xOp [expr {$xW + 0.3}]
+via {via2 via3 via4} $xOUTN $yON
+hw metal5 $yON $xOp $xOUTN 0.2
+via {via2 via3 via4} $xOp $yON
+port OUTN metal2 $xOp $yON
 hw metal1 $yRB [expr {$xW + 0.15}] $xRB
 port RANGEB metal1 [expr {$xW + 0.3}] $yRB
 hw metal1 $yRA [expr {$xW + 0.15}] $xRA

@@ -196,7 +196,12 @@ proc netbox {flat layer x y} {
     load $flat -silent
     box [g [expr {$x - 0.02}]]um [g [expr {$y - 0.02}]]um [g [expr {$x + 0.02}]]um [g [expr {$y + 0.02}]]um
     select clear
-    select area $layer
+    # a point may fall on one of the layer's contacts
+    set with {metal1 allcont,via1 metal2 via1,via2 metal3 via2,via3 metal4 via3,via4 metal5 via4,via5}
+    select area $layer,[dict get $with $layer]
+    # nothing of the layer at the point (a contact there): no net, so the check fails, rather than
+    # following whatever lies over it
+    if {[llength [lindex [what -list] 0]] == 0} { return "" }
     select net
     set b [select bbox]
     select clear

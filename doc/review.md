@@ -35,10 +35,10 @@ Since that table (runs of 2026-12-21 on commit 27cb8e7, the core drawn and extra
   the HG bandwidth row has its margin (1.90 GHz against 1.2 at ss_hot).
 - F5: stab runs on the extracted core at the five corners: PM 79.9-85.7 deg (HG), 73.8-81.8 deg
   (WR). The booster-load fault (tests/faults/booster_load_halved.patch: R_BN at half its
-  resistance, in the schematic and the layout alike) is a [[fault]] of signoff/ulltia.toml: its
-  copy's layout is drawn again and wr_bw fails at every corner (0.385 GHz at ss_hot, signoff run's
-  faults check); on a patched copy at tt (`signoff sim signoff/ulltia.toml ac model stab`) the PM
-  moved from 81 / 76 to 117 deg and the model's fitted F0 from 2.19 / 2.71 to 0.57 / 0.59 GHz.
+  resistance, in the schematic and the layout alike) was then a [[fault]] of signoff/ulltia.toml,
+  caught by wr_bw (0.385 GHz at ss_hot); on the core redrawn for its wires the ac rows no longer
+  catch it, and it is judged by M_P's headroom on the schematic operating point
+  (signoff/ulltia_dc.toml, hg_mp_sat; the wires' section below).
 - F6: the planted fault (Mf's gate on P) is now caught on the schematic operating point
   (signoff/ulltia_dc.toml, rows hg_mf_on and wr_mf_on: Mf's current), since every bench of
   signoff/ulltia.toml simulates the drawn core's layout, which a patch of the schematic leaves

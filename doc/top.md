@@ -12,10 +12,10 @@ density rule.
 | Port | Edge, layer, point (um) | Function |
 |---|---|---|
 | IN | south, Metal2, (0, -18.74), at the head of a slot in the decoupling row | photocurrent input; BG joined to it by one Via2 inside the core's outline |
-| OUT | west, Metal2, (-206.6, 32.2) | output to the limiting amplifier |
-| RANGE | north, Metal2, (-188.75, 83.27) | range pin, 0 or open: high gain |
-| IBIAS | north, Metal2, (-104.02, 83.27) | 50 uA reference input |
-| VDD | ring, Metal4, labelled at the south-west corner (-203.9, -49.35) | supply |
+| OUT | west, Metal2, (-202.4, 32.2) | output to the limiting amplifier |
+| RANGE | north, Metal2, (-184.55, 83.65) | range pin, 0 or open: high gain |
+| IBIAS | north, Metal2, (-99.82, 83.65) | 50 uA reference input |
+| VDD | ring, Metal4, labelled at the south-west corner (-199.7, -49.35) | supply |
 | VSS | ring, Metal3 under the VDD ring, labelled at the same corner | ground and substrate |
 
 The supplies are labelled where the buffer's supply strips meet the ring: an integrator who joins
@@ -61,8 +61,9 @@ the buffer's current and the core's meet only at the ring.
 | IN | 2.9 um | as wide as the core's way down |
 | buffer's supply strips | 22 um | the buffer's planes, under the slit rule's 30 um |
 
-Size (Magic's bounding box of `make layout`): 268.7 x 135.9 um = 36,522 um^2, of which the
-decoupling row takes ~20 um of height along the whole south side.
+Size (Magic's bounding box of `make layout`): 268.7 x 136.3 um = 36,624 um^2 (signoff's
+ulltia.area_um2 of `make test`), of which the decoupling row takes ~20 um of height along the
+whole south side: 29,744 um^2 before the wiring work.
 
 ## Wiring
 
@@ -92,6 +93,12 @@ their 1 ohm, each to the pin):
 | buffer supplies | the strips' edge to the pins: the west strip (0.08) and 16 um of the 6 um ring (0.23), the east strip's longer way in parallel | ~0.25 ohm | 0.3 |
 | OUTN | the core's port to the buffer's INN, 4.25 um of Metal2 0.3 um | 1.25 ohm | - |
 | OUT | the buffer's port to the pin, 8 um of Metal2 0.3 um | 2.3 ohm | - |
+
+## Extracted wiring
+
+`signoff extract signoff/ulltia_top.toml ulltia` (capacitance only), the sum of every extracted
+capacitor on the net, the leaves' own wiring included; before the wiring work in brackets:
+IN 38.7 fF (32.4), OUTN 19.3 (18.9), OUT 11.0 (7.3), IBF 84.2 (83.3), RANGEB 29.7 (27.6).
 
 ## Package
 

@@ -11,8 +11,12 @@ amplifier's first stage.
 
 Where it stands: every block is hand-written transistors, and every block is drawn by a Magic Tcl
 script from the kit's generators: the four leaves (layout/ulltia_core.tcl, ulltia_buffer.tcl,
-ulltia_bias.tcl, ulltia_range.tcl) and the top (layout/ulltia.tcl), which places the leaves and
-draws the wires between them. Each leaf and the top are DRC clean and LVS matched, and every bench
+ulltia_bias.tcl, ulltia_range.tcl), the supply's decoupling cell (layout/ulltia_decap.tcl) and the
+top (layout/ulltia.tcl), which places them and draws the wires between them. Every wire, via and
+contact on a dc path is drawn to half the kit's current-density limit, checked by the procs that
+draw it (make layout fails under the rule), and the low-impedance nodes are wired to their
+impedance; since the sign-off extracts capacitance only, each path's resistance is estimated from
+the drawn geometry in the design notes. Each leaf and the top are DRC clean and LVS matched, and every bench
 of the sign-off that instantiates the top simulates the whole IP as extracted from its layout
 (capacitance only, wires between the blocks included). So simulated, the TIA meets every binding
 row of the specification at the five locked corners, both ranges and over mismatch. A real-number
@@ -37,6 +41,7 @@ open item. Nothing here has been measured on silicon.
 
  RANGE -> ulltia_range (rhigh pull-down, inverter) -> RANGE, RANGEB
  IBIAS (50 uA) -> ulltia_bias -> IBN (follower's sink diode), ICS (CS and cascode replicas), IBF (Mf's replica)
+ VDD-VSS: four ulltia_decap cells (gate oxide in series with a damping rppd) on the supply ring
 ```
 
 Cells (one block a file, [cells/](cells/)), each with its design note in doc/:
@@ -44,10 +49,11 @@ Cells (one block a file, [cells/](cells/)), each with its design note in doc/:
 | Cell | Ports | Design note |
 |---|---|---|
 | ulltia | IN OUT RANGE IBIAS VDD VSS | [doc/top.md](doc/top.md) |
-| ulltia_core | IN BG OUTN RANGE RANGEB VBF VDD VSS | [doc/wr_bandwidth.md](doc/wr_bandwidth.md) (its poles) |
+| ulltia_core | IN BG OUTN RANGE RANGEB VBF VDD VSS | [doc/core.md](doc/core.md) (its wiring), [doc/wr_bandwidth.md](doc/wr_bandwidth.md) (its poles) |
 | ulltia_buffer | INN OUT RANGEB IBN ICS VDD VSS | [doc/buffer.md](doc/buffer.md) |
 | ulltia_bias | IBIAS IBN ICS IBF VDD VSS | [doc/bias.md](doc/bias.md) |
 | ulltia_range | RANGE RANGEB VDD VSS | [doc/range.md](doc/range.md) |
+| ulltia_decap | VDD VSS | [doc/decap.md](doc/decap.md) |
 
 ulltia_bias sends currents, and each mirror's diode stands in the cell of the devices it biases:
 the follower's sink diode and the CS's replica unit, with the cascode's replica on it, in the
@@ -58,7 +64,7 @@ is a bench part (bench/lib/nwell.spice) that every deck attaches at IN.
 ## Results
 
 All figures from `make test` (`signoff run` of each configuration) of 2026-12-22 on the sources of
-commit 53c0c4a (the same figures, to the printed digits, as on commit db4ead1's), ngspice 45 with the kit's models: **extracted** means the whole IP as signoff
+commit 8dbc956, ngspice 45 with the kit's models: **extracted** means the whole IP as signoff
 extracts it from build/layout/ulltia.gds (Magic, capacitance only), every cell and the wires
 between them; signoff's tables call it "configured". **Model**: the real-number model fitted by
 the model bench at the same corner (model/bench.tcl). tt = 3.3 V, 27 C; worst = the worst of the
@@ -68,40 +74,47 @@ row with its tt and worst figure is in [doc/datasheet.md](doc/datasheet.md) (`ma
 
 | Row (bench.figure) | Limit | tt HG | tt WR | Worst, where | Model, tt HG / WR | tt target | Status |
 |---|---|---|---|---|---|---|---|
-| Zt at 100 MHz (ac.*_zt_dbohm) | HG >= 64, WR >= 55 dBohm | 68.30 | 58.63 | HG 65.52, WR 55.76 (ff_hot) | 68.30 / 58.63 | HG >= 67.8, WR >= 58.8 | met; WR tt target missed by 0.2 dB |
-| -3 dB bandwidth (ac.*_bw_ghz) | HG >= 1.2, WR >= 2.5 GHz | 2.27 | 3.47 | HG 1.92, WR 2.72 (ss_hot) | 2.26 / 3.44 | HG >= 1.7, WR >= 3.1 | met; WR at ss_hot by 9.0% |
-| WR bandwidth, stretch | >= 3.0 GHz (printed only) | | 3.47 | 2.72 (ss_hot) | | | stretch missed at ss_hot |
-| Peaking (ac.*_peaking_db) | <= 1.5 dB | 0.39 | 1.05 | WR 1.14 (ff_hot) | pole pair Q 0.73 / 1.00 | <= 0.5 | met; WR target missed |
-| Low -3 dB corner (ac.*_low_mhz), project rows | <= 1 MHz | 0.49 | 0.50 | 0.83 (ff_hot) | 0.49 / 0.50 (fitted) | | met |
-| Input-referred noise, 1 MHz-1.2 GHz, .noise (noise.hg_in_rms_ua) | <= 2 uA rms (stretch 1.4) | 0.358 | | 0.443 (ff_hot) | | <= 0.8 | met |
-| Power (power.*_mw) | <= 15 mW at tt | 13.98 | 14.26 | tt only | | <= 11 / 12 | met; target missed by 3.0 / 2.3 mW |
-| PRBS7 eye over nominal swing (eye_hg/eye_wr.ratio) | >= 0.6 | 0.988 | 0.999 | HG 0.975 (ff_cold), WR 0.942 (ss_hot) | PRBS15: doc/model_eyes.md | | met |
-| Loop phase margin (stab.*_pm_deg), the leaves extracted | >= 45 deg | 80.8 | 75.6 | WR 73.3 (ff_cold) | | >= 60 | met |
-| Start-up settle (startup.settle_us) | <= 5 us | 2.39 | | 3.52 (ss_cold) | | <= 2 | met; target missed |
+| Zt at 100 MHz (ac.*_zt_dbohm) | HG >= 64, WR >= 55 dBohm | 68.29 | 58.62 | HG 65.51, WR 55.75 (ff_hot) | 68.29 / 58.63 | HG >= 67.8, WR >= 58.8 | met; WR tt target missed by 0.2 dB |
+| -3 dB bandwidth (ac.*_bw_ghz) | HG >= 1.2, WR >= 2.5 GHz | 2.23 | 3.45 | HG 1.88, WR 2.70 (ss_hot) | 2.23 / 3.42 | HG >= 1.7, WR >= 3.1 | met; WR at ss_hot by 8.0% |
+| WR bandwidth, stretch | >= 3.0 GHz (printed only) | | 3.45 | 2.70 (ss_hot) | | | stretch missed at ss_hot |
+| Peaking (ac.*_peaking_db) | <= 1.5 dB | 0.39 | 1.06 | WR 1.15 (ff_hot) | pole pair Q 0.73 / 1.00 | <= 0.5 | met; WR target missed |
+| Low -3 dB corner (ac.*_low_mhz), project rows | <= 1 MHz | 0.49 | 0.50 | 0.83 (ff_hot) | | | met |
+| Input-referred noise, 1 MHz-1.2 GHz, .noise (noise.hg_in_rms_ua) | <= 2 uA rms (stretch 1.4) | 0.357 | | 0.442 (ff_hot) | | <= 0.8 | met |
+| Power (power.*_mw) | <= 15 mW at tt | 13.98 | 14.27 | tt only | | <= 11 / 12 | met; target missed by 3.0 / 2.3 mW |
+| PRBS7 eye over nominal swing (eye_hg/eye_wr.ratio) | >= 0.6 | 0.987 | 0.999 | HG 0.975 (ff_cold), WR 0.934 (ss_hot) | PRBS15: doc/model_eyes.md | | met |
+| Loop phase margin (stab.*_pm_deg), the leaves extracted | >= 45 deg | 80.3 | 75.1 | WR 72.8 (ff_cold) | | >= 60 | met |
+| Start-up settle (startup.settle_us) | <= 5 us | 2.39 | | 3.53 (ss_cold) | | <= 2 | met; target missed |
 | Start-up state difference (startup.state_err_mv) | <= 10 mV | 0.12 | | 0.121 (ss_hot) | | | met |
 | OUT inside the LA window, margin (ocm.*_margin_mv) | >= 0 | 1124 | 1128 | HG 722 (ss_hot) | VOUT 2.44 / 2.75 V | >= 300 | met |
-| Window margin over mismatch, mean - 3 sigma, 30 samples at tt | >= 0 | 1072 | 1083 | | | | met |
-| sigma(OUT) over mismatch, 30 samples at tt (ocm.*_vout_mv) | reported | 17.3 mV | 13.8 mV | | | <= 20 mV | met |
-| WR bandwidth over mismatch, 30 samples at tt (ac.wr_bw_ghz), project row | >= 2.5 GHz each | | 3.441 least | | | | met |
-| Block budget for WR: core / buffer -3 dB (core.wr_core_bw_ghz, wr_buf_bw_ghz), the leaves extracted | project rows: >= 2.7 / >= 4.0 GHz | | 3.94 / 4.71 | 3.04 / 4.085 (ss_hot) | | | met; the buffer by 2.1% |
-| Ripple as photocurrent, 10 mV, in band, quiet photodiode bias (psrr.*_ripple_ua_peak), project rows at tt | <= 7.0 / 15.0 uA | 6.65 | 14.12 | tt only | | | met |
-| Model bandwidth against the transistors (model.*_bw_err_pct) | <= 10% | 0.26% | 0.93% | HG 0.73% (ss_hot), WR 0.93% (tt) | | | met |
+| Window margin over mismatch, mean - 3 sigma, 30 samples at tt | >= 0 | 1061 | 1092 | | | | met |
+| sigma(OUT) over mismatch, 30 samples at tt (ocm.*_vout_mv) | reported | 19.3 mV | 11.2 mV | | | <= 20 mV | met |
+| WR bandwidth over mismatch, 30 samples at tt (ac.wr_bw_ghz), project row | >= 2.5 GHz each | | 3.427 least | | | | met |
+| Block budget for WR: core / buffer -3 dB (core.wr_core_bw_ghz, wr_buf_bw_ghz), the leaves extracted | project rows: >= 2.7 / >= 4.0 GHz | | 3.91 / 4.66 | 3.01 / 4.010 (ss_hot) | | | met; the buffer by 0.3% |
+| Ripple as photocurrent, 10 mV, in band, quiet photodiode bias (psrr.*_ripple_ua_peak), project rows at tt | <= 7.0 / 15.0 uA | 6.55 | 13.31 | tt only | | | met |
+| Model bandwidth against the transistors (model.*_bw_err_pct) | <= 10% | 0.12% | 0.75% | HG 0.63% (ss_hot), WR 0.82% (ff_cold) | | | met |
 | Bias chain's least saturation margin (core_op.*_bias_sat_mv, schematic), project rows | >= 100 mV | 629 | 629 | 189 (ss_hot) | | | met |
 
 Configurations of one block each (their own runs in `make test`, the block extracted, the rest of
-its bench schematic): the core's WR -3 dB point 3.05 GHz at ss_hot (row 2.7), the buffer's 4.087
+its bench schematic): the core's WR -3 dB point 3.026 GHz at ss_hot (row 2.7), the buffer's 4.012
 GHz at ss_hot (row 4.0), ICS's current 219.1-224.2 uA over the five corners (row 178.5-241.5),
-RANGE's threshold 1.43-1.62 V (row 0.8-2.4), and the whole IP's WR -3 dB point 2.725 GHz at ss_hot
-(signoff/ulltia_top.toml, row 2.5).
+RANGE's threshold 1.43-1.62 V (row 0.8-2.4), one decoupling cell's capacitance 1.70-1.84 pF and
+series resistance 37.3-42.0 ohm (rows >= 1.5 pF, 25-60 ohm), and the whole IP's WR -3 dB point
+2.701 GHz at ss_hot (signoff/ulltia_top.toml, row 2.5).
 
-sigma(OUT): HG 17.3 mV on the 30 samples with every cell extracted, against 26.2 mV before, when
-the buffer, its replicas and the bias cell were schematic (`signoff run signoff/ulltia.toml` on the
-sources of commit ccbc14b, the core alone extracted): each extracted finger is a device of its
-own and draws its own sample, and the CS's replica now stands in the CS's row. How the spread
-divides between the CS, its replica and the core was not run.
+The wiring work cost the capacitance-only figures what its wider straps add, and gains what the
+extraction cannot see: the whole IP's WR -3 dB point at ss_hot was 2.725 GHz before it, 2.701
+now. A held-out run of the same decks with the wires' resistance extracted too (a scratch copy
+of signoff/ulltia.toml with parasitics = "rc" on the top, outside the sign-off; section W1 of
+[doc/review.md](doc/review.md)) gives what the drawn wires cost.
 
-Supply ripple (bench/psrr.sp, tt, extracted): 10 mV looks like 6.65 / 14.12 uA (HG / WR) in band
-with the photodiode's cathode on a quiet bias, and 27.0 / 52.7 uA with the cathode on the IP's
+sigma(OUT): HG 19.3 mV on the 30 samples with every cell extracted (17.3 mV before the wiring
+work, when the sink was six fingers of 4 um; 26.2 mV when the buffer, its replicas and the bias
+cell were schematic, `signoff run signoff/ulltia.toml` on the sources of commit ccbc14b, the core
+alone extracted): each extracted finger is a device of its own and draws its own sample. How the
+spread divides between the CS, its replica, the sink and the core was not run.
+
+Supply ripple (bench/psrr.sp, tt, extracted): 10 mV looks like 6.55 / 13.31 uA (HG / WR) in band
+with the photodiode's cathode on a quiet bias, and 27.1 / 49.2 uA with the cathode on the IP's
 VDD, which the datasheet's IN pin warns against. With MBP's source bypass to VDD it was 14.8 /
 22.1 uA (quiet bias, every cell schematic, tt: the scratch copy of the design review's finding D3,
 not run here).
@@ -129,29 +142,39 @@ committed); `make sim` prints every figure at tt.
 
 ![ulltia layout](doc/ulltia_layout.png)
 
-layout/ulltia.tcl places the four leaves' GDS and draws every wire between them (no router): the
-core on the east with IN leaving at the south edge straight below its centre; on the west the
-buffer, flipped so that its INN stands level with the core's OUTN 3.8 um away, and above it the
-bias and range cells, all facing one channel; RANGE and IBIAS at the north edge, OUT at the west
-edge; a VSS ring on Metal3 under a VDD ring on Metal4 ([doc/top.md](doc/top.md)). Sizes from
-Magic's bounding boxes of `make layout`:
+layout/ulltia.tcl places the four leaves' and the decoupling cells' GDS and draws every wire
+between them (no router): the core on the east with IN leaving at the south edge straight below
+its centre, through a slot in the decoupling row; on the west the buffer, flipped so that its INN
+stands level with the core's OUTN 3.8 um away, and above it the bias and range cells, all facing
+one channel; RANGE and IBIAS at the north edge, OUT at the west edge; four decoupling cells in a
+row along the south side; a VSS ring on Metal3 under a VDD ring on Metal4, 6 um wide on the south
+and west sides, with the supply pins at the south-west corner, where the buffer's supply strips
+join it ([doc/top.md](doc/top.md)). Sizes from Magic's bounding boxes of `make layout`:
 
 | Cell | Size (um) | Area (um^2) | Drawn by |
 |---|---|---|---|
-| ulltia | 264.7 x 112.4 | 29,744 | layout/ulltia.tcl |
-| ulltia_core | 113.6 x 88.7 | 10,073 | layout/ulltia_core.tcl |
+| ulltia | 268.7 x 136.3 | 36,624 | layout/ulltia.tcl |
+| ulltia_core | 113.6 x 93.0 | 10,564 | layout/ulltia_core.tcl |
 | ulltia_buffer | 138.3 x 62.2 | 8,602 | layout/ulltia_buffer.tcl |
 | ulltia_bias | 77.2 x 27.9 | 2,153 | layout/ulltia_bias.tcl |
 | ulltia_range | 17.4 x 32.2 | 559 | layout/ulltia_range.tcl |
+| ulltia_decap (four) | 45.8 x 18.3 | 836 each | layout/ulltia_decap.tcl |
+
+The top was 264.7 x 112.4 um (29,744 um^2) before the wiring work: the decoupling row and the
+wider ring take the difference.
 
 Each leaf and the top: DRC clean (KLayout, the kit's deck; density and antenna rules not run) and
 LVS matched (Netgen) in its own configuration; every guard ring reaches its rail in metal (the
 ring check of make layout); every resistor row has a dummy at each end, and every matched MOS row
 its dummies (the CS's units with their replica, the sink with its diode, the bias cell's PMOS legs
-folded in three rows about their diode, Mf with its replica). Extracted wiring on the top's nets:
-OUTN 18.9 fF (of which ~10 fF from the core's OUTN column to the follower's gate, against the
-plan's 5 fF estimate; doc/top.md), IN 32.4 fF, OUT 7.3 fF (`signoff extract
-signoff/ulltia_top.toml ulltia`).
+folded in three rows about their diode, Mf with its replica). Every dc path is drawn inside a
+`path` of layout/lib.tcl with its worst current over the five corners (bench/core_op.sp prints
+them): a wire, via box, contact row or resistor body under half the kit's limit (SG13G2 Process
+Specification, section 2.15), or a layer change on one cut, prints an error and make layout fails
+(tests/layout.test plants a single cut). build/layout/CELL_paths.txt lists every element with its
+resistance; the design notes carry each cell's table of dc paths and node resistances. Extracted
+wiring on the top's nets: IN 38.7 fF, OUTN 19.3 fF, OUT 11.0 fF (`signoff extract
+signoff/ulltia_top.toml ulltia`; 32.4, 18.9 and 7.3 before the wiring work).
 
 ![ulltia_core layout](doc/ulltia_core_layout.png)
 
@@ -188,22 +211,26 @@ it is, so these schematic figures are the drawn IP's too.
 
 | Configuration | What it holds | Planted fault |
 |---|---|---|
-| signoff/ulltia.toml | every locked row of the specification (signoff/ulltia.limits.toml, an unchanged copy of the lock) on the whole IP, every cell extracted, at every corner and over mismatch; the model's agreement with the transistors; the project's rows (the WR budget by block, the low corner, the WR bandwidth over mismatch, the ripple rows) | the N booster's load at half its resistance (tests/faults/booster_load_halved.patch), caught by wr_bw; its copy's layout is drawn again |
+| signoff/ulltia.toml | every locked row of the specification (signoff/ulltia.limits.toml, an unchanged copy of the lock) on the whole IP, every cell extracted, at every corner and over mismatch; the model's agreement with the transistors; the project's rows (the WR budget by block, the low corner, the WR bandwidth over mismatch, the ripple rows) | - |
 | signoff/ulltia_top.toml (analog) | DRC, LVS and extraction of the whole IP; WR -3 dB at the five corners | - |
 | signoff/ulltia_core.toml (analog) | the core's DRC, LVS and extraction; its WR -3 dB point with the buffer as load | BG strapped to IN inside the core, caught by LVS |
 | signoff/ulltia_buffer.toml (analog) | the buffer's DRC, LVS and extraction; its WR -3 dB point from OUTN to OUT with the LA stage as load | a CS unit's drain on the VCS line, caught by LVS |
 | signoff/ulltia_bias.toml (analog) | the bias cell's DRC, LVS and extraction; ICS's current within +-15% of 210 uA | - |
 | signoff/ulltia_range.toml (analog) | the range cell's DRC, LVS and extraction; RANGE's threshold between 0.8 and 2.4 V | - |
-| signoff/ulltia_dc.toml | the schematic operating point: M_P's headroom, the bias chain's margins, Mf's bias, at the five corners and one crossing | Mf's gate on P, caught by hg_mf_on |
+| signoff/ulltia_decap.toml (analog) | the decoupling cell's DRC, LVS and extraction; its capacitance and damping resistance | - |
+| signoff/ulltia_dc.toml | the schematic operating point: M_P's headroom, the bias chain's margins, Mf's bias, at the five corners and one crossing | Mf's gate on P, caught by hg_mf_on; the N booster's load at half its resistance (tests/faults/booster_load_halved.patch), caught by hg_mp_sat |
 | signoff/ulltia_crossings.toml | the crossings that failed before they were mended, on the ac bench, every cell extracted | - |
 
 signoff/pending lists no open item: no row is unmet and no part of the specification is unbuilt.
+The density rule is the project's own check (signoff judges no current density): make layout
+fails under it, and tests/layout.test plants a single-cut via on a dc path
+(tests/faults/bias_channel_via_single_cut.patch) that must fail it.
 The stretch row of WR bandwidth (3.0 GHz) is printed and missed at ss_hot; it gates nothing.
 
 ## Use
 
     make test       # the measurement scripts' tests, make layout, then signoff run on every configuration in signoff/
-    make layout     # draw the four leaves (three Magic runs each, with the ring check) and the top: build/layout/
+    make layout     # draw the leaves (three Magic runs each, with the ring check and the density rule) and the top: build/layout/
     make sim        # every bench at tt, both ranges, every cell extracted; and the schematic operating point
     make bench B=ac CORNER=ss_hot
     make crossings  # outside CI: the ac and core_op benches at the crossings, doc/crossings.md
@@ -222,35 +249,38 @@ missing that Debian has, fails clearly on what it can't, and runs `make test`.
 
 ## Files
 
-- cells/: the four leaf blocks and the top cell
+- cells/: the four leaf blocks, the decoupling cell and the top cell
 - layout/: one script a cell (ulltia_core.tcl, ulltia_buffer.tcl, ulltia_bias.tcl, ulltia_range.tcl,
-  Magic run 1 of each; ulltia.tcl, the top), lib.tcl (the procs they share, and the ring check),
+  ulltia_decap.tcl, Magic run 1 of each; ulltia.tcl, the top), lib.tcl (the procs they share: the
+  density rule on dc paths, the paths' resistance log, and the ring check),
   extblock.tcl (the poly resistors' EXTBlock, run 2), assemble.tcl (ports labelled, the final GDS,
   run 3), png.py (the pictures)
 - bench/: plain ngspice decks, one a bench (ac, noise, eye_hg, eye_wr, stab, power, ocm, startup,
   core, core_op, psrr, bias, range; and the information benches zt_mean, burst, range_step,
-  range_th, rppd_noise, in_cap); bench/lib/: photodiode, M_P's well junction, LA stage, sources,
+  range_th, rppd_noise, in_cap, package; decap, the decoupling cell's own); bench/lib/: photodiode, M_P's well junction, LA stage, sources,
   the PRBS generator and its generated sources
 - model/: the real-number model (ulltia.sv), its benches in Icarus (tb_sweep.sv, tb_prbs.sv,
   tb_params.svh), its fit (model.tcl), the model bench (bench.tcl, with the block decks core.sp and
   buffer.sp) and make model-eye (eye.tcl)
 - meas/: Tcl measurement scripts run as the benches' post (raw-file reader, ac, eye, window, loop
-  margin, operating-point check, supply rejection, capacitance at IN) and the run scripts' reader of
+  margin, operating-point check, supply rejection, capacitance at IN, bond wires) and the run scripts' reader of
   files and configurations (conf.tcl); tests/: their tests and the model's (tests/cases/: the
-  project's own inputs), and tests/faults/: planted faults
+  project's own inputs), tests/layout.test (the density rule in make layout), and tests/faults/:
+  planted faults
 - signoff/: the configurations, the locked limits, the open items; signoff/crossings/: the
   crossings' configuration and run script (outside CI); signoff/info/: the information benches'
   configuration and run script (make info, outside CI)
 - plots/: plots.tcl, the datasheet's curves (make plots); datasheet/: datasheet.tcl and its
   template datasheet.in.md (make datasheet)
 - doc/: [datasheet.md](doc/datasheet.md) (generated) and its PNGs (generated by make plots and make
-  layout-png); the design notes [top.md](doc/top.md), [buffer.md](doc/buffer.md),
-  [bias.md](doc/bias.md), [range.md](doc/range.md), [model.md](doc/model.md) and
+  layout-png); the design notes [top.md](doc/top.md), [core.md](doc/core.md),
+  [buffer.md](doc/buffer.md), [bias.md](doc/bias.md), [range.md](doc/range.md),
+  [decap.md](doc/decap.md), [model.md](doc/model.md) and
   [wr_bandwidth.md](doc/wr_bandwidth.md) (the WR bandwidth budget with every pole, and the
   attempts); [model_eyes.md](doc/model_eyes.md) and [crossings.md](doc/crossings.md) (generated);
-  [review.md](doc/review.md) (each design-review finding, F1-F17, L1-L9, D1-D8 and P3-P5, what
-  answers it, the run that shows it); [failures.md](doc/failures.md); design_review.rst (cases of
-  the plan's second review)
+  [review.md](doc/review.md) (each design-review finding, F1-F17, L1-L9, D1-D8, P3-P5 and W1-W4,
+  what answers it, the run that shows it); [failures.md](doc/failures.md); design_review.rst
+  (cases of the plan's second review)
 
 ## Notes
 
@@ -264,3 +294,6 @@ missing that Debian has, fails clearly on what it can't, and runs `make test`.
   (layout/lib.tcl) and fails when one does not reach its rail.
 - LVS drops a dummy resistor whose ends and body share a net, and a MOS dummy only when its gate,
   source and drain share one; the dummies are drawn so.
+- The kit's PSP card gives every MOS instance a fixed gate resistance (rgo, ~17.5 ohm with two
+  gate contacts), whatever its size: a decoupling capacitor drawn as one device would simulate
+  damped by it alone. The decoupling cell draws its damping as an rppd (doc/decap.md).

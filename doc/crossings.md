@@ -10,10 +10,10 @@ Each crossing is one run of
 with NAME the crossing; every status below is signoff's own, from that run's spec/table.md,
 and every figure comes from its spec/values.csv.
 
-- Run: 2026-12-22 01:15, 25 s, commit db4ead1d600d with the work tree differing in signoff/crossings/run.tcl.
+- Run: 2026-12-22 05:31, 13 s, commit 8dbc956ede2d (the work tree equals it).
 - Netlist: schematic (signoff's values.csv, which says schematic whenever any cell is).
 - Cells simulated from their schematic, as signoff's closing line names them: ulltia, ulltia_core, ulltia_buffer, ulltia_bias, ulltia_range; every other cell is extracted from its layout.
-- Note: every cell extracted in the extracted pass
+- Note: every cell drawn to the density rule, with the decoupling row
 
 ### The crossings
 
@@ -36,16 +36,16 @@ A figure marked FAIL is a row not met there (or not measured); the failures are 
 
 | Row | Figure | Unit | ss_bcs_hot_lv | ff_wcs_hot_hv | ff_wcs_cold_hv | ff_bcs_hot_lv | ff_wcs_hot_lv | ss_wcs_cold_hv | sf_bcs_hot_lv | sf_wcs_hot_lv | fs_bcs_hot_lv | fs_wcs_hot_lv |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| hg_zt (>= 64) | ac.hg_zt_dbohm | dBohm | 64.879 | 69.17 | 70.974 | 65.486 | 69.08 | 70.261 | 64.974 | 68.572 | 65.427 | 69.023 |
-| hg_bw (>= 1.2) | ac.hg_bw_ghz | GHz | 2.3212 | 2.3138 | 2.4775 | 2.5164 | 2.2131 | 2.4043 | 2.415 | 2.1427 | 2.4465 | 2.1667 |
-| wr_zt (>= 55) | ac.wr_zt_dbohm | dBohm | 56.312 | 59.056 | 60.619 | 55.897 | 59.132 | 60.878 | 55.544 | 58.769 | 56.537 | 59.719 |
-| wr_bw (>= 2.5) | ac.wr_bw_ghz | GHz | 3.0344 | 3.56 | 4.0408 | 3.531 | 3.2866 | 3.5467 | 3.2818 | 3.0634 | 3.3008 | 3.0776 |
-| hg_peaking (<= 1.5) | ac.hg_peaking_db | dB | 0.39044 | 0.4608 | 0.38704 | 0.45398 | 0.42445 | 0.35911 | 0.42401 | 0.4018 | 0.42733 | 0.4025 |
-| wr_peaking (<= 1.5) | ac.wr_peaking_db | dB | 1.0733 | 1.4423 | 1.336 | 1.3013 | 1.3611 | 1.2038 | 1.2158 | 1.2904 | 1.1744 | 1.2321 |
-| hg_low (<= 1) | ac.hg_low_mhz | MHz | 0.85065 | 0.41445 | 0.33477 | 0.84591 | 0.41585 | 0.33711 | 0.85409 | 0.4202 | 0.843 | 0.41566 |
-| wr_low (<= 1) | ac.wr_low_mhz | MHz | 0.85497 | 0.42175 | 0.34172 | 0.85033 | 0.42302 | 0.34485 | 0.85748 | 0.42678 | 0.84773 | 0.4232 |
-| hg_mp_sat (>= 100) | core_op.sat_h_core_xmp_mv | mV | 474.08 | 195.77 | 224.69 | 303.33 | 222.42 | 437.5 | 382.51 | 305.61 | 401.22 | 323.62 |
-| wr_mp_sat (>= 100) | core_op.sat_w_core_xmp_mv | mV | 704.7 | 554.91 | 594.73 | 580.98 | 533.36 | 752.66 | 634.19 | 590.47 | 656.11 | 611.7 |
+| hg_zt (>= 64) | ac.hg_zt_dbohm | dBohm | 64.881 | 69.184 | 70.981 | 65.486 | 69.092 | 70.269 | 64.974 | 68.585 | 65.428 | 69.036 |
+| hg_bw (>= 1.2) | ac.hg_bw_ghz | GHz | 2.3145 | 2.307 | 2.4761 | 2.5093 | 2.2069 | 2.4015 | 2.4078 | 2.1361 | 2.4398 | 2.1609 |
+| wr_zt (>= 55) | ac.wr_zt_dbohm | dBohm | 56.316 | 59.059 | 60.623 | 55.901 | 59.135 | 60.883 | 55.548 | 58.772 | 56.541 | 59.723 |
+| wr_bw (>= 2.5) | ac.wr_bw_ghz | GHz | 3.0186 | 3.5402 | 4.0284 | 3.5126 | 3.2687 | 3.533 | 3.264 | 3.0461 | 3.284 | 3.0611 |
+| hg_peaking (<= 1.5) | ac.hg_peaking_db | dB | 0.38998 | 0.45933 | 0.38604 | 0.45364 | 0.42328 | 0.35856 | 0.42329 | 0.40065 | 0.42721 | 0.40174 |
+| wr_peaking (<= 1.5) | ac.wr_peaking_db | dB | 1.0664 | 1.4321 | 1.3281 | 1.292 | 1.3526 | 1.1971 | 1.2067 | 1.2821 | 1.1671 | 1.2256 |
+| hg_low (<= 1) | ac.hg_low_mhz | MHz | 0.85127 | 0.41476 | 0.33498 | 0.84652 | 0.41616 | 0.33733 | 0.85472 | 0.42052 | 0.84361 | 0.41597 |
+| wr_low (<= 1) | ac.wr_low_mhz | MHz | 0.85572 | 0.4222 | 0.34201 | 0.85104 | 0.42347 | 0.34515 | 0.85822 | 0.42724 | 0.84845 | 0.42366 |
+| hg_mp_sat (>= 100) | core_op.sat_h_core_xmp_mv | mV | 473.75 | 194.87 | 224 | 302.96 | 221.57 | 436.86 | 382.15 | 304.77 | 400.87 | 322.8 |
+| wr_mp_sat (>= 100) | core_op.sat_w_core_xmp_mv | mV | 704.58 | 554.66 | 594.55 | 580.85 | 533.12 | 752.48 | 634.06 | 590.21 | 655.99 | 611.45 |
 
 Rows (signoff/crossings/ulltia_all_crossings.toml):
 
@@ -74,9 +74,9 @@ Each crossing is one run of
 with NAME the crossing; every status below is signoff's own, from that run's spec/table.md,
 and every figure comes from its spec/values.csv.
 
-- Run: 2026-12-22 01:15, 84 s, commit db4ead1d600d with the work tree differing in signoff/crossings/run.tcl.
+- Run: 2026-12-22 05:31, 48 s, commit 8dbc956ede2d (the work tree equals it).
 - Netlist: configured (signoff's values.csv, which says schematic whenever any cell is).
-- Note: every cell extracted in the extracted pass
+- Note: every cell drawn to the density rule, with the decoupling row
 
 ### The crossings
 
@@ -99,14 +99,14 @@ A figure marked FAIL is a row not met there (or not measured); the failures are 
 
 | Row | Figure | Unit | ss_bcs_hot_lv | ff_wcs_hot_hv | ff_wcs_cold_hv | ff_bcs_hot_lv | ff_wcs_hot_lv | ss_wcs_cold_hv | sf_bcs_hot_lv | sf_wcs_hot_lv | fs_bcs_hot_lv | fs_wcs_hot_lv |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| hg_zt (>= 64) | ac.hg_zt_dbohm | dBohm | 64.826 | 69.109 | 70.921 | 65.433 | 69.02 | 70.207 | 64.919 | 68.511 | 65.376 | 68.965 |
-| hg_bw (>= 1.2) | ac.hg_bw_ghz | GHz | 2.1608 | 2.0906 | 2.1883 | 2.32 | 2.0263 | 2.1484 | 2.2416 | 1.9759 | 2.2615 | 1.9902 |
-| wr_zt (>= 55) | ac.wr_zt_dbohm | dBohm | 56.261 | 58.998 | 60.57 | 55.846 | 59.076 | 60.828 | 55.492 | 58.711 | 56.488 | 59.665 |
-| wr_bw (>= 2.5) | ac.wr_bw_ghz | GHz | 2.9127 | 3.3897 | 3.8171 | 3.3809 | 3.15 | 3.3558 | 3.1505 | 2.9434 | 3.1595 | 2.9485 |
-| hg_peaking (<= 1.5) | ac.hg_peaking_db | dB | 0.37494 | 0.44394 | 0.41287 | 0.39018 | 0.42241 | 0.39261 | 0.39815 | 0.42959 | 0.36715 | 0.39189 |
-| wr_peaking (<= 1.5) | ac.wr_peaking_db | dB | 0.88985 | 1.1929 | 1.0586 | 1.092 | 1.1516 | 0.967 | 1.0164 | 1.0966 | 0.98616 | 1.0449 |
-| hg_low (<= 1) | ac.hg_low_mhz | MHz | 0.83447 | 0.40725 | 0.32959 | 0.83003 | 0.40877 | 0.33189 | 0.8377 | 0.41294 | 0.82737 | 0.40874 |
-| wr_low (<= 1) | ac.wr_low_mhz | MHz | 0.83947 | 0.4148 | 0.33676 | 0.83505 | 0.41611 | 0.33979 | 0.84169 | 0.41971 | 0.83272 | 0.41646 |
+| hg_zt (>= 64) | ac.hg_zt_dbohm | dBohm | 64.817 | 69.114 | 70.918 | 65.423 | 69.023 | 70.206 | 64.909 | 68.514 | 65.366 | 68.969 |
+| hg_bw (>= 1.2) | ac.hg_bw_ghz | GHz | 2.1276 | 2.0507 | 2.1482 | 2.2826 | 1.9898 | 2.1114 | 2.2063 | 1.9418 | 2.2256 | 1.9554 |
+| wr_zt (>= 55) | ac.wr_zt_dbohm | dBohm | 56.254 | 58.993 | 60.565 | 55.84 | 59.07 | 60.824 | 55.486 | 58.706 | 56.481 | 59.661 |
+| wr_bw (>= 2.5) | ac.wr_bw_ghz | GHz | 2.8875 | 3.3619 | 3.8018 | 3.3521 | 3.1232 | 3.3388 | 3.1226 | 2.9171 | 3.1326 | 2.9232 |
+| hg_peaking (<= 1.5) | ac.hg_peaking_db | dB | 0.37212 | 0.44026 | 0.41023 | 0.38758 | 0.41874 | 0.38971 | 0.39538 | 0.42578 | 0.36452 | 0.38825 |
+| wr_peaking (<= 1.5) | ac.wr_peaking_db | dB | 0.89348 | 1.2048 | 1.0779 | 1.0986 | 1.1641 | 0.98435 | 1.0211 | 1.1073 | 0.99198 | 1.0563 |
+| hg_low (<= 1) | ac.hg_low_mhz | MHz | 0.83416 | 0.40714 | 0.32946 | 0.82969 | 0.40866 | 0.33178 | 0.83737 | 0.41284 | 0.82704 | 0.40864 |
+| wr_low (<= 1) | ac.wr_low_mhz | MHz | 0.83927 | 0.41485 | 0.33672 | 0.83482 | 0.41616 | 0.33978 | 0.84147 | 0.41977 | 0.83249 | 0.41653 |
 
 Rows (signoff/crossings/ulltia_all_crossings.toml):
 

@@ -93,3 +93,28 @@ layout" is the layout build with its ring check (layout/lib.tcl, finish).
 | P4 the floorplan | layout/ulltia.tcl: IN at the south edge straight below the core's centre, the buffer west of the core with INN level with OUTN, bias and range above the buffer, PMOS rows folded in three | make layout; signoff extract of the top | 264.7 x 112.4 um = 0.0297 mm^2; OUTN's wire between the cells 3.8 um, but ~10 fF from the core's OUTN column to the follower's gate against the 5 fF estimate (doc/top.md), with no loss of WR bandwidth | done; OUTN's 5 fF missed |
 | F1's check as it stands | bench/ocm.sp no longer prints i_cs_ua: its device probes cannot name a device of the extracted top; bench/core_op.sp prints I_CS on the schematic (signoff/ulltia_dc.toml) | signoff run ulltia_dc of make test, commit 53c0c4a | I_CS 1094-1125 uA (HG) over the five corners, tt 1111 uA (-1.5% / +1.3%) | met |
 | P5 VBF undecoupled | cells/ulltia_bias.spice: IBF leaves undecoupled; the decoupling MIMs sit on the buffer's inputs (cells/ulltia_buffer.spice) | signoff run ulltia_bias (IBF 52.5-53.5 uA over the five corners) | - | done |
+
+# Review of the whole IP drawn: its wires (W1-W4), and D4
+
+design-review.md, section "Review of the whole IP drawn: its wires". The sign-off stays
+capacitance only; the wiring is drawn right by construction and its resistance estimated from the
+drawn geometry with the kit's figures ("SG13G2 Process Specification", sections 2.13-2.15):
+layout/lib.tcl's `path` procs log every element of a dc path or low-impedance node into
+build/layout/CELL_paths.txt, and the design notes tabulate them. Figures from `make test` and
+`make info` on the sources of commit 8dbc956 unless a row names another run.
+
+| Finding | What answers it (file) | Run or test | Figure | Status |
+|---|---|---|---|---|
+| W1 the wires' resistance | layout/ulltia_core.tcl: IN on a strap of Metal2, Metal3 and Metal4 from M_N's sources to M_P's and down to the port, gates contacted at their bottom only, OUTN's run in Metal5; layout/ulltia_buffer.tcl: supply planes under the MIMs, S, X and OUT straps as wide as their current, G's stack on via arrays; layout/ulltia.tcl: IN in 2.9 um of Metal2, the buffer's supply strips, the ring 6 um on the pins' sides; the node tables of doc/core.md, doc/buffer.md, doc/top.md | held out: a scratch copy of signoff/ulltia.toml with parasitics = "rc" on the top (Magic's resistance extraction, outside the sign-off), `signoff sim ... ac --corner ss_hot,tt` | with resistance WR RCSS GHz at ss_hot, RCTT at tt, against 2.701 / 3.451 capacitance only; before the wiring work 2.497 / 3.13 against 2.725 / 3.473 (the review's run) | the aims: IN 0.60 / 0.46 ohm of wires in the core plus 0.16 in the top (aim 1: met on the wires; 2.0 with the farthest column's own via1 stack and Metal1); S 2.0-2.6, X 2.2 ohm (aim 3: met); OUTN, P, GN at most 4.7 ohm of wires (aim 10: met), GP 8.5 (met; 14.7 with the farthest finger); the buffer's supply paths 0.75-1.7 ohm in the cell plus ~0.25 in the top (aim 1: missed, best 1.0 for the CS's sources); G ~30 ohm plus 3.6 of gate poly (aim 3: missed, each 0.5 um of its line costs ~0.01 GHz of the buffer's row, which holds 0.012) |
+| W2 currents beyond the density limits | layout/lib.tcl: `path`, `share`, `hw`, `vw`, `hbox`, `vbox`, `via` (Magic's cut count), `mos` and `res` (contacts, resistor bodies) checked at half the kit's limit, an error fails the drawing run; every dc path of the five leaves and the top drawn in a path at its worst current over the five corners (bench/core_op.sp prints them); R_N and R_P 2.5 um, R_BN and R_SN 1.7 um (head contacts); the sink in 12 fingers | make layout; tests/layout.test (tests/faults/bias_channel_via_single_cut.patch must fail it) | least margin against the kit's limit 2.04x in the core, 2.0x in the buffer, 2.14x in the top's ring; no single cut on a dc path | done |
+| W3 no decoupling on chip | cells/ulltia_decap.spice, layout/ulltia_decap.tcl, signoff/ulltia_decap.toml (four cells of ~1.75 pF of gate oxide, each damped by a ~40 ohm rppd); layout/ulltia.tcl: one row on the ring under the buffer and the core, the buffer's strips and the core's rails meeting only at the ring, the pins at the corner where the buffer's strips join; bench/package.sp and meas/package.tcl (tests/package.test) in make info; doc/datasheet.md, "Supply pins and bond wires" | make info (package bench, five corners, extracted) | WR -3 dB point with 1 nH and 0.3 ohm on each supply pin against an ideal supply: PKGWR; peaking rise at most PKGPK dB; HG at most PKGHG% lost; the resonance at PKGF GHz, PKGZ ohm; without the decoupling cells -4.2% at tt (doc/decap.md) | met: aim 3% and 0.3 dB at every corner |
+| W4 gate resistance | the generator's gate contacts, finger by finger, joined in Metal1; M_N, M_P and Mf contacted at their bottom only, with two-cut stubs to GN and GP; the buffer's G stack on via arrays; estimates in doc/core.md and doc/buffer.md | - | M_N 7.4, M_P 6.5, MBN 4.2, MBP 4.0 ohm; Mf ~20 ohm of cuts behind R_FG's 48 kohm; the CS 3.6, the follower 3.6, the sink 6 ohm | estimated; the CS's gate alone is over G's 3 ohm aim |
+| D4 IN's pad and ESD | no change beyond the datasheet's reading (L8) | make info, in_cap at ss_hot | WR -3 dB point at ss_hot with 0 / 50 / 100 fF more at IN: INC0 / INC50 / INC100 GHz | information |
+
+Also in this work: the booster-load fault (tests/faults/booster_load_halved.patch) stopped failing
+the ac rows on the redrawn core (WR 3.47 GHz at tt on a patched copy, against 0.46 on the first
+core: M_P sat at the edge of saturation, 10 mV at tt, and the collapse hung on a few mV). It is a
+[[fault]] of signoff/ulltia_dc.toml now, caught by hg_mp_sat at every run (10.5 mV at tt,
+-115 mV at ff_cold on a patched copy of commit 01b9a32); on the whole IP extracted it still moves
+the high-gain response (HG -3 dB 1.91 against 2.23 GHz at tt) and, on a patched copy of commit
+b333928, the model's fitted high-gain pole pair (F0 1.98 against 2.13 GHz at tt).

@@ -105,11 +105,11 @@ build/layout/CELL_paths.txt, and the design notes tabulate them. Figures from `m
 
 | Finding | What answers it (file) | Run or test | Figure | Status |
 |---|---|---|---|---|
-| W1 the wires' resistance | layout/ulltia_core.tcl: IN on a strap of Metal2, Metal3 and Metal4 from M_N's sources to M_P's and down to the port, gates contacted at their bottom only, OUTN's run in Metal5; layout/ulltia_buffer.tcl: supply planes under the MIMs, S, X and OUT straps as wide as their current, G's stack on via arrays; layout/ulltia.tcl: IN in 2.9 um of Metal2, the buffer's supply strips, the ring 6 um on the pins' sides; the node tables of doc/core.md, doc/buffer.md, doc/top.md | held out: a scratch copy of signoff/ulltia.toml with parasitics = "rc" on the top (Magic's resistance extraction, outside the sign-off), `signoff sim ... ac --corner ss_hot,tt` | with resistance WR RCSS GHz at ss_hot, RCTT at tt, against 2.701 / 3.451 capacitance only; before the wiring work 2.497 / 3.13 against 2.725 / 3.473 (the review's run) | the aims: IN 0.60 / 0.46 ohm of wires in the core plus 0.16 in the top (aim 1: met on the wires; 2.0 with the farthest column's own via1 stack and Metal1); S 2.0-2.6, X 2.2 ohm (aim 3: met); OUTN, P, GN at most 4.7 ohm of wires (aim 10: met), GP 8.5 (met; 14.7 with the farthest finger); the buffer's supply paths 0.75-1.7 ohm in the cell plus ~0.25 in the top (aim 1: missed, best 1.0 for the CS's sources); G ~30 ohm plus 3.6 of gate poly (aim 3: missed, each 0.5 um of its line costs ~0.01 GHz of the buffer's row, which holds 0.012) |
+| W1 the wires' resistance | layout/ulltia_core.tcl: IN on a strap of Metal2, Metal3 and Metal4 from M_N's sources to M_P's and down to the port, gates contacted at their bottom only, OUTN's run in Metal5; layout/ulltia_buffer.tcl: supply planes under the MIMs, S, X and OUT straps as wide as their current, G's stack on via arrays; layout/ulltia.tcl: IN in 2.9 um of Metal2, the buffer's supply strips, the ring 6 um on the pins' sides; the node tables of doc/core.md, doc/buffer.md, doc/top.md | held out: a scratch copy of signoff/ulltia.toml with parasitics = "rc" on the top (Magic's resistance extraction, outside the sign-off), `signoff sim ... ac --corner ss_hot,tt` | with resistance WR 2.585 GHz at ss_hot, 3.272 at tt, against 2.701 / 3.451 capacitance only (-4.3% / -5.2%); before the wiring work 2.497 / 3.13 against 2.725 / 3.473 (-8.4% / -9.8%; the review's run) | the aims: IN 0.60 / 0.46 ohm of wires in the core plus 0.16 in the top (aim 1: met on the wires; 2.0 with the farthest column's own via1 stack and Metal1); S 2.0-2.6, X 2.2 ohm (aim 3: met); OUTN, P, GN at most 4.7 ohm of wires (aim 10: met), GP 8.5 (met; 14.7 with the farthest finger); the buffer's supply paths 0.75-1.7 ohm in the cell plus ~0.25 in the top (aim 1: missed, best 1.0 for the CS's sources); G ~30 ohm plus 3.6 of gate poly (aim 3: missed, each 0.5 um of its line costs ~0.01 GHz of the buffer's row, which holds 0.012) |
 | W2 currents beyond the density limits | layout/lib.tcl: `path`, `share`, `hw`, `vw`, `hbox`, `vbox`, `via` (Magic's cut count), `mos` and `res` (contacts, resistor bodies) checked at half the kit's limit, an error fails the drawing run; every dc path of the five leaves and the top drawn in a path at its worst current over the five corners (bench/core_op.sp prints them); R_N and R_P 2.5 um, R_BN and R_SN 1.7 um (head contacts); the sink in 12 fingers | make layout; tests/layout.test (tests/faults/bias_channel_via_single_cut.patch must fail it) | least margin against the kit's limit 2.04x in the core, 2.0x in the buffer, 2.14x in the top's ring; no single cut on a dc path | done |
-| W3 no decoupling on chip | cells/ulltia_decap.spice, layout/ulltia_decap.tcl, signoff/ulltia_decap.toml (four cells of ~1.75 pF of gate oxide, each damped by a ~40 ohm rppd); layout/ulltia.tcl: one row on the ring under the buffer and the core, the buffer's strips and the core's rails meeting only at the ring, the pins at the corner where the buffer's strips join; bench/package.sp and meas/package.tcl (tests/package.test) in make info; doc/datasheet.md, "Supply pins and bond wires" | make info (package bench, five corners, extracted) | WR -3 dB point with 1 nH and 0.3 ohm on each supply pin against an ideal supply: PKGWR; peaking rise at most PKGPK dB; HG at most PKGHG% lost; the resonance at PKGF GHz, PKGZ ohm; without the decoupling cells -4.2% at tt (doc/decap.md) | met: aim 3% and 0.3 dB at every corner |
+| W3 no decoupling on chip | cells/ulltia_decap.spice, layout/ulltia_decap.tcl, signoff/ulltia_decap.toml (four cells of ~1.75 pF of gate oxide, each damped by a ~40 ohm rppd); layout/ulltia.tcl: one row on the ring under the buffer and the core, the buffer's strips and the core's rails meeting only at the ring, the pins at the corner where the buffer's strips join; bench/package.sp and meas/package.tcl (tests/package.test) in make info; doc/datasheet.md, "Supply pins and bond wires" | make info (package bench, five corners, extracted) | WR -3 dB point with 1 nH and 0.3 ohm on each supply pin against an ideal supply: 1.5-3.0% higher at every corner (the decoupling holds the chip's supply together above the resonance); peaking rise at most -0.03 dB; HG at most 0.05% lost; the resonance at 1.32-1.38 GHz, 32-34 ohm; without the decoupling cells -4.2% at tt (doc/decap.md) | met: aim 3% and 0.3 dB at every corner |
 | W4 gate resistance | the generator's gate contacts, finger by finger, joined in Metal1; M_N, M_P and Mf contacted at their bottom only, with two-cut stubs to GN and GP; the buffer's G stack on via arrays; estimates in doc/core.md and doc/buffer.md | - | M_N 7.4, M_P 6.5, MBN 4.2, MBP 4.0 ohm; Mf ~20 ohm of cuts behind R_FG's 48 kohm; the CS 3.6, the follower 3.6, the sink 6 ohm | estimated; the CS's gate alone is over G's 3 ohm aim |
-| D4 IN's pad and ESD | no change beyond the datasheet's reading (L8) | make info, in_cap at ss_hot | WR -3 dB point at ss_hot with 0 / 50 / 100 fF more at IN: INC0 / INC50 / INC100 GHz | information |
+| D4 IN's pad and ESD | no change beyond the datasheet's reading (L8) | make info, in_cap at ss_hot | WR -3 dB point at ss_hot with 0 / 50 / 100 fF more at IN: 2.701 / 2.610 / 2.521 GHz | information |
 
 Also in this work: the booster-load fault (tests/faults/booster_load_halved.patch) stopped failing
 the ac rows on the redrawn core (WR 3.47 GHz at tt on a patched copy, against 0.46 on the first

@@ -105,7 +105,8 @@ The wiring work cost the capacitance-only figures what its wider straps add, and
 extraction cannot see: the whole IP's WR -3 dB point at ss_hot was 2.725 GHz before it, 2.701
 now. A held-out run of the same decks with the wires' resistance extracted too (a scratch copy
 of signoff/ulltia.toml with parasitics = "rc" on the top, outside the sign-off; section W1 of
-[doc/review.md](doc/review.md)) gives what the drawn wires cost.
+[doc/review.md](doc/review.md)) gives 2.585 GHz at ss_hot and 3.272 at tt (-4.3% / -5.2% against
+capacitance only), where the IP before the wiring work gave 2.497 / 3.13 (-8.4% / -9.8%).
 
 sigma(OUT): HG 19.3 mV on the 30 samples with every cell extracted (17.3 mV before the wiring
 work, when the sink was six fingers of 4 um; 26.2 mV when the buffer, its replicas and the bias

@@ -247,8 +247,9 @@ plate over G's Metal1 line, R_L's north head and the switch's sources through a 
 the resistor row, and the east block's sink and follower through planes under it (VSS Metal3, VDD
 Metal4 and Metal5, y 1.4/2.6-15 um, x 76-137 um) and a link at x 76-91 um that narrows to 4 um
 where G's Metal4 line crosses it. The south and west rails (0.8 um) carry no supply current: they tie
-the rings, and no loop closes through them. The planes reach the north edge along 94 um, where the
-top should take them: the top's 0.8 um stubs at x 0.4 and 1.6 reach only the west strip.
+the rings, and no loop closes through them. The planes reach the north edge along 94 um; the top takes
+them there in two strips (x 0-22 and 72-94.1 um) straight to its ring, and bridges the VSS plane's
+west edge onto the ring (doc/top.md).
 
 DC paths (build/layout/ulltia_buffer_paths.txt of `make build/layout/ulltia_buffer.gds` on this
 layout; limit at half the kit's; margin = the kit's limit over the current; a column's share is two

@@ -32,8 +32,8 @@ alone: ngspice's devices are silent in a transient, so the eyes carry no noise.
 | OUT | output (voltage) | Single-ended, inverting: OUT falls as the photocurrent rises. DC level {{fig ulltia_dc core_op hg_v_out tt %.2f}} V (HG) and {{fig ulltia_dc core_op wr_v_out tt %.2f}} V (WR) at tt, 20 uA mean photocurrent; drives the limiting amplifier's first differential stage directly (its input common-mode window is a row below). The output is AC-coupled inside the IP (the buffer's 2 pF coupling), so the photocurrent's mean does not move OUT's DC level. |
 | RANGE | input (static logic) | 0 V or left open: high gain (an on-chip rhigh pull-down holds an open pin low; a driver holding RANGE at VDD feeds it {{info range_th ipd_ua tt %.1f}} uA at tt, {{info range_th ipd_ua ff_hot %.1f}} uA at ff_hot); VDD: wide range. A static pin: after a change OUT settles in the time given below. The inverter's threshold is {{info range_th th_v tt %.2f}} V at tt ({{info range_th th_v ss_cold %.2f}}-{{info range_th th_v ff_hot %.2f}} V at the corners; bench/range_th.sp). Recommended levels, with ~0.6 V to the threshold at any corner: below 0.8 V and above 2.4 V (not simulated as such). |
 | IBIAS | input (current) | Bias reference: 50 uA pushed into the pin from a source of at least 1 Mohm (the benches: 50 uA in parallel with 1 Mohm and 1 pF from VDD). IBIAS is the gate and drain of an NMOS diode (cells/ulltia_bias.spice): a current input, not a voltage reference. Every bias of the IP is a mirror of it: with IBIAS at zero the IP draws no current. |
-| VDD | supply | 3.135-3.465 V. |
-| VSS | ground | Substrate and ground. |
+| VDD | supply | 3.135-3.465 V. The Metal4 ring round the IP, labelled at its south-west corner, where the buffer's supply strips join it: join the chip's supply there (see Supply pins and bond wires). |
+| VSS | ground | Substrate and ground. The Metal3 ring under VDD's, labelled at the same corner. |
 
 ## Operating conditions
 
@@ -71,17 +71,25 @@ alone: ngspice's devices are silent in a transient, so the eyes carry no noise.
 ![ulltia layout](ulltia_layout.png)
 
 Every cell is drawn by a Magic Tcl script from the kit's generators, and the top by
-layout/ulltia.tcl, which places the four leaves' GDS and draws the wires between their ports, a
-VSS ring on Metal3 with a VDD ring on Metal4 over it, and the pins: IN at the south edge, OUT at the
-west edge, RANGE and IBIAS at the north edge (Magic's bounding boxes of `make layout`):
+layout/ulltia.tcl, which places the four leaves' and four decoupling cells' GDS and draws the
+wires between their ports, a VSS ring on Metal3 with a VDD ring on Metal4 over it, and the pins:
+IN at the south edge (at the head of a slot in the decoupling row), OUT at the west edge, RANGE and
+IBIAS at the north edge, VDD and VSS at the ring's south-west corner (Magic's bounding boxes of
+`make layout`):
 
 | Cell | Size (um) | Area (um^2) |
 |---|---|---|
-| ulltia (the whole IP) | 264.7 x 112.4 | 29,744 |
-| ulltia_core | 113.6 x 88.7 | 10,073 |
+| ulltia (the whole IP) | 268.7 x 136.3 | 36,624 |
+| ulltia_core | 113.6 x 93.0 | 10,564 |
 | ulltia_buffer | 138.3 x 62.2 | 8,602 |
 | ulltia_bias | 77.2 x 27.9 | 2,153 |
 | ulltia_range | 17.4 x 32.2 | 559 |
+| ulltia_decap (four) | 45.8 x 18.3 | 836 each |
+
+Every dc path is drawn to half the kit's current-density limit ("SG13G2 Process Specification",
+section 2.15), checked as it is drawn, and every low-impedance node is wired to its impedance;
+the sign-off extracts capacitance only, so the wires' resistance is estimated from the drawn
+geometry in the design notes (doc/core.md, buffer.md, bias.md, range.md, top.md).
 
 Each cell and the top are DRC clean (KLayout, the kit's deck; density and antenna rules not run)
 and LVS matched (Netgen) in their own configurations, and every bench simulates the extraction

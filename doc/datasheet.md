@@ -28,12 +28,12 @@ alone: ngspice's devices are silent in a transient, so the eyes carry no noise.
 
 | Pin | Direction | Function |
 |---|---|---|
-| IN | input (current) | Photocurrent input: the photodiode's anode, current flowing into IN. Its cathode wants a quiet bias at or above VDD, not the IP's own VDD: the 200 fF carries a ripple on the cathode straight into IN (10 mV of ripple looks like 27 / 53 uA of photocurrent, HG / WR at tt, with the cathode on VDD, against 6.7 / 14.1 uA with a quiet bias). IN sits at 1.55 V (tt). IN is a core pin: the chip's pad and ESD count in the specification's 200 fF source, so their capacitance comes out of the photodiode's share (see WR bandwidth against capacitance at IN below). |
+| IN | input (current) | Photocurrent input: the photodiode's anode, current flowing into IN. Its cathode wants a quiet bias at or above VDD, not the IP's own VDD: the 200 fF carries a ripple on the cathode straight into IN (10 mV of ripple looks like 27 / 49 uA of photocurrent, HG / WR at tt, with the cathode on VDD, against 6.6 / 13.3 uA with a quiet bias). IN sits at 1.55 V (tt). IN is a core pin: the chip's pad and ESD count in the specification's 200 fF source, so their capacitance comes out of the photodiode's share (see WR bandwidth against capacitance at IN below). |
 | OUT | output (voltage) | Single-ended, inverting: OUT falls as the photocurrent rises. DC level 2.44 V (HG) and 2.75 V (WR) at tt, 20 uA mean photocurrent; drives the limiting amplifier's first differential stage directly (its input common-mode window is a row below). The output is AC-coupled inside the IP (the buffer's 2 pF coupling), so the photocurrent's mean does not move OUT's DC level. |
 | RANGE | input (static logic) | 0 V or left open: high gain (an on-chip rhigh pull-down holds an open pin low; a driver holding RANGE at VDD feeds it 9.2 uA at tt, 14.7 uA at ff_hot); VDD: wide range. A static pin: after a change OUT settles in the time given below. The inverter's threshold is 1.52 V at tt (1.43-1.62 V at the corners; bench/range_th.sp). Recommended levels, with ~0.6 V to the threshold at any corner: below 0.8 V and above 2.4 V (not simulated as such). |
 | IBIAS | input (current) | Bias reference: 50 uA pushed into the pin from a source of at least 1 Mohm (the benches: 50 uA in parallel with 1 Mohm and 1 pF from VDD). IBIAS is the gate and drain of an NMOS diode (cells/ulltia_bias.spice): a current input, not a voltage reference. Every bias of the IP is a mirror of it: with IBIAS at zero the IP draws no current. |
-| VDD | supply | 3.135-3.465 V. |
-| VSS | ground | Substrate and ground. |
+| VDD | supply | 3.135-3.465 V. The Metal4 ring round the IP, labelled at its south-west corner, where the buffer's supply strips join it: join the chip's supply there (see Supply pins and bond wires). |
+| VSS | ground | Substrate and ground. The Metal3 ring under VDD's, labelled at the same corner. |
 
 ## Operating conditions
 
@@ -71,17 +71,25 @@ alone: ngspice's devices are silent in a transient, so the eyes carry no noise.
 ![ulltia layout](ulltia_layout.png)
 
 Every cell is drawn by a Magic Tcl script from the kit's generators, and the top by
-layout/ulltia.tcl, which places the four leaves' GDS and draws the wires between their ports, a
-VSS ring on Metal3 with a VDD ring on Metal4 over it, and the pins: IN at the south edge, OUT at the
-west edge, RANGE and IBIAS at the north edge (Magic's bounding boxes of `make layout`):
+layout/ulltia.tcl, which places the four leaves' and four decoupling cells' GDS and draws the
+wires between their ports, a VSS ring on Metal3 with a VDD ring on Metal4 over it, and the pins:
+IN at the south edge (at the head of a slot in the decoupling row), OUT at the west edge, RANGE and
+IBIAS at the north edge, VDD and VSS at the ring's south-west corner (Magic's bounding boxes of
+`make layout`):
 
 | Cell | Size (um) | Area (um^2) |
 |---|---|---|
-| ulltia (the whole IP) | 264.7 x 112.4 | 29,744 |
-| ulltia_core | 113.6 x 88.7 | 10,073 |
+| ulltia (the whole IP) | 268.7 x 136.3 | 36,624 |
+| ulltia_core | 113.6 x 93.0 | 10,564 |
 | ulltia_buffer | 138.3 x 62.2 | 8,602 |
 | ulltia_bias | 77.2 x 27.9 | 2,153 |
 | ulltia_range | 17.4 x 32.2 | 559 |
+| ulltia_decap (four) | 45.8 x 18.3 | 836 each |
+
+Every dc path is drawn to half the kit's current-density limit ("SG13G2 Process Specification",
+section 2.15), checked as it is drawn, and every low-impedance node is wired to its impedance;
+the sign-off extracts capacitance only, so the wires' resistance is estimated from the drawn
+geometry in the design notes (doc/core.md, buffer.md, bias.md, range.md, top.md).
 
 Each cell and the top are DRC clean (KLayout, the kit's deck; density and antenna rules not run)
 and LVS matched (Netgen) in their own configurations, and every bench simulates the extraction
@@ -97,54 +105,54 @@ mismatch over 30 fixed seeds at tt.
 
 | Row | Figure | Limit | tt | Worst (where) | From | Status |
 |---|---|---|---|---|---|---|
-| High-gain transimpedance at 100 MHz | ac.hg_zt_dbohm | >= 64 dBohm | 68.3 | 65.52 (ff_hot, of 5) | extracted | met |
-| High-gain -3 dB bandwidth, photodiode and limiting-amplifier load | ac.hg_bw_ghz | >= 1.2 GHz | 2.27 | 1.916 (ss_hot, of 5) | extracted | met |
-| Wide-range transimpedance at 100 MHz | ac.wr_zt_dbohm | >= 55 dBohm | 58.63 | 55.76 (ff_hot, of 5) | extracted | met |
-| Wide-range -3 dB bandwidth | ac.wr_bw_ghz | >= 2.5 GHz | 3.473 | 2.725 (ss_hot, of 5) | extracted | met |
-| Wide-range -3 dB bandwidth, stretch | ac.wr_bw_ghz | >= 3.0 GHz | 3.473 | 2.725 (ss_hot, of 5) | extracted | stretch missed |
-| High-gain peaking above the 100 MHz transimpedance | ac.hg_peaking_db | <= 1.5 dB | 0.395 | 0.405 (ff_hot, of 5) | extracted | met |
-| Wide-range peaking above the 100 MHz transimpedance | ac.wr_peaking_db | <= 1.5 dB | 1.047 | 1.145 (ff_hot, of 5) | extracted | met |
-| High-gain input-referred noise, 1 MHz to 1.2 GHz, from .noise | noise.hg_in_rms_ua | <= 2.0 uA rms | 0.358 | 0.443 (ff_hot, of 5) | extracted | met |
-| High-gain input-referred noise, stretch | noise.hg_in_rms_ua | <= 1.4 uA rms | 0.358 | 0.443 (ff_hot, of 5) | extracted | stretch met |
+| High-gain transimpedance at 100 MHz | ac.hg_zt_dbohm | >= 64 dBohm | 68.29 | 65.51 (ff_hot, of 5) | extracted | met |
+| High-gain -3 dB bandwidth, photodiode and limiting-amplifier load | ac.hg_bw_ghz | >= 1.2 GHz | 2.233 | 1.884 (ss_hot, of 5) | extracted | met |
+| Wide-range transimpedance at 100 MHz | ac.wr_zt_dbohm | >= 55 dBohm | 58.62 | 55.75 (ff_hot, of 5) | extracted | met |
+| Wide-range -3 dB bandwidth | ac.wr_bw_ghz | >= 2.5 GHz | 3.451 | 2.701 (ss_hot, of 5) | extracted | met |
+| Wide-range -3 dB bandwidth, stretch | ac.wr_bw_ghz | >= 3.0 GHz | 3.451 | 2.701 (ss_hot, of 5) | extracted | stretch missed |
+| High-gain peaking above the 100 MHz transimpedance | ac.hg_peaking_db | <= 1.5 dB | 0.392 | 0.403 (ff_hot, of 5) | extracted | met |
+| Wide-range peaking above the 100 MHz transimpedance | ac.wr_peaking_db | <= 1.5 dB | 1.062 | 1.151 (ff_hot, of 5) | extracted | met |
+| High-gain input-referred noise, 1 MHz to 1.2 GHz, from .noise | noise.hg_in_rms_ua | <= 2.0 uA rms | 0.357 | 0.442 (ff_hot, of 5) | extracted | met |
+| High-gain input-referred noise, stretch | noise.hg_in_rms_ua | <= 1.4 uA rms | 0.357 | 0.442 (ff_hot, of 5) | extracted | stretch met |
 | Total power, high-gain range, 3.3 V, 27 C, typical | power.hg_mw | <= 15 mW | 13.98 | 13.98 (tt only) | extracted | met |
-| Total power, wide range, 3.3 V, 27 C, typical | power.wr_mw | <= 15 mW | 14.26 | 14.26 (tt only) | extracted | met |
-| High-gain PRBS7 eye opening over nominal swing, typical | eye_hg.ratio | >= 0.6  | 0.988 | 0.988 (tt only) | extracted | met |
+| Total power, wide range, 3.3 V, 27 C, typical | power.wr_mw | <= 15 mW | 14.27 | 14.27 (tt only) | extracted | met |
+| High-gain PRBS7 eye opening over nominal swing, typical | eye_hg.ratio | >= 0.6  | 0.987 | 0.987 (tt only) | extracted | met |
 | Wide-range PRBS7 eye opening over nominal swing, typical | eye_wr.ratio | >= 0.6  | 0.999 | 0.999 (tt only) | extracted | met |
-| High-gain PRBS7 eye opening over nominal swing | eye_hg.ratio | >= 0.6  | 0.988 | 0.975 (ff_cold, of 5) | extracted | met |
-| Wide-range PRBS7 eye opening over nominal swing | eye_wr.ratio | >= 0.6  | 0.999 | 0.942 (ss_hot, of 5) | extracted | met |
-| Regulated-cascode loop phase margin, high gain | stab.hg_pm_deg | >= 45 deg | 80.85 | 79.53 (ff_cold, of 5) | extracted | met |
-| Regulated-cascode loop phase margin, wide range | stab.wr_pm_deg | >= 45 deg | 75.62 | 73.29 (ff_cold, of 5) | extracted | met |
-| Start-up from a supply ramp, worst range | startup.settle_us | <= 5 us | 2.385 | 3.522 (ss_cold, of 5) | extracted | met |
-| Operating point reached from opposite initial states, largest difference | startup.state_err_mv | <= 10 mV | 0.119 | 0.121 (ss_hot, of 5) | extracted | met |
+| High-gain PRBS7 eye opening over nominal swing | eye_hg.ratio | >= 0.6  | 0.987 | 0.975 (ff_cold, of 5) | extracted | met |
+| Wide-range PRBS7 eye opening over nominal swing | eye_wr.ratio | >= 0.6  | 0.999 | 0.934 (ss_hot, of 5) | extracted | met |
+| Regulated-cascode loop phase margin, high gain | stab.hg_pm_deg | >= 45 deg | 80.32 | 79.07 (ff_cold, of 5) | extracted | met |
+| Regulated-cascode loop phase margin, wide range | stab.wr_pm_deg | >= 45 deg | 75.13 | 72.84 (ff_cold, of 5) | extracted | met |
+| Start-up from a supply ramp, worst range | startup.settle_us | <= 5 us | 2.387 | 3.527 (ss_cold, of 5) | extracted | met |
+| Operating point reached from opposite initial states, largest difference | startup.state_err_mv | <= 10 mV | 0.118 | 0.121 (ss_hot, of 5) | extracted | met |
 | High-gain output DC level inside the limiting amplifier's window, margin | ocm.hg_margin_mv | >= 0 mV | 1124.2 | 721.5 (ss_hot, of 5) | extracted | met |
 | Wide-range output DC level inside the limiting amplifier's window, margin | ocm.wr_margin_mv | >= 0 mV | 1128.5 | 1000.2 (ff_hot, of 5) | extracted | met |
-| High-gain window margin over mismatch, mean - 3 sigma | ocm.hg_margin_mv | >= 0 mV | 1071.8 (mean - 3 sigma, 30 samples) | tt only | extracted | met |
-| Wide-range window margin over mismatch, mean - 3 sigma | ocm.wr_margin_mv | >= 0 mV | 1082.7 (mean - 3 sigma, 30 samples) | tt only | extracted | met |
-| High-gain output DC level, 1 sigma over mismatch, untrimmed (reported) | ocm.hg_vout_mv | reported mV | 17.30 (sigma of 30 samples) | tt only | extracted | reported |
-| Wide-range output DC level, 1 sigma over mismatch, untrimmed (reported) | ocm.wr_vout_mv | reported mV | 13.76 (sigma of 30 samples) | tt only | extracted | reported |
-| Model -3 dB bandwidth against the transistors', high gain | model.hg_bw_err_pct | <= 10 % | 0.257 | 0.731 (ss_hot, of 5) | model against the whole ip, extracted | met |
-| Model -3 dB bandwidth against the transistors', wide range | model.wr_bw_err_pct | <= 10 % | 0.934 | 0.934 (tt, of 5) | model against the whole ip, extracted | met |
-| Core's WR -3 dB point, photocurrent to OUTN with the buffer as load (budget) | core.wr_core_bw_ghz | >= 2.7 GHz | 3.941 | 3.040 (ss_hot, of 5) | extracted | met |
-| Buffer's WR -3 dB point, OUTN to OUT with the LA stage as load (budget, design-review F2) | core.wr_buf_bw_ghz | >= 4.0 GHz | 4.711 | 4.085 (ss_hot, of 5) | extracted | met |
+| High-gain window margin over mismatch, mean - 3 sigma | ocm.hg_margin_mv | >= 0 mV | 1061.1 (mean - 3 sigma, 30 samples) | tt only | extracted | met |
+| Wide-range window margin over mismatch, mean - 3 sigma | ocm.wr_margin_mv | >= 0 mV | 1091.6 (mean - 3 sigma, 30 samples) | tt only | extracted | met |
+| High-gain output DC level, 1 sigma over mismatch, untrimmed (reported) | ocm.hg_vout_mv | reported mV | 19.33 (sigma of 30 samples) | tt only | extracted | reported |
+| Wide-range output DC level, 1 sigma over mismatch, untrimmed (reported) | ocm.wr_vout_mv | reported mV | 11.16 (sigma of 30 samples) | tt only | extracted | reported |
+| Model -3 dB bandwidth against the transistors', high gain | model.hg_bw_err_pct | <= 10 % | 0.119 | 0.630 (ss_hot, of 5) | model against the whole ip, extracted | met |
+| Model -3 dB bandwidth against the transistors', wide range | model.wr_bw_err_pct | <= 10 % | 0.754 | 0.818 (ff_cold, of 5) | model against the whole ip, extracted | met |
+| Core's WR -3 dB point, photocurrent to OUTN with the buffer as load (budget) | core.wr_core_bw_ghz | >= 2.7 GHz | 3.914 | 3.014 (ss_hot, of 5) | extracted | met |
+| Buffer's WR -3 dB point, OUTN to OUT with the LA stage as load (budget, design-review F2) | core.wr_buf_bw_ghz | >= 4.0 GHz | 4.657 | 4.010 (ss_hot, of 5) | extracted | met |
 | High-gain low -3 dB corner (output coupling and Mf's gate filter), project row | ac.hg_low_mhz | <= 1 MHz | 0.488 | 0.829 (ff_hot, of 5) | extracted | met |
-| Wide-range low -3 dB corner (output coupling and Mf's gate filter), project row | ac.wr_low_mhz | <= 1 MHz | 0.496 | 0.834 (ff_hot, of 5) | extracted | met |
-| Wide-range -3 dB bandwidth over mismatch, every one of 30 samples, typical (project row) | ac.wr_bw_ghz | >= 2.5 GHz | 3.441 (worst of 30 samples) | tt only | extracted | met |
-| Photocurrent that 10 mV of supply ripple looks like, in band, high gain (project row) | psrr.hg_ripple_ua_peak | <= 7.0 uA | 6.65 | 6.650 (tt only) | extracted | met |
-| Photocurrent that 10 mV of supply ripple looks like, in band, wide range (project row) | psrr.wr_ripple_ua_peak | <= 15.0 uA | 14.12 | 14.12 (tt only) | extracted | met |
-| M_P's saturation margin V_DS - V_DS,sat, high gain (design-review F11, L3), schematic operating point | core_op.sat_h_core_xmp_mv | >= 100 mV | 378.6 | 195.8 (ff_wcs_hot_hv, of 6) | schematic | met |
-| M_P's saturation margin V_DS - V_DS,sat, wide range (design-review F11, L3), schematic operating point | core_op.sat_w_core_xmp_mv | >= 100 mV | 677.0 | 554.9 (ff_wcs_hot_hv, of 6) | schematic | met |
+| Wide-range low -3 dB corner (output coupling and Mf's gate filter), project row | ac.wr_low_mhz | <= 1 MHz | 0.495 | 0.834 (ff_hot, of 5) | extracted | met |
+| Wide-range -3 dB bandwidth over mismatch, every one of 30 samples, typical (project row) | ac.wr_bw_ghz | >= 2.5 GHz | 3.427 (worst of 30 samples) | tt only | extracted | met |
+| Photocurrent that 10 mV of supply ripple looks like, in band, high gain (project row) | psrr.hg_ripple_ua_peak | <= 7.0 uA | 6.55 | 6.550 (tt only) | extracted | met |
+| Photocurrent that 10 mV of supply ripple looks like, in band, wide range (project row) | psrr.wr_ripple_ua_peak | <= 15.0 uA | 13.31 | 13.31 (tt only) | extracted | met |
+| M_P's saturation margin V_DS - V_DS,sat, high gain (design-review F11, L3), schematic operating point | core_op.sat_h_core_xmp_mv | >= 100 mV | 378.1 | 194.9 (ff_wcs_hot_hv, of 6) | schematic | met |
+| M_P's saturation margin V_DS - V_DS,sat, wide range (design-review F11, L3), schematic operating point | core_op.sat_w_core_xmp_mv | >= 100 mV | 676.9 | 554.7 (ff_wcs_hot_hv, of 6) | schematic | met |
 | Least saturation margin V_DS - V_DS,sat of the bias chain (ulltia_bias and the replicas in ulltia_buffer), high gain (design-review F11, L6), schematic operating point | core_op.hg_bias_sat_mv | >= 100 mV | 629.4 | 189.2 (ss_hot, of 6) | schematic | met |
 | Least saturation margin V_DS - V_DS,sat of the bias chain (ulltia_bias and the replicas in ulltia_buffer), wide range (design-review F11, L6), schematic operating point | core_op.wr_bias_sat_mv | >= 100 mV | 629.4 | 189.2 (ss_hot, of 6) | schematic | met |
-| Mf's drain current, high gain (design-review F6), schematic operating point | core_op.hg_i_mf_ua | >= 150 uA | 239.0 | 230.6 (ff_wcs_hot_hv, of 6) | schematic | met |
+| Mf's drain current, high gain (design-review F6), schematic operating point | core_op.hg_i_mf_ua | >= 150 uA | 238.9 | 230.5 (ff_wcs_hot_hv, of 6) | schematic | met |
 | Mf's drain current, wide range (design-review F6), schematic operating point | core_op.wr_i_mf_ua | >= 150 uA | 268.2 | 252.9 (ss_hot, of 6) | schematic | met |
-| High-gain transimpedance at 100 MHz (hg_zt's limit), crossing | ac.hg_zt_dbohm | >= 64 dBohm | - | 64.83 (ss_bcs_hot_lv only) | extracted | met |
-| High-gain low -3 dB corner (output coupling and Mf's gate filter), crossings | ac.hg_low_mhz | <= 1 MHz | - | 0.838 (sf_bcs_hot_lv, of 4) | extracted | met |
-| Wide-range low -3 dB corner (output coupling and Mf's gate filter), crossings | ac.wr_low_mhz | <= 1 MHz | - | 0.842 (sf_bcs_hot_lv, of 4) | extracted | met |
-| Core's WR -3 dB point, photocurrent to OUTN with the buffer as load | core.wr_core_bw_ghz | >= 2.7 GHz | 3.963 | 3.050 (ss_hot, of 5) | core extracted, the rest schematic | met |
-| Buffer's WR -3 dB point, OUTN to OUT with the LA stage as load | core.wr_buf_bw_ghz | >= 4.0 GHz | 4.715 | 4.087 (ss_hot, of 5) | buffer extracted, the rest schematic | met |
+| High-gain transimpedance at 100 MHz (hg_zt's limit), crossing | ac.hg_zt_dbohm | >= 64 dBohm | - | 64.82 (ss_bcs_hot_lv only) | extracted | met |
+| High-gain low -3 dB corner (output coupling and Mf's gate filter), crossings | ac.hg_low_mhz | <= 1 MHz | - | 0.837 (sf_bcs_hot_lv, of 4) | extracted | met |
+| Wide-range low -3 dB corner (output coupling and Mf's gate filter), crossings | ac.wr_low_mhz | <= 1 MHz | - | 0.841 (sf_bcs_hot_lv, of 4) | extracted | met |
+| Core's WR -3 dB point, photocurrent to OUTN with the buffer as load | core.wr_core_bw_ghz | >= 2.7 GHz | 3.938 | 3.026 (ss_hot, of 5) | core extracted, the rest schematic | met |
+| Buffer's WR -3 dB point, OUTN to OUT with the LA stage as load | core.wr_buf_bw_ghz | >= 4.0 GHz | 4.66 | 4.012 (ss_hot, of 5) | buffer extracted, the rest schematic | met |
 | ICS's current into the cascode and CS replicas, 210 uA +-15%, the bias cell extracted | bias.ics_ua | >= 178.5, <= 241.5 uA | 221.9 | 219.1 (ss_hot, of 5) | bias extracted | met |
 | RANGE's threshold, the range cell extracted | range.th_v | >= 0.8, <= 2.4 V | 1.516 | 1.432 (ss_cold, of 5) | range extracted, the rest schematic | met |
-| Wide-range -3 dB bandwidth of the whole drawn ip, wires between the blocks included | ac.wr_bw_ghz | >= 2.5 GHz | 3.473 | 2.725 (ss_hot, of 5) | extracted | met |
+| Wide-range -3 dB bandwidth of the whole drawn ip, wires between the blocks included | ac.wr_bw_ghz | >= 2.5 GHz | 3.451 | 2.701 (ss_hot, of 5) | extracted | met |
 
 ## Noise
 
@@ -153,9 +161,9 @@ input-referred noise current, extracted:
 
 | | tt | worst |
 |---|---|---|
-| HG, 1 MHz-1.2 GHz (the row) | 0.358 uA rms | 0.443 uA (ff_hot) |
-| WR, 1 MHz-1.2 GHz | 0.520 uA rms | 0.660 uA (ff_hot) |
-| WR, 1 MHz-2.5 GHz (information, `make info`) | 0.697 uA rms | 0.863 uA rms (ff_hot) |
+| HG, 1 MHz-1.2 GHz (the row) | 0.357 uA rms | 0.442 uA (ff_hot) |
+| WR, 1 MHz-1.2 GHz | 0.516 uA rms | 0.657 uA (ff_hot) |
+| WR, 1 MHz-2.5 GHz (information, `make info`) | 0.695 uA rms | 0.861 uA rms (ff_hot) |
 
 ![HG input-referred noise density](noise_density.png)
 
@@ -196,24 +204,24 @@ of the model in Icarus, with the whole TIA's, the top cell as the ac bench build
 the model bench of signoff/ulltia.toml): with the top extracted, that includes the wires between
 the blocks, which the block decks lack. Beyond the band the transistors roll off faster than the
 pair's 40 dB a decade, and the model reads high: at twice the -3 dB point by up to
-4.0 dB (ss_hot) (HG) and 6.5 dB (ff_cold)
+4.2 dB (ss_hot) (HG) and 6.8 dB (ff_cold)
 (WR). The model's PRBS7 waveform (the eye benches' source and rates) differs from the whole TIA's
-transient by at most 1.2 % (ss_cold) (HG) and
+transient by at most 1.3 % (ss_cold) (HG) and
 2.2 % (ff_cold) (WR) of the nominal swing, rms. The fit and the
 rows at each corner:
 
 | Corner | Range | ZT0 (ohm) | F0 (GHz) | Q | FHP (MHz) | VOUT (V) | Model Zt (dBohm) | Model -3 dB (GHz) | Transistors' -3 dB (GHz) | Error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | HG | -2600 | 2.207 | 0.727 | 0.488 | 2.440 | 68.30 | 2.264 | 2.270 | 0.26 |
-| tt | WR | -854 | 2.706 | 1.002 | 0.496 | 2.748 | 58.63 | 3.441 | 3.473 | 0.93 |
-| ss_hot | HG | -2639 | 1.805 | 0.749 | 0.413 | 2.197 | 68.43 | 1.902 | 1.916 | 0.73 |
-| ss_hot | WR | -936 | 2.155 | 0.974 | 0.421 | 2.523 | 59.44 | 2.705 | 2.725 | 0.74 |
-| ss_cold | HG | -3221 | 2.014 | 0.720 | 0.332 | 2.205 | 70.16 | 2.046 | 2.057 | 0.55 |
-| ss_cold | WR | -1104 | 2.441 | 0.971 | 0.341 | 2.533 | 60.87 | 3.058 | 3.082 | 0.77 |
-| ff_cold | HG | -2334 | 2.535 | 0.713 | 0.676 | 2.681 | 67.36 | 2.553 | 2.550 | 0.10 |
-| ff_cold | WR | -735 | 3.219 | 0.995 | 0.684 | 2.967 | 57.33 | 4.080 | 4.112 | 0.77 |
-| ff_hot | HG | -1888 | 2.279 | 0.750 | 0.829 | 2.674 | 65.52 | 2.405 | 2.409 | 0.18 |
-| ff_hot | WR | -614 | 2.833 | 1.009 | 0.834 | 2.959 | 55.76 | 3.614 | 3.638 | 0.67 |
+| tt | HG | -2598 | 2.178 | 0.726 | 0.488 | 2.440 | 68.29 | 2.231 | 2.233 | 0.12 |
+| tt | WR | -853 | 2.690 | 1.005 | 0.495 | 2.748 | 58.63 | 3.425 | 3.451 | 0.75 |
+| ss_hot | HG | -2640 | 1.779 | 0.748 | 0.413 | 2.197 | 68.44 | 1.872 | 1.884 | 0.63 |
+| ss_hot | WR | -936 | 2.125 | 0.984 | 0.421 | 2.523 | 59.43 | 2.679 | 2.701 | 0.81 |
+| ss_cold | HG | -3220 | 1.989 | 0.718 | 0.332 | 2.205 | 70.16 | 2.016 | 2.024 | 0.38 |
+| ss_cold | WR | -1103 | 2.413 | 0.981 | 0.341 | 2.533 | 60.86 | 3.039 | 3.063 | 0.80 |
+| ff_cold | HG | -2329 | 2.506 | 0.712 | 0.675 | 2.681 | 67.34 | 2.519 | 2.512 | 0.28 |
+| ff_cold | WR | -734 | 3.189 | 1.006 | 0.684 | 2.967 | 57.32 | 4.063 | 4.096 | 0.82 |
+| ff_hot | HG | -1886 | 2.246 | 0.749 | 0.829 | 2.674 | 65.51 | 2.367 | 2.368 | 0.05 |
+| ff_hot | WR | -613 | 2.797 | 1.018 | 0.834 | 2.959 | 55.76 | 3.582 | 3.608 | 0.71 |
 
 ## Crossings
 
@@ -226,13 +234,13 @@ run). The least (or greatest) figures over the crossings, extracted unless marke
 
 | Figure | Over the crossings | Limit |
 |---|---|---|
-| HG Zt at 100 MHz | 64.83 dBohm (ss_bcs_hot_lv) | >= 64 dBohm |
+| HG Zt at 100 MHz | 64.82 dBohm (ss_bcs_hot_lv) | >= 64 dBohm |
 | WR Zt at 100 MHz | 55.49 dBohm (sf_bcs_hot_lv) | >= 55 dBohm |
-| HG -3 dB point | 1.976 GHz (sf_wcs_hot_lv) | >= 1.2 GHz |
-| WR -3 dB point | 2.913 GHz (ss_bcs_hot_lv) | >= 2.5 GHz |
-| WR peaking | 1.19 dB (ff_wcs_hot_hv) | <= 1.5 dB |
+| HG -3 dB point | 1.942 GHz (sf_wcs_hot_lv) | >= 1.2 GHz |
+| WR -3 dB point | 2.888 GHz (ss_bcs_hot_lv) | >= 2.5 GHz |
+| WR peaking | 1.20 dB (ff_wcs_hot_hv) | <= 1.5 dB |
 | Low -3 dB corner, HG | 0.84 MHz (sf_bcs_hot_lv) | <= 1 MHz (project row) |
-| M_P's saturation margin, HG (schematic pass) | 196 mV (ff_wcs_hot_hv) | >= 100 mV (project row) |
+| M_P's saturation margin, HG (schematic pass) | 195 mV (ff_wcs_hot_hv) | >= 100 mV (project row) |
 | Bias legs' least saturation margin, HG (schematic pass) | 189 mV (ss_bcs_hot_lv) | >= 100 mV (project row) |
 
 The crossings that failed before they were mended stand in CI as rows
@@ -241,36 +249,40 @@ The crossings that failed before they were mended stand in CI as rows
 ## Mismatch
 
 The kit's mismatch, 30 fixed seeds at tt, extracted: OUT's DC level spreads by
-17.3 mV (HG) and 13.8
+19.3 mV (HG) and 11.2
 mV (WR), 1 sigma, untrimmed; the least window margin over the samples is
-1094 mV (HG) and 1095
-mV (WR). The WR bandwidth over the same samples: 3.441 GHz at
-least, 3.469 GHz mean, 0.013
+1082 mV (HG) and 1104
+mV (WR). The WR bandwidth over the same samples: 3.427 GHz at
+least, 3.449 GHz mean, 0.010
 GHz sigma.
 
 ## Information (no row: figures from the benches of signoff/info/ulltia_info.toml, `make info`, extracted)
 
 | Figure | tt | Other corner | Bench |
 |---|---|---|---|
-| Supply ripple: photocurrent that 10 mV on VDD looks like, in-band peak, HG | 6.7 uA | 8.2 uA (ff_hot, the greatest) | psrr |
-| Supply ripple: the same, WR | 14.1 uA | 20.3 uA (ff_hot, the greatest) | psrr |
+| Supply ripple: photocurrent that 10 mV on VDD looks like, in-band peak, HG | 6.6 uA | 8.1 uA (ff_hot, the greatest) | psrr |
+| Supply ripple: the same, WR | 13.3 uA | 19.1 uA (ff_hot, the greatest) | psrr |
 | Supply ripple: OUT over VDD at 100 MHz, HG | -2.0 dB | 0.8 dB (ss_cold, the greatest) | psrr |
-| Supply ripple: OUT over VDD at 100 MHz, WR | -7.8 dB | -4.7 dB (ss_cold, the greatest) | psrr |
-| Supply ripple with the photodiode's cathode on VDD, in-band peak, HG | 27.0 uA | 31.0 uA (ff_cold, the greatest) | psrr |
-| Supply ripple with the photodiode's cathode on VDD, in-band peak, WR | 52.7 uA | 60.0 uA (ff_cold, the greatest) | psrr |
-| Zt at 100 MHz with 0 mean photocurrent, HG | 68.31 dBohm | 65.53 dBohm (ff_hot, the least) | zt_mean |
-| Zt at 100 MHz with 0.5 mA mean photocurrent, HG | 67.96 dBohm | 65.36 dBohm (ff_hot, the least) | zt_mean |
-| Zt at 100 MHz with 0 mean photocurrent, WR | 58.65 dBohm | 55.78 dBohm (ff_hot, the least) | zt_mean |
-| Zt at 100 MHz with 0.5 mA mean photocurrent, WR | 58.01 dBohm | 55.29 dBohm (ff_hot, the least) | zt_mean |
-| Recovery after a 1 mA, 10 ns burst, OUT within 5 mV, HG | 598 ns | 735 ns (ss_cold, the greatest) | burst |
+| Supply ripple: OUT over VDD at 100 MHz, WR | -7.8 dB | -4.6 dB (ss_cold, the greatest) | psrr |
+| Supply ripple with the photodiode's cathode on VDD, in-band peak, HG | 27.1 uA | 29.6 uA (ff_cold, the greatest) | psrr |
+| Supply ripple with the photodiode's cathode on VDD, in-band peak, WR | 49.2 uA | 60.0 uA (ff_cold, the greatest) | psrr |
+| Zt at 100 MHz with 0 mean photocurrent, HG | 68.30 dBohm | 65.52 dBohm (ff_hot, the least) | zt_mean |
+| Zt at 100 MHz with 0.5 mA mean photocurrent, HG | 67.96 dBohm | 65.35 dBohm (ff_hot, the least) | zt_mean |
+| Zt at 100 MHz with 0 mean photocurrent, WR | 58.65 dBohm | 55.77 dBohm (ff_hot, the least) | zt_mean |
+| Zt at 100 MHz with 0.5 mA mean photocurrent, WR | 58.01 dBohm | 55.28 dBohm (ff_hot, the least) | zt_mean |
+| Recovery after a 1 mA, 10 ns burst, OUT within 5 mV, HG | 599 ns | 735 ns (ss_cold, the greatest) | burst |
 | Recovery after a 1 mA, 10 ns burst, WR | 418 ns | 530 ns (ss_cold, the greatest) | burst |
 | Settling after RANGE 0 to 1, OUT within 5 mV | 2.41 us | 3.50 us (ss_cold, the greatest) | range_step |
 | Settling after RANGE 1 to 0, OUT within 5 mV | 2.70 us | 3.95 us (ss_cold, the greatest) | range_step |
-| WR input-referred noise, 1 MHz-2.5 GHz (.noise) | 0.697 uA rms | 0.863 uA rms (ff_hot, the greatest) | noise |
+| WR input-referred noise, 1 MHz-2.5 GHz (.noise) | 0.695 uA rms | 0.861 uA rms (ff_hot, the greatest) | noise |
 | RANGE threshold | 1.52 V | 1.43 V (ss_cold, the least) | range_th |
 | RANGE pull-down current with RANGE at VDD | 9.2 uA | 14.7 uA (ff_hot, the greatest) | range_th |
 | rppd noise over an ideal resistor's of its resistance | 1.00001  | 1.00001  (tt, the greatest) | rppd_noise |
-| WR -3 dB point at ss_hot with extra capacitance at IN (kit MIM) | - | 0 fF: 2.725; 25 fF: 2.679; 50 fF: 2.633; 75 fF: 2.587; 100 fF: 2.541 GHz | in_cap |
+| Bond wires (1 nH, 0.3 ohm on each supply pin): WR -3 dB point lost against an ideal supply | -2.2 % | -1.5 % (ss_hot, the greatest) | package |
+| Bond wires: HG -3 dB point lost | -1.9 % | 0.1 % (ss_hot, the greatest) | package |
+| Bond wires: rise of WR peaking | -0.20 dB | -0.03 dB (ff_cold, the greatest) | package |
+| Bond wires: supply resonance at the pins, its impedance | 33 ohm | 34 ohm (ss_hot, the greatest) | package |
+| WR -3 dB point at ss_hot with extra capacitance at IN (kit MIM) | - | 0 fF: 2.701; 25 fF: 2.656; 50 fF: 2.610; 75 fF: 2.565; 100 fF: 2.521 GHz | in_cap |
 
 ![Supply rejection](psrr.png)
 
@@ -281,16 +293,39 @@ not follow the supply. The in-band figure with a quiet bias is a project row at 
 wr_ripple). The TIA is single-ended, with R_N and R_L to VDD: a pseudo-differential reference for
 the limiting amplifier is work beyond this IP.
 
+## Supply pins and bond wires
+
+VDD and VSS are the ring round the IP, labelled at its south-west corner, where the buffer's supply
+strips join it; four decoupling cells (~7 pF of gate oxide in series with a damping rppd,
+doc/decap.md) stand on the ring under the buffer and the core. With 1 nH and 0.3 ohm of bond wire
+on each of VDD and VSS, and the photodiode's cathode, IBIAS's source and the limiting amplifier on
+the board's quiet supplies (bench/package.sp, `make info`, extracted), against the same IP on an
+ideal supply:
+
+| Corner | WR -3 dB, ideal / bonded | Lost | WR peaking rise | HG -3 dB lost | Supply resonance |
+|---|---|---|---|---|---|
+| tt | 3.450 / 3.526 GHz | -2.2 % | -0.20 dB | -1.9 % | 1.32 GHz, 33 ohm |
+| ss_hot | 2.699 / 2.741 GHz | -1.5 % | -0.18 dB | 0.1 % | 1.38 GHz, 34 ohm |
+| ss_cold | 3.062 / 3.123 GHz | -2.0 % | -0.26 dB | -0.4 % | 1.38 GHz, 33 ohm |
+| ff_cold | 4.094 / 4.215 GHz | -3.0 % | -0.03 dB | -3.0 % | 1.32 GHz, 32 ohm |
+| ff_hot | 3.607 / 3.689 GHz | -2.3 % | -0.07 dB | -2.3 % | 1.32 GHz, 33 ohm |
+
+A negative loss is a gain: the decoupling holds the chip's VDD and VSS together, and the bond
+wires then isolate them from the board above the resonance. The resonance is the bond wires'
+2 nH against the decoupling and the blocks' own capacitance, damped to a broad maximum of about
+twice sqrt(L/C). Without the decoupling cells the IP lost 4.2% of its WR -3 dB point at tt (the
+design note's scratch run).
+
 ## Runs
 
-- `signoff run signoff/ulltia.toml` (as make test runs it), finished 2026-12-22 02:07 UTC: SIGNOFF PASS; 32 input files.
-- `signoff run signoff/ulltia_dc.toml` (as make test runs it), finished 2026-12-22 02:08 UTC: SIGNOFF PASS; 14 input files.
-- `signoff run signoff/ulltia_crossings.toml` (as make test runs it), finished 2026-12-22 02:08 UTC: SIGNOFF PASS; 16 input files.
-- `signoff run signoff/ulltia_core.toml` (as make test runs it), finished 2026-12-22 02:08 UTC: SIGNOFF PASS; 12 input files.
-- `signoff run signoff/ulltia_buffer.toml` (as make test runs it), finished 2026-12-22 02:07 UTC: SIGNOFF PASS; 12 input files.
-- `signoff run signoff/ulltia_bias.toml` (as make test runs it), finished 2026-12-22 02:07 UTC: SIGNOFF PASS; 5 input files.
-- `signoff run signoff/ulltia_range.toml` (as make test runs it), finished 2026-12-22 02:08 UTC: SIGNOFF PASS; 4 input files.
-- `signoff run signoff/ulltia_top.toml` (as make test runs it), finished 2026-12-22 02:08 UTC: SIGNOFF PASS; 16 input files.
-- `make info` (signoff/info/run.tcl: `signoff sim` of signoff/info/ulltia_info.toml), finished 2026-12-22 02:07 UTC, on commit 53c0c4a.
+- `signoff run signoff/ulltia.toml` (as make test runs it), finished 2026-12-22 05:28 UTC: SIGNOFF PASS; 33 input files.
+- `signoff run signoff/ulltia_dc.toml` (as make test runs it), finished 2026-12-22 05:29 UTC: SIGNOFF PASS; 15 input files.
+- `signoff run signoff/ulltia_crossings.toml` (as make test runs it), finished 2026-12-22 05:29 UTC: SIGNOFF PASS; 18 input files.
+- `signoff run signoff/ulltia_core.toml` (as make test runs it), finished 2026-12-22 05:29 UTC: SIGNOFF PASS; 12 input files.
+- `signoff run signoff/ulltia_buffer.toml` (as make test runs it), finished 2026-12-22 05:29 UTC: SIGNOFF PASS; 12 input files.
+- `signoff run signoff/ulltia_bias.toml` (as make test runs it), finished 2026-12-22 05:29 UTC: SIGNOFF PASS; 5 input files.
+- `signoff run signoff/ulltia_range.toml` (as make test runs it), finished 2026-12-22 05:29 UTC: SIGNOFF PASS; 4 input files.
+- `signoff run signoff/ulltia_top.toml` (as make test runs it), finished 2026-12-22 05:29 UTC: SIGNOFF PASS; 18 input files.
+- `make info` (signoff/info/run.tcl: `signoff sim` of signoff/info/ulltia_info.toml), finished 2026-12-22 05:37 UTC, on commit 8dbc956.
 
-Every input that signoff lists in these runs' report.json (the cells, decks, layout and fault patches, by SHA-256; not the scripts that the benches call, in meas/ and model/) is as it is at commit 53c0c4a. This sheet was generated 2026-12-22 02:11 UTC. The PNGs are `make plots`'s (plots/plots.tcl), which names its own runs in build/plots/runs.txt; the crossings' and the model eyes' documents record their own runs.
+Every input that signoff lists in these runs' report.json (the cells, decks, layout and fault patches, by SHA-256; not the scripts that the benches call, in meas/ and model/) is as it is at commit 4272d1c. This sheet was generated 2026-12-22 05:53 UTC. The PNGs are `make plots`'s (plots/plots.tcl), which names its own runs in build/plots/runs.txt; the crossings' and the model eyes' documents record their own runs.

@@ -23,7 +23,9 @@ row of the specification at the five locked corners, both ranges and over mismat
 SystemVerilog model (model/ulltia.sv), fitted at each corner to block decks, stays within 1% of
 the whole IP's -3 dB point. The datasheet is [doc/datasheet.md](doc/datasheet.md). Every
 configuration of the sign-off ends in SIGNOFF PASS; [signoff/pending](signoff/pending) holds no
-open item. Nothing here has been measured on silicon.
+row of the specification, and lists four aims of the wiring's resistance not met (the buffer's
+supply paths and G, and IN and GP counted with their farthest finger). Nothing here has been
+measured on silicon.
 
 ## Block diagram
 
@@ -222,7 +224,8 @@ it is, so these schematic figures are the drawn IP's too.
 | signoff/ulltia_dc.toml | the schematic operating point: M_P's headroom, the bias chain's margins, Mf's bias, at the five corners and one crossing | Mf's gate on P, caught by hg_mf_on; the N booster's load at half its resistance (tests/faults/booster_load_halved.patch), caught by hg_mp_sat |
 | signoff/ulltia_crossings.toml | the crossings that failed before they were mended, on the ac bench, every cell extracted | - |
 
-signoff/pending lists no open item: no row is unmet and no part of the specification is unbuilt.
+signoff/pending holds no row: no row is unmet and no part of the specification is unbuilt. It
+lists, under keys of the project's own, the wiring's resistance aims not met, with their figures.
 The density rule is the project's own check (signoff judges no current density): make layout
 fails under it, and tests/layout.test plants a single-cut via on a dc path
 (tests/faults/bias_channel_via_single_cut.patch) that must fail it.

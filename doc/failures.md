@@ -325,3 +325,19 @@ simulations (ngspice 45, IHP SG13G2 models) unless stated.
 - Seen: KLayout's DRC of the buffer and of the top (Slt.c.M3, Slt.c.M4, M4.f): metal wider than
   30 um both ways, and wide metal closer than 0.6 um to its neighbour.
 - Fix: planes in strips under 30 um joined along one edge, bridges under 30 um, 0.6 um gaps.
+
+## Gates contacted at one end moved the devices
+- Seen: M_N's and M_P's gates contacted at their bottom only: LVS of the core lost GN's stub, then
+  KLayout's DRC gave pSD.i and pSD.j at both devices (signoff run of signoff/ulltia_core.toml).
+- Cause: without its top gate row the generator draws the diffusion 0.095 um off its origin and
+  its guard ring nearer the gate than the implant rules allow.
+- Fix: the devices placed 0.095 um lower, set_y_to_guard 0.41; the rows above rise 0.19 um, and
+  IN's, OUTN's and P's columns were widened so that no node's resistance rose (doc/core.md).
+
+## The ring check read a net through a plate over it
+- Seen: make layout of the core, "ring rsn does not reach VSS", after R_BN and R_SN were
+  shortened; the check's point on R_SN's ring lay under SN's Metal5.
+- Cause: where the point fell on a contact, the selection of its layer was empty and Magic's
+  net selection then followed whatever lay over it; a broken ring could have passed the same way.
+- Fix: the point selects its layer with that layer's contacts, and a point with neither fails
+  (layout/lib.tcl, netbox); every ring of the six cells passes it.

@@ -111,7 +111,7 @@ foreach m {metal3 metal4} {
 }
 share $i_core {
     foreach m {metal3 metal4} {
-        vbox $m $xnw [expr {$xnw + $ringn}] [expr {$ry0 - $rings}] [expr {$ryc + 0.0}]
+        vbox $m $xnw [expr {$xnw + $ringn}] [expr {$ry0 - $rings}] $ryc
         hbox $m $xnw $xne [expr {$ryc - $ringn}] $ryc
         vbox $m [expr {$xne - $ringn}] $xne [expr {$ry0 - $rings}] $ryc
         hbox $m [expr {$xne - $ringn}] [expr {$rx1 + $ringn}] [expr {$ry0 - $rings}] $ry0
@@ -129,7 +129,7 @@ foreach x $xdc xw [list [expr {$xL0 + $bsx0 - 0.1}] [expr {$xL0 + $bsx1 - 0.1}] 
     vbox metal4 [expr {$x + $dw - 0.8}] [expr {$x + $dw}] [expr {$ry0 - 1.0}] [expr {$yDc + $dh}]
 }
 
-# in: core across the ring to the slot's head, 3 um of Metal2; bg joined to it
+# in: core across the ring to the slot's head in Metal2; bg joined to it
 path IN $i_in
 vbox metal2 [expr {$xIN - $inw / 2.0}] [expr {$xIN + $inw / 2.0}] [expr {$ryc - $ringn + 0.15}] [py ulltia_core IN]
 endpath

@@ -68,7 +68,8 @@ whole south side: 29,744 um^2 before the wiring work.
 ## Wiring
 
 Every dc path of the top drawn inside `path` / `endpath` with its worst current over the five
-corners (build/layout/ulltia_paths.txt of `make layout`; limit at half the kit's):
+corners (build/layout/ulltia_paths.txt of `make layout` on commit 8dbc956; limit at half the
+kit's):
 
 | Path | Worst current | Layer and width | Cuts | Limit | Margin | Series resistance |
 |---|---|---|---|---|---|---|

@@ -85,7 +85,7 @@ row with its tt and worst figure is in [doc/datasheet.md](doc/datasheet.md) (`ma
 | Power (power.*_mw) | <= 15 mW at tt | 13.98 | 14.27 | tt only | | <= 11 / 12 | met; target missed by 3.0 / 2.3 mW |
 | PRBS7 eye over nominal swing (eye_hg/eye_wr.ratio) | >= 0.6 | 0.987 | 0.999 | HG 0.975 (ff_cold), WR 0.934 (ss_hot) | PRBS15: doc/model_eyes.md | | met |
 | Loop phase margin (stab.*_pm_deg), the leaves extracted | >= 45 deg | 80.3 | 75.1 | WR 72.8 (ff_cold) | | >= 60 | met |
-| Start-up settle (startup.settle_us) | <= 5 us | 2.39 | | 3.53 (ss_cold) | | <= 2 | met; target missed |
+| Start-up settle (startup.settle_us): 1 us supply ramp, from 95% of VDD until OUT stays within 5 mV of its final value | <= 5 us | 2.39 | | 3.53 (ss_cold) | | <= 2 | met; target missed |
 | Start-up state difference (startup.state_err_mv) | <= 10 mV | 0.12 | | 0.121 (ss_hot) | | | met |
 | OUT inside the LA window, margin (ocm.*_margin_mv) | >= 0 | 1124 | 1128 | HG 722 (ss_hot) | VOUT 2.44 / 2.75 V | >= 300 | met |
 | Window margin over mismatch, mean - 3 sigma, 30 samples at tt | >= 0 | 1061 | 1092 | | | | met |

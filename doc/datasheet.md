@@ -31,7 +31,7 @@ alone: ngspice's devices are silent in a transient, so the eyes carry no noise.
 | IN | input (current) | Photocurrent input: the photodiode's anode, current flowing into IN. Its cathode wants a quiet bias at or above VDD, not the IP's own VDD: the 200 fF carries a ripple on the cathode straight into IN (10 mV of ripple looks like 27 / 49 uA of photocurrent, HG / WR at tt, with the cathode on VDD, against 6.6 / 13.3 uA with a quiet bias). IN sits at 1.55 V (tt). IN is a core pin: the chip's pad and ESD count in the specification's 200 fF source, so their capacitance comes out of the photodiode's share (see WR bandwidth against capacitance at IN below). |
 | OUT | output (voltage) | Single-ended, inverting: OUT falls as the photocurrent rises. DC level 2.44 V (HG) and 2.75 V (WR) at tt, 20 uA mean photocurrent; drives the limiting amplifier's first differential stage directly (its input common-mode window is a row below). The output is AC-coupled inside the IP (the buffer's 2 pF coupling), so the photocurrent's mean does not move OUT's DC level. |
 | RANGE | input (static logic) | 0 V or left open: high gain (an on-chip rhigh pull-down holds an open pin low; a driver holding RANGE at VDD feeds it 9.2 uA at tt, 14.7 uA at ff_hot); VDD: wide range. A static pin: after a change OUT settles in the time given below. The inverter's threshold is 1.52 V at tt (1.43-1.62 V at the corners; bench/range_th.sp). Recommended levels, with ~0.6 V to the threshold at any corner: below 0.8 V and above 2.4 V (not simulated as such). |
-| IBIAS | input (current) | Bias reference: 50 uA pushed into the pin from a source of at least 1 Mohm (the benches: 50 uA in parallel with 1 Mohm and 1 pF from VDD). IBIAS is the gate and drain of an NMOS diode (cells/ulltia_bias.spice): a current input, not a voltage reference. Its mirrors set Mf's bias, the follower's sink and the output stage; the core's stack and its two boosters are biased by their resistors from VDD, so the IP still draws current with IBIAS at zero and is not powered down by it. The rows are met with IBIAS at 50 uA. The transimpedance falls with IBIAS (Mf's current and the output stage's are its mirrors), so the reference must not run below 50 uA; this datasheet gives no tolerance below it. |
+| IBIAS | input (current) | Bias reference: 50 uA pushed into the pin from a source of at least 1 Mohm (the benches: 50 uA in parallel with 1 Mohm and 1 pF from VDD). IBIAS is the gate and drain of an NMOS diode (cells/ulltia_bias.spice): a current input, not a voltage reference. Its mirrors set Mf's bias, the follower's sink and the output stage; the core's stack and its two boosters are biased by their resistors from VDD, so the IP still draws current with IBIAS at zero and is not powered down by it. The rows are met with the benches' reference, whose 1 Mohm adds (VDD - V(IBIAS)) / 1 Mohm to the 50 uA (IBIAS sits near 1.05 V at tt, doc/bias.md): a stiffer source gives the pin a few percent less. The transimpedance falls with the pin's current (Mf's current and the output stage's are its mirrors), so that current must not run below the benches'; this datasheet gives no tolerance below it. |
 | VDD | supply | 3.135-3.465 V. The Metal4 ring round the IP, labelled at its south-west corner, where the buffer's supply strips join it: join the chip's supply there (see Supply pins and bond wires). |
 | VSS | ground | Substrate and ground. The Metal3 ring under VDD's, labelled at the same corner. |
 
